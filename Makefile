@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/savrel.toml
+CORNER ?= typical
+
+.PHONY: all lane driver delay_line channel plots test signoff clean
+
+all: test lane
+
+lane:
+	signoff sim $(CONFIG) lane_long --corner $(CORNER)
+
+driver:
+	signoff sim $(CONFIG) driver --corner $(CORNER)
+
+delay_line:
+	signoff sim $(CONFIG) delay_line --corner $(CORNER)
+
+channel:
+	$(PYTHON) channel/generate.py
+
+plots: channel
+	$(PYTHON) channel/plot_loss.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
