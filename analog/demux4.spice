@@ -1,0 +1,123 @@
+.subckt demux4 d ck2 ck4 q0 q1 q2 q3 vdd vss
+
+* HOLD DELAY
+* The dividers put ck2 about 220 ps after the slicer clock at typical, while a decision on the even
+* phase can reach d less than 200 ps after it, so the even phase missed hold at the ck2 falling edge.
+* Two slow inverters hold d back by about 110 ps, which leaves setup for the odd phase.
+xhold1_p dh d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for 55 ps a stage
+xhold1_n dh d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as hold1_p
+xhold2_p dd dh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as hold1_p
+xhold2_n dd dh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as hold1_p
+
+* SPLIT ON BOTH CK2 EDGES
+xfirst_p1 first_a dd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xfirst_p2 first_x ck2 first_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xfirst_n1 first_x dd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xfirst_p3 first_y ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xfirst_n2 first_y first_x first_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xfirst_n3 first_b ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xfirst_p4 first_n first_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xfirst_n4 first_n ck2 first_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xfirst_n5 first_c first_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xsecond_p1 second_x dd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xsecond_n1 second_x ck2 second_a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xsecond_n2 second_a dd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xsecond_n3 second_y ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xsecond_p2 second_b ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xsecond_p3 second_y second_x second_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xsecond_n4 second_n second_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xsecond_p4 second_c second_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xsecond_p5 second_n ck2 second_c vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+
+* PAIR ALIGNMENT
+* The rising-edge bit is moved to the falling edge, so both bits of a pair change together,
+* a nanosecond away from every ck4 edge (ck4 toggles on ck2 rising edges).
+xalign_p1 align_x first_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xalign_n1 align_x ck2 align_a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xalign_n2 align_a first_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xalign_n3 align_y ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xalign_p2 align_b ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xalign_p3 align_y align_x align_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xalign_n4 align align_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xalign_p4 align_c align_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xalign_p5 align ck2 align_c vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xsecond_true_p second_t second_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, one gate load
+xsecond_true_n second_t second_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+
+* CK4 BUFFER
+* Stage 2 has a nanosecond of setup and hold, so a local buffer delay costs nothing.
+xck4_buf1_p ck4_b ck4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one load on the divider
+xck4_buf1_n ck4_b ck4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as ck4_buf1_p
+xck4_buf2_p ck4_l ck4_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eighteen clocked gates
+xck4_buf2_n ck4_l ck4_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as ck4_buf2_p
+
+* OLDER PAIR ON CK4 FALLING
+xhold0_p1 hold0_x align vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold0_n1 hold0_x ck4_l hold0_a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xhold0_n2 hold0_a align vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xhold0_n3 hold0_y ck4_l vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xhold0_p2 hold0_b ck4_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold0_p3 hold0_y hold0_x hold0_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold0_n4 hold0_n hold0_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xhold0_p4 hold0_c hold0_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold0_p5 hold0_n ck4_l hold0_c vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold0_true_p hold0 hold0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, one gate load
+xhold0_true_n hold0 hold0_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xhold1_p1 hold1_x second_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold1_n1 hold1_x ck4_l hold1_a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xhold1_n2 hold1_a second_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xhold1_n3 hold1_y ck4_l vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xhold1_p2 hold1_b ck4_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold1_p3 hold1_y hold1_x hold1_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold1_n4 hold1 hold1_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xhold1_p4 hold1_c hold1_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xhold1_p5 hold1 ck4_l hold1_c vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+
+* WORD ON CK4 RISING
+xout0_p1 out0_a hold0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout0_p2 out0_x ck4_l out0_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout0_n1 out0_x hold0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout0_p3 out0_y ck4_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout0_n2 out0_y out0_x out0_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout0_n3 out0_b ck4_l vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout0_p4 out0_n out0_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout0_n4 out0_n ck4_l out0_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout0_n5 out0_c out0_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout1_p1 out1_a hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout1_p2 out1_x ck4_l out1_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout1_n1 out1_x hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout1_p3 out1_y ck4_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout1_n2 out1_y out1_x out1_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout1_n3 out1_b ck4_l vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout1_p4 out1_n out1_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout1_n4 out1_n ck4_l out1_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout1_n5 out1_c out1_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout2_p1 out2_a align vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout2_p2 out2_x ck4_l out2_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout2_n1 out2_x align vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout2_p3 out2_y ck4_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout2_n2 out2_y out2_x out2_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout2_n3 out2_b ck4_l vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout2_p4 out2_n out2_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout2_n4 out2_n ck4_l out2_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout2_n5 out2_c out2_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout3_p1 out3_a second_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout3_p2 out3_x ck4_l out3_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout3_n1 out3_x second_t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout3_p3 out3_y ck4_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout3_n2 out3_y out3_x out3_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout3_n3 out3_b ck4_l vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout3_p4 out3_n out3_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
+xout3_n4 out3_n ck4_l out3_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+xout3_n5 out3_c out3_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tspc, small load
+
+* OUTPUT DRIVERS
+xdrive0_p q0 out0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static drive for the 250 MHz load
+xdrive0_n q0 out0_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the pfet
+xdrive1_p q1 out1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static drive for the 250 MHz load
+xdrive1_n q1 out1_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the pfet
+xdrive2_p q2 out2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static drive for the 250 MHz load
+xdrive2_n q2 out2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the pfet
+xdrive3_p q3 out3_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static drive for the 250 MHz load
+xdrive3_n q3 out3_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the pfet
+.ends

@@ -1,0 +1,196 @@
+rx_decision: PAM4 at 2 GBd from a CTLE-like source, sampled and demultiplexed
+
+* SUPPLY AND CLOCKS
+vsupply vdd 0 {vdd}
+vclk clk_src 0 PULSE(0 {vdd} 0.5n 30p 30p 470p 1n)
+vclkb clkb_src 0 PULSE({vdd} 0 0.5n 30p 30p 470p 1n)
+rclk clk_src clk 100
+rclkb clkb_src clkb 100
+* The dividers are reset once so the word phase is known, and the decoder still searches it.
+vrst rst_src 0 PWL(0 {vdd} 2.2n {vdd} 2.25n 0)
+rrst rst_src rst 200
+xdiv_ck2 clk clkb rst ck2 ck2b vdd 0 div2
+xdiv_ck4 ck2 ck2b rst ck4 ck4b vdd 0 div2
+
+* DATA
+* Levels are +-200 and +-66.7 mV differential around 1.25 V, each symbol centred on its sampling edge.
+vdata_p datap_src 0 PWL(0.000n 1.28335 0.750n 1.28335 0.810n 1.21665 1.250n 1.21665 1.310n 1.35000 1.750n 1.35000 1.810n 1.15000
++ 2.250n 1.15000 2.310n 1.15000 2.750n 1.15000 2.810n 1.15000 3.250n 1.15000 3.310n 1.28335 3.750n 1.28335
++ 3.810n 1.15000 4.250n 1.15000 4.310n 1.21665 4.750n 1.21665 4.810n 1.15000 5.250n 1.15000 5.310n 1.15000
++ 5.750n 1.15000 5.810n 1.35000 6.250n 1.35000 6.310n 1.35000 6.750n 1.35000 6.810n 1.15000 7.250n 1.15000
++ 7.310n 1.21665 7.750n 1.21665 7.810n 1.15000 8.250n 1.15000 8.310n 1.35000 8.750n 1.35000 8.810n 1.15000
++ 9.250n 1.15000 9.310n 1.15000 9.750n 1.15000 9.810n 1.21665 10.250n 1.21665 10.310n 1.15000
++ 10.750n 1.15000 10.810n 1.35000 11.250n 1.35000 11.310n 1.15000 11.750n 1.15000 11.810n 1.21665
++ 12.250n 1.21665 12.310n 1.15000 12.750n 1.15000 12.810n 1.21665 13.250n 1.21665 13.310n 1.28335
++ 13.750n 1.28335 13.810n 1.35000 14.250n 1.35000 14.310n 1.21665 14.750n 1.21665 14.810n 1.15000
++ 15.250n 1.15000 15.310n 1.28335 15.750n 1.28335 15.810n 1.21665 16.250n 1.21665 16.310n 1.15000
++ 16.750n 1.15000 16.810n 1.21665 17.250n 1.21665 17.310n 1.28335 17.750n 1.28335 17.810n 1.15000
++ 18.250n 1.15000 18.310n 1.15000 18.750n 1.15000 18.810n 1.15000 19.250n 1.15000 19.310n 1.21665
++ 19.750n 1.21665 19.810n 1.35000 20.250n 1.35000 20.310n 1.35000 20.750n 1.35000 20.810n 1.28335
++ 21.250n 1.28335 21.310n 1.35000 21.750n 1.35000 21.810n 1.35000 22.250n 1.35000 22.310n 1.28335
++ 22.750n 1.28335 22.810n 1.28335 23.250n 1.28335 23.310n 1.21665 23.750n 1.21665 23.810n 1.21665
++ 24.250n 1.21665 24.310n 1.21665 24.750n 1.21665 24.810n 1.15000 25.250n 1.15000 25.310n 1.28335
++ 25.750n 1.28335 25.810n 1.35000 26.250n 1.35000 26.310n 1.28335 26.750n 1.28335 26.810n 1.35000
++ 27.250n 1.35000 27.310n 1.28335 27.750n 1.28335 27.810n 1.15000 28.250n 1.15000 28.310n 1.15000
++ 28.750n 1.15000 28.810n 1.35000 29.250n 1.35000 29.310n 1.21665 29.750n 1.21665 29.810n 1.28335
++ 30.250n 1.28335 30.310n 1.21665 30.750n 1.21665 30.810n 1.35000 31.250n 1.35000 31.310n 1.35000
++ 31.750n 1.35000 31.810n 1.15000)
+vdata_n datan_src 0 PWL(0.000n 1.21665 0.750n 1.21665 0.810n 1.28335 1.250n 1.28335 1.310n 1.15000 1.750n 1.15000 1.810n 1.35000
++ 2.250n 1.35000 2.310n 1.35000 2.750n 1.35000 2.810n 1.35000 3.250n 1.35000 3.310n 1.21665 3.750n 1.21665
++ 3.810n 1.35000 4.250n 1.35000 4.310n 1.28335 4.750n 1.28335 4.810n 1.35000 5.250n 1.35000 5.310n 1.35000
++ 5.750n 1.35000 5.810n 1.15000 6.250n 1.15000 6.310n 1.15000 6.750n 1.15000 6.810n 1.35000 7.250n 1.35000
++ 7.310n 1.28335 7.750n 1.28335 7.810n 1.35000 8.250n 1.35000 8.310n 1.15000 8.750n 1.15000 8.810n 1.35000
++ 9.250n 1.35000 9.310n 1.35000 9.750n 1.35000 9.810n 1.28335 10.250n 1.28335 10.310n 1.35000
++ 10.750n 1.35000 10.810n 1.15000 11.250n 1.15000 11.310n 1.35000 11.750n 1.35000 11.810n 1.28335
++ 12.250n 1.28335 12.310n 1.35000 12.750n 1.35000 12.810n 1.28335 13.250n 1.28335 13.310n 1.21665
++ 13.750n 1.21665 13.810n 1.15000 14.250n 1.15000 14.310n 1.28335 14.750n 1.28335 14.810n 1.35000
++ 15.250n 1.35000 15.310n 1.21665 15.750n 1.21665 15.810n 1.28335 16.250n 1.28335 16.310n 1.35000
++ 16.750n 1.35000 16.810n 1.28335 17.250n 1.28335 17.310n 1.21665 17.750n 1.21665 17.810n 1.35000
++ 18.250n 1.35000 18.310n 1.35000 18.750n 1.35000 18.810n 1.35000 19.250n 1.35000 19.310n 1.28335
++ 19.750n 1.28335 19.810n 1.15000 20.250n 1.15000 20.310n 1.15000 20.750n 1.15000 20.810n 1.21665
++ 21.250n 1.21665 21.310n 1.15000 21.750n 1.15000 21.810n 1.15000 22.250n 1.15000 22.310n 1.21665
++ 22.750n 1.21665 22.810n 1.21665 23.250n 1.21665 23.310n 1.28335 23.750n 1.28335 23.810n 1.28335
++ 24.250n 1.28335 24.310n 1.28335 24.750n 1.28335 24.810n 1.35000 25.250n 1.35000 25.310n 1.21665
++ 25.750n 1.21665 25.810n 1.15000 26.250n 1.15000 26.310n 1.21665 26.750n 1.21665 26.810n 1.15000
++ 27.250n 1.15000 27.310n 1.21665 27.750n 1.21665 27.810n 1.35000 28.250n 1.35000 28.310n 1.35000
++ 28.750n 1.35000 28.810n 1.15000 29.250n 1.15000 29.310n 1.28335 29.750n 1.28335 29.810n 1.21665
++ 30.250n 1.21665 30.310n 1.28335 30.750n 1.28335 30.810n 1.15000 31.250n 1.15000 31.310n 1.15000
++ 31.750n 1.15000 31.810n 1.35000)
+rdata_p datap_src inp 1.5k
+rdata_n datan_src inn 1.5k
+cload_p inp 0 20f
+cload_n inn 0 20f
+
+* THRESHOLD CODES
+* Bottom, middle and top are codes 5, 32 and 59 (-135, 0 and +135 mV) on both phases.
+vcode0_0 k0c0 0 {vdd}
+vcode0_1 k0c1 0 0
+vcode0_2 k0c2 0 {vdd}
+vcode0_3 k0c3 0 0
+vcode0_4 k0c4 0 0
+vcode0_5 k0c5 0 0
+vcode1_0 k1c0 0 0
+vcode1_1 k1c1 0 0
+vcode1_2 k1c2 0 0
+vcode1_3 k1c3 0 0
+vcode1_4 k1c4 0 0
+vcode1_5 k1c5 0 {vdd}
+vcode2_0 k2c0 0 {vdd}
+vcode2_1 k2c1 0 {vdd}
+vcode2_2 k2c2 0 0
+vcode2_3 k2c3 0 {vdd}
+vcode2_4 k2c4 0 {vdd}
+vcode2_5 k2c5 0 {vdd}
+vcode3_0 k3c0 0 {vdd}
+vcode3_1 k3c1 0 0
+vcode3_2 k3c2 0 {vdd}
+vcode3_3 k3c3 0 0
+vcode3_4 k3c4 0 0
+vcode3_5 k3c5 0 0
+vcode4_0 k4c0 0 0
+vcode4_1 k4c1 0 0
+vcode4_2 k4c2 0 0
+vcode4_3 k4c3 0 0
+vcode4_4 k4c4 0 0
+vcode4_5 k4c5 0 {vdd}
+vcode5_0 k5c0 0 {vdd}
+vcode5_1 k5c1 0 {vdd}
+vcode5_2 k5c2 0 0
+vcode5_3 k5c3 0 {vdd}
+vcode5_4 k5c4 0 {vdd}
+vcode5_5 k5c5 0 {vdd}
+
+* DECISION PATH
+.include $ROOT/analog/rx_decision.spice
+xdut inp inn clk clkb ck2 ck4
++ k0c0 k0c1 k0c2 k0c3 k0c4 k0c5
++ k1c0 k1c1 k1c2 k1c3 k1c4 k1c5
++ k2c0 k2c1 k2c2 k2c3 k2c4 k2c5
++ k3c0 k3c1 k3c2 k3c3 k3c4 k3c5
++ k4c0 k4c1 k4c2 k4c3 k4c4 k4c5
++ k5c0 k5c1 k5c2 k5c3 k5c4 k5c5
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 rx_decision
+cq0 q0 0 5f
+cq1 q1 0 5f
+cq2 q2 0 5f
+cq3 q3 0 5f
+cq4 q4 0 5f
+cq5 q5 0 5f
+cq6 q6 0 5f
+cq7 q7 0 5f
+cq8 q8 0 5f
+cq9 q9 0 5f
+cq10 q10 0 5f
+cq11 q11 0 5f
+cq12 q12 0 5f
+cq13 q13 0 5f
+cq14 q14 0 5f
+cq15 q15 0 5f
+
+.control
+set num_threads=1
+tran 2p 42.0n
+let half = 0.5*v(vdd)[0]
+
+* WORDS
+* Each word is read 2 ns after a ck4 rising edge, halfway between updates.
+meas tran first_edge WHEN v(ck4)=$&half RISE=1 TD=3n
+let nwords = floor((42.0n - first_edge - 2.1n)/4n) + 1
+set symbols_read = ( )
+let word = 0
+while word lt nwords
+  let t_read = first_edge + 2n + 4n*word
+  let lane = 0
+  while lane lt 4
+    let index = lane
+    meas tran even_msb FIND v(q{$&index}) AT=$&t_read
+    let index = lane + 4
+    meas tran even_lsb FIND v(q{$&index}) AT=$&t_read
+    let index = lane + 8
+    meas tran odd_msb FIND v(q{$&index}) AT=$&t_read
+    let index = lane + 12
+    meas tran odd_lsb FIND v(q{$&index}) AT=$&t_read
+    let even_symbol = 2*(even_msb gt half) + (even_lsb gt half)
+    let odd_symbol = 2*(odd_msb gt half) + (odd_lsb gt half)
+    set symbols_read = ( $symbols_read $&even_symbol $&odd_symbol )
+    let lane = lane + 1
+  end
+  let word = word + 1
+end
+compose decoded values $symbols_read
+
+* COMPARE
+* Decoded symbol i is matched with sent symbol i + shift, and the shift with fewest errors wins.
+compose sent values 2 1 3 0 0 0 2 0 1 0 0 3 3 0 1 0 3 0 0 1 0 3 0 1 0 1 2 3 1 0 2 1 0 1 2 0 0 0 1 3 3 2 3 3 2 2 1 1 1 0 2 3 2 3 2 0 0 3 1 2 1 3 3 0
+let nsent = 64
+let ndecoded = length(decoded)
+let best = 1000
+let best_shift = -100
+let best_compared = 0
+let shift = -8
+while shift le 8
+  let errors = 0
+  let compared = 0
+  let i = 0
+  while i lt ndecoded
+    let j = i + shift
+    if (j ge 0) & (j lt nsent)
+      let got = decoded[$&i]
+      let want = sent[$&j]
+      let errors = errors + (got ne want)
+      let compared = compared + 1
+    end
+    let i = i + 1
+  end
+  if (errors lt best) & (compared ge 48)
+    let best = errors
+    let best_shift = shift
+    let best_compared = compared
+  end
+  let shift = shift + 1
+end
+echo "symbol_shift = $&best_shift"
+echo "symbols = $&best_compared"
+echo "errors = $&best"
+.endc
+.end
