@@ -1,9 +1,8 @@
-* Wire loads are estimates at about 0.2 fF/um on M2: clock spines 50 to 75 um, data hops between
-* mux stages 15 um.
 .subckt tx_serializer ckp ckn rst dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + mp mn lp ln sp sn ck250 vdd vss
 
 * CLOCKS
+* Wire loads are about 0.2 fF/um on M2: clock spines 50 to 75 um, data hops between mux stages 15 um.
 xclkbuf ckp ckn ck1g ck1gb vdd vss tx_clkbuf
 xdiv500 ck1g ck1gb rst ck500 ck500b vdd vss div2
 xdiv250 ck500 ck500b rst ck250 ck250b vdd vss div2

@@ -89,7 +89,7 @@ def pam4_eyes(time, v_diff, symbols, ui, t_first, n_skip=16, latency=None, laten
     }
 
 
-def plot_eyes(path, time, v_diff, ui, t_first, result):
+def plot_eyes(path, time, v_diff, ui, t_first, result, title=None):
     """Eye diagram PNG over two UI with each eye's height and width marked."""
     import matplotlib
     matplotlib.use("Agg")
@@ -124,9 +124,18 @@ def plot_eyes(path, time, v_diff, ui, t_first, result):
     axes.set_xlabel("phase from symbol centre (UI)")
     axes.set_ylabel("differential (mV)")
     axes.grid(alpha=0.3)
+    if title:
+        axes.set_title(title, fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
+
+    # a 64-colour palette keeps the PNG small enough to commit
+    import io
+    from PIL import Image
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(64).save(path, optimize=True)
 
 
 # HELPERS

@@ -1,5 +1,3 @@
-"""Transistor lane bench: PAM4 PRBS7 through a channel, bits compared with those sent."""
-
 import argparse
 import os
 import resource
@@ -19,7 +17,7 @@ UI = 500e-12
 WORD = 8 * UI
 STARTUP_SYMBOLS = 16
 DEMUX_ORDER = (0, 1, 2, 3)
-SUPPLIES = ("vdd_tx", "vdd_txs", "vdd_rx", "vdd_rxs")
+SUPPLIES = {"vdd_tx": "vtx", "vdd_txs": "vtxs", "vdd_rx": "vrx", "vdd_rxs": "vrxs"}
 
 
 class LaneError(RuntimeError):
@@ -131,19 +129,20 @@ def aggressor_lines(stim, timing, start):
     ]
 
 
-def code_nets(prefix, value, width):
-    return [f"{'hi' if b else 'lo'}" for b in bits(value, width)]
+def code_nets(value, width):
+    """Static code bits, least significant first, tied to the bench's high and low rails."""
+    return ["hi" if b else "lo" for b in bits(value, width)]
 
 
 SAVED = ["v(slicep)", "v(slicen)", "v(padp_rx)", "v(padn_rx)", "v(padp_tx)", "v(padn_tx)",
          "v(clk)", "v(ck4)"] + [f"v(q{k})" for k in range(16)] + \
-        ["i(vdd_tx)", "i(vdd_txs)", "i(vdd_rx)", "i(vdd_rxs)"]
+        ["i(vdd_tx)", "i(vdd_txs)", "i(vdd_rx)", "i(vdd_rxs)", "v(vtx)", "v(vtxs)", "v(vrx)", "v(vrxs)"]
 
 
 def write_deck(path, header, netlist, channel, stim, timing, codes, vdd, stop):
     k = []
-    for slicer, code in enumerate(codes.thresholds):
-        k += code_nets("k", code, 6)
+    for code in codes.thresholds:
+        k += code_nets(code, 6)
     lines = [
         f"Savrel lane, {channel} channel",
         f".include {header}",
@@ -173,7 +172,7 @@ def write_deck(path, header, netlist, channel, stim, timing, codes, vdd, stop):
                   f"c{name} {name} 0 50f"]
     lines += [""] + source_lines(stim, timing, vdd)
     lines += [""] + aggressor_lines(stim, timing, timing.first_launch)
-    slew = " ".join(code_nets("s", codes.slew, 3))
+    slew = " ".join(code_nets(codes.slew, 3))
     lines += [
         "",
         "* TRANSMITTER",
@@ -186,9 +185,9 @@ def write_deck(path, header, netlist, channel, stim, timing, codes, vdd, stop):
         f" ap_rx an_rx padp_rx padn_rx strobep_rx stroben_rx 0 channel_{channel}",
         "",
         "* RECEIVER",
-        "xrx padp_rx padn_rx strobep_rx stroben_rx " + " ".join(code_nets("t", codes.trim, 3))
-        + " " + " ".join(code_nets("b", codes.boost, 3)) + " iref_rx iref_rxs "
-        + " ".join(code_nets("d", codes.delay, 7)) + " " + " ".join(k)
+        "xrx padp_rx padn_rx strobep_rx stroben_rx " + " ".join(code_nets(codes.trim, 3))
+        + " " + " ".join(code_nets(codes.boost, 3)) + " iref_rx iref_rxs "
+        + " ".join(code_nets(codes.delay, 7)) + " " + " ".join(k)
         + " slicep slicen clk clkb ck2 ck4 " + " ".join(f"q{n}" for n in range(16))
         + " vrx vrxs 0 rx",
         "",
@@ -251,11 +250,21 @@ def compare_bits(data, sent, start, stop):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="transistor lane: PAM4 PRBS7 through a channel, bits compared with those sent")
     parser.add_argument("--channel", choices=("long", "short"), default="long")
     parser.add_argument("--words", type=int, default=20)
     parser.add_argument("--plot", help="write the slicer-input eye diagram to this PNG")
+    parser.add_argument("--raw", help="measure this raw file of an earlier run instead of simulating")
     args = parser.parse_args(argv)
+
+    codes = Codes()
+    timing = Timing()
+    stim = make_stimulus(args.words)
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    if args.raw:
+        data = rawfile.read_raw(args.raw)
+        return measure(data, stim, timing, codes, None, args, Path(args.raw).parent, corner)
 
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -264,9 +273,6 @@ def main(argv=None):
     if not header or not netlist:
         raise LaneError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
 
-    codes = Codes()
-    timing = Timing()
-    stim = make_stimulus(args.words)
     stop = timing.first_launch + (args.words + 4) * WORD
     deck = workdir / "lane.sp"
     write_deck(deck, header, netlist, args.channel, stim, timing, codes, vdd, stop)
@@ -280,10 +286,10 @@ def main(argv=None):
         raise LaneError(f"ngspice failed with exit code {run.returncode}, see lane.log")
 
     data = rawfile.read_raw(workdir / "lane.raw")
-    return measure(data, stim, timing, codes, vdd, cpu, args, workdir)
+    return measure(data, stim, timing, codes, cpu, args, workdir, corner)
 
 
-def measure(data, stim, timing, codes, vdd, cpu, args, workdir):
+def measure(data, stim, timing, codes, cpu, args, workdir, corner):
     sent = stim.symbols
     time = data["time"]
     slicer = data["v(slicep)"] - data["v(slicen)"]
@@ -294,15 +300,17 @@ def measure(data, stim, timing, codes, vdd, cpu, args, workdir):
     # followed by held levels that are no data.
     valid = timing.first_launch + eyes["latency"]
     alignment = compare_bits(data, sent, valid + 3 * WORD, valid + len(sent) * UI)
-    if args.plot:
-        eye.plot_eyes(args.plot, time, slicer, UI, timing.first_launch, eyes)
-    eye.plot_eyes(workdir / "eye.png", time, slicer, UI, timing.first_launch, eyes)
+    title = (f"Slicer input, {args.channel} channel, {corner} corner, schematic "
+             f"(lane_{args.channel}, {len(sent)} symbols)")
+    for path in filter(None, (args.plot, workdir / "eye.png")):
+        eye.plot_eyes(path, time, slicer, UI, timing.first_launch, eyes, title)
 
     start = timing.first_launch + 4 * WORD
     stop = time[-1] - WORD
     joules = {}
-    for supply in SUPPLIES:
-        joules[supply] = energy.supply_energy(data, f"i({supply})", vdd, start, stop)
+    for supply, node in SUPPLIES.items():
+        voltage = f"v({node})" if f"v({node})" in data else float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        joules[supply] = energy.supply_energy(data, f"i({supply})", voltage, start, stop)
     total = sum(joules.values())
 
     figures = {
@@ -318,8 +326,9 @@ def measure(data, stim, timing, codes, vdd, cpu, args, workdir):
     for supply in SUPPLIES:
         figures[f"energy_{supply}_pj_per_bit"] = energy.energy_per_bit(joules[supply], start, stop, UI)
     figures["bits_simulated"] = 2 * len(sent)
-    figures["cpu_s"] = cpu
-    figures["cpu_s_per_bit"] = cpu / (2 * len(sent))
+    if cpu is not None:
+        figures["cpu_s"] = cpu
+        figures["cpu_s_per_bit"] = cpu / (2 * len(sent))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"codes: {codes.describe()}", file=sys.stderr)

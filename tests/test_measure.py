@@ -268,3 +268,20 @@ def test_time_going_backwards(raw_files, tmp_path):
     (tmp_path / "backwards.raw").write_bytes(bytes(content))
     with pytest.raises(RawFileError, match="backwards"):
         read_raw(tmp_path / "backwards.raw")
+
+
+def test_far_level_overshoot_closes_the_eye():
+    # A -1 symbol that overshoots above the +1 level must count against the top eye too,
+    # which a measurement using only the adjacent levels would miss.
+    msb, lsb = pam4_prbs7(200)
+    symbols = bits_to_levels(msb, lsb)
+    ui = 500e-12
+    time = np.arange(0, 200 * ui, ui / 50)
+    index = np.minimum((time / ui).astype(int), 199)
+    v = 0.1 * symbols[index].astype(float)
+    overshoot = np.flatnonzero(symbols == -1)[40]
+    v[index == overshoot] = 0.15
+    result = pam4_eyes(time, v, symbols, ui, 0.0, latency=0.0)
+    assert result["eyes"]["top"]["height_mv"] == pytest.approx(150, abs=2)
+    assert result["eyes"]["middle"]["height_mv"] < 0
+    assert result["eyes"]["bottom"]["height_mv"] == pytest.approx(200, abs=2)

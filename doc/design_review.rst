@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, with only the
+specification, the locked limits and the plan in hand. Each finding below came with a failing case and
+was recomputed before it was accepted, and the plan was fixed for every one. A second reading of the
+plan added cases S1 to S5. No limit of the specification was eased for any of them.
+
+A row marked *pending* names a run that does not exist yet. Its key stands in ``signoff/pending``.
+Figures name the run that made them and whether they come from the schematic or the model.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gm2 takes its gates from the pads, so a Gm2 pair that saturates at the inner levels
+       (±66.7 mV) squeezes them. A weak-inversion Gm2 with a quarter of the MSB tail gave RLM 0.76
+       at 125 °C against 0.92.
+     - high
+     - Bridge units with a degenerated, near-linear Gm2 on a shared tail. The slew code moves tail
+       current from Gm1 to Gm2, so the total is fixed. RLM is held to 0.95 at every code.
+     - ``driver`` bench, rows swing and level_mismatch at every slew code and load, goal
+       ``driver.rlm >= 0.95``. At typical RLM is 0.955 to 0.9996 and the swing 393 to 404 mVppd over every code and load
+       (schematic). RLM is 0.934 at fast, so the goal is *pending* there.
+   * - R2
+     - One predriver sized for the MSB load switched the LSB about 17 ps early, so the pad headed
+       the wrong way before it turned.
+     - medium
+     - A predriver unit for each bridge unit (two MSB, one LSB, three for the strobe).
+     - ``driver`` bench figure ``skew_ps``, goal below 10 ps. At typical the skew is within ±1.8 ps, and within 3.2 ps at every corner (schematic). An
+       unbiased predriver unit balances the LSB serializer output, which led by 8 ps.
+   * - R3
+     - At slow_cold with the pads at 0.825 V an NMOS CTLE pair leaves 0.08 to 0.13 V for a tail
+       that needs 0.15 V.
+     - high
+     - A compensated resistive level shift toward VDD puts the pair's gates near 1.05 V.
+     - ``ctle`` block bench figure ``tail_margin_mv`` with the pads forced to 0.825 V: 147 mV at
+       typical, 87 mV at slow_cold (schematic). Lane rows at slow_cold pending.
+   * - R4
+     - The 1 GHz strobe reaches strobe_rx as a slow sine, so each mV of offset moves the edges apart
+       by about 2.8 ps.
+     - medium
+     - The strobe passes a CTLE like the data's before strobe_rx.
+     - Row strobe_duty with mismatch. *Pending*: the ``strobe`` bench is not built.
+   * - R5
+     - A delay range of one UI splits a window at the ends of the range, and the search centres
+       25 to 83 ps off.
+     - high
+     - A 7-bit segmented delay line of at least 900 ps at fast (the project aims at 1,020 ps, see
+       S4) with at most 20 ps a step at slow. Only windows closed on both sides count.
+     - ``delay_line`` bench rows and goals. Range 1,432 ps at typical and 1,038 ps at fast, largest step 17.0 ps at slow, smallest
+       5.6 ps at fast (schematic). Logic cases *pending*.
+   * - R6
+     - Picking the slew code first, on the outer pattern, returns the fastest code on the short
+       channel, and thresholds centred on restricted patterns carry an ISI bias.
+     - high
+     - Restricted patterns only give a start. The slew pick runs after them on full PRBS from a
+       lowest allowed code, and thresholds are refined on full PRBS.
+     - *Pending*: logic bench cases and trained codes.
+   * - R7
+     - With an open source, an 85 Ω termination makes the far end settle 7.9% high for one round
+       trip on the short channel at fast.
+     - medium
+     - rx_term has a 3-bit trim set by zq_cal against the bench's precision resistor.
+     - rx_term trim per code (scratch runs of the RX front end): the middle code gives 99.8 Ω at
+       typical and some code lies within ±2.5% at every corner tried. zq_cal and the overshoot row
+       are *pending*.
+   * - R8
+     - A 30 mV eye leaves no room for DAC step, resolution, kickback and model error.
+     - high
+     - Design target 45 mV a eye, kickback of three slicers below 5 mV, the lane's codes from a
+       model run with its own slicers.
+     - Row eye_height from ``lane_long``. At typical the worst eye is 93.5 mV with 0 errors in 136 symbols (schematic). Other corners
+       wait for trained codes. Slicer kickback from the ``slicer`` block bench.
+       Kickback of three slicers with split decisions is 4.3 mV at typical in the ``slicer`` bench
+       (schematic).
+   * - R9
+     - At a 0.3 UI eye the stated jitter and centring leave 0.12 UI against the 0.15 UI row.
+     - high
+     - Margin read as twice the distance from the trained phase to the 1e-12 edges, design eye
+       width 0.4 UI.
+     - Row eye_width from ``lane_long``. At typical the worst eye is 0.636 UI wide (schematic). Row timing_margin *pending* (model).
+   * - R10
+     - Each lane bench repeats the characterisation, so the CPU budget left out ten runs.
+     - medium
+     - A lean characterisation and a CPU figure printed by every command bench.
+     - ``lane_long`` prints ``cpu_s`` and ``cpu_s_per_bit``. At typical one run takes 1,465 s, 4.6 s a bit, against about one. The miss is listed in
+       ``signoff/pending``.
+   * - R11
+     - The CMFB was to be checked on about 1 pF, while the lines add about 15 pF (short) and
+       36 pF (long) of common-mode load.
+     - medium
+     - The driver bench also runs with each channel's common-mode load, and the CMFB is
+       compensated for both.
+     - ``driver`` bench figures ``cmfb_pm_deg`` and ``vcm_v`` on each load. At typical the phase margin is 48 to 58° and vcm 0.918 to 0.924 V on the three loads, and
+       the margin is at least 46° at every corner (schematic). vcm misses at fast_hot (*pending*).
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At slow_cold the pads may sit at 0.835 V. Gm2's gates on the pads then have almost no
+       overdrive, Gm1 keeps the current, and the slew code does nothing while swing and RLM pass.
+     - high
+     - Gm2's gates are lifted about 0.24 V above the pads by a current source into a series
+       resistor, at unity gain, so Gm2 keeps its overdrive. A small capacitor on the gate node delays
+       Gm2 by about 60 ps, which is what slows the edge.
+     - ``driver`` bench: the 20-80% edge rises with the slew code from 126 to 160 ps at slow_cold
+       and from 107 to 143 ps at typical, with gm2_share from 0 to 0.75 (schematic).
+   * - S2
+     - The PRBS checker is self-synchronising, so every symbol-slip position scores zero errors and
+       word alignment stops at the first. A 32-bit word can arrive split across two words.
+     - high
+     - A marker pattern sent in the same word on all lanes sets each lane's slip and FIFO delay.
+       Fixed user words are then checked across the byte from every divider start phase.
+     - *Pending*: logic not built. The rule is in the logic's description.
+   * - S3
+     - rx_term's NMOS trim switches have only about 0.86 V of gate drive at slow_cold, so the
+       termination could stay near 114 Ω.
+     - medium
+     - Each trim switch joins a p and an n segment and carries only differential current, and the
+       switches are sized for slow_cold. Gates above vdd and a zq replica at vdd/2 wait for zq_cal.
+     - A design sweep of every code gave 102.5 Ω at code 7 at slow_cold and 99.8 Ω at code 4 at
+       typical (schematic, scratch deck, not a committed bench). Boosted gates and the 95 to 105 Ω
+       goal at every corner are *pending* with zq_cal.
+   * - S4
+     - At fast on the short channel a 900 ps range can miss every window closed on both sides.
+     - high
+     - The range goal at fast is two UI plus two steps (1,020 ps). The logic bench will sweep the
+       initial strobe phase over a full UI.
+     - ``delay_line`` goal ``range_ps >= 1020``. Logic sweep *pending*.
+   * - S5
+     - A lane stuck at -3, or a threshold above +3 during training, gives all-zero bit planes, which
+       a PRBS7 checker scores as error-free.
+     - high
+     - Seven zeros in a row in a plane under test count as an error, since PRBS7 never has them.
+       A stuck-at-zero lane joins the logic bench.
+     - *Pending*: logic not built. The rule is in the logic's description.

@@ -1,0 +1,170 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from block benches on the schematic at
+the corner named.
+
+Channel
+-------
+
+Transient cost of the first ladder
+   The first long channel had skin and dielectric networks in every 5 ps section, and a 110 ns PRBS
+   transient of the channel alone took 410 s of CPU. The networks of four sections are now lumped into
+   one, and so is the coupling between pairs. SDD21 stays within 0.05 dB of a fully distributed ladder
+   up to 5 GHz, and the run takes 48 s with KLU.
+
+Wrong AC sweep with KLU
+   With KLU an AC sweep of the long channel from 100 MHz returned |SDD21| up to 1e20 above 12.8 GHz,
+   because KLU keeps the pivot order of the first frequency. AC decks that include a channel use the
+   default solver. Transient decks use KLU, which is four times faster there.
+
+TX serializer and clocks
+------------------------
+
+div2 did not toggle
+   The master held its value with an always-on weak inverter that the next-state gate could not
+   overdrive, and the slave wrote back into the master. The master feedback is now a clocked
+   transmission gate and the slave is fed from inverter outputs.
+
+div2 chain lost the reset phase
+   A purely synchronous reset acts only on a clock edge, but a divider further down the chain gets no
+   edge while the one above it is in reset. The reset now also clears the slave at once, while the
+   release is still taken on the first rising clock edge after reset falls.
+
+div2 q/qb skew of 45 to 65 ps
+   The slave node that also fed the next-state gate was more heavily loaded. Two matched output buffers
+   now bring q and qb within 3 ps at typical and 9 ps at slow.
+
+tx_clkbuf duty error of 28 ps at slow_cold
+   Plain inverters sliced each clock side, and their trip point moved about 100 mV with temperature.
+   Two mirror-loaded pairs with swapped inputs now slice at the differential zero. Duty error and
+   clk/clkb skew are within 5 ps at all five corners.
+
+ser_final qp/qn skew from -12 to +10 ps across temperature
+   One output path had two PMOS and one NMOS transitions and the other the reverse. A third inverter
+   balances the paths, and a cross-coupled pair ties qp and qn. The worst skew is now about 5 ps.
+
+Driver
+------
+
+Slew code could not hold the swing
+   A linear Gm2 must deliver its whole tail at the outer level for the swing to hold, but a 0.6-gain
+   resistive level shift gave its gates only 120 mV there. Moving 64% of the tail lost 18% of swing.
+   The shift is now a current source into a series resistor, at unity gain, and the code adds a little
+   Gm2 tail for the current that a partly steered pair loses.
+
+Slew code did not move the edge
+   With the total current fixed, a linear Gm2 delivers late only its loop gain (0.15 to 0.3) of the
+   step, and the fixture's 10 to 20 ps pad pole hid under the predriver edge. A 50 fF capacitor on the
+   Gm2 gate node delays Gm2 by about 60 ps. The edge now rises from 107 to 143 ps over the codes at
+   typical.
+
+Predriver common-mode loop rang at 400 MHz
+   The 200 fF dominant-pole capacitor was enough with ideal inputs but not behind 300 Ω. It is now
+   1 pF.
+
+Bridge CMFB oscillated on the fixture load
+   With only 1.2 pF at the pads the crossover fell near the mirror pole and the sense-network pole. A
+   lag-lead at the loop diode and 100 fF across each sense resistor fixed it, and a larger CMFB pair and
+   tail later brought the margin to 48° or more at typical.
+
+Common mode 0.79 V at slow_cold
+   The PMOS switches need about 1.13 V of Vsg at ss and -40 °C, so the top tails were left with 0.13 V
+   and the CMFB saturated. A larger predriver swing (1 kΩ loads), a stronger CMFB and fewer fixed top
+   cells bring it to 0.846 V.
+
+Common mode 1.01 V at fast_hot (open)
+   The Gm2 lift source has L = 0.5 µm while its mirror has L = 1 µm, so at ff and 125 °C it runs about
+   45% high, and that current enters the pads. The CMFB leaves 50 to 70 mV. A matched lift source
+   alone reached only about 0.98 V in a scratch run, so the CMFB also needs more gain.
+
+RX front end
+------------
+
+Weak termination trim at slow_cold
+   With one NMOS switch a side to the centre tap, the switches had six times their typical resistance
+   at slow_cold (pads at 0.855 V, gates at 1.71 V), and the best code gave 107 Ω. Each switch now joins
+   a p and an n segment and carries only differential current, with doubled width. Code 7 gives
+   102.5 Ω at slow_cold. The cost is off-state capacitance at the pads, about 220 fF at code 0.
+
+Under-compensated CTLE level shift
+   The series capacitor was sized against the gate alone, but the shunt arm also carries the pair's
+   Miller capacitance and the resistor parasitics, so the response fell 1 to 2 dB at 1 GHz. A 250 fF
+   series capacitor now keeps the shift within 1 dB.
+
+CTLE peaking stopped at 8.7 dB
+   Peaking cannot exceed gm RL over the DC gain, and more degeneration capacitance only moved the zero.
+   The tail was cut to 0.63 mA with an 887 Ω load, and the top boost bit also removes a parallel
+   degeneration arm. Code 7 gives 9.3 dB at typical.
+
+CTLE tail current 14% low
+   The tails run at 0.3 V of Vds while the reference diode sits at 0.79 V, and channel-length
+   modulation at L = 0.5 µm took the difference. The ratio and load were set from simulation.
+
+RX decision
+-----------
+
+Slicer remembered its last decision
+   The StrongARM outputs fed a NAND latch whose input capacitance depends on its state, so the last
+   winner was loaded less and kept winning, with more than 2 mV of hysteresis. Inverters now isolate the
+   latch, and an equalising device shorts the outputs during reset. Resolution at 2 mV went from 500 to
+   361 ps at slow.
+
+Slicer threshold scaled with the input
+   The input pair draws charge on every rising clock edge in proportion to the input, so behind
+   1.5 kΩ the top slicer set to +135 mV switched at 165 mV. Smaller input pairs, neutralising
+   devices to the opposite drains and a clock-driven charge device on each input bring it to 135 mV.
+
+Threshold DAC too slow to simulate
+   A 64-tap string with a one-hot tree per output had 252 MOSFETs, and six of them took 51 s just to
+   set up in ngspice, which builds a model instance for every MOSFET. A two-step string (a coarse string
+   with a fine string switched across the selected segment) keeps the resistor-string transfer with
+   96 MOSFETs. For a while the DAC was an R-2R ladder, which was put back to a string because the
+   specification asks for one.
+
+Demux hold at fast_hot
+   The fastest decision reached the demux within a few picoseconds of the end of the ck2 hold window.
+   Two inverters now delay msb in the thermometer decoder.
+
+Strobe path
+-----------
+
+Delay-line bits interacted
+   Fine loads shared nodes with coarse ones, and a load's delay grows when the stage before it is
+   slowed by another load. Steps ran from 4 to 17 ps at typical. Every bit now has its own nodes,
+   separated by an unloaded stage, and steps are 9.7 to 12.4 ps.
+
+Code weights did not track across corners
+   Bits with 8 LSB a node and bits on single nodes scaled differently from typical, and three major
+   transitions went non-monotonic at slow (down to -35 ps). All coarse bits are now identical groups of
+   4 LSB a node, and the smallest step is 11.9 ps at slow and 7.2 ps at fast.
+
+Duty error from an unpaired switched load
+   An NMOS-switched load on one node pair added 3.8 ps more to one edge than the other. Loads are now
+   transmission-gate switched and placed in pairs of opposite parity, so each edge sees the same load.
+
+Slow complement inverters
+   Minimum inverters drove up to 45 µm of switch gate, so after a code change the old loads stayed on
+   for hundreds of picoseconds. Each inverter is now sized to its load.
+
+Lane
+----
+
+Even-phase bits lost in the demux
+   The first whole lane at typical gave 11 to 17 symbol errors, all in even symbols sampled at ck2
+   falling edges, and each received bit was the AND of the bit sent and the next even bit. The dividers
+   in the strobe path put ck2 about 220 ps after the slicer clock, later than in the decision bench,
+   and the fastest decisions changed d inside the hold window. Two slow inverters at the demux input
+   now hold d back by about 110 ps, which the odd phase affords from its setup. The lane then ran with
+   no error.
+
+Over-equalised slicer input
+   With CTLE boost 6 the outer levels at the slicer input reached ±250 mV, and the top and bottom
+   thresholds would have needed more than the DAC's ±160 mV. Boost 4 gives about ±190 mV and thresholds
+   of ±125 mV.
+
+Lane CPU time (open)
+   A lane run costs 4.6 CPU seconds a bit at typical against about one. A 30 ns sample of the deck ran
+   equally slow with a looser reltol, a looser trtol or Gear integration, and a 10 ps step limit saved
+   only 27% on the lane without its serializer. The cost is in evaluating about 2,900 BSIM4 devices at every step, of which the six string
+   DACs, the 60-stage delay line and the serializer are the largest groups.
