@@ -94,6 +94,9 @@ foreach code 0 1 2 3 4 5 6 7
   let share = gm2 / tail
   echo "code $code"
   echo "gm2_share = $&share"
+  if $code = 7
+    set share_last = "$&share"
+  end
   destroy all
 
 * LEVELS, EDGE AND SKEW
@@ -146,6 +149,12 @@ foreach code 0 1 2 3 4 5 6 7
       if ( t80 > t20 ) & ( t20 > 1n )
         let edge = (t80 - t20) * 1e12
         echo "edge_ps = $&edge"
+        if $code = 0
+          set edge_first = "$&edge"
+        end
+        if $code = 7
+          set edge_last = "$&edge"
+        end
       end
       if ( tmsb > 25n ) & ( tlsb > 9n )
         let skew = ((tmsb - 25n) - (tlsb - 9n)) * 1e12
@@ -155,6 +164,11 @@ foreach code 0 1 2 3 4 5 6 7
   end
   destroy all
 end
+
+* SLEW CODE EFFECT
+let ratio = $edge_last / $edge_first
+echo "edge_ratio = $&ratio"
+echo "gm2_share_top = $share_last"
 
 * CMFB PHASE MARGIN
 * A 40 uA common-mode step enters each pad at 34 ns with the slew code at 7. The damping is read from the

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, with only the
-specification, the locked limits and the plan in hand. Each finding below came with a failing case and
-was recomputed before it was accepted, and the plan was fixed for every one. A second reading of the
-plan added cases S1 to S5. No limit of the specification was eased for any of them.
+The plan was reviewed before any design work, against the specification and the locked limits
+alone. Each finding below came with a failing case and was recomputed before it was accepted, and the
+plan was fixed for every one. A second reading of the plan added cases S1 to S5. No limit of the
+specification was eased for any of them.
 
 A row marked *pending* names a run that does not exist yet. Its key stands in ``signoff/pending``.
 Figures name the run that made them and whether they come from the schematic or the model.
@@ -44,7 +44,7 @@ Findings on the plan
      - high
      - A compensated resistive level shift toward VDD puts the pair's gates near 1.05 V.
      - ``ctle`` block bench figure ``tail_margin_mv`` with the pads forced to 0.825 V: 147 mV at
-       typical, 87 mV at slow_cold (schematic). Lane rows at slow_cold pending.
+       typical, 86 mV at slow_cold (schematic). Lane rows at slow_cold pending.
    * - R4
      - The 1 GHz strobe reaches strobe_rx as a slow sine, so each mV of offset moves the edges apart
        by about 2.8 ps.

@@ -14,7 +14,7 @@ Transient cost of the first ladder
    up to 5 GHz, and the run takes 48 s with KLU.
 
 Wrong AC sweep with KLU
-   With KLU an AC sweep of the long channel from 100 MHz returned |SDD21| up to 1e20 above 12.8 GHz,
+   With KLU an AC sweep of the long channel from 100 MHz returned an SDD21 magnitude up to 1e20 above 12.8 GHz,
    because KLU keeps the pivot order of the first frequency. AC decks that include a channel use the
    default solver. Transient decks use KLU, which is four times faster there.
 
@@ -165,6 +165,6 @@ Over-equalised slicer input
 
 Lane CPU time (open)
    A lane run costs 4.6 CPU seconds a bit at typical against about one. A 30 ns sample of the deck ran
-   equally slow with a looser reltol, a looser trtol or Gear integration, and a 10 ps step limit saved
-   only 27% on the lane without its serializer. The cost is in evaluating about 2,900 BSIM4 devices at every step, of which the six string
+   equally slow with a looser reltol, a looser trtol or Gear integration, a 10 ps step limit saved
+   only 27% on the lane without its serializer, and device bypass saved 12%. The cost is in evaluating about 2,900 BSIM4 devices at every step, of which the six string
    DACs, the 60-stage delay line and the serializer are the largest groups.

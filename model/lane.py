@@ -286,6 +286,8 @@ def main(argv=None):
         raise LaneError(f"ngspice failed with exit code {run.returncode}, see lane.log")
 
     data = rawfile.read_raw(workdir / "lane.raw")
+    if data["time"][-1] < 0.999 * stop:
+        raise LaneError(f"the transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s, see lane.log")
     return measure(data, stim, timing, codes, cpu, args, workdir, corner)
 
 

@@ -55,6 +55,20 @@ drawn or extracted yet, and there is no link model yet. The run is the `signoff 
 The lane ran with fixed codes (slew 0, boost 4, trim 4, delay 2, thresholds 7, 32 and 57 on both
 phases), set by hand until the logic trains them. A run of 136 symbols proves no error rate.
 
+The same lane with the same hand-set codes at the other corners, from one `signoff run` (schematic):
+
+| corner | symbol errors | eye height | eye width | energy |
+|---|---|---|---|---|
+| typical | 0 | 93.5 mV | 0.636 UI | 10.0 pJ/bit |
+| fast | 0 | 63.4 mV | 0.664 UI | 10.8 pJ/bit |
+| slow | 75 | 102.6 mV | 0.435 UI | 9.3 pJ/bit |
+| fast_hot | 64 | 67.3 mV | 0.650 UI | 11.1 pJ/bit |
+| slow_cold | SLOW_COLD_ROW |
+
+Slow and fast_hot fail with codes set for typical, and those corners wait for trained codes. The
+driver bench meets swing and RLM at every corner, and its common mode misses at fast_hot (1.015 V).
+The delay line meets its rows at every corner.
+
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
 
 ![Channel loss](doc/plots/channel_loss.png)
