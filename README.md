@@ -63,9 +63,11 @@ The same lane with the same hand-set codes at the other corners, from one `signo
 | fast | 0 | 63.4 mV | 0.664 UI | 10.8 pJ/bit |
 | slow | 75 | 102.6 mV | 0.435 UI | 9.3 pJ/bit |
 | fast_hot | 64 | 67.3 mV | 0.650 UI | 11.1 pJ/bit |
-| slow_cold | SLOW_COLD_ROW |
+| slow_cold | 29 | 111.5 mV | 0.354 UI | 9.1 pJ/bit |
 
-Slow and fast_hot fail with codes set for typical, and those corners wait for trained codes. The
+Slow, slow_cold and fast_hot fail with codes set for typical, and those corners wait for trained
+codes. The eye rows are met on the schematic at every corner. They ask for the extracted driver,
+which is not drawn yet. The
 driver bench meets swing and RLM at every corner, and its common mode misses at fast_hot (1.015 V).
 The delay line meets its rows at every corner.
 
