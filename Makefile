@@ -30,7 +30,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j 4
 
 clean:
 	rm -rf build

@@ -154,3 +154,18 @@ Cases from the second reading
      - Seven zeros in a row in a plane under test count as an error, since PRBS7 never has them.
        A stuck-at-zero lane joins the logic bench.
      - *Pending*: logic not built. The rule is in the logic's description.
+
+Changes to the plan made while building
+---------------------------------------
+
+These changes were made to close the first lane. They have not been through a review of their own
+yet, which is listed in ``signoff/pending``.
+
+- delay_line has a complementary output (``outb``) from a phase splitter at its end, so the odd-phase
+  slicers and the RX dividers get clkb without a gate in a level.
+- thr_dac is a two-step resistor string: a coarse string shared by both outputs, with a fine string
+  for each output switched across the selected segment. A one-hot 64-tap tree per output took too
+  long to set up in the lane.
+- An unbiased predriver unit loads the LSB serializer output like the MSB one.
+- demux4 delays its input by about 110 ps for hold at the ck2 falling edge.
+- Gm2's gates are lifted by a current-source level shift at unity gain instead of a resistive divider.

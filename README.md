@@ -55,7 +55,9 @@ drawn or extracted yet, and there is no link model yet. The run is the `signoff 
 The lane ran with fixed codes (slew 0, boost 4, trim 4, delay 2, thresholds 7, 32 and 57 on both
 phases), set by hand until the logic trains them. A run of 136 symbols proves no error rate.
 
-The same lane with the same hand-set codes at the other corners, from one `signoff run` (schematic):
+The same lane with the same hand-set codes at the other corners (schematic). The rows come from one
+`signoff run`, except slow_cold, which comes from `signoff sim`, because that corner of the full run was
+stopped by the out-of-memory killer while two more ngspice runs shared the machine.
 
 | corner | symbol errors | eye height | eye width | energy |
 |---|---|---|---|---|
@@ -67,9 +69,11 @@ The same lane with the same hand-set codes at the other corners, from one `signo
 
 Slow, slow_cold and fast_hot fail with codes set for typical, and those corners wait for trained
 codes. The eye rows are met on the schematic at every corner. They ask for the extracted driver,
-which is not drawn yet. The
-driver bench meets swing and RLM at every corner, and its common mode misses at fast_hot (1.015 V).
-The delay line meets its rows at every corner.
+which is not drawn yet. The driver bench meets swing and RLM at every corner, and its common mode
+misses at fast_hot (1.015 V). The delay line meets its rows at every corner.
+
+The plots are generated files. `channel/plot_loss.py` writes the channel loss, and `make eye` writes
+the eye from the typical lane run's raw file through `model/lane.py --raw`.
 
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
 
