@@ -93,8 +93,9 @@ Findings on the plan
      - Each lane bench repeats the characterisation, so the CPU budget left out ten runs.
      - medium
      - A lean characterisation and a CPU figure printed by every command bench.
-     - ``lane_long`` prints ``cpu_s`` and ``cpu_s_per_bit``. At typical one run takes 1,465 s, 4.6 s a bit, against about one. The miss is listed in
-       ``signoff/pending``.
+     - ``lane_long`` prints ``cpu_s`` and ``cpu_s_per_bit``. At typical one run took 886 CPU s in CI (2.8 s a bit) and 1,465 s beside other
+       simulations (4.6 s a bit), against about one. The miss is listed in ``signoff/pending``. A whole
+       CI run took 32 minutes on 8 cores.
    * - R11
      - The CMFB was to be checked on about 1 pF, while the lines add about 15 pF (short) and
        36 pF (long) of common-mode load.

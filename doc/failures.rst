@@ -164,7 +164,8 @@ Over-equalised slicer input
    of ±125 mV.
 
 Lane CPU time (open)
-   A lane run costs 4.6 CPU seconds a bit at typical against about one. A 30 ns sample of the deck ran
+   A lane run costs 2.8 CPU seconds a bit at typical in CI (4.6 s beside other simulations) against
+   about one. A 30 ns sample of the deck ran
    equally slow with a looser reltol, a looser trtol or Gear integration, a 10 ps step limit saved
    only 27% on the lane without its serializer, and device bypass saved 12%. The cost is in evaluating about 2,900 BSIM4 devices at every step, of which the six string
    DACs, the 60-stage delay line and the serializer are the largest groups.

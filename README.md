@@ -41,7 +41,7 @@ drawn or extracted yet, and there is no link model yet. The run is the `signoff 
 | eye height at the slicer input | 93.5 mV worst (bottom 93.5, middle 95.5, top 98.2) | `lane_long` |
 | eye width at the slicer input | 0.636 UI worst (bottom 0.636, middle 0.680, top 0.643) | `lane_long` |
 | energy, lane and strobe path | 10.0 pJ/bit (TX data 4.1, TX strobe 3.1, RX data 1.05, RX strobe 1.8) | `lane_long` |
-| CPU of one lane run | 1,465 s, 4.6 s a bit | `lane_long` |
+| CPU of one lane run | 886 s, 2.8 s a bit (1,465 s beside other runs) | `lane_long` in CI |
 | outer swing into 100 Ω, 8 slew codes, 3 loads | 393 to 404 mVppd | `driver` |
 | output common mode | 0.918 to 0.924 V | `driver` |
 | level mismatch ratio | 0.955 or more | `driver` |
@@ -92,7 +92,8 @@ make test      # the project's tests
 ```
 
 `make lane CORNER=slow` runs another corner, and `make signoff` runs the whole sign-off as CI does
-(`.ci/run`).
+(`.ci/run`). A whole CI run took 32 minutes of wall time on 8 cores, with four sign-off runs at a
+time, because a lane run holds about 4.2 GB.
 
 ## Repository
 
