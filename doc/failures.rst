@@ -163,6 +163,11 @@ Over-equalised slicer input
    thresholds would have needed more than the DAC's ±160 mV. Boost 4 gives about ±190 mV and thresholds
    of ±125 mV.
 
+Energy counted over held levels
+   The first energy window ran to the end of the transient, past the last word launched, so up to
+   three words of held levels were divided as if they carried bits. It moved the figure by up to 5% at
+   the corners. The window now ends with the last word launched.
+
 Lane CPU time (open)
    A lane run costs 2.8 CPU seconds a bit at typical in CI (4.6 s beside other simulations) against
    about one. A 30 ns sample of the deck ran

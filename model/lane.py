@@ -307,8 +307,9 @@ def measure(data, stim, timing, codes, cpu, args, workdir, corner):
     for path in filter(None, (args.plot, workdir / "eye.png")):
         eye.plot_eyes(path, time, slicer, UI, timing.first_launch, eyes, title)
 
+    # The energy window ends with the last word launched, so held levels count no bits.
     start = timing.first_launch + 4 * WORD
-    stop = time[-1] - WORD
+    stop = timing.first_launch + len(sent) * UI
     joules = {}
     for supply, node in SUPPLIES.items():
         voltage = f"v({node})" if f"v({node})" in data else float(os.environ.get("SIGNOFF_VDD", "1.8"))

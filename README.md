@@ -57,14 +57,16 @@ phases), set by hand until the logic trains them. A run of 136 symbols proves no
 
 The same lane with the same hand-set codes at the other corners (schematic). The rows come from one
 `signoff run`, except slow_cold, which comes from `signoff sim`, because that corner of the full run was
-stopped by the out-of-memory killer while two more ngspice runs shared the machine.
+stopped by the out-of-memory killer while two more ngspice runs shared the machine. The energy column
+was measured again from those runs' raw files (`model/lane.py --raw`) after the energy window was cut
+to end with the last word launched.
 
 | corner | symbol errors | eye height | eye width | energy |
 |---|---|---|---|---|
 | typical | 0 | 93.5 mV | 0.636 UI | 10.0 pJ/bit |
-| fast | 0 | 63.4 mV | 0.664 UI | 10.8 pJ/bit |
-| slow | 75 | 102.6 mV | 0.435 UI | 9.3 pJ/bit |
-| fast_hot | 64 | 67.3 mV | 0.650 UI | 11.1 pJ/bit |
+| fast | 0 | 63.4 mV | 0.664 UI | 10.3 pJ/bit |
+| slow | 75 | 102.6 mV | 0.435 UI | 9.8 pJ/bit |
+| fast_hot | 64 | 67.3 mV | 0.650 UI | 10.6 pJ/bit |
 | slow_cold | 29 | 111.5 mV | 0.354 UI | 9.1 pJ/bit |
 
 Slow, slow_cold and fast_hot fail with codes set for typical, and those corners wait for trained
