@@ -20,7 +20,7 @@ xt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=19
 xccp a2p gp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against about 6 fF of gate
 xccn a2n gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as ccp
 xrfp gp bp vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm, high-pass corner well below 1 GHz, settles in a few ns
-xrfn gn bn vss sky130_fd_pr__res_high_po w=0.35 l=43 $ as rfp
+xrfn gn bn vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ as rfp
 
 * SELF-BIASED INVERTERS
 xi1np bp gp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain near 10 at its trip point

@@ -33,14 +33,21 @@ def find_latency(time, v_diff, symbols, ui, t_first, n_skip=16, latency_range=No
 
 
 def pam4_eyes(time, v_diff, symbols, ui, t_first, n_skip=16, latency=None, latency_range=None,
-              steps_per_ui=64):
+              steps_per_ui=64, thresholds=None):
     """Heights and widths of the three PAM4 eyes of v_diff, using the sent symbols.
 
     Symbol k is sampled at t_first + latency + (k + 0.5 + phase) * ui. Phases
     cover one UI either side of the symbol centre, so an eye that sits near the
     edge of a UI is still measured whole. Heights are in mV, phases and widths
     in UI. A closed eye has a negative height and zero width.
+
+    The height is the vertical opening at the phase where it is largest. The
+    width is read as a slicer sees it, at one fixed threshold: thresholds gives
+    the bottom, middle and top slicers' levels in volts, and without it each eye
+    is cut at its vertical centre at the phase of its height.
     """
+    if thresholds is not None and len(thresholds) != len(EYES):
+        raise ValueError(f"thresholds must give {len(EYES)} levels, got {len(thresholds)}")
     time = np.asarray(time, dtype=float)
     v_diff = np.asarray(v_diff, dtype=float)
     symbols = np.asarray(symbols, dtype=int)
@@ -55,18 +62,28 @@ def pam4_eyes(time, v_diff, symbols, ui, t_first, n_skip=16, latency=None, laten
     sent = symbols[index]
 
     eyes = {}
-    for name, below, above in EYES:
+    for number, (name, below, above) in enumerate(EYES):
         if not np.any(sent >= above) or not np.any(sent <= below):
             raise ValueError(f"no {below}/{above} symbols in the window for the {name} eye")
         top = samples[sent >= above].min(axis=0)
         bottom = samples[sent <= below].max(axis=0)
         opening = top - bottom
         best = int(np.argmax(opening))
-        left, right = _open_span(opening, best)
+
+        # width at one threshold
+        if thresholds is None:
+            threshold = 0.5 * (top[best] + bottom[best])
+        else:
+            threshold = float(thresholds[number])
+        clearance = np.minimum(top - threshold, threshold - bottom)
+        centre = int(np.argmax(clearance))
+        left, right = _open_span(clearance, centre)
+
         eyes[name] = {
             "height_mv": float(1e3 * opening[best]),
             "width_ui": float((right - left) / steps_per_ui),
             "phase_ui": float(phases[best]),
+            "threshold_v": float(threshold),
             "left_ui": float(phases[0] + left / steps_per_ui),
             "right_ui": float(phases[0] + right / steps_per_ui),
             "top_v": float(top[best]),
@@ -112,12 +129,12 @@ def plot_eyes(path, time, v_diff, ui, t_first, result, title=None):
     for name, eye in result["eyes"].items():
         if eye["height_mv"] <= 0:
             continue
-        middle = 500 * (eye["top_v"] + eye["bottom_v"])
+        level = 1e3 * eye["threshold_v"]
         axes.plot([eye["phase_ui"]] * 2, [1e3 * eye["bottom_v"], 1e3 * eye["top_v"]],
                   color="tab:red", lw=1.5)
-        axes.plot([eye["left_ui"], eye["right_ui"]], [middle, middle], color="tab:red", lw=1.5)
+        axes.plot([eye["left_ui"], eye["right_ui"]], [level, level], color="tab:red", lw=1.5)
         axes.annotate(f"{name} {eye['height_mv']:.1f} mV {eye['width_ui']:.2f} UI",
-                      (eye["right_ui"], middle), fontsize=7, xytext=(3, 2),
+                      (eye["right_ui"], level), fontsize=7, xytext=(3, 2),
                       textcoords="offset points")
 
     axes.set_xlim(-1, 1)

@@ -195,6 +195,7 @@ def write_deck(path, header, netlist, channel, stim, timing, codes, vdd, stop):
         "set num_threads=1",
         "set filetype=binary",
         "option klu",
+        "save " + " ".join(SAVED),
         f"tran 1p {stop:.4e} 0 5p",
         "write lane.raw " + " ".join(SAVED),
         "quit",

@@ -60,13 +60,18 @@ def test_equal_eyes_height_and_width():
     time, wave, symbols = pam4_wave(EQUAL, delay=1.3e-9, rise=0.6 * UI)
     result = pam4_eyes(time, wave, symbols, UI, T_FIRST)
 
-    # every eye is 133.3 mV high, and open once an edge is 3/4 through (0.8 UI)
+    # every eye is 133.3 mV high; at its centre the middle eye opens once an edge from -3 is
+    # 3/4 through (0.8 UI), and the outer eyes once an edge from the far level is 5/6 through
     assert open_width(0.6 * UI, 0.75) == pytest.approx(0.8)
+    outer = open_width(0.6 * UI, 5 / 6)
     for eye in result["eyes"].values():
         assert eye["height_mv"] == pytest.approx(133.33, rel=0.01)
-        assert eye["width_ui"] == pytest.approx(0.8, rel=0.02)
+    assert result["eyes"]["middle"]["width_ui"] == pytest.approx(0.8, rel=0.02)
+    assert result["eyes"]["top"]["width_ui"] == pytest.approx(outer, rel=0.02)
+    assert result["eyes"]["bottom"]["width_ui"] == pytest.approx(outer, rel=0.02)
+    assert result["eyes"]["top"]["threshold_v"] == pytest.approx(0.1333, abs=0.002)
     assert result["height_mv"] == pytest.approx(133.33, rel=0.01)
-    assert result["width_ui"] == pytest.approx(0.8, rel=0.02)
+    assert result["width_ui"] == pytest.approx(outer, rel=0.02)
     assert result["symbols"] > 150
 
 
@@ -87,12 +92,12 @@ def test_unequal_eyes_pick_the_worst(levels, worst):
     time, wave, symbols = pam4_wave(levels, delay=1.3e-9, rise=0.6 * UI)
     result = pam4_eyes(time, wave, symbols, UI, T_FIRST)
 
-    # the squeezed eye is 66.7 mV high, and opens once an edge from the far
-    # level is 5/6 through (levels -3, -1, +1, +2 in units of 66.7 mV)
+    # the squeezed eye is 66.7 mV high, and at its centre it opens once an edge from the far
+    # level is 9/10 through (levels -3, -1, +1, +2 in units of 66.7 mV)
     assert result["worst_height_eye"] == worst
     assert result["worst_width_eye"] == worst
     assert result["height_mv"] == pytest.approx(66.67, rel=0.01)
-    assert result["width_ui"] == pytest.approx(open_width(0.6 * UI, 5 / 6), rel=0.02)
+    assert result["width_ui"] == pytest.approx(open_width(0.6 * UI, 0.9), rel=0.02)
     assert result["eyes"]["middle"]["height_mv"] == pytest.approx(133.33, rel=0.01)
 
 
@@ -101,11 +106,12 @@ def test_latency_search():
     time, wave, symbols = pam4_wave(EQUAL, delay=delay, rise=UI)
     assert find_latency(time, wave, symbols, UI, T_FIRST) == pytest.approx(delay, abs=0.01 * UI)
 
-    # full-UI edges leave a 2/3 UI eye centred on the symbol
+    # full-UI edges leave eyes centred on the symbol, 2/3 UI wide in the middle
     result = pam4_eyes(time, wave, symbols, UI, T_FIRST)
-    for eye in result["eyes"].values():
+    for name, eye in result["eyes"].items():
         assert eye["phase_ui"] == pytest.approx(0, abs=0.02)
-        assert eye["width_ui"] == pytest.approx(2 / 3, rel=0.02)
+        fraction = 0.75 if name == "middle" else 5 / 6
+        assert eye["width_ui"] == pytest.approx(open_width(UI, fraction), rel=0.02)
 
 
 def test_eye_near_the_edge_of_a_ui_is_not_split(tmp_path):
@@ -114,13 +120,57 @@ def test_eye_near_the_edge_of_a_ui_is_not_split(tmp_path):
 
     # a latency 0.45 UI early puts the eye centre 0.45 UI late, so it crosses the UI edge
     result = pam4_eyes(time, wave, symbols, UI, T_FIRST, latency=delay - 0.45 * UI)
-    for eye in result["eyes"].values():
-        assert eye["width_ui"] == pytest.approx(0.8, rel=0.02)
+    for name, eye in result["eyes"].items():
+        fraction = 0.75 if name == "middle" else 5 / 6
+        assert eye["width_ui"] == pytest.approx(open_width(0.6 * UI, fraction), rel=0.02)
         assert (eye["left_ui"] + eye["right_ui"]) / 2 == pytest.approx(0.45, abs=0.02)
         assert eye["height_mv"] == pytest.approx(133.33, rel=0.01)
 
     plot_eyes(tmp_path / "eye.png", time, wave, UI, T_FIRST, result)
     assert (tmp_path / "eye.png").stat().st_size > 1000
+
+
+def tilted_wave(slope):
+    """Ideal PAM4 symbols of 0.2/0.0667 V levels, each with a ramp of slope V/UI across it."""
+    msb, lsb = pam4_prbs7(SYMBOLS)
+    symbols = bits_to_levels(msb, lsb)
+    time = np.arange(0, SYMBOLS * UI, UI / 100)
+    position = time / UI
+    index = np.minimum(position.astype(int), SYMBOLS - 1)
+    wave = np.array([EQUAL[symbol] for symbol in symbols])[index]
+    wave = wave + slope * (position - index - 0.5)
+    return time, wave, symbols
+
+
+def test_tilted_eye_is_read_at_one_threshold():
+    # Every trace of the middle eye runs 133 mV apart across the whole UI, so a threshold that
+    # follows the phase would see it open for 1 UI. A slicer at 0 V sees it open only while
+    # 66.7 mV + 0.2 V/UI x phase stays on the right side of 0, which is 2/3 UI.
+    time, wave, symbols = tilted_wave(slope=0.2)
+    result = pam4_eyes(time, wave, symbols, UI, 0.0, latency=0.0,
+                       thresholds=(-0.1333, 0.0, 0.1333))
+    middle = result["eyes"]["middle"]
+    assert middle["height_mv"] == pytest.approx(133.33, rel=0.01)
+    assert middle["width_ui"] == pytest.approx(2 / 3, abs=0.02)
+    assert (middle["left_ui"] + middle["right_ui"]) / 2 == pytest.approx(0, abs=0.02)
+
+    # a slicer 20 mV high loses the span on the left: -1/3 + 0.1 UI to +1/3 + 0.1 UI
+    shifted = pam4_eyes(time, wave, symbols, UI, 0.0, latency=0.0,
+                        thresholds=(-0.1333, 0.02, 0.1333))
+    assert shifted["eyes"]["middle"]["width_ui"] == pytest.approx(2 / 3, abs=0.02)
+    assert shifted["eyes"]["middle"]["left_ui"] == pytest.approx(-1 / 3 + 0.1, abs=0.02)
+
+    # the opposite tilt moves the span the other way
+    time, wave, symbols = tilted_wave(slope=-0.2)
+    flipped = pam4_eyes(time, wave, symbols, UI, 0.0, latency=0.0,
+                        thresholds=(-0.1333, 0.02, 0.1333))
+    assert flipped["eyes"]["middle"]["left_ui"] == pytest.approx(-1 / 3 - 0.1, abs=0.02)
+
+
+def test_threshold_count_is_checked():
+    time, wave, symbols = tilted_wave(slope=0.2)
+    with pytest.raises(ValueError):
+        pam4_eyes(time, wave, symbols, UI, 0.0, latency=0.0, thresholds=(0.0, 0.1))
 
 
 # PRBS AND ALIGNMENT
