@@ -1,43 +1,430 @@
 Logic
 =====
 
-The logic is not built yet. This note holds the rules that it must follow, so that they are in place
-before the RTL is written. The byte is eight data lanes and one strobe, on a 32-bit word at 125 MHz.
+The byte logic serves eight data lanes and one forwarded strobe. It runs at 125 MHz on a 32-bit
+word, one word of 16 PAM4 symbols a lane in each core clock, and is written in synthesisable
+SystemVerilog (``rtl/``). The top level is ``savrel_byte``.
 
-Training order
---------------
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
 
-Training runs these steps in order, each with its own time-out. A step that finds no window stops at
-its time-out, leaves the register defaults and sets a status bit.
+   * - Module
+     - Function
+   * - ``prbs_gen``
+     - PRBS7 on each bit plane, the training patterns, the user word and the marker, one a lane
+   * - ``tx_gear``
+     - 32 bits at 125 MHz to 16 bits at 250 MHz for the serializer, for the byte
+   * - ``rx_gear``
+     - demux words at 250 MHz to core words through a Gray-pointer FIFO, then odd/even pairing,
+       symbol slip and word delay, for the byte
+   * - ``prbs_chk``
+     - self-synchronising PRBS7 checker with errors charged to each slicer, one a lane
+   * - ``regs``
+     - register block
+   * - ``train_seq``
+     - training sequencer
+   * - ``reset_sync``
+     - reset synchroniser, one for each clock
+   * - ``savrel_pkg``
+     - pattern codes, seeds and the marker word
 
-1. Termination calibration searches the trim against the zq pin.
-2. Strobe coarse search on the outer pattern with the middle slicers. Only windows closed on both
-   sides count.
-3. Threshold start on the restricted patterns: middle on inner, top on upper, bottom on lower.
-4. Slew pick: from the channel's lowest allowed code up, a fine strobe search on full PAM4 PRBS,
-   keeping the widest window.
-5. Threshold refine on full PRBS, each slicer scored on the symbols on either side of it.
-6. Strobe fine search on full PRBS, then word alignment.
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - 125 MHz core clock
+   * - ``rst_n``
+     - in
+     - 1
+     - reset, asserted low, asynchronous assert and synchronised release in each clock domain
+   * - ``clk_tx``
+     - in
+     - 1
+     - 250 MHz TX gear clock, rising edges aligned with those of ``clk``
+   * - ``clk_rx``
+     - in
+     - 1
+     - 250 MHz RX word clock from the demux, any phase to ``clk``
+   * - ``tx_data``
+     - out
+     - 16 a lane
+     - lane l: bit 16l+k is dm k (MSB of slot k), bit 16l+8+k is dl k, slot 0 sent first
+   * - ``rx_data``
+     - in
+     - 16 a lane
+     - lane l: bit 16l+n is demux pin q n
+   * - ``slew_code``, ``boost_code``
+     - out
+     - 3, 3
+     - codes of the selected channel
+   * - ``trim_code``
+     - out
+     - 3
+     - rx_term trim
+   * - ``delay_code``
+     - out
+     - 7
+     - strobe delay, shared by the byte
+   * - ``thr_code``
+     - out
+     - 36 a lane
+     - lane l, slicer s: bits (6l+s)*6 to (6l+s)*6+5
+   * - ``zq_hi``
+     - in
+     - 1
+     - zq comparator, high while the termination is above the precision resistor
+   * - ``reg_addr``, ``reg_write``, ``reg_wdata``
+     - in
+     - 8, 1, 32
+     - register write on the rising edge of ``clk``
+   * - ``reg_rdata``
+     - out
+     - 32
+     - addressed register, one cycle after the address
+   * - ``train_busy``, ``train_done``
+     - out
+     - 1, 1
+     - training running, last training finished
+
+Slicers 0, 1 and 2 are the bottom, middle and top slicers of the even phase (``clk`` rising) and
+slicers 3, 4 and 5 those of the odd phase. While training runs, the sequencer drives every code and
+the TX pattern. Otherwise they come from the registers.
+
+Transmit path
+-------------
+
+Each ``prbs_gen`` makes one word a core clock. Bit k of the word is the MSB of symbol k and bit 16+k
+its LSB, and symbol 0 is sent first. The two planes are PRBS7 (x^7 + x^6 + 1) from seeds 0x7F (MSB)
+and 0x0E (LSB), the same on every lane, so the LSB plane is the MSB plane 64 bits on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - Code
+     - Pattern
+     - Word
+   * - 0, 7
+     - PRBS
+     - full PAM4 PRBS, both planes
+   * - 1
+     - outer
+     - MSB PRBS, LSB equal to the MSB (±3)
+   * - 2
+     - inner
+     - MSB PRBS, LSB the inverse of the MSB (±1)
+   * - 3
+     - upper
+     - MSB 1, LSB PRBS (+1, +3)
+   * - 4
+     - lower
+     - MSB 0, LSB PRBS (-3, -1)
+   * - 5
+     - user
+     - USER_WORD on every word
+   * - 6
+     - marker
+     - the marker word 0x5A33F0CA on every eighth word, full PRBS between
+
+``tx_gear`` sends bits 0 to 7 of each plane in the first 250 MHz word and bits 8 to 15 in the
+second. It takes the phase of ``clk`` on the falling edge of ``clk_tx`` and loads the core word on
+the ``clk_tx`` rising edge halfway through the ``clk`` cycle, so no flop samples a signal of the
+other domain on an edge that both clocks share.
+
+Receive path
+------------
+
+``rx_gear`` pairs two demux words into 32 bits in the ``clk_rx`` domain and writes them into an
+eight-word FIFO with Gray-coded pointers. The read side starts when three words are in, which leaves
+room for the strobe phase to move either way. Every control of the alignment acts on the core side,
+so no control crosses into ``clk_rx``.
+
+On the core side the even and odd symbols of the last three words are kept. The pairing setting
+delays the even or the odd symbols by one demux word, because the odd demux can lag or lead the
+even one by a word. The two phases are then interleaved into a symbol stream, the symbol slip
+(0 to 15) picks the 16 symbols of the aligned word, and the word delay (0 to 3 core words) lines the
+lanes up with each other.
+
+PRBS checker
+------------
+
+PRBS7 decimated by two is the same m-sequence, so each phase of each plane satisfies the PRBS7
+recurrence on its own. ``prbs_chk`` checks the four streams of a lane (even MSB on q0 to q3, even
+LSB on q4 to q7, odd MSB on q8 to q11, odd LSB on q12 to q15) straight from the FIFO, whatever the
+word alignment and the pairing. The strobe and threshold searches can therefore run before word
+alignment, and the checker needs no seed.
+
+A wrong bit breaks the recurrence at its own place and six and seven bits later. A bit is counted
+as wrong only where all three checks fail, one word later, so that an error is charged once and to
+the slicer that made it:
+
+* errors in the MSB plane go to the middle slicer of their phase,
+* errors in the LSB plane go to the top slicer where the received MSB is 1 and to the bottom
+  slicer where it is 0.
+
+A lane stuck at -3, or a threshold set above +3 during threshold training, makes a bit plane all
+zeros, and all zeros satisfy the recurrence. The checker therefore counts an error for every bit
+that ends seven zeros in a row in a plane under test, which PRBS7 never sends. The planes under test
+follow the pattern: both for PRBS, the MSB for outer and inner, the LSB for upper and lower.
+
+Besides the error count, each slicer has a signed balance of false ones minus false zeros. A
+slicer whose errors are mostly false ones sits too low, and one with mostly false zeros too high.
+The threshold searches use this sign.
+
+Training
+--------
+
+Training starts with the start bit of CONTROL. It runs seven steps in order, because each step
+needs the codes of the steps before it. Every code or pattern change is followed by the settle wait
+(SETTLE, 20 word clocks by default, which covers the 100 ns of the threshold DACs and the latency of
+the receive path) before the counters are cleared, and errors are then counted over DWELL valid
+words (16 by default). The strobe delay code is shared by the byte, so a delay passes only when
+every lane of LANE_ENABLE passes. Thresholds are searched for each lane and slicer on its own.
+
+1. Termination calibration steps the trim from 0 to 7 and stops at the first change of ``zq_hi``.
+   It keeps the code on the side where the termination is not above the precision resistor.
+2. Strobe coarse search on the outer pattern with the middle slicers, whose ±3 eye is open
+   whatever their offset. The delay is stepped by 8 codes over the range. Only windows closed on
+   both sides count, and the centre of the widest is kept. Its failing codes bound the later
+   strobe searches.
+3. Threshold start on the restricted patterns: middle on inner, top on upper, bottom on lower, one
+   pass each. Each slicer finds its lower edge (the first code that is not too low) and its upper
+   edge (the first code that is too high) by two binary searches over the 64 codes, and takes the
+   middle of the window. These patterns carry an ISI bias, so they only give a start.
+4. Slew pick on full PAM4 PRBS, from the channel's lowest allowed code up to 7. At each code the
+   edges of the strobe window are found by binary search between the coarse centre and the coarse
+   failing codes, and the widest window is kept (the lowest code on a tie). The window is judged on
+   the middle slicers alone, because the top and bottom slicers still carry the start bias.
+5. Threshold refine on full PRBS, one pass each for the middle, top and bottom slicers, each slicer
+   scored only on its own symbols by the checker's charging.
+6. Strobe fine search on full PRBS with every slicer scored, around the centre from step 4.
+7. Word alignment on the marker pattern. For each pairing in turn, every lane looks for the marker
+   at all 16 slips at once over nine words. Each lane keeps the first slip and pairing that show
+   it and the word at which it arrived, and the word delays are then set so that every lane sees
+   the marker in the same core clock.
+
+A step that finds nothing starts again, until its time-out ends it. A step that times out commits
+nothing, so its codes stay at the register values, and it sets its bit in STATUS. Training then goes
+on with the next step and always ends. A slicer whose window is empty keeps the code it had before
+the pass, and its lane is flagged in FALLBACK. Lanes left out of LANE_ENABLE are neither scored nor
+written.
+
+The budget below is for the default SETTLE and DWELL, where one search point costs 40 word clocks,
+and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took in the last training.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 18 18
+
+   * - Step
+     - Points
+     - Word clocks
+     - Time-out
+   * - 1 termination
+     - up to 8 codes, settle only
+     - 184
+     - 512
+   * - 2 strobe coarse
+     - 16
+     - 642
+     - 1,024
+   * - 3 threshold start
+     - 3 passes of 12
+     - 1,444
+     - 2,048
+   * - 4 slew pick
+     - 8 codes of 9 to 13
+     - 2,900 to 4,200
+     - 5,120
+   * - 5 threshold refine
+     - 3 passes of 12
+     - 1,444
+     - 2,048
+   * - 6 strobe fine
+     - 9 to 13
+     - 364 to 520
+     - 1,024
+   * - 7 word alignment
+     - 3 pairings of 9 words
+     - 95
+     - 512
+   * - total
+     -
+     - 7,100 to 8,500
+     - 12,288
+
+The time-outs add up to 12,288 word clocks, so even a training in which every step times out ends
+well within the 20,000 allowed. Retraining from stored codes is not built yet.
 
 Word alignment
 --------------
 
 The PRBS checker is self-synchronising, so it scores every symbol-slip position as error-free and
 cannot find where a word starts. Alignment therefore uses a marker word that is sent in the same
-word on every lane. Each lane's symbol slip and FIFO delay are set from the marker, and the bench then
-checks fixed user words across the byte from every start phase of the RX dividers.
-
-PRBS checker
-------------
-
-A lane stuck at -3, or a threshold set above +3 during threshold training, makes a bit plane all
-zeros, and all zeros satisfy the PRBS7 recurrence. The checker therefore counts an error whenever
-seven consecutive bits of a plane under test are zero, which PRBS7 never sends. The logic bench
-includes a lane stuck at zero.
+word on every lane. The marker matches at one slip and one pairing only, over the whole marker
+pattern. Each lane's symbol slip, pairing and word delay are set from the marker, and the bench then
+checks fixed user words across the byte from every start phase of the RX dividers. With the user
+pattern every word that differs from USER_WORD counts in WORD_ERRORS. With the marker pattern a word
+counts there when its marker flag differs from lane 0.
 
 Strobe search
 -------------
 
 The delay line covers at least 1,020 ps at the fast corner, two UI plus two steps, so a window
 closed on both sides always lies within range. The logic bench sweeps the initial strobe phase over a
-full UI.
+full UI and puts the window near each end of the delay range.
+
+Register map
+------------
+
+Registers are 32 bits wide at word addresses on ``reg_addr``. A write takes effect on the rising edge
+of ``clk`` with ``reg_write`` asserted, and ``reg_rdata`` shows the addressed register one cycle after
+the address is applied. Unlisted addresses and unlisted bits read 0. The counters count while
+training is idle and are cleared by CONTROL bit 8 and at each search point of the training.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 12 52
+
+   * - Address
+     - Register
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - rw
+     - 0
+     - [0] start training (write 1, reads 0), [1] channel (0 long, 1 short), [6:4] TX pattern while
+       idle, [8] clear the counters (write 1, reads 0), [9] capture every lane's word into RX_WORD
+       (write 1, reads 0)
+   * - 0x01
+     - STATUS
+     - ro
+     - 0
+     - [0] busy, [1] done, [2] to [8] time-out of steps 1 to 7, [14:12] step running (1 to 7)
+   * - 0x02
+     - FALLBACK
+     - ro
+     - 0
+     - [7:0] lanes with a slicer left at its previous threshold, [15:8] lanes without a marker
+   * - 0x03
+     - TRAIN_CLOCKS
+     - ro
+     - 0
+     - word clocks from start to done of the last training
+   * - 0x04
+     - CHANNEL_LONG
+     - rw
+     - 0x400
+     - [2:0] slew code (trained), [6:4] lowest allowed slew code, [10:8] CTLE boost
+   * - 0x05
+     - CHANNEL_SHORT
+     - rw
+     - 0x400
+     - as CHANNEL_LONG
+   * - 0x06
+     - TRIM
+     - rw
+     - 4
+     - [2:0] termination trim (trained)
+   * - 0x07
+     - DELAY
+     - rw
+     - 64
+     - [6:0] strobe delay code (trained)
+   * - 0x08
+     - SETTLE
+     - rw
+     - 20
+     - [15:0] word clocks waited after every code or pattern change
+   * - 0x09
+     - DWELL
+     - rw
+     - 16
+     - [15:0] valid words counted at every search point
+   * - 0x0A
+     - USER_WORD
+     - rw
+     - 0
+     - word sent on every lane by the user pattern, symbol k in bits k (MSB) and 16+k (LSB)
+   * - 0x0B
+     - WORDS
+     - ro
+     - 0
+     - words checked since the counters were cleared
+   * - 0x0C
+     - LANE_ENABLE
+     - rw
+     - 0xFF
+     - [7:0] lanes that take part in training
+   * - 0x10 to 0x16
+     - TIMEOUT1 to TIMEOUT7
+     - rw
+     - 512, 1024, 2048, 5120, 2048, 1024, 512
+     - [15:0] time-out of steps 1 to 7 in word clocks
+   * - 0x18 to 0x1E
+     - STEP_CLOCKS1 to 7
+     - ro
+     - 0
+     - [15:0] word clocks spent in steps 1 to 7 of the last training
+   * - 0x20 + 2l + p
+     - THRESHOLD
+     - rw
+     - 0x392007
+     - lane l, phase p (0 even, 1 odd): [5:0] bottom, [13:8] middle, [21:16] top (trained)
+   * - 0x30 + l
+     - ALIGN
+     - rw
+     - 0
+     - lane l: [3:0] symbol slip, [5:4] pairing (0 same word, 1 odd lags, 2 odd leads), [9:8]
+       word delay (trained)
+   * - 0x38 + l
+     - RX_WORD
+     - ro
+     - 0
+     - lane l: aligned word at the last capture
+   * - 0x40 + 8l + s
+     - ERRORS
+     - ro
+     - 0
+     - lane l, slicer s (0 to 5): checker errors charged to that slicer, 16 bits, saturating
+   * - 0x46 + 8l
+     - WORD_ERRORS
+     - ro
+     - 0
+     - lane l: words unlike USER_WORD (user pattern) or marker flags unlike lane 0 (marker
+       pattern), 16 bits, saturating
+
+Checks
+------
+
+* ``make reset-test`` runs ``tb/reset_tb.sv`` in Icarus. It holds reset, runs a training with short
+  time-outs, random register traffic and a second reset with random demux data and ``zq_hi``, and
+  checks every output for x or z on every ``clk`` and ``clk_tx`` falling edge from the first
+  assertion of reset. Its last line is ``N passed, N failed``, and it exits non-zero through
+  ``$fatal`` on any failure.
+* ``make synth`` synthesises ``savrel_byte`` with Yosys (``read_slang``) into ``build/synth/`` and
+  fails on any latch or on an error of ``check``. Eight lanes give about 51,000 generic cells and
+  9,000 flops in about 160 s and 2.6 GB.
+* The logic bench (``tb/``) closes the training loops around the link model.
+
+Icarus 13 needs a few workarounds, which the RTL follows:
+
+* per-word logic sits in clocked blocks with blocking temporaries, because Icarus re-evaluates
+  functions in continuous assignments at every input change and ran the byte several times slower,
+* ``$countones`` on an indexed part-select and ``inside`` are avoided, because Icarus 13 counts the
+  former wrongly and does not support the latter,
+* a port connection is never an expression on a package constant, because Icarus 13 left one such
+  port at 0.

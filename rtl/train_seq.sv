@@ -1,0 +1,635 @@
+// Training sequencer of the byte: termination, strobe phase, thresholds, slew code and word alignment.
+module train_seq
+  import savrel_pkg::*;
+#(parameter int LANES = 8) (
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  start,
+  input  logic                  zq_hi,
+  input  logic                  valid,
+
+  // REGISTERS
+  input  logic [2:0]            reg_trim,
+  input  logic [6:0]            reg_delay,
+  input  logic [2:0]            reg_slew,
+  input  logic [2:0]            lowest_slew,
+  input  logic [LANES*36-1:0]   reg_thresholds,
+  input  logic [LANES*8-1:0]    reg_align,
+  input  logic [15:0]           settle,
+  input  logic [15:0]           dwell,
+  input  logic [7*16-1:0]       timeouts,
+  input  logic [LANES-1:0]      lane_enable,
+
+  // CHECKERS
+  input  logic [LANES*96-1:0]   errors,         // lane l, slicer s: [(6l+s)*16 +: 16]
+  input  logic [LANES*72-1:0]   balance,        // lane l, slicer s: [(6l+s)*12 +: 12]
+  input  logic [LANES*16-1:0]   marker_hits,
+  output logic                  counter_clear,
+  output logic                  count_enable,
+
+  // WORKING CODES
+  output logic [2:0]            pattern,
+  output logic [2:0]            trim,
+  output logic [6:0]            delay,
+  output logic [2:0]            slew,
+  output logic [LANES*36-1:0]   thresholds,
+  output logic [LANES*8-1:0]    align,          // lane l: [3:0] slip, [5:4] pairing, [7:6] word delay
+
+  // RESULTS
+  output logic                  busy,
+  output logic                  done,
+  output logic [6:0]            timed_out,
+  output logic [2:0]            step,
+  output logic [LANES-1:0]      threshold_fallback,
+  output logic [LANES-1:0]      align_fallback,
+  output logic [31:0]           train_clocks,
+  output logic [7*16-1:0]       step_clocks,
+  output logic                  commit_trim,
+  output logic                  commit_delay,
+  output logic                  commit_slew,
+  output logic [LANES-1:0]      commit_thresholds,
+  output logic [LANES-1:0]      commit_align
+);
+
+  localparam int SEARCHERS = 2 * LANES;  // one slicer of a kind in each lane and phase
+
+  localparam logic [2:0] STEP_TERM   = 3'd1;
+  localparam logic [2:0] STEP_COARSE = 3'd2;
+  localparam logic [2:0] STEP_START  = 3'd3;
+  localparam logic [2:0] STEP_SLEW   = 3'd4;
+  localparam logic [2:0] STEP_REFINE = 3'd5;
+  localparam logic [2:0] STEP_FINE   = 3'd6;
+  localparam logic [2:0] STEP_ALIGN  = 3'd7;
+
+  localparam logic [6:0] COARSE_STEP = 7'd8;
+  localparam logic [6:0] COARSE_LAST = 7'd120;
+  localparam logic [5:0] MIDDLE_SLICERS = 6'b010010;
+
+  typedef enum logic [4:0] {
+    IDLE, STEP_BEGIN, STEP_END, FINISH, MEASURE,
+    TERM_SET, TERM_EVAL,
+    COARSE_SET, COARSE_EVAL, COARSE_END,
+    THRESHOLD_PASS, THRESHOLD_SET, THRESHOLD_EVAL,
+    WINDOW_SET, EDGE_CENTRE, EDGE_SET, EDGE_EVAL, EDGE_DONE, SLEW_END,
+    ALIGN_SET, ALIGN_WATCH, ALIGN_PICK
+  } state_t;
+
+  typedef enum logic [1:0] {SETTLING, COUNTING, FLUSHING} measure_t;
+
+  state_t    state, after_measure;
+  measure_t  measure_phase;
+  logic      measure_errors;     // count errors after the settle wait
+  logic [15:0] wait_count, counted;
+  logic [15:0] step_count;
+  logic [31:0] total_count;
+  logic [5:0]  scored;
+
+  // SYNCHRONISER
+  logic zq_1, zq_sync, zq_last;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {zq_1, zq_sync} <= '0;
+    else        {zq_1, zq_sync} <= {zq_hi, zq_1};
+
+  // THRESHOLD SEARCHERS
+  // A slicer whose errors are mostly false ones sits too low, mostly false zeros too high.
+  logic [1:0]                pass_index;
+  logic [1:0]                kind;              // 0 bottom, 1 middle, 2 top
+  logic                      upper_search;
+  logic [2:0]                iteration;
+  logic [SEARCHERS*6-1:0]    search_low, search_high, search_middle, lower_edge, original;
+  logic [SEARCHERS-1:0]      predicate;
+
+  assign kind = pass_index == 2'd0 ? 2'd1 : pass_index == 2'd1 ? 2'd2 : 2'd0;
+
+  function automatic logic threshold_predicate(input logic [15:0] count, input logic [11:0] sign,
+                                               input logic upper);
+    logic too_low;
+    too_low = count != 16'd0 && $signed(sign) > 12'sd0;
+    return upper ? count != 16'd0 && !too_low : !too_low;
+  endfunction
+
+  always_comb
+    for (int i = 0; i < SEARCHERS; i++)
+      search_middle[6*i +: 6] = 6'((7'(search_low[6*i +: 6]) + 7'(search_high[6*i +: 6])) >> 1);
+
+  // PASS CHECK
+  // The counters are read once, in the cycle after the dwell, when they have stopped.
+  logic all_pass;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      all_pass  <= 1'b0;
+      predicate <= '0;
+    end else if (state == MEASURE && measure_phase == FLUSHING) begin
+      all_pass <= 1'b1;
+      for (int l = 0; l < LANES; l++)
+        for (int s = 0; s < 6; s++)
+          if (lane_enable[l] && scored[s] && errors[16*(6*l+s) +: 16] != 16'd0) all_pass <= 1'b0;
+      for (int i = 0; i < SEARCHERS; i++)
+        predicate[i] <= threshold_predicate(errors[16*(3*i + kind) +: 16],
+                                            balance[12*(3*i + kind) +: 12], upper_search);
+    end
+
+  // STROBE WINDOW
+  logic [6:0] scan, run_start, best_low, best_high, best_width;
+  logic       seen_fail, in_run, run_closed, found;
+  logic [6:0] window_low_fail, window_high_fail, centre;
+  logic [6:0] delay_low, delay_high, edge_lower, edge_upper;
+  logic       centre_pass;
+  logic [2:0] slew_try, best_slew;
+  logic [6:0] best_centre;
+
+  // TERMINATION AND ALIGNMENT
+  logic [2:0]       term_code;
+  logic [1:0]       pairing_try;
+  logic [3:0]       watched;
+  logic [2:0]       word_index, target;
+  logic [LANES-1:0] locked;
+  logic [LANES*3-1:0] marker_phase;
+  logic             target_fits;
+
+  function automatic logic [3:0] first_hit(input logic [15:0] hits);
+    first_hit = '0;
+    for (int s = 15; s >= 0; s--) if (hits[s]) first_hit = 4'(s);
+  endfunction
+
+  always_comb begin
+    target_fits = 1'b1;
+    for (int l = 0; l < LANES; l++)
+      if (lane_enable[l] && 3'(target - marker_phase[3*l +: 3]) > 3'd3) target_fits = 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) word_index <= '0;
+    else if (valid) word_index <= word_index + 3'd1;
+
+  // MEASUREMENT STROBES
+  assign counter_clear = state == MEASURE && measure_phase == SETTLING && wait_count >= settle
+                         && measure_errors;
+  assign count_enable  = state == MEASURE && measure_phase == COUNTING;
+
+  // SEQUENCE
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state              <= IDLE;
+      after_measure      <= IDLE;
+      measure_phase      <= SETTLING;
+      measure_errors     <= 1'b0;
+      wait_count         <= '0;
+      counted            <= '0;
+      step_count         <= '0;
+      total_count        <= '0;
+      scored             <= '0;
+      busy               <= 1'b0;
+      done               <= 1'b0;
+      timed_out          <= '0;
+      step               <= '0;
+      threshold_fallback <= '0;
+      align_fallback     <= '0;
+      train_clocks       <= '0;
+      step_clocks        <= '0;
+      commit_trim        <= 1'b0;
+      commit_delay       <= 1'b0;
+      commit_slew        <= 1'b0;
+      commit_thresholds  <= '0;
+      commit_align       <= '0;
+      pattern            <= PATTERN_PRBS;
+      trim               <= 3'd4;
+      delay              <= 7'd64;
+      slew               <= '0;
+      thresholds         <= '0;
+      align              <= '0;
+      zq_last            <= 1'b0;
+      term_code          <= '0;
+      pass_index         <= '0;
+      upper_search       <= 1'b0;
+      iteration          <= '0;
+      search_low         <= '0;
+      search_high        <= '0;
+      lower_edge         <= '0;
+      original           <= '0;
+      scan               <= '0;
+      run_start          <= '0;
+      best_low           <= '0;
+      best_high          <= '0;
+      best_width         <= '0;
+      seen_fail          <= 1'b0;
+      in_run             <= 1'b0;
+      run_closed         <= 1'b0;
+      found              <= 1'b0;
+      window_low_fail    <= '0;
+      window_high_fail   <= 7'd127;
+      centre             <= '0;
+      delay_low          <= '0;
+      delay_high         <= '0;
+      edge_lower         <= '0;
+      edge_upper         <= '0;
+      centre_pass        <= 1'b0;
+      slew_try           <= '0;
+      best_slew          <= '0;
+      best_centre        <= '0;
+      pairing_try        <= '0;
+      watched            <= '0;
+      target             <= '0;
+      locked             <= '0;
+      marker_phase       <= '0;
+    end else begin
+      commit_trim       <= 1'b0;
+      commit_delay      <= 1'b0;
+      commit_slew       <= 1'b0;
+      commit_thresholds <= '0;
+      commit_align      <= '0;
+      if (busy) total_count <= total_count + 32'd1;
+
+      case (state)
+        IDLE:
+          if (start) begin
+            busy               <= 1'b1;
+            done               <= 1'b0;
+            timed_out          <= '0;
+            threshold_fallback <= '0;
+            align_fallback     <= '0;
+            total_count        <= '0;
+            step_count         <= '0;
+            step               <= STEP_TERM;
+            window_low_fail    <= '0;
+            window_high_fail   <= 7'd127;
+            locked             <= '0;
+            state              <= STEP_BEGIN;
+          end
+
+        // STEP CONTROL
+        STEP_BEGIN: begin
+          trim       <= reg_trim;
+          delay      <= reg_delay;
+          slew       <= reg_slew;
+          thresholds <= reg_thresholds;
+          align      <= reg_align;
+          case (step)
+            STEP_TERM: begin
+              pattern   <= PATTERN_PRBS;
+              term_code <= '0;
+              state     <= TERM_SET;
+            end
+            STEP_COARSE: begin
+              pattern    <= PATTERN_OUTER;
+              scored     <= MIDDLE_SLICERS;
+              scan       <= '0;
+              seen_fail  <= 1'b0;
+              in_run     <= 1'b0;
+              found      <= 1'b0;
+              best_width <= '0;
+              state      <= COARSE_SET;
+            end
+            STEP_START, STEP_REFINE: begin
+              pass_index <= '0;
+              state      <= THRESHOLD_PASS;
+            end
+            STEP_SLEW: begin
+              // Top and bottom still carry the ISI bias of the restricted patterns here, so the
+              // window is judged on the middle slicers alone.
+              pattern    <= PATTERN_PRBS;
+              scored     <= MIDDLE_SLICERS;
+              slew_try   <= lowest_slew;
+              centre     <= reg_delay;
+              found      <= 1'b0;
+              best_width <= '0;
+              state      <= WINDOW_SET;
+            end
+            STEP_FINE: begin
+              pattern  <= PATTERN_PRBS;
+              scored   <= '1;
+              slew_try <= reg_slew;
+              centre   <= reg_delay;
+              state    <= WINDOW_SET;
+            end
+            default: begin
+              pattern     <= PATTERN_MARKER;
+              pairing_try <= '0;
+              locked      <= '0;
+              state       <= ALIGN_SET;
+            end
+          endcase
+        end
+
+        STEP_END: begin
+          step_clocks[16*(step-3'd1) +: 16] <= step_count;
+          step_count <= '0;
+          if (step == STEP_ALIGN) begin
+            state <= FINISH;
+          end else begin
+            step  <= step + 3'd1;
+            state <= STEP_BEGIN;
+          end
+        end
+
+        FINISH: begin
+          busy           <= 1'b0;
+          done           <= 1'b1;
+          train_clocks   <= total_count;
+          align_fallback <= lane_enable & ~locked;
+          step           <= '0;
+          state          <= IDLE;
+        end
+
+        // SETTLE, THEN COUNT ERRORS OVER THE DWELL
+        MEASURE:
+          case (measure_phase)
+            SETTLING: begin
+              wait_count <= wait_count + 16'd1;
+              if (wait_count >= settle) begin
+                counted       <= '0;
+                measure_phase <= COUNTING;
+                if (!measure_errors) state <= after_measure;
+              end
+            end
+            COUNTING:
+              if (valid) begin
+                counted <= counted + 16'd1;
+                if (counted + 16'd1 >= dwell) measure_phase <= FLUSHING;
+              end
+            default:
+              state <= after_measure;
+          endcase
+
+        // 1. TERMINATION
+        TERM_SET: begin
+          trim           <= term_code;
+          state          <= MEASURE;
+          measure_phase  <= SETTLING;
+          wait_count     <= '0;
+          measure_errors <= 1'b0;
+          after_measure  <= TERM_EVAL;
+        end
+
+        TERM_EVAL:
+          if (term_code != 3'd0 && zq_sync != zq_last) begin
+            trim        <= zq_sync ? term_code - 3'd1 : term_code;
+            commit_trim <= 1'b1;
+            state       <= STEP_END;
+          end else begin
+            zq_last   <= zq_sync;
+            term_code <= term_code + 3'd1;
+            state     <= TERM_SET;
+          end
+
+        // 2. STROBE COARSE SEARCH
+        COARSE_SET: begin
+          delay          <= scan;
+          state          <= MEASURE;
+          measure_phase  <= SETTLING;
+          wait_count     <= '0;
+          measure_errors <= 1'b1;
+          after_measure  <= COARSE_EVAL;
+        end
+
+        COARSE_EVAL: begin
+          if (all_pass) begin
+            if (!in_run) begin
+              in_run     <= 1'b1;
+              run_start  <= scan;
+              run_closed <= seen_fail;
+            end
+          end else begin
+            if (in_run && run_closed && scan - run_start > best_width) begin
+              found      <= 1'b1;
+              best_width <= scan - run_start;
+              best_low   <= run_start;
+              best_high  <= scan - COARSE_STEP;
+            end
+            in_run    <= 1'b0;
+            seen_fail <= 1'b1;
+          end
+          if (scan == COARSE_LAST) begin
+            state <= COARSE_END;
+          end else begin
+            scan  <= scan + COARSE_STEP;
+            state <= COARSE_SET;
+          end
+        end
+
+        COARSE_END:
+          if (found) begin
+            delay            <= 7'((8'(best_low) + 8'(best_high)) >> 1);
+            commit_delay     <= 1'b1;
+            window_low_fail  <= best_low - COARSE_STEP;
+            window_high_fail <= best_high + COARSE_STEP;
+            state            <= STEP_END;
+          end else begin
+            state <= STEP_BEGIN;
+          end
+
+        // 3 AND 5. THRESHOLD START AND REFINE, ONE KIND OF SLICER A PASS
+        THRESHOLD_PASS: begin
+          if (step == STEP_START)
+            pattern <= pass_index == 2'd0 ? PATTERN_INNER
+                     : pass_index == 2'd1 ? PATTERN_UPPER : PATTERN_LOWER;
+          else
+            pattern <= PATTERN_PRBS;
+          upper_search <= 1'b0;
+          iteration    <= '0;
+          for (int i = 0; i < SEARCHERS; i++) begin
+            search_low[6*i +: 6]  <= 6'd0;
+            search_high[6*i +: 6] <= 6'd63;
+            original[6*i +: 6]    <= thresholds[6*(3*i + kind) +: 6];
+          end
+          state <= THRESHOLD_SET;
+        end
+
+        THRESHOLD_SET: begin
+          for (int i = 0; i < SEARCHERS; i++)
+            thresholds[6*(3*i + kind) +: 6] <= search_middle[6*i +: 6];
+          state          <= MEASURE;
+          measure_phase  <= SETTLING;
+          wait_count     <= '0;
+          measure_errors <= 1'b1;
+          after_measure  <= THRESHOLD_EVAL;
+        end
+
+        THRESHOLD_EVAL: begin
+          iteration <= iteration + 3'd1;
+          state     <= THRESHOLD_SET;
+          for (int i = 0; i < SEARCHERS; i++)
+            if (predicate[i]) search_high[6*i +: 6] <= search_middle[6*i +: 6];
+            else              search_low[6*i +: 6]  <= search_middle[6*i +: 6];
+
+          // six halvings cover the 64 codes
+          if (iteration == 3'd5) begin
+            iteration <= '0;
+            if (!upper_search) begin
+              upper_search <= 1'b1;
+              for (int i = 0; i < SEARCHERS; i++) begin
+                lower_edge[6*i +: 6]  <= predicate[i] ? search_middle[6*i +: 6] : search_high[6*i +: 6];
+                search_low[6*i +: 6]  <= 6'd0;
+                search_high[6*i +: 6] <= 6'd63;
+              end
+            end else begin
+              for (int i = 0; i < SEARCHERS; i++) begin
+                logic [5:0] upper_edge;
+                upper_edge = predicate[i] ? search_middle[6*i +: 6] : search_high[6*i +: 6];
+                if (lane_enable[i/2] && upper_edge > lower_edge[6*i +: 6]) begin
+                  thresholds[6*(3*i + kind) +: 6] <=
+                    6'((7'(lower_edge[6*i +: 6]) + 7'(upper_edge) - 7'd1) >> 1);
+                end else begin
+                  thresholds[6*(3*i + kind) +: 6] <= original[6*i +: 6];
+                  if (lane_enable[i/2]) threshold_fallback[i/2] <= 1'b1;
+                end
+              end
+              if (pass_index == 2'd2) begin
+                commit_thresholds <= lane_enable;
+                state             <= STEP_END;
+              end else begin
+                pass_index <= pass_index + 2'd1;
+                state      <= THRESHOLD_PASS;
+              end
+            end
+          end
+        end
+
+        // 4 AND 6. STROBE WINDOW AT ONE SLEW CODE
+        WINDOW_SET: begin
+          slew           <= slew_try;
+          delay          <= centre;
+          state          <= MEASURE;
+          measure_phase  <= SETTLING;
+          wait_count     <= '0;
+          measure_errors <= 1'b1;
+          after_measure  <= EDGE_CENTRE;
+        end
+
+        EDGE_CENTRE: begin
+          centre_pass  <= all_pass;
+          upper_search <= 1'b0;
+          delay_low    <= window_low_fail;
+          delay_high   <= centre;
+          if (all_pass) state <= EDGE_SET;
+          else          state <= EDGE_DONE;
+        end
+
+        EDGE_SET:
+          if (8'(delay_high) <= 8'(delay_low) + 8'd1) begin
+            if (!upper_search) begin
+              edge_lower   <= delay_high;
+              upper_search <= 1'b1;
+              delay_low    <= centre;
+              delay_high   <= window_high_fail;
+            end else begin
+              edge_upper <= delay_high;
+              state      <= EDGE_DONE;
+            end
+          end else begin
+            delay          <= 7'((8'(delay_low) + 8'(delay_high)) >> 1);
+            state          <= MEASURE;
+            measure_phase  <= SETTLING;
+            wait_count     <= '0;
+            measure_errors <= 1'b1;
+            after_measure  <= EDGE_EVAL;
+          end
+
+        EDGE_EVAL: begin
+          if (upper_search ? !all_pass : all_pass) delay_high <= delay;
+          else                                     delay_low  <= delay;
+          state <= EDGE_SET;
+        end
+
+        EDGE_DONE:
+          if (step == STEP_SLEW) begin
+            if (centre_pass && edge_upper - edge_lower > best_width) begin
+              found       <= 1'b1;
+              best_width  <= edge_upper - edge_lower;
+              best_slew   <= slew_try;
+              best_centre <= 7'((8'(edge_lower) + 8'(edge_upper) - 8'd1) >> 1);
+            end
+            if (slew_try == 3'd7) begin
+              state <= SLEW_END;
+            end else begin
+              slew_try <= slew_try + 3'd1;
+              state    <= WINDOW_SET;
+            end
+          end else if (centre_pass && edge_upper > edge_lower) begin
+            delay        <= 7'((8'(edge_lower) + 8'(edge_upper) - 8'd1) >> 1);
+            commit_delay <= 1'b1;
+            state        <= STEP_END;
+          end else begin
+            state <= STEP_BEGIN;
+          end
+
+        SLEW_END:
+          if (found) begin
+            slew         <= best_slew;
+            delay        <= best_centre;
+            commit_slew  <= 1'b1;
+            commit_delay <= 1'b1;
+            state        <= STEP_END;
+          end else begin
+            state <= STEP_BEGIN;
+          end
+
+        // 7. WORD ALIGNMENT ON THE MARKER
+        ALIGN_SET: begin
+          for (int l = 0; l < LANES; l++)
+            if (!locked[l]) align[8*l+4 +: 2] <= pairing_try;
+          watched        <= '0;
+          state          <= MEASURE;
+          measure_phase  <= SETTLING;
+          wait_count     <= '0;
+          measure_errors <= 1'b0;
+          after_measure  <= ALIGN_WATCH;
+        end
+
+        ALIGN_WATCH:
+          if (valid) begin
+            watched <= watched + 4'd1;
+            for (int l = 0; l < LANES; l++)
+              if (lane_enable[l] && !locked[l] && |marker_hits[16*l +: 16]) begin
+                locked[l]              <= 1'b1;
+                align[8*l +: 4]        <= first_hit(marker_hits[16*l +: 16]);
+                marker_phase[3*l +: 3] <= word_index;
+              end
+            // the marker comes every eighth word
+            if (watched == 4'd8) begin
+              if (pairing_try == 2'd2) begin
+                target <= '0;
+                state  <= ALIGN_PICK;
+              end else begin
+                pairing_try <= pairing_try + 2'd1;
+                state       <= ALIGN_SET;
+              end
+            end
+          end
+
+        ALIGN_PICK:
+          if ((lane_enable & ~locked) != '0) begin
+            state <= STEP_BEGIN;
+          end else if (target_fits) begin
+            for (int l = 0; l < LANES; l++)
+              align[8*l+6 +: 2] <= 2'(target - marker_phase[3*l +: 3]);
+            commit_align <= lane_enable;
+            state        <= STEP_END;
+          end else if (target == 3'd7) begin
+            state <= STEP_BEGIN;
+          end else begin
+            target <= target + 3'd1;
+          end
+
+        default:
+          state <= IDLE;
+      endcase
+
+      // TIME-OUT
+      if (busy && state != STEP_END && state != FINISH) begin
+        step_count <= step_count + 16'd1;
+        if (step_count >= timeouts[16*(step-3'd1) +: 16]) begin
+          timed_out[step-3'd1] <= 1'b1;
+          commit_trim          <= 1'b0;
+          commit_delay         <= 1'b0;
+          commit_slew          <= 1'b0;
+          commit_thresholds    <= '0;
+          commit_align         <= '0;
+          state                <= STEP_END;
+        end
+      end
+    end
+
+endmodule
