@@ -68,6 +68,7 @@ destroy all
 * CODES 1 TO 127
 * Each code gets its own run, as long as its delay needs. The edge launched in the second period is
 * measured, because the line starts with its nodes near mid-supply and the first edge runs up to 110 ps fast.
+* At slow_cold that edge leaves the limiter as late as 1.34 ns, so each run lasts 1.8 ns past the last delay.
 let code = 1
 while code < 128
   let vmid = fig[0]
@@ -78,7 +79,7 @@ while code < 128
     alter vc$&bit dc = $&level
     let bit = bit + 1
   end
-  let stop = prev + 1.35e-9
+  let stop = prev + 1.8e-9
   tran 2p $&stop 0 10p
   let ti = 0
   let to = 0

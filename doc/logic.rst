@@ -187,9 +187,10 @@ Training
 
 Training starts with the start bit of CONTROL. It runs seven steps in order, because each step
 needs the codes of the steps before it. Every code or pattern change is followed by the settle wait
-(SETTLE, 20 word clocks by default, which covers the 100 ns of the threshold DACs and the latency of
-the receive path) before the counters are cleared, and errors are then counted over DWELL valid
-words (16 by default). The strobe delay code is shared by the byte, so a delay passes only when
+(SETTLE, 26 word clocks by default) before the counters are cleared, and errors are then counted
+over DWELL valid words (16 by default). A search can move a threshold by 32 codes at once, which
+needs 139 ns to settle to a quarter step at slow_cold, and the receive path adds about 60 ns before
+the first counted symbol, so the wait is sized for both. The strobe delay code is shared by the byte, so a delay passes only when
 every lane of LANE_ENABLE passes. Thresholds are searched for each lane and slicer on its own.
 
 1. Termination calibration steps the trim from 0 to 7 and stops at the first change of ``zq_hi``.
@@ -220,7 +221,7 @@ on with the next step and always ends. A slicer whose window is empty keeps the 
 the pass, and its lane is flagged in FALLBACK. Lanes left out of LANE_ENABLE are neither scored nor
 written.
 
-The budget below is for the default SETTLE and DWELL, where one search point costs 40 word clocks,
+The budget below is for the default SETTLE and DWELL, where one search point costs 46 word clocks,
 and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took in the last training.
 
 .. list-table::
@@ -233,27 +234,27 @@ and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took 
      - Time-out
    * - 1 termination
      - up to 8 codes, settle only
-     - 184
+     - 232
      - 512
    * - 2 strobe coarse
      - 16
-     - 642
+     - 736
      - 1,024
    * - 3 threshold start
      - 3 passes of 12
-     - 1,444
+     - 1,656
      - 2,048
    * - 4 slew pick
      - 8 codes of 9 to 13
-     - 2,900 to 4,200
+     - 3,300 to 4,800
      - 5,120
    * - 5 threshold refine
      - 3 passes of 12
-     - 1,444
+     - 1,656
      - 2,048
    * - 6 strobe fine
      - 9 to 13
-     - 364 to 520
+     - 414 to 598
      - 1,024
    * - 7 word alignment
      - 3 pairings of 9 words
@@ -261,7 +262,7 @@ and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took 
      - 512
    * - total
      -
-     - 7,100 to 8,500
+     - 8,100 to 9,800
      - 12,288
 
 The time-outs add up to 12,288 word clocks, so even a training in which every step times out ends
@@ -347,7 +348,7 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
    * - 0x08
      - SETTLE
      - rw
-     - 20
+     - 26
      - [15:0] word clocks waited after every code or pattern change
    * - 0x09
      - DWELL
