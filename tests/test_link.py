@@ -1,0 +1,297 @@
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import optimize, special
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import link, pam4  # noqa: E402
+
+UI = 500e-12
+TAU = 50e-12
+FLIGHT = 200e-12
+# Levels of ±60 mV and ±180 mV put the ideal thresholds on DAC codes 8, 32 and 56.
+CENTRED = link.Codes(delay=0, thresholds=(8, 32, 56, 8, 32, 56))
+
+
+def model_of(**options):
+    jitter = {key: options.pop(key) for key in ("rj_rms_s", "dj_pp_s", "noise") if key in options}
+    return link.LinkModel(link.synthetic_characterisation(**options), "long", **jitter)
+
+
+@pytest.fixture(scope="module")
+def quiet_model():
+    return model_of(noise=False)
+
+
+def prbs_symbols(count):
+    return pam4.bits_to_levels(*pam4.pam4_prbs7(count))
+
+
+def worst_edge_distance(probability, rj=3e-12, dj=20e-12):
+    """Distance inside a wall, failed by patterns of the given probability, at which
+    Gaussian RJ with dual-Dirac DJ gives a BER of 1e-12."""
+    def ber(distance):
+        return probability * 0.5 * (special.ndtr((-distance - dj / 2) / rj)
+                                    + special.ndtr((-distance + dj / 2) / rj)) - 1e-12
+    return optimize.brentq(ber, 0, 100e-12)
+
+
+# CHARACTERISATION FILE
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(link.CharacterisationError, match="not found"):
+        link.load_characterisation(tmp_path / "char.json")
+
+
+def test_garbled_file_raises(tmp_path):
+    path = tmp_path / "char.json"
+    path.write_text('{"schema": 1, "ui_s": 5e-10, "dt_s"')
+    with pytest.raises(link.CharacterisationError, match="not JSON"):
+        link.load_characterisation(path)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda c: c["dac"].pop("tau_s"), "dac.tau_s"),
+    (lambda c: c["strobe"]["delay_s"].pop(), "strobe.delay_s"),
+    (lambda c: c["channels"]["long"]["slew"].pop(), "8 slew codes"),
+    (lambda c: c["ctle"]["boost"][3]["im"].pop(), "boost 3 im"),
+    (lambda c: c["slicer"].update(noise_v_rms="1e-3"), "noise_v_rms"),
+    (lambda c: c["channels"]["long"]["slew"][2]["levels_v"].reverse(), "do not rise"),
+])
+def test_damaged_file_raises(tmp_path, damage, message):
+    char = link.synthetic_characterisation()
+    damage(char)
+    path = tmp_path / "char.json"
+    path.write_text(json.dumps(char))
+    with pytest.raises(link.CharacterisationError, match=message):
+        link.load_characterisation(path)
+
+
+def test_file_round_trip(tmp_path):
+    path = tmp_path / "char.json"
+    path.write_text(json.dumps(link.synthetic_characterisation()))
+    model = link.LinkModel(path, "short")
+    assert model.threshold_v(40) == pytest.approx(0.040)
+    with pytest.raises(link.CharacterisationError, match="no medium channel"):
+        link.LinkModel(path, "medium")
+
+
+# CODES
+
+def test_clock_time_follows_delay_table():
+    model = model_of(strobe_flight_s=210e-12, delay_base_s=300e-12, delay_step_s=8e-12)
+    assert model.clock_time(0) == pytest.approx(510e-12)
+    assert model.clock_time(100) == pytest.approx(1310e-12)
+    table = np.array(model.char["strobe"]["delay_s"])
+    table[17] += 123e-12
+    model.char["strobe"]["delay_s"] = table.tolist()
+    assert model.clock_time(17) - model.clock_time(16) == pytest.approx(131e-12)
+
+
+def test_odd_edge_moves_by_duty_error():
+    model = model_of(duty_error_s=7e-12)
+    clk, clkb = model.sample_times(CENTRED)
+    assert clkb - clk == pytest.approx(UI + 7e-12)
+
+
+def test_levels_scale_with_termination():
+    model = model_of()
+    ohm = model.char["term"]["ohm"]
+    assert model.levels_v(replace(CENTRED, trim=6))[3] == pytest.approx(0.18 * ohm[6] / ohm[4])
+
+
+# RESPONSES
+
+def test_ctle_pole_and_gain_through_fft():
+    tau_ctle = 80e-12
+    model = model_of(ctle_gain=(2.0,) * 8, ctle_pole_hz=1 / (2 * math.pi * tau_ctle), noise=False)
+    time = model.dt * np.arange(2000) - FLIGHT
+    late = np.clip(time, 0, None)
+    expected = np.where(time >= 0, 2 * (1 - (TAU * np.exp(-late / TAU) - tau_ctle * np.exp(-late / tau_ctle))
+                                        / (TAU - tau_ctle)), 0)
+    step = model._response(0, 4).step[:2000]
+    assert np.max(np.abs(step - expected)) < 2e-3
+
+
+def test_slicer_input_after_a_step():
+    model = model_of(noise=False)
+    symbols = np.array([-3] * 4 + [3] * 4 + [-1] * 4)
+    times = np.array([4 * UI + FLIGHT + 60e-12, 8 * UI + FLIGHT + 100e-12])
+    wave = model.slicer_input(symbols, times, CENTRED)
+    assert wave[0] == pytest.approx(0.18 - 0.36 * math.exp(-60e-12 / TAU), abs=1e-3)
+    assert wave[1] == pytest.approx(-0.06 + 0.24 * math.exp(-100e-12 / TAU), abs=1e-3)
+
+
+def test_pulse_is_a_sixth_of_the_outer_swing():
+    model = model_of(noise=False)
+    time, pulse = model.pulse(CENTRED)
+    assert pulse.max() == pytest.approx(0.06 * (1 - math.exp(-UI / TAU)), rel=1e-3)
+    assert time[np.argmax(pulse)] == pytest.approx(FLIGHT + UI, abs=4e-12)
+
+
+def test_crosstalk_follows_aggressor_edges():
+    # Each aggressor step couples a bump 0.05 (g(t) - g(t - tau)) of the channel's step g.
+    model = model_of(xtalk=0.05, noise=False)
+    bump = 0.05 * (1 - math.exp(-1))
+    rise = FLIGHT + TAU
+    assert model.strobe_xtalk(CENTRED, [rise, rise + UI, rise + 2 * UI]) == pytest.approx(
+        [0.36 * bump, -0.36 * bump, 0.36 * bump], rel=1e-2)
+
+    victim = np.full(8, -1)
+    aggressor = np.array([-3, -3, 1, 1, 1, 1, 1, 1])
+    times = np.array([2 * UI + rise, 3 * UI + rise])
+    coupled = (model.slicer_input(victim, times, CENTRED, neighbours=[aggressor])
+               - model.slicer_input(victim, times, CENTRED))
+    assert coupled[0] == pytest.approx(0.24 * bump, rel=1e-2)
+    assert abs(coupled[1]) < 1e-3 * coupled[0]
+
+
+# STATISTICAL EYE AND BATHTUB
+
+def test_eye_height_after_one_pole():
+    # Sampled 150 ps after arrival, the ±1 and ±3 eyes are all 120 mV - 480 mV * exp(-3).
+    model = model_of(strobe_flight_s=50e-12, noise=False)
+    eyes = model.stat_eye(CENTRED)["eyes"]
+    expected = 0.12 - 0.48 * math.exp(-150e-12 / TAU)
+    for name in ("even_bottom", "even_middle", "odd_top"):
+        assert eyes[name]["sample_s"] == pytest.approx(FLIGHT + 150e-12)
+        assert eyes[name]["height_v"] == pytest.approx(expected, abs=0.2e-3)
+
+
+def test_bathtub_edges_for_rj_and_dual_dirac():
+    # Without jitter the top eye opens from tau ln 6 after arrival to tau ln 1.2 after the
+    # next, each wall failed by one pattern of two symbols (1/16). The middle eye's left
+    # wall is at tau ln 4 and fails two patterns.
+    model = model_of(noise=False)
+    tubs = model.bathtub(CENTRED)["eyes"]
+    inside = worst_edge_distance(1 / 16)
+    assert tubs["even_top"]["left_s"] == pytest.approx(FLIGHT + TAU * math.log(6) + inside, abs=1e-12)
+    assert tubs["odd_top"]["right_s"] == pytest.approx(FLIGHT + UI + TAU * math.log(1.2) - inside, abs=1e-12)
+    middle = FLIGHT + TAU * math.log(4) + worst_edge_distance(2 / 16)
+    assert tubs["even_middle"]["left_s"] == pytest.approx(middle, abs=1e-12)
+
+
+def test_margin_is_twice_the_nearer_edge():
+    model = model_of(noise=False)
+    tub = model.bathtub(CENTRED)
+    top = tub["eyes"]["even_top"]
+    nearer = min(top["sample_s"] - top["left_s"], top["right_s"] - top["sample_s"])
+    assert top["margin_ui"] == pytest.approx(2 * nearer / UI)
+    assert model.margin_ui(CENTRED) == pytest.approx(tub["margin_ui"])
+    assert 0.6 < tub["margin_ui"] < 0.8
+
+
+# An offset that moves a bottom slicer down mirrors one that moves a top slicer up.
+@pytest.mark.parametrize("offsets, worst", [((-0.03, 0, 0.02, 0, 0, 0), "even_bottom"),
+                                            ((-0.02, 0, 0.03, 0, 0, 0), "even_top"),
+                                            ((0, 0, 0, -0.03, 0, 0.02), "odd_bottom"),
+                                            ((0, 0, 0, -0.02, 0, 0.03), "odd_top"),
+                                            ((-0.03, 0, 0, -0.02, 0, 0), "even_bottom"),
+                                            ((-0.02, 0, 0, -0.03, 0, 0), "odd_bottom")])
+def test_worst_eye_is_picked_in_either_order(quiet_model, offsets, worst):
+    quiet_model.char["slicer"]["offset_v"] = list(offsets)
+    tub = quiet_model.bathtub(CENTRED)
+    assert tub["worst"] == worst
+    assert tub["margin_ui"] == min(eye["margin_ui"] for eye in tub["eyes"].values())
+    assert tub["margin_ui"] < min(eye["margin_ui"] for name, eye in tub["eyes"].items()
+                                  if name != worst) - 0.03
+
+
+def test_noise_closes_the_bathtub():
+    quiet = model_of(noise=False).margin_ui(CENTRED)
+    noisy = model_of(slicer_noise_v=4e-3).margin_ui(CENTRED)
+    assert noisy < quiet - 0.05
+
+
+def test_sampling_outside_the_eye_gives_negative_margin():
+    model = model_of(strobe_flight_s=0.0, delay_base_s=FLIGHT + 20e-12, noise=False)
+    assert model.margin_ui(CENTRED) < 0
+
+
+@pytest.mark.parametrize("gains, best", [((1, 1, 1, 1.6, 1.2, 1, 1, 1), 3),
+                                         ((1, 1, 1, 1.2, 1.6, 1, 1, 1), 4)])
+def test_best_boost_in_either_order(gains, best):
+    model = model_of(ctle_gain=gains, noise=False)
+    assert model.best_boost(0) == best
+
+
+# BYTE STREAM
+
+def run_stream(stream, symbols, codes, words):
+    decisions = []
+    for word in range(words):
+        sent = symbols[:, 8 * word:8 * word + 8]
+        decisions.append(stream.step(sent, codes, word * 8 * UI))
+    return np.concatenate(decisions, axis=1)
+
+
+def test_ideal_channel_returns_sent_symbols_at_each_edge():
+    model = model_of(tau_s=5e-12, rj_rms_s=0, dj_pp_s=0, noise=False)
+    symbols = np.array([np.roll(prbs_symbols(160), 11 * lane) for lane in range(8)])
+    for offset in (0.0, 0.3 * UI, 1.1 * UI):
+        stream = link.ByteStream(model, strobe_offset_s=offset)
+        edges = []
+        decisions = []
+        for word in range(20):
+            decisions.append(stream.step(symbols[:, 8 * word:8 * word + 8], CENTRED, word * 8 * UI))
+            edges.append(stream.edge_times)
+        decisions = np.concatenate(decisions, axis=1)
+        edges = np.concatenate(edges)
+        assert edges[0] == pytest.approx((model.clock_time(0) + offset) % (2 * UI))
+        assert np.diff(edges) == pytest.approx(UI)
+        index = np.floor((edges - FLIGHT) / UI).astype(int)
+        usable = (index >= 0) & (index < 160)
+        received = 2 * decisions.sum(axis=2) - 3
+        assert np.array_equal(received[:, usable], symbols[:, index[usable]])
+
+
+def test_stuck_lane_holds_minus_three():
+    model = model_of(noise=False)
+    stream = link.ByteStream(model, stuck_lane=5)
+    symbols = np.tile(prbs_symbols(80), (8, 1))
+    decisions = run_stream(stream, symbols, CENTRED, 10)
+    assert not decisions[5].any()
+    assert decisions[4].any()
+
+
+def test_dac_settles_after_a_code_change():
+    # Input +1 (60 mV). The top thresholds move from code 56 (120 mV) to code 2 (-150 mV)
+    # and cross the input after tau ln(270/210).
+    dac_tau = 100e-9
+    model = model_of(dac_tau_s=dac_tau, rj_rms_s=0, dj_pp_s=0, noise=False)
+    stream = link.ByteStream(model)
+    symbols = np.ones((8, 8), dtype=int)
+    for word in range(4):
+        assert not stream.step(symbols, CENTRED, word * 8 * UI)[:, :, 2].any()
+    moved = replace(CENTRED, thresholds=(8, 32, 2, 8, 32, 2))
+    change = 4 * 8 * UI
+    flipped = None
+    for word in range(4, 40):
+        top = stream.step(symbols, moved, word * 8 * UI)[0, :, 2]
+        if top.any():
+            flipped = stream.edge_times[np.argmax(top)]
+            break
+    assert flipped is not None
+    assert flipped - change == pytest.approx(dac_tau * math.log(270 / 210), abs=UI)
+
+
+def test_stream_is_repeatable_with_a_seed():
+    model = model_of(slicer_noise_v=20e-3)
+    symbols = np.tile(prbs_symbols(80), (8, 1))
+    first = run_stream(link.ByteStream(model, seed=3), symbols, CENTRED, 10)
+    again = run_stream(link.ByteStream(model, seed=3), symbols, CENTRED, 10)
+    other = run_stream(link.ByteStream(model, seed=4), symbols, CENTRED, 10)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_stream_rejects_bad_symbols():
+    stream = link.ByteStream(model_of())
+    with pytest.raises(ValueError):
+        stream.step(np.full((8, 8), 2), CENTRED, 0.0)
