@@ -29,6 +29,25 @@ plots: channel
 test:
 	$(PYTHON) -m pytest -q tests
 
+.PHONY: logic
+logic:
+	$(PYTHON) tb/logic_bench.py --build build/logic
+
+RTL := rtl/savrel_pkg.sv rtl/reset_sync.sv rtl/prbs_gen.sv rtl/prbs_chk.sv rtl/tx_gear.sv \
+       rtl/rx_gear.sv rtl/regs.sv rtl/train_seq.sv rtl/savrel_byte.sv
+
+# Any latch left after synthesis fails the target.
+.PHONY: synth reset-test
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log \
+	  -p "read_slang $(RTL); synth -top savrel_byte; select -assert-none t:*latch* t:*LATCH*; check -assert; tee -o build/synth/stat.txt stat; write_verilog -noattr build/synth/savrel_byte.v"
+
+reset-test:
+	mkdir -p build/reset_test
+	iverilog -g2012 -o build/reset_test/reset_tb.vvp $(RTL) tb/reset_tb.sv
+	vvp -n build/reset_test/reset_tb.vvp
+
 signoff:
 	signoff run $(CONFIG) -j 4
 

@@ -196,7 +196,8 @@ every lane of LANE_ENABLE passes. Thresholds are searched for each lane and slic
 1. Termination calibration steps the trim from 0 to 7 and stops at the first change of ``zq_hi``.
    It keeps the code on the side where the termination is not above the precision resistor.
 2. Strobe coarse search on the outer pattern with the middle slicers, whose ±3 eye is open
-   whatever their offset. The delay is stepped by 8 codes over the range. Only windows closed on
+   whatever their offset. The delay is stepped by 4 codes over the range, because 8 codes
+   are as wide as the closed gap between two windows at typical. Only windows closed on
    both sides count, and the centre of the widest is kept. Its failing codes bound the later
    strobe searches.
 3. Threshold start on the restricted patterns: middle on inner, top on upper, bottom on lower, one
@@ -237,9 +238,9 @@ and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took 
      - 232
      - 512
    * - 2 strobe coarse
-     - 16
-     - 736
-     - 1,024
+     - 32
+     - 1,472
+     - 2,048
    * - 3 threshold start
      - 3 passes of 12
      - 1,656
@@ -262,10 +263,10 @@ and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took 
      - 512
    * - total
      -
-     - 8,100 to 9,800
-     - 12,288
+     - 8,800 to 10,500
+     - 13,312
 
-The time-outs add up to 12,288 word clocks, so even a training in which every step times out ends
+The time-outs add up to 13,312 word clocks, so even a training in which every step times out ends
 well within the 20,000 allowed. Retraining from stored codes is not built yet.
 
 Word alignment
@@ -373,7 +374,7 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
    * - 0x10 to 0x16
      - TIMEOUT1 to TIMEOUT7
      - rw
-     - 512, 1024, 2048, 5120, 2048, 1024, 512
+     - 512, 2048, 2048, 5120, 2048, 1024, 512
      - [15:0] time-out of steps 1 to 7 in word clocks
    * - 0x18 to 0x1E
      - STEP_CLOCKS1 to 7

@@ -533,7 +533,8 @@ class ByteStream:
 
     Edge n of a word is a clk rising edge (slicers 0..2) for even n and a clkb rising
     edge (slicers 3..5) for odd n. The first is the first clk rising edge at or after
-    now_s. A lane idles at 0 V before its first word.
+    now_s less one word, so a step returns the previous word's edges and codes take effect
+    from that word's start. A lane idles at 0 V before its first word.
     """
 
     def __init__(self, model, lanes=8, seed=1, strobe_offset_s=0.0, stuck_lane=None, stuck_symbol=-3):
@@ -547,7 +548,7 @@ class ByteStream:
         self.edge_times = None
 
         length = len(model._lane["slew"][0]["step"]) * model.dt
-        self.depth = int(math.ceil(length / model.ui)) + 16
+        self.depth = int(math.ceil(length / model.ui)) + 24
         self.symbols = np.full((lanes, self.depth), 3)  # symbol + 3, so 3 is an idle line
         self.aggressors = np.full((lanes, model.neighbours, self.depth), 3)
         self.launch = np.full(self.depth, -np.inf)
@@ -589,9 +590,12 @@ class ByteStream:
         self.position = (self.position + 8) % 127
 
         # SAMPLING EDGES
-        # An edge that falls within rounding of now_s belongs to this word, not the next.
-        lead = (setup["clock"] - now_s) % (2 * ui)
-        first = now_s + (0.0 if lead > 2 * ui - 1e-16 else lead)
+        # The edges returned are those of the word before this one, because an edge late in
+        # this word can decide a symbol of the next word when the flight is short.
+        # An edge that falls within rounding of the window's start belongs to it.
+        window = now_s - 8 * ui
+        lead = (setup["clock"] - window) % (2 * ui)
+        first = window + (0.0 if lead > 2 * ui - 1e-16 else lead)
         edges = first + SLOTS * ui + setup["duty"] * PARITY
         times = edges + 0.5 * model.dj_pp_s * np.sin(2 * np.pi * DJ_HZ * edges + self.dj_phase)
         times += model.rj_rms_s * self.rng.standard_normal(8)
@@ -619,9 +623,9 @@ class ByteStream:
         # THRESHOLDS
         target = setup["target"]
         if self.dac_v is None:
-            self.dac_v, self.dac_time = target.copy(), now_s
+            self.dac_v, self.dac_time = target.copy(), window
         tau = model.char["dac"]["tau_s"]
-        end = now_s + 8 * ui
+        end = now_s
         if tau > 0:
             left = np.exp(-np.clip(edges - self.dac_time, 0, None) / tau)
             remaining = math.exp(-(end - self.dac_time) / tau)
@@ -670,7 +674,8 @@ class ByteStream:
             groups.append({
                 "lanes": lanes,
                 "rows": np.arange(len(lanes))[:, None],
-                "used": min(self.depth, response.cut // model.ui_samples + 10),
+                # a word more than the pulse, for the previous word's edges
+                "used": min(self.depth, response.cut // model.ui_samples + 18),
                 "grid": model.dt * np.arange(response.cut + 1),
                 "pulse": response.pulse[:response.cut + 1],
                 "neighbour": response.neighbour[:response.cut + 1],

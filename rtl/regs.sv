@@ -54,7 +54,7 @@ module regs #(parameter int LANES = 8) (
 
   // steps 7 down to 1
   localparam logic [7*16-1:0] TIMEOUT_DEFAULTS = {16'd512, 16'd1024, 16'd2048, 16'd5120, 16'd2048,
-                                                  16'd1024, 16'd512};
+                                                  16'd2048, 16'd512};
 
   logic [10:0]          channel_long, channel_short;
   logic [31:0]          words;

@@ -61,8 +61,10 @@ module train_seq
   localparam logic [2:0] STEP_FINE   = 3'd6;
   localparam logic [2:0] STEP_ALIGN  = 3'd7;
 
-  localparam logic [6:0] COARSE_STEP = 7'd8;
-  localparam logic [6:0] COARSE_LAST = 7'd120;
+  // A step of 8 codes is as wide as the closed gap between outer-pattern windows at typical,
+  // so the scan could hop the gap and join two windows.
+  localparam logic [6:0] COARSE_STEP = 7'd4;
+  localparam logic [6:0] COARSE_LAST = 7'd124;
   localparam logic [5:0] MIDDLE_SLICERS = 6'b010010;
 
   typedef enum logic [4:0] {

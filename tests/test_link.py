@@ -243,7 +243,7 @@ def test_ideal_channel_returns_sent_symbols_at_each_edge():
             edges.append(stream.edge_times)
         decisions = np.concatenate(decisions, axis=1)
         edges = np.concatenate(edges)
-        assert edges[0] == pytest.approx((model.clock_time(0) + offset) % (2 * UI))
+        assert edges[0] == pytest.approx((model.clock_time(0) + offset) % (2 * UI) - 8 * UI)
         assert np.diff(edges) == pytest.approx(UI)
         index = np.floor((edges - FLIGHT) / UI).astype(int)
         usable = (index >= 0) & (index < 160)
@@ -270,7 +270,8 @@ def test_dac_settles_after_a_code_change():
     for word in range(4):
         assert not stream.step(symbols, CENTRED, word * 8 * UI)[:, :, 2].any()
     moved = replace(CENTRED, thresholds=(8, 32, 2, 8, 32, 2))
-    change = 4 * 8 * UI
+    # the step at word 4 returns word 3's edges, and the new codes act from its start
+    change = 3 * 8 * UI
     flipped = None
     for word in range(4, 40):
         top = stream.step(symbols, moved, word * 8 * UI)[0, :, 2]

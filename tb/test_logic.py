@@ -1,0 +1,245 @@
+import json
+import os
+
+import cocotb
+import numpy as np
+
+import bench
+from bench import LANES, UI, Case, Harness, link
+
+TRAIN_BOUND = 20000         # core clocks, the most that a training may take
+PRBS_WORDS = 400
+USER_WORDS = (0x8E3B_52C6, 0x17A4_E90D)
+LOWEST_SLEW = {"long": 0, "short": 1}
+SKIPPED = 1                 # a time-out of one clock ends a step at once and keeps its registers
+
+trained = {}                # codes of the last long-channel training whose searches all ended
+settings = {}
+
+
+def setting(channel):
+    """Boost and lowest allowed slew code of a channel, from the environment or else the model."""
+    if channel not in settings:
+        name = channel.upper()
+        lowest = int(os.environ.get(f"SAVREL_{name}_LOWEST_SLEW", LOWEST_SLEW[channel]))
+        boost = os.environ.get(f"SAVREL_{name}_BOOST")
+        if boost is None:
+            boost = link.LinkModel(bench.load_char(), channel).best_boost(lowest)
+        settings[channel] = (int(boost), lowest)
+    return settings[channel]
+
+
+def long_case(**values):
+    boost, lowest = setting("long")
+    return Case("long", boost, lowest, **values)
+
+
+class Checks:
+    """Named checks of one case, each appended to the file in SAVREL_CHECKS."""
+
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.failed = []
+        self.path = os.environ.get("SAVREL_CHECKS")
+
+    def __call__(self, name, ok, detail=""):
+        record = {"case": self.case, "check": name, "ok": bool(ok), "detail": str(detail)}
+        if self.path:
+            with open(self.path, "a") as stream:
+                stream.write(json.dumps(record) + "\n")
+        (self.dut._log.info if ok else self.dut._log.error)(f"{self.case}: {name}: {detail}")
+        if not ok:
+            self.failed.append(name)
+        return bool(ok)
+
+    def finish(self):
+        assert not self.failed, f"{self.case} failed {self.failed}"
+
+
+# STEPS SHARED BY THE CASES
+
+async def session(dut, case):
+    harness = Harness(dut, bench.load_char(), case)
+    await harness.start()
+    return harness
+
+
+async def run_training(harness, check, label=""):
+    result = await bench.train(harness, TRAIN_BOUND)
+    check(f"{label}training ends", result["ended"],
+          f"status {result['status']:#x} after {result['waited_clocks']} clocks, "
+          f"{result['word_clocks']} word clocks"
+          + (f", step {result['overran']} ran past its time-out" if result["overran"] else ""))
+    return result
+
+
+def expect_timeouts(check, label, result, expected=()):
+    unexpected = sorted(set(result["timeouts"]) - set(expected))
+    check(f"{label}no time-out", not unexpected, f"time-outs {result['timeouts']}")
+
+
+def prbs_clean(check, label, errors, words, lanes=range(LANES)):
+    counts = [sum(errors[lane]) for lane in lanes]
+    check(f"{label}PRBS error-free", sum(counts) == 0 and words >= PRBS_WORDS,
+          f"{sum(counts)} errors in {words} words, per lane {counts}")
+
+
+async def start_from_trained(dut, check, case, skip):
+    """A fresh session with the long channel's trained codes loaded and the listed steps skipped."""
+    harness = await session(dut, case)
+    if "long" not in trained:
+        base = await session_training(harness, check, "base: ")
+        if not base:
+            return harness, False
+    await bench.load_codes(harness, trained["long"], case.lowest_slew)
+    await bench.configure(harness, trained["long"]["boost"], case.lowest_slew, slew=trained["long"]["slew"],
+                          timeouts={step: SKIPPED for step in skip})
+    return harness, True
+
+
+def keep_codes(result):
+    """Keep the codes of a training whose delay, threshold and slew searches all succeeded."""
+    searched = result["ended"] and not set(result["timeouts"]) & {2, 3, 4, 5, 6}
+    if searched and not result["fallback"] & 0xFF:
+        trained["long"] = result["codes"]
+    return "long" in trained
+
+
+async def session_training(harness, check, label):
+    """A full training of the long channel whose codes the later cases start from."""
+    await bench.configure(harness, harness.case.boost, harness.case.lowest_slew)
+    return keep_codes(await run_training(harness, check, label))
+
+
+async def channel_case(dut, name, case):
+    check = Checks(dut, name)
+    harness = await session(dut, case)
+    await bench.configure(harness, case.boost, case.lowest_slew)
+    result = await run_training(harness, check)
+    codes = result["codes"]
+    expect_timeouts(check, "", result)
+    check("no fallback", result["fallback"] == 0, f"FALLBACK {result['fallback']:#x}")
+    ohm = harness.model.char["term"]["ohm"]
+    check("trim next to the precision resistor", codes["trim"] in bench.bracketing_trims(ohm),
+          f"trim {codes['trim']}, {ohm[codes['trim']]:.1f} ohm")
+    check("slew at or above the lowest allowed", codes["slew"] >= case.lowest_slew,
+          f"slew {codes['slew']}, lowest {case.lowest_slew}")
+    check("boost from the channel register", codes["boost"] == case.boost, f"boost {codes['boost']}")
+    errors, words = await bench.count_prbs(harness, PRBS_WORDS)
+    prbs_clean(check, "", errors, words)
+    if case.channel == "long":
+        keep_codes(result)
+    harness.stop()
+    check.finish()
+
+
+# CASES
+
+@cocotb.test()
+async def long_channel(dut):
+    await channel_case(dut, "long_channel", long_case())
+
+
+@cocotb.test()
+async def short_channel(dut):
+    await channel_case(dut, "short_channel", Case("short", *setting("short")))
+
+
+@cocotb.test()
+async def zq_stuck(dut):
+    check = Checks(dut, "zq_stuck")
+    harness = await session(dut, long_case(zq_stuck=1))
+    await bench.configure(harness, harness.case.boost, harness.case.lowest_slew)
+    result = await run_training(harness, check)
+    check("calibration time-out bit set", 1 in result["timeouts"], f"time-outs {result['timeouts']}")
+    check("default trim kept", result["codes"]["trim"] == 4, f"trim {result['codes']['trim']}")
+    expect_timeouts(check, "later steps: ", result, expected=(1,))
+    limit = await harness.read(bench.TIMEOUT)
+    check("calibration ends at its time-out", limit <= result["step_clocks"][0] <= limit + 8,
+          f"step 1 took {result['step_clocks'][0]} word clocks against a time-out of {limit}")
+    harness.stop()
+    check.finish()
+
+
+@cocotb.test()
+async def strobe_phase(dut):
+    """Eye centre moved by a bench offset on the strobe's flight: a quarter UI at a time from the
+    low end of the delay range, then at the high end. Only the strobe coarse search runs."""
+    check = Checks(dut, "strobe_phase")
+    char = bench.load_char()
+    probe = link.LinkModel(char, "long")
+    delays = np.asarray(char["strobe"]["delay_s"])
+    step_s = (delays[-1] - delays[0]) / (len(delays) - 1)
+
+    def offset_for(code):
+        """Strobe offset that puts the clk edge of code on the pulse peak."""
+        codes = trained.get("long")
+        peak = probe.cursor_s(link.Codes(codes["slew"] if codes else 0, setting("long")[0]))
+        return peak - probe.clock_time(code)
+
+    centres = [2 + round(q * UI / 4 / step_s) for q in range(4)] + [len(delays) - 3]
+    for centre in centres:
+        label = f"centre at code {centre}"
+        case = long_case(strobe_offset_s=offset_for(centre))
+        harness, ready = await start_from_trained(dut, check, case, skip=(1, 3, 4, 5, 6, 7))
+        if not ready:
+            harness.stop()
+            break
+        result = await run_training(harness, check, f"{label}: ")
+        expect_timeouts(check, f"{label}: ", result, expected=(1, 3, 4, 5, 6, 7))
+        delay = result["codes"]["delay"]
+        windows = bench.outer_windows(harness.model, result["codes"])
+        inside = [(first, last, closed) for first, last, closed in windows if first + 2 <= delay <= last - 2]
+        check(f"{label}: delay inside a window closed on both sides", inside and inside[0][2],
+              f"delay {delay}, model windows {windows}")
+        harness.stop()
+    check.finish()
+
+
+@cocotb.test()
+async def stuck_lane(dut):
+    check = Checks(dut, "stuck_lane")
+    lane = 5
+    harness, ready = await start_from_trained(dut, check, long_case(stuck_lane=lane),
+                                              skip=(1, 3, 4, 5, 6, 7))
+    if ready:
+        errors, words = await bench.count_prbs(harness, PRBS_WORDS)
+        stuck = sum(errors[lane])
+        check("checker counts errors on the stuck lane", stuck >= words,
+              f"{stuck} errors in {words} words")
+        prbs_clean(check, "other lanes: ", errors, words, [other for other in range(LANES) if other != lane])
+
+        delay = harness.current["delay"]
+        result = await run_training(harness, check)
+        check("stuck lane fails the strobe search", 2 in result["timeouts"],
+              f"time-outs {result['timeouts']}")
+        check("delay kept", result["codes"]["delay"] == delay,
+              f"delay {result['codes']['delay']}, was {delay}")
+    harness.stop()
+    check.finish()
+
+
+@cocotb.test()
+async def word_alignment(dut):
+    check = Checks(dut, "word_alignment")
+    for first_even in range(4):
+        for odd_lag in (False, True):
+            label = f"q0 on even symbol {first_even}, odd {'a word late' if odd_lag else 'same word'}"
+            case = long_case(first_even=first_even, odd_lag=odd_lag,
+                             rx_phase_ps=700 + 900 * first_even + 450 * odd_lag)
+            harness, ready = await start_from_trained(dut, check, case, skip=(1, 2, 3, 4, 5, 6))
+            if not ready:
+                harness.stop()
+                break
+            result = await run_training(harness, check, f"{label}: ")
+            expect_timeouts(check, f"{label}: ", result, expected=(1, 2, 3, 4, 5, 6))
+            check(f"{label}: every lane aligned", not result["fallback"], f"FALLBACK {result['fallback']:#x}")
+            for word in USER_WORDS:
+                word_errors, captured = await bench.check_user_word(harness, word)
+                wrong = [lane for lane in range(LANES) if captured[lane] != word or word_errors[lane]]
+                check(f"{label}: user word {word:#010x} on every lane", not wrong,
+                      f"wrong lanes {wrong}, captured {[hex(value) for value in captured]}, "
+                      f"word errors {word_errors}")
+            harness.stop()
+    check.finish()
