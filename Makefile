@@ -4,7 +4,7 @@ CORNER ?= typical
 
 LANE_RAW := build/signoff/savrel.sim.lane_long/spec/lane_long/typical/lane.raw
 
-.PHONY: all lane eye driver delay_line channel plots test signoff clean
+.PHONY: all lane model eye bathtub trace characterise driver delay_line channel plots test signoff clean
 
 all: test lane
 
@@ -13,6 +13,24 @@ lane:
 
 eye: lane
 	SIGNOFF_CORNER=typical $(PYTHON) model/lane.py --raw $(LANE_RAW) --plot doc/plots/eye_long_typical.png
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The bathtub and the training trace come from one model bench run at typical.
+MODEL_DIR := build/signoff/savrel.sim.model/spec/model/typical
+
+bathtub trace: model
+	SIGNOFF_CORNER=typical $(PYTHON) model/bench.py --channel long --from $(MODEL_DIR) \
+	  --bathtub doc/plots/bathtub_long_typical.png --trace doc/plots/training_long_typical.png
+
+# model/data/char_typical.json is generated here, for the logic bench.
+CHAR_DIR := build/signoff/savrel.sim.characterise/spec/characterise/typical
+
+characterise:
+	signoff sim $(CONFIG) characterise --corner typical
+	mkdir -p model/data
+	cp $(CHAR_DIR)/char.json model/data/char_typical.json
 
 driver:
 	signoff sim $(CONFIG) driver --corner $(CORNER)
@@ -49,7 +67,7 @@ reset-test:
 	vvp -n build/reset_test/reset_tb.vvp
 
 signoff:
-	signoff run $(CONFIG) -j 4
+	signoff run $(CONFIG) -j 8
 
 clean:
 	rm -rf build

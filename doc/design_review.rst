@@ -156,17 +156,130 @@ Cases from the second reading
        A stuck-at-zero lane joins the logic bench.
      - *Pending*: logic not built. The rule is in the logic's description.
 
+Findings on the first lane
+--------------------------
+
+The first lane was read netlist by netlist, and its raw waveforms were measured again at typical,
+slow and slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - thr_dac's fine units were about 300 kΩ into 1.8 pF, so a one-code step took about 2.7 µs
+       (340 word clocks) to settle. Training would blow its budget or read stale thresholds.
+     - high
+     - A coarse string of 25 µA shared by both outputs, a one-hot decoder that picks the segment
+       with one wide PMOS at each end of the fine string, fine strings of 8 units of 13.1 kΩ, and
+       0.52 pF of decoupling. The range is about ±200 mV at slow_cold (see C2). The model takes the
+       DAC's step response from the characterisation, and train_seq waits SETTLE word clocks after
+       every code change (see C4).
+     - ``thr_dac`` bench at five corners: a one-code step settles to a quarter step in 18.5 to
+       38.5 ns (goal 100 ns), ripple from the clocked slicer 0.56 to 0.81 mV, 25 µA at typical
+       (schematic). The ``slicer`` bench at typical gives the same resolution (298.9 ps) and
+       kickback of three slicers (4.28 mV) as with the old DAC. The logic bench trains on a model
+       with the DAC's settling.
+   * - R13
+     - eye.pam4_eyes let the threshold move with the phase, so the outer eyes of the typical lane
+       read 0.64 UI where a slicer at their vertical centre sees 0.23 UI.
+     - high
+     - The width is read at one fixed threshold, the slicer's trained threshold (the DAC table and
+       the slicer's nominal offset), each phase at its own slicers' thresholds, with the narrower
+       reading standing. Without a trained code the eye's vertical centre is used. The plot marks
+       the span at that threshold.
+     - ``tests/test_measure.py``: a tilted eye whose middle eye is open for 1 UI at a moving
+       threshold and 2/3 UI at 0 V, the span moving 0.1 UI with a 20 mV threshold shift and the
+       other way for the opposite tilt. The typical lane on the first lane's hand-set codes reads
+       0.243 UI at the bottom eye's centre (``lane_long``, schematic), so eye_width is back in
+       ``signoff/pending`` where it fails.
+   * - R14
+     - The lane deck had no ``save``, so ngspice kept about 7,600 nodes: 4.4 to 4.8 GB a run.
+     - high
+     - The lane and characterisation decks save only the vectors they write. Every command bench
+       prints ``cpu_s`` and ``peak_rss_mb``, and CI runs the sign-off with eight jobs.
+     - A typical lane run held 2.11 GB with the ``save`` (``lane_long``, schematic). The CI time
+       is recorded in the README.
+   * - R15
+     - The fixed strobe code sampled outside the eye at slow and slow_cold, because the strobe
+       path's insertion delay moves by a good part of a UI over the corners.
+     - high
+     - The characterisation measures the absolute delay from the strobe's RX pads to the slicer
+       clock at every delay code at the corner, the model places the sampling phase from it, and the
+       lane runs on the codes that training finds on that model.
+     - ``lane_long`` prints ``clock_phase_error_ps``, the model's clk edge at the trained code
+       against the lane's clk edges, with a goal of ±50 ps, and the prbs rows run on trained codes.
+   * - R16
+     - strobe_rx's feedback resistors were 20 kΩ and 40 kΩ, though meant to match.
+     - medium
+     - Both are 20 kΩ.
+     - ``delay_line`` bench at typical: steps 9.7 to 12.5 ps, range 1,432 ps, duty error 3.2 ps
+       (schematic). The ``strobe`` bench with mismatch is *pending*.
+
 Changes to the plan made while building
 ---------------------------------------
 
-These changes were made to close the first lane. They have not been through a review of their own
-yet, which is listed in ``signoff/pending``.
-
 - delay_line has a complementary output (``outb``) from a phase splitter at its end, so the odd-phase
   slicers and the RX dividers get clkb without a gate in a level.
-- thr_dac is a two-step resistor string: a coarse string shared by both outputs, with a fine string
-  for each output switched across the selected segment. A one-hot 64-tap tree per output took too
-  long to set up in the lane.
+- thr_dac is a two-step resistor string. A coarse string is shared by both outputs, a one-hot
+  decoder picks the segment, and a fine string for each output is switched across it (R12).
 - An unbiased predriver unit loads the LSB serializer output like the MSB one.
 - demux4 delays its input by about 110 ps for hold at the ck2 falling edge.
 - Gm2's gates are lifted by a current-source level shift at unity gain instead of a resistive divider.
+- strobe_rx's feedback resistors are equal (R16).
+- The PRBS checker checks each half-rate phase on its own, because PRBS7 decimated by two is the
+  same sequence, so the strobe and threshold searches run before word alignment.
+- Eye widths are read at one fixed threshold (R13).
+
+Review of the changes to the plan
+---------------------------------
+
+The changes above were reviewed against the specification and the plan alone, by a reviewer with
+no part in them, who worked concrete cases through them. Changes 3 to 6 of the list were read but
+not simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At the eye's vertical centre the typical lane's bottom and top eyes are 0.243 and 0.255 UI
+       wide, below the 0.3 UI row, and the lane read the width without the slicers' thresholds.
+     - high
+     - The lane reads the width at the trained thresholds (R13). The README no longer claims the
+       eye rows at every corner.
+     - ``lane_long`` at every corner on trained codes. Rows that miss stand in
+       ``signoff/pending``.
+   * - C2
+     - The DAC reached only +155 mV at typical and +147 mV at slow_cold, while the top eye of the
+       long channel reaches +167 mV, so the search found no upper edge and trained the top slicer
+       8 mV low.
+     - medium
+     - The coarse segments grew against the end resistors at the same current: about ±200 mV at
+       slow_cold, 6.1 to 7.0 mV a step.
+     - ``thr_dac`` bench: -201.7 to +196.2 mV at slow_cold, -212.8 to +206.9 mV at typical,
+       monotonic at every corner (schematic).
+   * - C3
+     - The ``delay_line`` bench ended each code's run 1.35 ns after the last delay, but at
+       slow_cold the measured limiter edge leaves at 1.34 ns, so the output edge fell past the end
+       and the rows failed there.
+     - medium
+     - Each run lasts 1.8 ns past the last delay.
+     - ``delay_line`` at slow_cold: step 10.7 to 16.5 ps, range 2,002 ps (schematic).
+   * - C4
+     - A search can move a threshold by 32 codes, which needs 139 ns at slow_cold, while the
+       20-word-clock settle wait left about 115 ns before the first counted symbol.
+     - low
+     - SETTLE is 26 word clocks by default.
+     - Logic bench on the model with the DAC's settling; training_word_clocks from the ``model``
+       bench.

@@ -147,6 +147,45 @@ Slow complement inverters
    Minimum inverters drove up to 45 µm of switch gate, so after a code change the old loads stayed on
    for hundreds of picoseconds. Each inverter is now sized to its load.
 
+Receiver thresholds
+-------------------
+
+Slow threshold DAC
+   thr_dac's fine units were about 300 kΩ into 1.8 pF of decoupling, so a one-code step took about
+   2.7 µs to settle. Smaller fine units alone (8 × 2 kΩ, then 20 kΩ) left a step of 7.3 to 19 mV at
+   every segment carry, because the fine string's current ran through three series PMOS switches of
+   the segment tree, each about 2 kΩ at 1.25 V. A one-hot decoder now picks the segment with one wide
+   PMOS at each end of the fine string, and the decoupling is 0.52 pF. A step settles in 18.5 to
+   38.5 ns over the corners (``thr_dac`` bench).
+
+Threshold range short of the outer levels
+   The DAC reached +155 mV at typical while the top eye of the long channel reaches +167 mV, so the
+   threshold search found no upper edge and trained the top slicer 8 mV low. The coarse segments
+   grew against the end resistors at the same current. The longer fine units then loaded the
+   selected segment enough to add 0.8 mV to every carry step, so the one unit of each string that no
+   tap sees was shortened to 11.5 kΩ. The range is now about ±200 mV at slow_cold with steps of 6.1
+   to 7.0 mV.
+
+Logic and model
+---------------
+
+Coarse strobe search hopped the gap between windows
+   The coarse search stepped the delay by 8 codes, about 90 ps at typical, which is as wide as the
+   closed gap between two outer-pattern windows on the long channel. The scan joined two windows and
+   centred the strobe in the gap (delay 68 against a gap of 65 to 73 on the model). The logic bench
+   failed two of its strobe-phase cases. The coarse step is now 4 codes.
+
+Byte stream read symbols it had not been given
+   ByteStream returned the decisions of the clock edges in the same 4 ns window as the word it was
+   given, but with a flight under about one UI the last odd edge of a window decides a symbol of
+   the next word. On an ideal 400 ps channel one odd sample a word was wrong. A step now returns the
+   edges of the previous word, and the history holds one word more.
+
+Delay-line bench ended before the slow_cold edge
+   With strobe_rx's feedback resistors matched, the limiter's second edge leaves as late as 1.34 ns
+   at slow_cold, and the bench ended each code's run 1.35 ns after the last delay, so the output edge
+   fell past the end and the rows failed there. Each run now lasts 1.8 ns past the last delay.
+
 Lane
 ----
 

@@ -1,5 +1,7 @@
 import argparse
+import json
 import os
+import time as time_module
 import resource
 import subprocess
 import sys
@@ -10,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import energy, eye, pam4, rawfile  # noqa: E402
+from model import bench, characterise, energy, eye, link, pam4, rawfile, train  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
@@ -22,21 +24,6 @@ SUPPLIES = {"vdd_tx": "vtx", "vdd_txs": "vtxs", "vdd_rx": "vrx", "vdd_rxs": "vrx
 
 class LaneError(RuntimeError):
     pass
-
-
-@dataclass
-class Codes:
-    """Fixed register codes used until the logic trains them."""
-
-    slew: int = 0
-    boost: int = 4
-    trim: int = 4
-    delay: int = 2
-    thresholds: tuple = (7, 32, 57, 7, 32, 57)
-
-    def describe(self):
-        return (f"slew {self.slew}, boost {self.boost}, trim {self.trim}, "
-                f"delay {self.delay}, thresholds {list(self.thresholds)}")
 
 
 @dataclass
@@ -135,7 +122,7 @@ def code_nets(value, width):
 
 
 SAVED = ["v(slicep)", "v(slicen)", "v(padp_rx)", "v(padn_rx)", "v(padp_tx)", "v(padn_tx)",
-         "v(clk)", "v(ck4)"] + [f"v(q{k})" for k in range(16)] + \
+         "v(strobep_tx)", "v(stroben_tx)", "v(clk)", "v(ck4)"] + [f"v(q{k})" for k in range(16)] + \
         ["i(vdd_tx)", "i(vdd_txs)", "i(vdd_rx)", "i(vdd_rxs)", "v(vtx)", "v(vtxs)", "v(vrx)", "v(vrxs)"]
 
 
@@ -250,29 +237,80 @@ def compare_bits(data, sent, start, stop):
     return best
 
 
+def describe(codes):
+    return (f"slew {codes.slew}, boost {codes.boost}, trim {codes.trim}, "
+            f"delay {codes.delay}, thresholds {list(codes.thresholds)}")
+
+
+def rising_edges(time, value, level):
+    """Linearly interpolated times where value rises through level."""
+    above = value >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_phase_error(data, model, codes, start, vdd):
+    """Mean error of the model's clk edge against the lane's, both taken from the strobe's
+    rising crossing at the TX pads, wrapped into one strobe period."""
+    time = data["time"]
+    strobe = rising_edges(time, data["v(strobep_tx)"] - data["v(stroben_tx)"], 0.0)
+    clock = rising_edges(time, data["v(clk)"], vdd / 2)
+    strobe = strobe[strobe >= start]
+    if len(strobe) < 4 or len(clock) < 4:
+        raise LaneError("the strobe or the slicer clock did not toggle in the data window")
+    period = 2 * UI
+    predicted = model.clock_time(codes.delay)
+    errors = []
+    for launch in strobe:
+        later = clock[clock > launch + predicted - period / 2]
+        if len(later) == 0:
+            break
+        error = (later[0] - launch) - predicted
+        errors.append((error + period / 2) % period - period / 2)
+    if not errors:
+        raise LaneError("no slicer clock edge follows the strobe edges of the data window")
+    return float(np.mean(errors))
+
+
+def slicer_thresholds(model, codes):
+    """Volts at which each slicer decides, from the DAC table and its nominal offset."""
+    offsets = model.char["slicer"]["offset_v"]
+    return [model.threshold_v(code) + offsets[k] for k, code in enumerate(codes.thresholds)]
+
+
+def model_eyes(model, codes, sent, thresholds):
+    """The model's eyes on the lane's own symbols, noise-free, read by the same eye code."""
+    times = np.arange(0.0, (len(sent) + 8) * UI, 2e-12)
+    wave = model.slicer_input(sent, times, codes, strobe=True)
+    return eye.pam4_eyes(times, wave, sent, UI, 0.0, n_skip=STARTUP_SYMBOLS,
+                         latency_range=(0, 48 * UI), thresholds=thresholds[:3])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="transistor lane: PAM4 PRBS7 through a channel, bits compared with those sent")
     parser.add_argument("--channel", choices=("long", "short"), default="long")
     parser.add_argument("--words", type=int, default=20)
     parser.add_argument("--plot", help="write the slicer-input eye diagram to this PNG")
-    parser.add_argument("--raw", help="measure this raw file of an earlier run instead of simulating")
+    parser.add_argument("--raw", help="measure this raw file of an earlier run instead of simulating; "
+                        "its folder must hold that run's char.json and training.json")
     args = parser.parse_args(argv)
 
-    codes = Codes()
     timing = Timing()
     stim = make_stimulus(args.words)
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    if args.raw:
-        data = rawfile.read_raw(args.raw)
-        return measure(data, stim, timing, codes, None, args, Path(args.raw).parent, corner)
-
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    if not header or not netlist:
-        raise LaneError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
+    if args.raw:
+        folder = Path(args.raw).parent
+        model = link.LinkModel(link.load_characterisation(folder / "char.json"), args.channel)
+        training = json.loads((folder / "training.json").read_text())
+        codes = bench.lane_codes(training)
+        data = rawfile.read_raw(args.raw)
+        return measure(data, stim, timing, model, codes, {}, args, folder, corner, vdd)
+
+    header, netlist, workdir, vdd = bench.corner_environment()
+    model, codes, training, figures = bench.prepare(args.channel, header, netlist, workdir, vdd)
 
     stop = timing.first_launch + (args.words + 4) * WORD
     deck = workdir / "lane.sp"
@@ -282,28 +320,35 @@ def main(argv=None):
     run = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=workdir, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (workdir / "lane.log").write_text(run.stdout + run.stderr)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if run.returncode != 0:
         raise LaneError(f"ngspice failed with exit code {run.returncode}, see lane.log")
+    figures["lane_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figures["lane_cpu_s_per_bit"] = figures["lane_cpu_s"] / (2 * len(stim.symbols))
 
     data = rawfile.read_raw(workdir / "lane.raw")
     if data["time"][-1] < 0.999 * stop:
         raise LaneError(f"the transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s, see lane.log")
-    return measure(data, stim, timing, codes, cpu, args, workdir, corner)
+    return measure(data, stim, timing, model, codes, figures, args, workdir, corner, vdd)
 
 
-def measure(data, stim, timing, codes, cpu, args, workdir, corner):
+def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vdd):
     sent = stim.symbols
     time = data["time"]
     slicer = data["v(slicep)"] - data["v(slicen)"]
-    eyes = eye.pam4_eyes(time, slicer, sent, UI, timing.first_launch, n_skip=STARTUP_SYMBOLS,
-                         latency_range=(0, 48 * UI))
+    thresholds = slicer_thresholds(model, codes)
+
+    # Each phase's slicers are read at their own thresholds over every symbol, and the
+    # narrower of the two readings stands.
+    phases = [eye.pam4_eyes(time, slicer, sent, UI, timing.first_launch, n_skip=STARTUP_SYMBOLS,
+                            latency_range=(0, 48 * UI), thresholds=thresholds[first:first + 3])
+              for first in (0, 3)]
+    eyes = min(phases, key=lambda result: result["width_ui"])
 
     # The demux lags the slicer input by up to three words, and the last words sent are
     # followed by held levels that are no data.
     valid = timing.first_launch + eyes["latency"]
     alignment = compare_bits(data, sent, valid + 3 * WORD, valid + len(sent) * UI)
-    title = (f"Slicer input, {args.channel} channel, {corner} corner, schematic "
+    title = (f"Slicer input, {args.channel} channel, {corner} corner, schematic, trained codes "
              f"(lane_{args.channel}, {len(sent)} symbols)")
     for path in filter(None, (args.plot, workdir / "eye.png")):
         eye.plot_eyes(path, time, slicer, UI, timing.first_launch, eyes, title)
@@ -313,35 +358,44 @@ def measure(data, stim, timing, codes, cpu, args, workdir, corner):
     stop = timing.first_launch + len(sent) * UI
     joules = {}
     for supply, node in SUPPLIES.items():
-        voltage = f"v({node})" if f"v({node})" in data else float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        voltage = f"v({node})" if f"v({node})" in data else vdd
         joules[supply] = energy.supply_energy(data, f"i({supply})", voltage, start, stop)
     total = sum(joules.values())
 
-    figures = {
+    # Model against transistors, like with like
+    predicted = model_eyes(model, codes, sent, thresholds)
+    deviation = max(abs(predicted["eyes"][name]["height_mv"] - eyes["eyes"][name]["height_mv"])
+                    / abs(eyes["eyes"][name]["height_mv"]) for name in ("bottom", "middle", "top"))
+
+    figures.update({
         "errors": alignment.errors,
         "symbols": alignment.compared,
         "eye_height_mv": eyes["height_mv"],
-        "eye_width_ui": eyes["width_ui"],
-    }
+        "eye_width_ui": min(result["width_ui"] for result in phases),
+    })
     for name in ("bottom", "middle", "top"):
         figures[f"eye_{name}_height_mv"] = eyes["eyes"][name]["height_mv"]
-        figures[f"eye_{name}_width_ui"] = eyes["eyes"][name]["width_ui"]
+        figures[f"eye_{name}_width_ui"] = min(result["eyes"][name]["width_ui"] for result in phases)
+        figures[f"model_eye_{name}_height_mv"] = predicted["eyes"][name]["height_mv"]
+    figures["model_error_pct"] = 100 * deviation
+    figures["clock_phase_error_ps"] = 1e12 * clock_phase_error(data, model, codes, start, vdd)
     figures["energy_pj_per_bit"] = energy.energy_per_bit(total, start, stop, UI)
     for supply in SUPPLIES:
         figures[f"energy_{supply}_pj_per_bit"] = energy.energy_per_bit(joules[supply], start, stop, UI)
     figures["bits_simulated"] = 2 * len(sent)
-    if cpu is not None:
-        figures["cpu_s"] = cpu
-        figures["cpu_s_per_bit"] = cpu / (2 * len(sent))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"codes: {codes.describe()}", file=sys.stderr)
+    cpu, peak = bench.children_usage()
+    figures["cpu_s"] = cpu + time_module.process_time()
+    figures["peak_rss_mb"] = peak
+    bench.report(figures)
+    print(f"codes: {describe(codes)}", file=sys.stderr)
+    print(f"model assumptions: {model.assumptions(codes)}", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, rawfile.RawFileError) as error:
+    except (LaneError, rawfile.RawFileError, bench.BenchError, characterise.CharacteriseError,
+            link.CharacterisationError, train.TrainingError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

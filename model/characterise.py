@@ -1,0 +1,1174 @@
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import rawfile  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
+DT = 4e-12
+SCHEMA = 1
+LEVELS = (-3, -1, 1, 3)
+AGGRESSOR_CM = 0.9
+AGGRESSOR_UNIT = 0.0667  # volts a symbol unit on each side, as in the lane
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# MEASUREMENTS
+
+def crossing(time, value, level, after=None, direction=0):
+    """First time after `after` at which value crosses level, interpolated linearly.
+
+    direction is +1 for a rising crossing, -1 for a falling one and 0 for either.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if len(time) != len(value) or len(time) < 2:
+        raise CharacteriseError("crossing: time and value differ in length or are empty")
+    if not np.all(np.isfinite(value)):
+        raise CharacteriseError("crossing: the waveform holds non-finite values")
+    start = 0 if after is None else int(np.searchsorted(time, after, side="right"))
+    start = max(start - 1, 0)
+    before, later = value[start:-1], value[start + 1:]
+    rising = (before < 0) & (later >= 0)
+    falling = (before > 0) & (later <= 0)
+    if after is not None:
+        rising &= time[start + 1:] > after
+        falling &= time[start + 1:] > after
+    hits = rising if direction > 0 else falling if direction < 0 else rising | falling
+    found = np.flatnonzero(hits)
+    if not len(found):
+        where = "" if after is None else f" after {after:.4g} s"
+        raise CharacteriseError(f"no crossing of {level:.4g}{where}")
+    k = start + int(found[0])
+    return float(time[k] - value[k] * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+
+
+def crossings(time, value, level, direction, start=None, stop=None):
+    """Every crossing of level in one direction between start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if len(time) != len(value) or len(time) < 2:
+        raise CharacteriseError("crossings: time and value differ in length or are empty")
+    if direction > 0:
+        hits = np.flatnonzero((value[:-1] < 0) & (value[1:] >= 0))
+    else:
+        hits = np.flatnonzero((value[:-1] > 0) & (value[1:] <= 0))
+    found = time[hits] - value[hits] * (time[hits + 1] - time[hits]) / (value[hits + 1] - value[hits])
+    low = -np.inf if start is None else start
+    high = np.inf if stop is None else stop
+    return found[(found > low) & (found < high)]
+
+
+def settled(time, value, start, stop):
+    """Mean of value over [start, stop], which must lie inside the run and hold samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise CharacteriseError(f"window {start:.4g}..{stop:.4g} s is outside the run "
+                                f"{time[0]:.4g}..{time[-1]:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise CharacteriseError(f"window {start:.4g}..{stop:.4g} s holds under two samples")
+    grid = np.linspace(start, stop, 64)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def resample(time, value, origin, count, dt=DT):
+    """value on a uniform grid of count points from origin, which must lie inside the run."""
+    time = np.asarray(time, dtype=float)
+    last = origin + (count - 1) * dt
+    if origin < time[0] or last > time[-1] * (1 + 1e-9):
+        raise CharacteriseError(f"grid {origin:.4g}..{last:.4g} s is outside the run "
+                                f"{time[0]:.4g}..{time[-1]:.4g} s")
+    return np.interp(origin + dt * np.arange(count), time, np.asarray(value, dtype=float))
+
+
+def normalise_step(samples, low, high):
+    """Step response scaled so that low maps to 0 and high to 1."""
+    if not np.isfinite(low) or not np.isfinite(high) or abs(high - low) < 1e-6:
+        raise CharacteriseError(f"step from {low:.4g} V to {high:.4g} V has no height")
+    return (np.asarray(samples, dtype=float) - low) / (high - low)
+
+
+def first_order(time, value, t_edge, before, after):
+    """Time constant and quarter-step settling time of a step from before to after at t_edge.
+
+    The time constant is read where the response has covered 1 - 1/e of the step. The
+    settling time is the last moment the response is more than a quarter step away
+    from its final value.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    step = after - before
+    if not np.isfinite(step) or abs(step) < 1e-7:
+        raise CharacteriseError(f"DAC step from {before:.4g} V to {after:.4g} V has no height")
+    progress = (value - before) / step
+    tau = crossing(time, progress, 1 - np.exp(-1), after=t_edge, direction=+1) - t_edge
+    late = (time > t_edge) & (np.abs(progress - 1) > 0.25)
+    if np.abs(progress[-1] - 1) > 0.25:
+        raise CharacteriseError("the DAC step does not settle to a quarter step within the run")
+    settle = float(time[np.flatnonzero(late)[-1] + 1] - t_edge) if np.any(late) else 0.0
+    return tau, settle
+
+
+def integrate(freq, density, low, high):
+    """Root of the integral of density squared (V/sqrt(Hz)) from low to high (Hz)."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(freq) != len(density) or len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise CharacteriseError("integrate: frequency grid is empty or not rising")
+    if not freq[0] <= low < high <= freq[-1] * (1 + 1e-9):
+        raise CharacteriseError(f"band {low:.4g}..{high:.4g} Hz is outside the grid")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise CharacteriseError("integrate: noise density is negative or not finite")
+    grid = np.concatenate(([low], freq[(freq > low) & (freq < high)], [high]))
+    power = np.interp(grid, freq, density) ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))))
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file, which must hold exactly that many columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: table not found")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CharacteriseError(f"{path}: garbled table ({error})") from None
+    if table.shape[0] < 1 or table.shape[1] != columns:
+        raise CharacteriseError(f"{path}: {table.shape[1] if table.size else 0} columns, "
+                                f"expected {columns}")
+    if not np.all(np.isfinite(table)):
+        raise CharacteriseError(f"{path}: non-finite values")
+    return table
+
+
+def rounded(value, digits=4):
+    """Nested lists and floats rounded to significant digits for the JSON file."""
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, (float, np.floating)):
+        return float(f"{float(value):.{digits}g}")
+    if isinstance(value, np.integer):
+        return int(value)
+    return value
+
+
+# DECKS
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def code_nets(value, width):
+    """Static code pins, least significant first, tied to the bench's rails."""
+    return " ".join("hi" if bit else "lo" for bit in bits(value, width))
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5e} {v:.5g}" for t, v in points) + ")"
+
+
+def alter_pwl(source, points):
+    return f"alter {source} pwl = [ " + " ".join(f"{t:.5e} {v:.5g}" for t, v in points) + " ]"
+
+
+def stepped(initial, changes, edge):
+    """PWL points of a level that moves to each (time, level) of changes with a linear edge."""
+    points = [(0.0, initial)]
+    level = initial
+    for t, new in changes:
+        if new != level:
+            points += [(t, level), (t + edge, new)]
+            level = new
+    return points
+
+
+class Bench:
+    """Deck writer and ngspice runner for one corner, counting CPU time and memory."""
+
+    drive_ohm = 300  # the predriver inputs are driven as on the driver bench
+    drive_edge = 40e-12
+
+    def __init__(self, workdir, header, netlist, vdd):
+        self.workdir = Path(workdir)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = float(vdd)
+        self.cpu_s = {}
+        self.peak_rss_mb = 0.0
+
+    def head(self, title, levels=(), channel=None):
+        lines = [f"Savrel characterisation, {title}",
+                 f".include {self.header}",
+                 f".include {self.netlist}"]
+        lines += [f".include {ROOT}/analog/{level}.spice" for level in levels]
+        if channel:
+            lines.append(f".include {ROOT}/channel/{channel}.spice")
+        lines += ["", "* SUPPLIES",
+                  f"vdd vdd 0 {self.vdd}",
+                  f"vhi hi 0 {self.vdd}",
+                  "vlo lo 0 0"]
+        return lines
+
+    def reference(self, name):
+        """Bench reference current through its own source impedance, as in the lane."""
+        return [f"i{name} vdd {name} 100u", f"r{name} {name} 0 200k", f"c{name} {name} 0 50f"]
+
+    def drive(self, node, level):
+        """CMOS data input from a PWL source through the final stage's output resistance."""
+        return [f"v{node} {node}_src 0 pwl(0 {self.vdd * level} 1 {self.vdd * level})",
+                f"r{node} {node}_src {node} {self.drive_ohm}"]
+
+    def drive_points(self, initial, changes):
+        """Points of a data input that starts at initial (0 or 1) and takes each (time, bit)."""
+        return stepped(self.vdd * initial, [(t, self.vdd * bit) for t, bit in changes],
+                       self.drive_edge)
+
+    def data_driver(self, slew_nets):
+        """tx_output and the LSB balance unit as analog/tx.spice wires them, inputs at -3."""
+        lines = []
+        for node, level in (("mp", 0), ("mn", 1), ("lp", 0), ("ln", 1)):
+            lines += self.drive(node, level)
+        lines += [f"xdata mp mn mp mn lp ln {slew_nets} iref_tx padp_tx padn_tx vdd 0 tx_output",
+                  "xbalance lp ln balance_p balance_n 0 vdd 0 predriver"]
+        lines += [f"cw{node} {node} 0 8f" for node in ("mp", "mn", "lp", "ln")]
+        return lines + self.reference("iref_tx")
+
+    def symbol_alters(self, initial, changes=()):
+        """alter commands that make the data inputs send initial, then each (time, symbol)."""
+        msb = [(t, int(s > 0)) for t, s in changes]
+        lsb = [(t, int(s in (-1, 3))) for t, s in changes]
+        m0, l0 = int(initial > 0), int(initial in (-1, 3))
+        return [alter_pwl("vmp", self.drive_points(m0, msb)),
+                alter_pwl("vmn", self.drive_points(1 - m0, [(t, 1 - b) for t, b in msb])),
+                alter_pwl("vlp", self.drive_points(l0, lsb)),
+                alter_pwl("vln", self.drive_points(1 - l0, [(t, 1 - b) for t, b in lsb]))]
+
+    def strobe_driver(self, slew_nets):
+        """The strobe's tx_output copy, its three units driven from one final stage, held low."""
+        lines = self.drive("sp", 0) + self.drive("sn", 1)
+        lines += [f"xstrobe sp sn sp sn sp sn {slew_nets} iref_txs strobep_tx stroben_tx"
+                  " vdd 0 tx_output",
+                  "cwsp sp 0 12f",
+                  "cwsn sn 0 12f"]
+        return lines + self.reference("iref_txs")
+
+    def strobe_alters(self, changes):
+        """alter commands for the strobe inputs, low at first, then each (time, bit)."""
+        return [alter_pwl("vsp", self.drive_points(0, changes)),
+                alter_pwl("vsn", self.drive_points(1, [(t, 1 - b) for t, b in changes]))]
+
+    @staticmethod
+    def aggressor():
+        """Neighbouring lane as the lane bench drives it, 50 ohm a side and at the far end, at -3."""
+        low, high = AGGRESSOR_CM - 3 * AGGRESSOR_UNIT, AGGRESSOR_CM + 3 * AGGRESSOR_UNIT
+        return [f"vagp agp_src 0 pwl(0 {low:.5g} 1 {low:.5g})",
+                f"vagn agn_src 0 pwl(0 {high:.5g} 1 {high:.5g})",
+                "ragp agp_src ap_tx 50",
+                "ragn agn_src an_tx 50",
+                f"vagcm agcm 0 {AGGRESSOR_CM}",
+                "ragpf ap_rx agcm 50",
+                "ragnf an_rx agcm 50"]
+
+    @staticmethod
+    def aggressor_alters(changes, edge=50e-12):
+        """alter commands that step the aggressor through each (time, symbol) from -3."""
+        positive = stepped(AGGRESSOR_CM - 3 * AGGRESSOR_UNIT,
+                           [(t, AGGRESSOR_CM + s * AGGRESSOR_UNIT) for t, s in changes], edge)
+        negative = stepped(AGGRESSOR_CM + 3 * AGGRESSOR_UNIT,
+                           [(t, AGGRESSOR_CM - s * AGGRESSOR_UNIT) for t, s in changes], edge)
+        return [alter_pwl("vagp", positive), alter_pwl("vagn", negative)]
+
+    def data_receiver(self, trim=4, boost=4):
+        """rx_front with the wire of analog/rx.spice on its outputs."""
+        lines = [f"xfront padp_rx padn_rx {code_nets(trim, 3)} {code_nets(boost, 3)} iref_rx"
+                 " slicep slicen vdd 0 rx_front",
+                 "cwslp slicep 0 20f",
+                 "cwsln slicen 0 20f"]
+        return lines + self.reference("iref_rx")
+
+    @staticmethod
+    def slicer_load(clock="lo", clockb="lo"):
+        """The six slicers on the CTLE output, their references from one DAC at code 32."""
+        lines = [f"xdac {code_nets(32, 6)} refp refn vdd 0 thr_dac"]
+        for k in range(6):
+            lines.append(f"xslice{k} slicep slicen refp refn {clock if k < 3 else clockb}"
+                         f" q{k} qb{k} vdd 0 slicer")
+        return lines
+
+    def strobe_front(self, trim=4):
+        """The pad side of analog/rx_strobe.spice, which loads a quiet strobe pair."""
+        return [f"xsterm strobep_rx stroben_rx {code_nets(trim, 3)} 0 rx_term",
+                "xsbias iref_rxs svbn vdd 0 rx_bias",
+                "xsctle strobep_rx stroben_rx ssp ssn lo lo hi svbn vdd 0 ctle",
+                "cwssp ssp 0 10f",
+                "cwssn ssn 0 10f"] + self.reference("iref_rxs")
+
+    def control(self, body, saved=(), klu=True):
+        lines = ["", ".control", "set num_threads=1", "set filetype=binary"]
+        if klu:
+            lines.append("option klu")
+        if saved:
+            lines.append("save " + " ".join(saved))
+        lines += list(body)
+        lines += ["rusage all", "quit", ".endc", ".end"]
+        return lines
+
+    def run(self, name, lines):
+        """Write name.sp, run ngspice on it and return its log; any failure raises."""
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
+                                capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = result.stdout + result.stderr
+        (self.workdir / f"{name}.log").write_text(log)
+        self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.peak_rss_mb = max(self.peak_rss_mb, after.ru_maxrss / 1024)
+        if result.returncode != 0:
+            raise CharacteriseError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+        for line in log.splitlines():
+            lower = line.lower()
+            if lower.lstrip().startswith("error") or "aborted" in lower \
+                    or "timestep too small" in lower or "singular matrix" in lower:
+                raise CharacteriseError(f"{name}: {line.strip()} (see {name}.log)")
+        return log
+
+
+# DRIVER INTO THE CHANNEL
+
+STEP_AT = 0.2e-9
+STEP_SAMPLES = {"long": 2000, "short": 1100}  # 8 and 4.4 ns, past settling to 0.2% at typical
+XTALK_SAMPLES = 1500
+XTALK_WINDOW = 0.25e-9 + XTALK_SAMPLES * DT
+STROBE_CYCLES = 5
+PADS = ("padp_tx", "padn_tx", "padp_rx", "padn_rx", "strobep_tx", "stroben_tx",
+        "strobep_rx", "stroben_rx", "ap_tx", "an_tx", "ap_rx", "an_rx")
+CHANNEL_VECTORS = ["v(padp_tx)", "v(padn_tx)", "v(padp_rx)", "v(padn_rx)", "v(ap_tx)", "v(an_tx)",
+                   "v(strobep_tx)", "v(stroben_tx)", "v(strobep_rx)", "v(stroben_rx)"]
+
+
+def slew_alters(slew, vdd):
+    return [f"alter vs{k} dc = {vdd * bit}" for k, bit in enumerate(bits(slew, 3))]
+
+
+def pad_nodeset(vdd):
+    """Pads at mid-supply to start the operating point. Without it the driver's operating
+    point takes gmin stepping, at twenty times the cost, and the results are the same."""
+    return [".nodeset " + " ".join(f"v({pad})={0.5 * vdd:.4g}" for pad in PADS)]
+
+
+def quiet_pair(bench, positive, negative):
+    return [f"vmid_{positive} mid_{positive} 0 {0.5 * bench.vdd}",
+            f"xhold_{positive} {positive} mid_{positive} 0 sky130_fd_pr__res_high_po w=0.35 l=21.5",
+            f"xhold_{negative} {negative} mid_{positive} 0 sky130_fd_pr__res_high_po w=0.35 l=21.5"]
+
+
+def channel_lines(bench, channel, strobe_driver):
+    lines = bench.head(f"{channel} channel, driver " + ("and strobe steps" if strobe_driver
+                                                        else "steps"),
+                       ("tx_output", "rx_front"), channel)
+    lines += ["", "* SLEW CODE"] + [f"vs{k} s{k} 0 0" for k in range(3)]
+    lines += ["", "* DATA DRIVER"] + bench.data_driver("s0 s1 s2")
+    if strobe_driver:
+        lines += ["", "* STROBE DRIVER"] + bench.strobe_driver("s0 s1 s2")
+    else:
+        # The quiet strobe driver is left out of the step runs: with it, the long channel's
+        # step at slew code 0 moved by 0.02 mV at most. Its pads are held at mid-supply
+        # through 20 kohm, as its common-mode loop would hold them. The strobe path run
+        # treats the quiet data pair the same way.
+        lines += ["", "* QUIET STROBE PAIR"] + quiet_pair(bench, "strobep_tx", "stroben_tx")
+    lines += ["", "* AGGRESSOR LANE"] + bench.aggressor()
+    lines += ["", "* CHANNEL",
+              "xchannel ap_tx an_tx padp_tx padn_tx strobep_tx stroben_tx"
+              f" ap_rx an_rx padp_rx padn_rx strobep_rx stroben_rx 0 channel_{channel}"]
+    lines += ["", "* RECEIVERS"] + bench.data_receiver() + bench.strobe_front()
+    return lines + pad_nodeset(bench.vdd)
+
+
+def step_run(channel):
+    return STEP_AT + 0.2e-9 + STEP_SAMPLES[channel] * DT
+
+
+def channel_deck(bench, channel, slews=range(8)):
+    """Every slew code's settled levels and outer step, then a step of the neighbouring lane."""
+    lines = channel_lines(bench, channel, strobe_driver=False)
+
+    # A few more Newton iterations than the default 100 keep the operating points off
+    # gmin stepping, which reaches the same solution at many times the cost.
+    body = ["option itl1=400"]
+    for slew in slews:
+        body += slew_alters(slew, bench.vdd)
+        for index, symbol in enumerate(LEVELS):
+            body += bench.symbol_alters(symbol)
+            body += ["op",
+                     "let rx = v(padp_rx) - v(padn_rx)",
+                     "let tx = v(padp_tx) - v(padn_tx)",
+                     "let cm = 0.5 * (v(padp_rx) + v(padn_rx))",
+                     f'echo "level{slew} {index} $&rx $&tx $&cm"']
+
+    # An operating point after a transient starts from its last state and lands on a false
+    # solution, so every transient begins from a reset circuit.
+    restart = ["reset", "option itl1=400", "save " + " ".join(CHANNEL_VECTORS)]
+    for slew in slews:
+        body += restart + slew_alters(slew, bench.vdd)
+        body += bench.symbol_alters(-3, [(STEP_AT, 3)])
+        body += [f"tran 1p {step_run(channel):.5e} 0 5p", f"write {channel}_slew{slew}.raw"]
+    body += restart + slew_alters(0, bench.vdd) + bench.symbol_alters(-3)
+    body += bench.aggressor_alters([(STEP_AT, 3)])
+    body += [f"tran 1p {STEP_AT + XTALK_WINDOW:.5e} 0 5p", f"write {channel}_neighbour.raw"]
+    return lines + bench.control(body, saved=CHANNEL_VECTORS)
+
+
+def strobe_step_deck(bench, channel):
+    """A step of the strobe driver beside the quiet data lane, then the strobe toggling."""
+    lines = channel_lines(bench, channel, strobe_driver=True)
+    toggle_at = STEP_AT + XTALK_WINDOW
+    toggles = [(toggle_at + k * UI, k % 2) for k in range(2 * STROBE_CYCLES)]
+    stop = toggle_at + 2 * STROBE_CYCLES * UI
+    body = ["option itl1=400"] + bench.strobe_alters([(STEP_AT, 1)] + toggles)
+    body += [f"tran 1p {stop:.5e} 0 5p", f"write {channel}_strobe.raw"]
+    return lines + bench.control(body, saved=CHANNEL_VECTORS), stop
+
+
+# CTLE
+
+PAIR_DEVICES = ("xin_p", "xin_n", "xref_n", "xref_p", "xtail")
+
+
+def slicer_pair(netlist):
+    """The input pair, reference pair and tail of the slicer as the cell netlist holds them."""
+    found = {}
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "slicer"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0] in PAIR_DEVICES:
+            found[words[0]] = line.strip()
+    missing = [name for name in PAIR_DEVICES if name not in found]
+    if missing:
+        raise CharacteriseError(f"the slicer in {netlist} has no {missing}")
+    return [found[name] for name in PAIR_DEVICES]
+
+
+AC_SWEEP = "dec 50 10e6 20e9"
+NOISE_SWEEP = "dec 50 10e6 21e9"  # ngspice's noise grid stops short of its last frequency
+NOISE_BAND = (10e6, 20e9)
+
+
+def ctle_deck(bench, common_mode):
+    """AC transfer and output noise from the pads to the slicer input at every boost code.
+
+    One floating source drives the pads differentially through 100 ohm, and its
+    resistors are noiseless so that the noise is the receiver's own. Slicers 0 to 2 are
+    in reset and 3 to 5 in evaluation, as at a sampling edge.
+    """
+    lines = bench.head("CTLE transfer and noise", ("rx_front",))
+    lines += ["", "* BOOST CODE"] + [f"vb{k} b{k} 0 0" for k in range(3)]
+    lines += ["", "* PADS",
+              f"vcm srcn 0 {common_mode:.5g}",
+              "vin srcp srcn dc 0 ac 1",
+              "rsp srcp padp_rx 50 noisy=0",
+              "rsn srcn padn_rx 50 noisy=0"]
+    lines += ["", "* RECEIVER",
+              f"xfront padp_rx padn_rx {code_nets(4, 3)} b0 b1 b2 iref_rx slicep slicen vdd 0 rx_front",
+              "cwslp slicep 0 20f",
+              "cwsln slicen 0 20f"] + bench.reference("iref_rx")
+    lines += bench.slicer_load(clockb="hi")
+    lines += ["", "* SLICER INPUT STAGE",
+              "* The slicer's pairs and tail at the start of evaluation, drains held near vdd,",
+              "* inputs on noiseless resistors at the CTLE's output level.",
+              ".subckt slicer_pair inp inn refp refn clk left right vss"]
+    lines += slicer_pair(bench.netlist) + [".ends",
+                                           "vncm ncm 0 1.2",
+                                           "vnin nsp ncm dc 0 ac 1",
+                                           "rnp nsp ninp 1k noisy=0",
+                                           "rnn ncm ninn 1k noisy=0",
+                                           "xpair ninp ninn refp refn hi nleft nright 0 slicer_pair",
+                                           "rnl vdd nleft 100 noisy=0",
+                                           "rnr vdd nright 100 noisy=0"]
+    body = [f"alter vb{k} dc = {bench.vdd * bit}" for k, bit in enumerate(bits(4, 3))]
+    body += ["op", "let cm = 0.5 * (v(slicep) + v(slicen))", 'echo "ctle_cm 0 $&cm"',
+             "alter vncm dc = $&cm",
+             "noise v(nleft, nright) vnin dec 50 10e6 50e9",
+             "setplot previous",
+             "wrdata slicer_noise.txt inoise_spectrum"]
+    for boost in range(8):
+        body += [f"alter vb{k} dc = {bench.vdd * bit}" for k, bit in enumerate(bits(boost, 3))]
+        body += [f"ac {AC_SWEEP}",
+                 "let gain = (v(slicep) - v(slicen)) / (v(padp_rx) - v(padn_rx))",
+                 "let gain_re = real(gain)",
+                 "let gain_im = imag(gain)",
+                 f"wrdata ctle_ac{boost}.txt gain_re gain_im",
+                 f"noise v(slicep, slicen) vin {NOISE_SWEEP}",
+                 "setplot previous",
+                 f"wrdata ctle_noise{boost}.txt onoise_spectrum"]
+    return lines + bench.control(body, klu=False)
+
+
+def measure_ctle(workdir):
+    """Complex gain on the sweep's grid, and the output noise referred to the pads at peak gain."""
+    result = {"boost": [], "noise_out_v_rms": [], "noise_in_v_rms": []}
+    freq = None
+    for boost in range(8):
+        table = read_table(Path(workdir) / f"ctle_ac{boost}.txt", 4)
+        noise = read_table(Path(workdir) / f"ctle_noise{boost}.txt", 2)
+        if freq is None:
+            freq = table[:, 0]
+            if freq[0] > 1.001 * NOISE_BAND[0] or freq[-1] < 0.999 * NOISE_BAND[1]:
+                raise CharacteriseError(f"the AC sweep covers {freq[0]:.4g} to {freq[-1]:.4g} Hz only")
+        if len(table) != len(freq) or not np.allclose(table[:, 0], freq):
+            raise CharacteriseError(f"boost {boost}: the AC grid differs from boost 0's")
+        gain = table[:, 1] + 1j * table[:, 3]
+        total = integrate(noise[:, 0], noise[:, 1], *NOISE_BAND)
+        result["boost"].append({"re": gain.real, "im": gain.imag})
+        result["noise_out_v_rms"].append(total)
+        result["noise_in_v_rms"].append(total / np.max(np.abs(gain)))
+    result["freq_hz"] = freq
+    return result
+
+
+# TERMINATION
+
+def term_deck(bench, common_mode):
+    """rx_term alone, 10 mV across the pads at their common mode, every trim code."""
+    lines = bench.head("termination")
+    lines += ["", "* PADS",
+              f"vcm cm 0 {common_mode:.5g}",
+              "vdp padp cm dc 5m",
+              "vdn cm padn dc 5m",
+              "", "* TRIM CODE"] + [f"vt{k} t{k} 0 0" for k in range(3)]
+    lines += ["", "xterm padp padn t0 t1 t2 0 rx_term"]
+    body = []
+    for trim in range(8):
+        body += [f"alter vt{k} dc = {bench.vdd * bit}" for k, bit in enumerate(bits(trim, 3))]
+        body += ["op", "let ohm = (v(padp) - v(padn)) / -i(vdp)", f'echo "term {trim} $&ohm"']
+    return lines + bench.control(body, klu=False)
+
+
+def parse_rows(log, key, fields, count):
+    """Lines "key index value..." of a log as a table, one row for every index below count."""
+    rows = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) != 2 + fields or words[0] != key:
+            continue
+        try:
+            index = int(words[1])
+            rows[index] = [float(word) for word in words[2:]]
+        except ValueError:
+            raise CharacteriseError(f"garbled {key} line {line!r}") from None
+    missing = [index for index in range(count) if index not in rows]
+    if missing:
+        raise CharacteriseError(f"the log has no {key} line for {missing}")
+    table = np.array([rows[index] for index in range(count)])
+    if not np.all(np.isfinite(table)):
+        raise CharacteriseError(f"non-finite {key} values")
+    return table
+
+
+# THRESHOLD DAC
+
+DAC_STEPS = ((31, 32), (32, 33))
+DAC_STEP_AT = 1e-9
+DAC_RUN = 4e-6
+DAC_VECTORS = ["v(refp)", "v(refn)"]
+
+
+def dac_deck(bench, common_mode):
+    """thr_dac with its slicer on the reference pins: DC at every code, then two one-code steps.
+
+    The slicer's inputs sit on a quiet rx_front output, and its clock is held low.
+    """
+    lines = bench.head("threshold DAC", ("rx_front",))
+    lines += ["", "* CODE"]
+    for k in range(6):
+        lines += [f"vc{k} c{k}_src 0 pwl(0 0 1 0)", f"rc{k} c{k}_src c{k} 200"]
+    lines += ["", "* DAC AND ITS SLICER",
+              "xdac c0 c1 c2 c3 c4 c5 refp refn vdd 0 thr_dac",
+              "xslice slicep slicen refp refn lo q qb vdd 0 slicer",
+              "", "* QUIET FRONT END",
+              f"vcm cm 0 {common_mode:.5g}",
+              "rpadp cm padp_rx 50",
+              "rpadn cm padn_rx 50"] + bench.data_receiver()
+    body = []
+    for code in range(64):
+        body += [f"alter vc{k} pwl = [ 0 {bench.vdd * bit} 1 {bench.vdd * bit} ]"
+                 for k, bit in enumerate(bits(code, 6))]
+        body += ["op", "let vth = v(refp) - v(refn)", "let vp = v(refp)", "let vn = v(refn)",
+                 f'echo "dac {code} $&vth $&vp $&vn"']
+    first, second = DAC_STEPS
+    for k in range(6):
+        changes = [(DAC_STEP_AT, bits(first[1], 6)[k]), (DAC_RUN / 2 + DAC_STEP_AT, bits(second[1], 6)[k])]
+        body.append(alter_pwl(f"vc{k}", stepped(bench.vdd * bits(first[0], 6)[k],
+                                                 [(t, bench.vdd * b) for t, b in changes], 50e-12)))
+    body += [f"tran 1n {DAC_RUN:.5e} 0 {DAC_RUN / 4000:.5e}", "write dac_step.raw"]
+    return lines + bench.control(body, saved=DAC_VECTORS)
+
+
+def measure_dac(log, data):
+    table = parse_rows(log, "dac", 3, 64)
+    vth = table[:, 0]
+    time = data["time"]
+    value = data["v(refp)"] - data["v(refn)"]
+    results = []
+    for (before, after), start in zip(DAC_STEPS, (DAC_STEP_AT, DAC_RUN / 2 + DAC_STEP_AT)):
+        stop = start + DAC_RUN / 2 - DAC_STEP_AT
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 10:
+            raise CharacteriseError("the DAC step run holds too few points")
+        results.append(first_order(time[inside], value[inside], start, vth[before], vth[after]))
+    return {"vth_v": vth, "tau_s": max(r[0] for r in results),
+            "settle_s": max(r[1] for r in results), "refs_v": table[:, 1:]}
+
+
+# SLICERS
+
+SLICER_CODES = (7, 32, 57, 7, 32, 57)
+SLICER_CLOCK_OHM = 100
+CLOCK_EDGE = 30e-12
+CLOCK_START = 1e-9
+KICK_CYCLES = 3
+RAMP_WINDOW = 10e-3  # volts either side of each group's DAC threshold
+RAMP_SLOPE = 1.25e-3 / 1e-9
+RAMP_SETTLE = 1.5e-9
+SLICER_NODES = ["even_t0", "even_t1", "even_t2", "odd_t0", "odd_t1", "odd_t2"]
+SLICER_VECTORS = ["v(slicep)", "v(slicen)", "v(clk)", "v(clkb)", "v(xslice1.outl)", "v(xslice1.outr)"] + \
+    [f"v({node})" for node in SLICER_NODES]
+
+
+def slicer_schedule(thresholds, gain):
+    """Pad differential PWL points: a kickback level, then one slow ramp a slicer group.
+
+    thresholds are the three group thresholds at the slicer input and gain the CTLE's DC
+    gain, so the ramps cross each threshold at the slicer input.
+    """
+    kick_level = 0.5 * (thresholds[1] + thresholds[2])
+    points = [(0.0, kick_level / gain)]
+    t = CLOCK_START + KICK_CYCLES * 2 * UI
+    ramps = []
+    for threshold in thresholds:
+        start, stop = threshold - RAMP_WINDOW, threshold + RAMP_WINDOW
+        if t > points[-1][0]:
+            points.append((t, points[-1][1]))
+        points.append((t + 0.1e-9, start / gain))
+        t += RAMP_SETTLE
+        points.append((t, start / gain))
+        ramps.append((t, t + (stop - start) / RAMP_SLOPE))
+        t = ramps[-1][1]
+        points.append((t, stop / gain))
+    return points, ramps, t + 0.5e-9
+
+
+def slicer_deck(bench, common_mode, thresholds, gain):
+    """rx_front into the slicers and DACs of rx_decision at the hand-set codes, clocked from the bench.
+
+    The thermometer decoders and demultiplexers are left out, as they only load the latch
+    outputs behind the SR latches.
+    """
+    # The 50 ohm sources and the 100 ohm termination halve the source's swing at the pads.
+    points, ramps, stop = slicer_schedule(thresholds, gain)
+    positive = [(t, common_mode + v) for t, v in points]
+    negative = [(t, common_mode - v) for t, v in points]
+    period = 2 * UI
+    high = period / 2 - CLOCK_EDGE
+    lines = bench.head("slicers", ("rx_front",))
+    lines += ["", "* PADS",
+              f"vpadp padp_src 0 {pwl(positive)}",
+              f"vpadn padn_src 0 {pwl(negative)}",
+              "rpadp padp_src padp_rx 50",
+              "rpadn padn_src padn_rx 50",
+              "", "* SLICER CLOCKS",
+              f"vclk clk_src 0 pulse(0 {bench.vdd} {CLOCK_START:.5e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
+              f" {high:.5e} {period:.5e})",
+              f"vclkb clkb_src 0 pulse({bench.vdd} 0 {CLOCK_START:.5e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
+              f" {high:.5e} {period:.5e})",
+              f"rclk clk_src clk {SLICER_CLOCK_OHM}",
+              f"rclkb clkb_src clkb {SLICER_CLOCK_OHM}",
+              "cwck clk 0 16f",
+              "cwckb clkb 0 16f",
+              "", "* RECEIVER"] + bench.data_receiver()
+    lines += ["", "* SLICERS AND DACS"]
+    for k, (code, node) in enumerate(zip(SLICER_CODES, SLICER_NODES)):
+        clock = "clk" if k < 3 else "clkb"
+        lines += [f"xdac{k} {code_nets(code, 6)} refp{k} refn{k} vdd 0 thr_dac",
+                  f"xslice{k} slicep slicen refp{k} refn{k} {clock} {node} {node}b vdd 0 slicer",
+                  f"cw{node} {node} 0 5f"]
+    body = [f"tran 10p {stop:.5e} 0 20p", "write slicers.raw"]
+    return lines + bench.control(body, saved=SLICER_VECTORS), ramps, stop
+
+
+def trip_point(inputs, decisions):
+    """Input midway between the last 0 and the first 1 of a rising ramp of decisions."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if len(inputs) != len(decisions) or len(inputs) < 2:
+        raise CharacteriseError("trip_point: inputs and decisions differ in length")
+    if decisions[0] or not decisions[-1]:
+        raise CharacteriseError("the ramp does not cross the slicer's threshold")
+    if np.any(np.diff(inputs) <= 0):
+        raise CharacteriseError("trip_point: the ramp does not rise")
+    first_one = int(np.argmax(decisions))
+    last_zero = len(decisions) - 1 - int(np.argmax(~decisions[::-1]))
+    if last_zero > first_one:
+        raise CharacteriseError("the slicer's decisions do not change once along the ramp")
+    return 0.5 * (inputs[last_zero] + inputs[first_one])
+
+
+def measure_slicers(data, ramps, thresholds, vdd):
+    time = data["time"]
+    diff = data["v(slicep)"] - data["v(slicen)"]
+    half = 0.5 * vdd
+    edges = {"clk": crossings(time, data["v(clk)"], half, +1),
+             "clkb": crossings(time, data["v(clkb)"], half, +1)}
+
+    # kickback before the first ramp, against the level held ahead of the clocks
+    quiet = settled(time, diff, 0.5 * CLOCK_START, 0.95 * CLOCK_START)
+    kick_stop = CLOCK_START + KICK_CYCLES * 2 * UI
+    inside = (time > CLOCK_START) & (time < kick_stop)
+    kickback = float(np.max(np.abs(diff[inside] - quiet)))
+
+    offsets = []
+    for slicer in range(6):
+        clock = edges["clk" if slicer < 3 else "clkb"]
+        start, stop = ramps[slicer % 3]
+        sampled = clock[(clock > start + 0.05e-9) & (clock < stop - 0.05e-9)]
+        if len(sampled) < 4:
+            raise CharacteriseError(f"slicer {slicer}: {len(sampled)} clock edges on its ramp")
+        inputs = np.interp(sampled - 10e-12, time, diff)
+        decided = np.interp(sampled + 0.8e-9, time, data[f"v({SLICER_NODES[slicer]})"]) > half
+        offsets.append(trip_point(inputs, decided) - thresholds[slicer % 3])
+
+    # integration time of the middle slicer at its first decision, until a latch output
+    # has fallen by about a PMOS threshold and regeneration takes over
+    first = edges["clk"][0]
+    drop = min(crossing(time, data[name], vdd - 0.5, after=first - 50e-12, direction=-1)
+               for name in ("v(xslice1.outl)", "v(xslice1.outr)"))
+    return {"offset_v": offsets, "kickback_v": kickback, "integration_s": drop - first}
+
+
+def slicer_noise(workdir, integration_s):
+    """Input-referred noise of a slicer in evaluation, over the band of its integration time."""
+    table = read_table(Path(workdir) / "slicer_noise.txt", 2)
+    band = 0.5 / integration_s
+    return integrate(table[:, 0], table[:, 1], table[0, 0], band), band
+
+
+# STROBE PATH
+
+STROBE_PERIOD = 2 * UI
+LINE_HOPS = (["v(xrxs.sclk)"] + [f"v(xrxs.xline.n{stage})" for stage in range(6, 61, 6)]
+             + ["v(clk)"])
+STROBE_VECTORS = ["v(strobep_tx)", "v(stroben_tx)", "v(strobep_rx)", "v(stroben_rx)"] + LINE_HOPS
+CODE_EDGE = 50e-12
+CODE_SETTLE = 0.3e-9  # the line's switches settle within 200 ps of a code change
+FULL_CODES = (0, 127)
+FULL_SETTLE = 8e-9  # strobe_rx settles its duty cycle after the operating point
+FULL_SWITCH = 12.5e-9
+FULL_STOP = 18.5e-9
+LINE_START = 8e-9
+LINE_MARGIN = 0.15e-9
+
+
+def code_sources(name, width, changes, vdd):
+    """Code pins from PWL sources through 200 ohm, each (time, code) applied at once."""
+    lines = []
+    for k in range(width):
+        points = stepped(vdd * bits(changes[0][1], width)[k],
+                         [(t, vdd * bits(code, width)[k]) for t, code in changes[1:]], CODE_EDGE)
+        lines += [f"v{name}{k} {name}{k}_src 0 {pwl(points)}", f"r{name}{k} {name}{k}_src {name}{k} 200"]
+    return lines
+
+
+def strobe_receiver(delay_nets):
+    """rx_strobe at trim 4 with the wire loads of analog/rx.spice on its clocks."""
+    return [f"xrxs strobep_rx stroben_rx {code_nets(4, 3)} iref_rxs {delay_nets} clk clkb ck2 ck4"
+            " vdd 0 rx_strobe",
+            "cwck clk 0 16f",
+            "cwckb clkb 0 16f",
+            "cwck2 ck2 0 8f",
+            "cwck4 ck4 0 8f"]
+
+
+def strobe_deck(bench, channel):
+    """Strobe driver, channel and rx_strobe clocking the six slicers, at two delay codes."""
+    toggles = [(0.2e-9 + k * UI, (k + 1) % 2) for k in range(int((FULL_STOP - 0.2e-9) / UI))]
+    lines = bench.head(f"strobe path, {channel} channel",
+                       ("tx_output", "rx_front", "rx_strobe"), channel)
+    lines += ["", "* STROBE DRIVER"] + bench.strobe_driver("lo lo lo")
+    lines += ["", "* QUIET DATA PAIR"] + quiet_pair(bench, "padp_tx", "padn_tx")
+    lines += ["", "* AGGRESSOR LANE"] + bench.aggressor()
+    lines += ["", "* CHANNEL",
+              "xchannel ap_tx an_tx padp_tx padn_tx strobep_tx stroben_tx"
+              f" ap_rx an_rx padp_rx padn_rx strobep_rx stroben_rx 0 channel_{channel}"]
+    lines += ["", "* DELAY CODE"] + code_sources("d", 7, [(0, FULL_CODES[0]),
+                                                         (FULL_SWITCH, FULL_CODES[1])], bench.vdd)
+    lines += ["", "* STROBE RECEIVER"] + strobe_receiver(" ".join(f"d{k}" for k in range(7)))
+    lines += bench.reference("iref_rxs")
+    lines += ["", "* DATA RECEIVER AND SLICERS"] + bench.data_receiver()
+    lines += bench.slicer_load(clock="clk", clockb="clkb") + pad_nodeset(bench.vdd)
+    body = ["option itl1=400"] + bench.strobe_alters(toggles)
+    body += [f"tran 1p {FULL_STOP:.5e} 0 5p", "write strobe.raw"]
+    return lines + bench.control(body, saved=STROBE_VECTORS)
+
+
+def hop_delays(time, waves, start, stop, period=STROBE_PERIOD):
+    """Delay of each hop from the pads to clk, on the last rising edge that crosses it
+    wholly inside [start, stop].
+
+    waves is a list of (waveform, level) along the path. Measured hop by hop, a delay longer
+    than a period is followed edge by edge, and a code change only spoils the hops that it
+    interrupts. Every hop must take under 0.9 of a period.
+    """
+    delays = []
+    for (before, level), (after, next_level) in zip(waves, waves[1:]):
+        found = None
+        arrivals = crossings(time, after, next_level, +1, start, stop)
+        for edge in crossings(time, before, level, +1, start, stop):
+            later = arrivals[arrivals > edge]
+            if not len(later):
+                break
+            if later[0] - edge > 0.9 * period:
+                raise CharacteriseError(f"a hop of the strobe path takes {later[0] - edge:.4g} s, "
+                                        "over 0.9 of a period")
+            found = later[0] - edge
+        if found is None:
+            raise CharacteriseError(f"no edge crosses a hop of the strobe path between "
+                                    f"{start:.4g} and {stop:.4g} s")
+        delays.append(found)
+    return delays
+
+
+def path_waves(data, vdd):
+    pads = data["v(strobep_rx)"] - data["v(stroben_rx)"]
+    return [(pads, 0.0)] + [(data[name], 0.5 * vdd) for name in LINE_HOPS]
+
+
+def measure_strobe(data, vdd):
+    """Pad-to-clk delay at both codes of the full path, clk duty error and pad amplitude."""
+    time = data["time"]
+    waves = path_waves(data, vdd)
+    delays = {FULL_CODES[0]: sum(hop_delays(time, waves, FULL_SETTLE, FULL_SWITCH)),
+              FULL_CODES[1]: sum(hop_delays(time, waves, FULL_SWITCH + CODE_SETTLE, FULL_STOP))}
+
+    clock = data["v(clk)"]
+    rising = crossings(time, clock, 0.5 * vdd, +1, FULL_SETTLE, FULL_SWITCH)
+    falling = crossings(time, clock, 0.5 * vdd, -1, FULL_SETTLE, FULL_SWITCH)
+    if len(rising) < 3:
+        raise CharacteriseError("strobe path: too few clk edges for the duty cycle")
+    period = float(np.mean(np.diff(rising)))
+    highs = [falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)]
+    duty_error = float(np.mean(highs)) - 0.5 * period
+
+    pads = waves[0][0]
+    inside = (time > FULL_SETTLE) & (time < FULL_SWITCH)
+    amplitude = 0.5 * float(np.max(pads[inside]) - np.min(pads[inside]))
+    cm = settled(time, 0.5 * (data["v(strobep_rx)"] + data["v(stroben_rx)"]), FULL_SETTLE, FULL_SWITCH)
+    return {"delays": delays, "duty_error_s": duty_error, "amplitude_v": amplitude,
+            "common_mode_v": cm, "period_s": period}
+
+
+def line_schedule(delay_first, delay_last):
+    """Code changes for the sweep, each followed by one edge that crosses the whole line.
+
+    An edge that was inside the line at a code change keeps part of the old code's delay,
+    even in the hops that it crosses later, so each code gets its own edge, entering after
+    the switches settle. The delay is predicted from the full-path run's two codes.
+    """
+    schedule = []
+    t = LINE_START
+    for code in range(128):
+        entry = STROBE_PERIOD * np.ceil((t + CODE_SETTLE) / STROBE_PERIOD)
+        predicted = delay_first + (delay_last - delay_first) * code / 127
+        end = entry + predicted + LINE_MARGIN
+        schedule.append((code, t, entry, end))
+        t = end
+    return schedule, t + 0.1e-9
+
+
+def line_deck(bench, amplitude, common_mode, schedule, stop):
+    """rx_strobe from a 1 GHz sine at the pads, the delay code changing as scheduled.
+
+    The six slicer clock pins are about 16 fF each, so 48 fF a side stands in for them
+    here. The full-path run has the slicers themselves and sets the absolute delay.
+    """
+    lines = bench.head("strobe delay at every code", ("rx_strobe",))
+    lines += ["", "* PADS",
+              f"vsp sp_src 0 sin({common_mode:.5g} {amplitude:.5g} 1e9)",
+              f"vsn sn_src 0 sin({common_mode:.5g} {-amplitude:.5g} 1e9)",
+              "rsp sp_src strobep_rx 50",
+              "rsn sn_src stroben_rx 50"]
+    lines += ["", "* DELAY CODE"] + code_sources(
+        "d", 7, [(0, 0)] + [(change, code) for code, change, _, _ in schedule[1:]], bench.vdd)
+    lines += ["", "* STROBE RECEIVER"] + strobe_receiver(" ".join(f"d{k}" for k in range(7)))
+    lines += bench.reference("iref_rxs")
+    lines += ["cslk clk 0 48f", "cslkb clkb 0 48f"]
+    saved = ["v(strobep_rx)", "v(stroben_rx)"] + LINE_HOPS
+    body = [f"tran 1p {stop:.5e} 0 10p", "write line.raw"]
+    return lines + bench.control(body, saved=saved)
+
+
+def path_delay(time, waves, start, period=STROBE_PERIOD):
+    """Delay from the pad edge at start to clk, following the same edge hop by hop."""
+    t = start
+    for wave, level in waves[1:]:
+        arrival = crossing(time, wave, level, after=t, direction=+1)
+        if arrival - t > 0.9 * period:
+            raise CharacteriseError(f"a hop of the strobe path takes {arrival - t:.4g} s, "
+                                    "over 0.9 of a period")
+        t = arrival
+    return t - start
+
+
+def measure_line(data, schedule, vdd):
+    time = data["time"]
+    waves = path_waves(data, vdd)
+    delays = []
+    for code, change, entry, end in schedule:
+        edges = crossings(time, waves[0][0], 0.0, +1, entry - 0.25 * STROBE_PERIOD,
+                          entry + 0.25 * STROBE_PERIOD)
+        if len(edges) != 1 or edges[0] < change + CODE_SETTLE:
+            raise CharacteriseError(f"line sweep: no pad edge after the change to code {code}")
+        delay = path_delay(time, waves, edges[0])
+        if edges[0] + delay > end:
+            raise CharacteriseError(f"line sweep: the edge at code {code} left the line after "
+                                    "the next change")
+        delays.append(delay)
+    return np.array(delays)
+
+
+def measure_step(data, low, high, tx_low, tx_high, count):
+    """Normalised step at the RX pads, t = 0 at the TX-pad crossing, from the settled levels."""
+    time = data["time"]
+    tx = data["v(padp_tx)"] - data["v(padn_tx)"]
+    rx = data["v(padp_rx)"] - data["v(padn_rx)"]
+    if abs(rx[0] - low) > 1e-3:
+        raise CharacteriseError(f"the step starts at {rx[0]:.4g} V, not at the -3 level {low:.4g} V")
+    origin = crossing(time, tx, 0.5 * (tx_low + tx_high), after=STEP_AT, direction=+1)
+    return normalise_step(resample(time, rx, origin, count), low, high)
+
+
+def coupled_response(time, aggressor, victim, before, after, count):
+    """Victim response per volt of aggressor step, from the aggressor's 50% crossing.
+
+    before and after are (start, stop) windows where the aggressor is settled ahead of
+    and after its step.
+    """
+    low, high = settled(time, aggressor, *before), settled(time, aggressor, *after)
+    if abs(high - low) < 1e-3:
+        raise CharacteriseError(f"aggressor step of {high - low:.4g} V is too small")
+    origin = crossing(time, aggressor, 0.5 * (low + high), after=before[1],
+                      direction=1 if high > low else -1)
+    base = settled(time, victim, *before)
+    return (resample(time, victim, origin, count) - base) / (high - low), origin
+
+
+def measure_neighbour(data):
+    time = data["time"]
+    victim = data["v(padp_rx)"] - data["v(padn_rx)"]
+    neighbour = data["v(ap_tx)"] - data["v(an_tx)"]
+    end = time[-1]
+    response, _ = coupled_response(time, neighbour, victim, (0.3 * STEP_AT, 0.9 * STEP_AT),
+                                   (end - 0.4e-9, end), XTALK_SAMPLES)
+    return response
+
+
+def measure_strobe_step(data):
+    """Crosstalk of a strobe step onto the victim, and the toggling strobe's flight time."""
+    time = data["time"]
+    victim = data["v(padp_rx)"] - data["v(padn_rx)"]
+    strobe_tx = data["v(strobep_tx)"] - data["v(stroben_tx)"]
+    strobe_rx = data["v(strobep_rx)"] - data["v(stroben_rx)"]
+    toggle_at = STEP_AT + XTALK_WINDOW
+    quiet = (0.3 * STEP_AT, 0.9 * STEP_AT)
+    high = (toggle_at - 0.4e-9, toggle_at - 0.02e-9)
+    response, origin = coupled_response(time, strobe_tx, victim, quiet, high, XTALK_SAMPLES)
+
+    # The step's 50% delay picks, for each toggling edge, the RX crossing of that edge.
+    low_rx, high_rx = settled(time, strobe_rx, *quiet), settled(time, strobe_rx, *high)
+    step_flight = crossing(time, strobe_rx, 0.5 * (low_rx + high_rx), after=origin,
+                           direction=+1) - origin
+    flights = []
+    stop = time[-1] - step_flight - 0.1e-9
+    for edge in crossings(time, strobe_tx, 0.0, +1, toggle_at + 1.9e-9, stop):
+        arrivals = crossings(time, strobe_rx, 0.0, +1, edge + step_flight - UI,
+                             edge + step_flight + UI)
+        if len(arrivals) != 1:
+            raise CharacteriseError(f"strobe edge at {edge:.4g} s has {len(arrivals)} RX crossings "
+                                    "near its step delay")
+        flights.append(arrivals[0] - edge)
+    if not flights:
+        raise CharacteriseError("no toggling strobe edge to time the flight")
+    return response, float(np.mean(flights)), step_flight
+
+
+def measure_channel(workdir, channel, log):
+    entries = []
+    common_mode = None
+    tail = 0.0
+    for slew in range(8):
+        levels = parse_rows(log, f"level{slew}", 3, 4)
+        rx, tx = levels[:, 0], levels[:, 1]
+        if common_mode is None:
+            common_mode = float(levels[0, 2])
+        data = rawfile.read_raw(Path(workdir) / f"{channel}_slew{slew}.raw", CHANNEL_VECTORS)
+        check_stop(data, step_run(channel), f"{channel} slew {slew}")
+        step = measure_step(data, rx[0], rx[3], tx[0], tx[3], STEP_SAMPLES[channel])
+        tail = max(tail, float(np.max(np.abs(step[-STEP_SAMPLES[channel] // 20:] - 1))))
+        entries.append({"levels_v": rx, "step": step})
+    data = rawfile.read_raw(Path(workdir) / f"{channel}_neighbour.raw", CHANNEL_VECTORS)
+    check_stop(data, STEP_AT + XTALK_WINDOW, f"{channel} neighbour step")
+    return {"slew": entries, "xtalk": {"neighbour": measure_neighbour(data)}}, common_mode, tail
+
+
+def check_stop(data, stop, what):
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise CharacteriseError(f"{what}: the transient stopped at {data['time'][-1]:.4g} s "
+                                f"of {stop:.4g} s")
+
+
+# CHARACTERISATION
+
+def characterise(workdir, header, netlist, channels, vdd, corner="typical", process="tt", temp=27.0):
+    """Run every block characterisation at one corner and return the file's content and figures."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    bench = Bench(workdir, header, netlist, vdd)
+    char = {"schema": SCHEMA, "corner": corner, "process": process, "vdd": float(vdd),
+            "temp": float(temp), "ui_s": UI, "dt_s": DT, "channels": {}}
+    figures = {}
+
+    # DRIVER, CHANNEL AND PADS
+    common_mode = None
+    for channel in channels:
+        log = bench.run(channel, channel_deck(bench, channel))
+        entry, cm, tail = measure_channel(workdir, channel, log)
+        lines, stop = strobe_step_deck(bench, channel)
+        bench.run(f"{channel}_strobe", lines)
+        data = rawfile.read_raw(workdir / f"{channel}_strobe.raw", CHANNEL_VECTORS)
+        check_stop(data, stop, f"{channel} strobe step")
+        entry["xtalk"]["strobe"], entry["strobe_flight_s"], _ = measure_strobe_step(data)
+        char["channels"][channel] = entry
+        if common_mode is None:
+            common_mode = cm
+        figures[f"{channel}_outer_mv"] = 1e3 * entry["slew"][0]["levels_v"][3]
+        figures[f"{channel}_step_tail"] = tail
+        figures[f"{channel}_strobe_flight_ps"] = 1e12 * entry["strobe_flight_s"]
+
+    # CTLE
+    log = bench.run("ctle", ctle_deck(bench, common_mode))
+    ctle = measure_ctle(workdir)
+    char["ctle"] = {"freq_hz": ctle["freq_hz"], "boost": ctle["boost"],
+                    "noise_in_v_rms": ctle["noise_in_v_rms"],
+                    "noise_out_v_rms": ctle["noise_out_v_rms"], "noise_band_hz": list(NOISE_BAND)}
+    gain = ctle["boost"][4]["re"][0]
+
+    # THRESHOLD DAC
+    log = bench.run("dac", dac_deck(bench, common_mode))
+    data = rawfile.read_raw(workdir / "dac_step.raw", DAC_VECTORS)
+    check_stop(data, DAC_RUN, "DAC step")
+    dac = measure_dac(log, data)
+    char["dac"] = {"vth_v": dac["vth_v"], "tau_s": dac["tau_s"], "settle_s": dac["settle_s"]}
+    figures["dac_tau_ns"] = 1e9 * dac["tau_s"]
+    figures["dac_settle_ns"] = 1e9 * dac["settle_s"]
+
+    # SLICERS
+    thresholds = [dac["vth_v"][code] for code in SLICER_CODES[:3]]
+    lines, ramps, stop = slicer_deck(bench, common_mode, thresholds, gain)
+    bench.run("slicers", lines)
+    data = rawfile.read_raw(workdir / "slicers.raw", SLICER_VECTORS)
+    check_stop(data, stop, "slicers")
+    slicers = measure_slicers(data, ramps, thresholds, vdd)
+    noise, band = slicer_noise(workdir, slicers["integration_s"])
+    char["slicer"] = {"offset_v": slicers["offset_v"], "kickback_v": slicers["kickback_v"],
+                      "noise_v_rms": noise, "noise_band_hz": band}
+    figures["kickback_mv"] = 1e3 * slicers["kickback_v"]
+    figures["slicer_noise_mv"] = 1e3 * noise
+
+    # TERMINATION
+    log = bench.run("term", term_deck(bench, common_mode))
+    char["term"] = {"ohm": parse_rows(log, "term", 1, 8)[:, 0]}
+    figures["term_ohm_code4"] = char["term"]["ohm"][4]
+
+    # STROBE PATH
+    channel = channels[0]
+    bench.run("strobe", strobe_deck(bench, channel))
+    data = rawfile.read_raw(workdir / "strobe.raw", STROBE_VECTORS)
+    check_stop(data, FULL_STOP, "strobe path")
+    strobe = measure_strobe(data, vdd)
+    first, last = (strobe["delays"][code] for code in FULL_CODES)
+    schedule, stop = line_schedule(first, last)
+    bench.run("line", line_deck(bench, strobe["amplitude_v"], strobe["common_mode_v"], schedule, stop))
+    data = rawfile.read_raw(workdir / "line.raw", ["v(strobep_rx)", "v(stroben_rx)"] + LINE_HOPS)
+    check_stop(data, stop, "line sweep")
+    line = measure_line(data, schedule, vdd)
+    delay = line + (first - line[FULL_CODES[0]])
+    char["strobe"] = {"delay_s": delay, "duty_error_s": strobe["duty_error_s"], "channel": channel}
+    figures["delay_code0_ps"] = 1e12 * delay[0]
+    figures["delay_range_ps"] = 1e12 * (delay[-1] - delay[0])
+    figures["delay_check_ps"] = 1e12 * (last - delay[FULL_CODES[1]])
+    figures["strobe_duty_ps"] = 1e12 * strobe["duty_error_s"]
+
+    char["cpu_s"] = sum(bench.cpu_s.values())
+    figures["cpu_s"] = char["cpu_s"]
+    figures["peak_rss_mb"] = bench.peak_rss_mb
+    for name, seconds in bench.cpu_s.items():
+        figures[f"cpu_{name}_s"] = seconds
+    return char, figures
+
+
+def write_json(char, path):
+    text = json.dumps(rounded(char), separators=(",", ":"))
+    Path(path).write_text(text + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block characterisation at one corner for the link model")
+    parser.add_argument("--channel", action="append", choices=("long", "short"),
+                        help="channel to characterise, repeated for both (default long)")
+    parser.add_argument("--out", help="JSON file to write (default $SIGNOFF_DIR/char.json)")
+    args = parser.parse_args(argv)
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise CharacteriseError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    char, figures = characterise(workdir, header, netlist, args.channel or ["long"],
+                                 float(os.environ.get("SIGNOFF_VDD", "1.8")),
+                                 os.environ.get("SIGNOFF_CORNER", "typical"),
+                                 os.environ.get("SIGNOFF_PROCESS", "tt"),
+                                 float(os.environ.get("SIGNOFF_TEMP", "27")))
+    write_json(char, args.out or workdir / "char.json")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CharacteriseError, rawfile.RawFileError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,359 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import characterise as ch  # noqa: E402
+from model.rawfile import RawData  # noqa: E402
+
+PERIOD = 1e-9
+
+
+def ramp_step(time, start, rise, low, high):
+    """Linear edge from low to high, starting at start and lasting rise."""
+    return low + (high - low) * np.clip((time - start) / rise, 0, 1)
+
+
+# CROSSINGS
+
+def test_crossing_interpolates_a_linear_edge():
+    time = np.arange(0, 2e-9, 10e-12)
+    value = ramp_step(time, 0.5e-9, 100e-12, -0.2, 0.2)
+    assert ch.crossing(time, value, 0.0, direction=+1) == pytest.approx(0.55e-9, abs=1e-15)
+    assert ch.crossing(time, value, 0.1, direction=+1) == pytest.approx(0.575e-9, abs=1e-15)
+
+
+def test_crossing_keeps_the_direction_asked_for():
+    time = np.arange(0, 3e-9, 10e-12)
+    value = ramp_step(time, 0.5e-9, 100e-12, 0, 1) - ramp_step(time, 1.5e-9, 100e-12, 0, 1)
+    assert ch.crossing(time, value, 0.5, direction=-1) == pytest.approx(1.55e-9, abs=1e-15)
+    assert ch.crossing(time, value, 0.5, direction=+1) == pytest.approx(0.55e-9, abs=1e-15)
+    assert ch.crossing(time, value, 0.5, after=1e-9) == pytest.approx(1.55e-9, abs=1e-15)
+
+
+def test_crossing_without_an_edge_fails():
+    time = np.arange(0, 1e-9, 10e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.crossing(time, np.zeros_like(time), 0.5)
+    with pytest.raises(ch.CharacteriseError):
+        ch.crossing(time, ramp_step(time, 0.2e-9, 50e-12, 0, 1), 0.5, direction=-1)
+    with pytest.raises(ch.CharacteriseError):
+        ch.crossing(time, np.full_like(time, np.nan), 0.5)
+
+
+def test_crossings_lists_every_rising_edge_of_a_clock():
+    time = np.arange(0, 5e-9, 5e-12)
+    clock = 0.9 + 0.9 * np.sin(2 * np.pi * time / PERIOD)
+    found = ch.crossings(time, clock, 0.9, +1, 0.1e-9, 4.5e-9)
+    assert found == pytest.approx([1e-9, 2e-9, 3e-9, 4e-9], abs=0.1e-12)
+    falling = ch.crossings(time, clock, 0.9, -1)
+    assert falling == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9], abs=0.1e-12)
+
+
+# LEVELS AND STEPS
+
+def test_settled_is_the_window_mean():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time < 5e-9, -0.2, 0.2)
+    assert ch.settled(time, value, 1e-9, 4e-9) == pytest.approx(-0.2)
+    assert ch.settled(time, value, 6e-9, 9e-9) == pytest.approx(0.2)
+
+
+def test_settled_outside_the_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled(time, time, 9e-9, 11e-9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled(time, time, 5e-9, 5.01e-9)
+
+
+def test_normalised_step_runs_from_zero_to_one():
+    time = np.arange(0, 6e-9, 1e-12)
+    value = ramp_step(time, 1e-9, 200e-12, -0.18, 0.22)
+    samples = ch.resample(time, value, 1.1e-9, 2000, 2e-12)
+    step = ch.normalise_step(samples, -0.18, 0.22)
+    assert step[0] == pytest.approx(0.5)
+    assert step[50] == pytest.approx(1.0)
+    assert step[25] == pytest.approx(0.75)
+
+
+def test_normalised_step_catches_swapped_levels_and_no_height():
+    samples = np.array([-0.2, 0.0, 0.2])
+    assert ch.normalise_step(samples, 0.2, -0.2) == pytest.approx([1, 0.5, 0])
+    with pytest.raises(ch.CharacteriseError):
+        ch.normalise_step(samples, 0.1, 0.1)
+    with pytest.raises(ch.CharacteriseError):
+        ch.normalise_step(samples, np.nan, 0.1)
+
+
+def test_resample_past_the_end_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.resample(time, time, 0.5e-9, 500, 2e-12)
+
+
+def test_coupled_response_is_per_volt_and_signed():
+    time = np.arange(0, 12e-9, 2e-12)
+    aggressor = ramp_step(time, 2e-9, 50e-12, -0.1, 0.3)
+    bump = np.exp(-((time - 3e-9) / 100e-12) ** 2)
+    victim = 0.05 + 0.008 * bump
+    response, origin = ch.coupled_response(time, aggressor, victim, (1e-9, 1.9e-9), (10e-9, 11e-9), 2000)
+    assert origin == pytest.approx(2.025e-9, abs=1e-15)
+    assert response.max() == pytest.approx(0.02, rel=1e-3)
+    assert abs(response[0]) < 1e-6
+    falling, _ = ch.coupled_response(time, -aggressor, victim, (1e-9, 1.9e-9), (10e-9, 11e-9), 2000)
+    assert falling.min() == pytest.approx(-0.02, rel=1e-3)
+
+
+def pad_step(low=-0.2, high=0.2, start=ch.STEP_AT, flight=1e-9):
+    time = np.arange(0, 8e-9, 2e-12)
+    tx = ramp_step(time, start, 60e-12, 1.2 * low, 1.2 * high)
+    rx = ramp_step(time, start + flight, 200e-12, low, high)
+    return RawData({"time": time, "v(padp_tx)": 0.9 + tx / 2, "v(padn_tx)": 0.9 - tx / 2,
+                    "v(padp_rx)": 0.9 + rx / 2, "v(padn_rx)": 0.9 - rx / 2})
+
+
+def test_step_starts_at_the_tx_crossing_and_scales_to_the_levels():
+    data = pad_step()
+    step = ch.measure_step(data, -0.2, 0.2, -0.24, 0.24, 1000)
+    # the TX crossing is 30 ps into its edge, the RX one 100 ps into its own, 1 ns later
+    half = (1e-9 + 100e-12 - 30e-12) / ch.DT
+    time = np.arange(1000)
+    assert np.interp(half, time, step) == pytest.approx(0.5, abs=1e-3)
+    assert step[int(half) - 30] == pytest.approx(0, abs=1e-9)
+    assert step[-1] == pytest.approx(1)
+
+
+def test_step_from_the_wrong_level_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.measure_step(pad_step(low=-0.1), -0.2, 0.2, -0.24, 0.24, 1000)
+
+
+# DAC SETTLING
+
+def exponential_steps(taus, vth=(0.0, 0.005, 0.010)):
+    time = np.concatenate([np.linspace(0, ch.DAC_RUN, 40001)])
+    value = np.full_like(time, vth[0])
+    for tau, start, before, after in zip(taus, (ch.DAC_STEP_AT, ch.DAC_RUN / 2 + ch.DAC_STEP_AT),
+                                         vth[:2], vth[1:]):
+        later = time >= start
+        value[later] = after - (after - before) * np.exp(-(time[later] - start) / tau)
+    return time, value
+
+
+def dac_log(vth=(0.0, 0.005, 0.010)):
+    lines = []
+    for code in range(64):
+        level = {31: vth[0], 32: vth[1], 33: vth[2]}.get(code, 0.005 * (code - 32))
+        lines.append(f"dac {code} {level} {1.25 + level / 2} {1.25 - level / 2}")
+    return "\n".join(lines)
+
+
+def test_first_order_reads_tau_and_quarter_step_settling():
+    time, value = exponential_steps((100e-9, 100e-9))
+    first = time < ch.DAC_RUN / 2
+    tau, settle = ch.first_order(time[first], value[first], ch.DAC_STEP_AT, 0.0, 0.005)
+    assert tau == pytest.approx(100e-9, rel=0.01)
+    assert settle == pytest.approx(100e-9 * np.log(4), rel=0.01)
+
+
+def test_first_order_of_a_falling_step():
+    time, value = exponential_steps((50e-9, 50e-9), vth=(0.010, 0.005, 0.0))
+    first = time < ch.DAC_RUN / 2
+    tau, _ = ch.first_order(time[first], value[first], ch.DAC_STEP_AT, 0.010, 0.005)
+    assert tau == pytest.approx(50e-9, rel=0.01)
+
+
+def test_first_order_fails_when_the_step_never_settles():
+    time = np.linspace(0, 1e-6, 1001)
+    value = 0.005 * (1 - np.exp(-time / 2e-6))
+    with pytest.raises(ch.CharacteriseError):
+        ch.first_order(time, value, 0.0, 0.0, 0.005)
+
+
+@pytest.mark.parametrize("taus", [(40e-9, 120e-9), (120e-9, 40e-9)])
+def test_dac_keeps_the_slower_step_in_either_order(taus):
+    time, value = exponential_steps(taus)
+    data = RawData({"time": time, "v(refp)": 1.25 + value / 2, "v(refn)": 1.25 - value / 2})
+    result = ch.measure_dac(dac_log(), data)
+    assert result["tau_s"] == pytest.approx(120e-9, rel=0.01)
+    assert result["settle_s"] == pytest.approx(120e-9 * np.log(4), rel=0.01)
+    assert result["vth_v"][40] == pytest.approx(0.04)
+
+
+def test_dac_with_a_missing_code_fails():
+    time, value = exponential_steps((40e-9, 40e-9))
+    data = RawData({"time": time, "v(refp)": value, "v(refn)": 0 * value})
+    log = "\n".join(line for line in dac_log().splitlines() if not line.startswith("dac 17 "))
+    with pytest.raises(ch.CharacteriseError):
+        ch.measure_dac(log, data)
+
+
+# LOG AND TABLE PARSING
+
+def test_parse_rows_reads_indexed_lines_and_ignores_others():
+    log = "Note: something\nterm 1 101.5\nterm 0 99.5\nterminal 2 3.0\ntrim 4\n"
+    assert ch.parse_rows(log, "term", 1, 2)[:, 0] == pytest.approx([99.5, 101.5])
+
+
+def test_parse_rows_fails_on_missing_or_garbled_values():
+    with pytest.raises(ch.CharacteriseError):
+        ch.parse_rows("term 0 99.5\n", "term", 1, 2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.parse_rows("term 0 99.5\nterm 1 abc\n", "term", 1, 2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.parse_rows("term 0 99.5\nterm 1 nan\n", "term", 1, 2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.parse_rows("term 0 99.5\nterm = 101\n", "term", 1, 2)
+
+
+def test_read_table_checks_its_columns(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 1e7 0.5 1e7 0.1\n 2e7 0.4 2e7 0.2\n")
+    assert ch.read_table(good, 4)[:, 3] == pytest.approx([0.1, 0.2])
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_table(good, 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1e7 0.5 1e7 0.1\n 2e7 x 2e7 0.2\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_table(garbled, 4)
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_table(tmp_path / "missing.txt", 4)
+
+
+# NOISE
+
+def test_integrate_white_noise_over_a_band():
+    freq = np.geomspace(1e6, 1e10, 500)
+    density = np.full_like(freq, 10e-9)
+    assert ch.integrate(freq, density, 1e6, 1e9) == pytest.approx(10e-9 * np.sqrt(1e9 - 1e6), rel=1e-6)
+    assert ch.integrate(freq, density, 1e6, 4e9) == pytest.approx(
+        2 * ch.integrate(freq, density, 1e6, 1e9), rel=2e-3)
+
+
+def test_integrate_outside_the_grid_fails():
+    freq = np.geomspace(1e6, 1e10, 50)
+    with pytest.raises(ch.CharacteriseError):
+        ch.integrate(freq, np.ones_like(freq), 1e6, 2e10)
+    with pytest.raises(ch.CharacteriseError):
+        ch.integrate(freq, -np.ones_like(freq), 1e6, 1e9)
+
+
+# SLICER THRESHOLD
+
+def test_trip_point_is_midway_between_the_last_zero_and_first_one():
+    inputs = np.linspace(-6e-3, 6e-3, 13)
+    assert ch.trip_point(inputs, inputs > 1.5e-3) == pytest.approx(1.5e-3)
+    assert ch.trip_point(inputs, inputs > -2.5e-3) == pytest.approx(-2.5e-3)
+
+
+def test_trip_point_fails_without_a_single_clean_change():
+    inputs = np.linspace(-6e-3, 6e-3, 13)
+    with pytest.raises(ch.CharacteriseError):
+        ch.trip_point(inputs, np.ones(13, dtype=bool))
+    with pytest.raises(ch.CharacteriseError):
+        ch.trip_point(inputs, np.zeros(13, dtype=bool))
+    flicker = inputs > 0
+    flicker[3] = True
+    with pytest.raises(ch.CharacteriseError):
+        ch.trip_point(inputs, flicker)
+    with pytest.raises(ch.CharacteriseError):
+        ch.trip_point(inputs[::-1], inputs > 0)
+
+
+# STROBE PATH
+
+def delayed_clocks(delays, time):
+    """Path waves of a 1 GHz clock at the pads and at each hop, each hop later by its delay."""
+    waves = []
+    shift = 0.0
+    for delay in [0.0] + list(delays):
+        shift += delay
+        phase = ((time - shift) % PERIOD) / PERIOD
+        wave = np.where((phase > 0.02) & (phase < 0.52), 1.8, 0.0) * (time > shift)
+        waves.append((np.convolve(wave, np.ones(5) / 5, mode="same"), 0.9))
+    return waves
+
+
+HOPS = [0.15e-9, 0.55e-9, 0.6e-9, 0.6e-9, 0.6e-9, 0.3e-9]
+
+
+def test_path_delay_follows_every_hop_past_a_period():
+    time = np.arange(0, 12e-9, 2e-12)
+    waves = delayed_clocks(HOPS, time)
+    start = ch.crossing(time, waves[0][0], 0.9, after=3e-9, direction=+1)
+    assert ch.path_delay(time, waves, start) == pytest.approx(sum(HOPS), abs=1e-12)
+
+
+def test_path_delay_with_a_hop_over_most_of_a_period_fails():
+    time = np.arange(0, 12e-9, 2e-12)
+    waves = delayed_clocks([0.3e-9, 0.95e-9, 0.2e-9], time)
+    start = ch.crossing(time, waves[0][0], 0.9, after=3e-9, direction=+1)
+    with pytest.raises(ch.CharacteriseError):
+        ch.path_delay(time, waves, start)
+
+
+def test_hop_delays_take_the_last_whole_passage_in_the_window():
+    time = np.arange(0, 12e-9, 2e-12)
+    waves = delayed_clocks(HOPS, time)
+    assert ch.hop_delays(time, waves, 4e-9, 11e-9) == pytest.approx(HOPS, abs=3e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.hop_delays(time, waves, 4e-9, 4.3e-9)
+
+
+def test_line_schedule_gives_each_code_its_own_edge():
+    schedule, stop = ch.line_schedule(2.2e-9, 3.6e-9)
+    assert len(schedule) == 128
+    for (code, change, entry, end), following in zip(schedule, schedule[1:] + [(0, stop, 0, 0)]):
+        assert entry >= change + ch.CODE_SETTLE
+        assert entry % ch.STROBE_PERIOD == pytest.approx(0, abs=1e-15) or \
+            entry % ch.STROBE_PERIOD == pytest.approx(ch.STROBE_PERIOD, abs=1e-15)
+        assert end == pytest.approx(entry + 2.2e-9 + 1.4e-9 * code / 127 + ch.LINE_MARGIN)
+        assert following[1] >= end
+
+
+# FILE
+
+def test_rounded_keeps_four_significant_digits():
+    value = {"a": [1.234567e-12, np.float64(98.76543)], "b": np.array([0.000123456]), "n": 3}
+    assert ch.rounded(value) == {"a": [1.235e-12, 98.77], "b": [0.0001235], "n": 3}
+
+
+def test_stepped_points_hold_then_move():
+    points = ch.stepped(0.0, [(1e-9, 1.8), (2e-9, 1.8), (3e-9, 0.0)], 40e-12)
+    assert np.array(points) == pytest.approx(np.array(
+        [(0.0, 0.0), (1e-9, 0.0), (1.04e-9, 1.8), (3e-9, 1.8), (3.04e-9, 0.0)]))
+
+
+# CTLE TABLES
+
+def write_ctle(folder, stop=20e9, boosts=8):
+    freq = np.geomspace(10e6, stop, 50)
+    noise = np.geomspace(10e6, 21e9, 60)
+    for boost in range(boosts):
+        gain = (1 + 0.2 * boost) / (1 + 1j * freq / 5e9)
+        np.savetxt(folder / f"ctle_ac{boost}.txt", np.column_stack([freq, gain.real, freq, gain.imag]))
+        np.savetxt(folder / f"ctle_noise{boost}.txt", np.column_stack([noise, np.full(60, 10e-9)]))
+
+
+def test_ctle_noise_is_referred_to_the_pads_at_peak_gain(tmp_path):
+    write_ctle(tmp_path)
+    result = ch.measure_ctle(tmp_path)
+    total = 10e-9 * np.sqrt(20e9 - 10e6)
+    assert result["noise_out_v_rms"][3] == pytest.approx(total, rel=1e-3)
+    assert result["noise_in_v_rms"][3] == pytest.approx(total / 1.6, rel=1e-3)
+    assert result["boost"][7]["re"][0] == pytest.approx(2.4, rel=1e-3)
+    assert result["boost"][7]["im"][-1] < 0
+
+
+def test_ctle_with_a_short_sweep_or_a_missing_code_fails(tmp_path):
+    write_ctle(tmp_path, stop=10e9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.measure_ctle(tmp_path)
+    write_ctle(tmp_path, boosts=7)
+    (tmp_path / "ctle_ac7.txt").unlink()
+    with pytest.raises(ch.CharacteriseError):
+        ch.measure_ctle(tmp_path)
