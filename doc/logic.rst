@@ -420,7 +420,17 @@ Checks
 * ``make synth`` synthesises ``savrel_byte`` with Yosys (``read_slang``) into ``build/synth/`` and
   fails on any latch or on an error of ``check``. Eight lanes give about 51,000 generic cells and
   9,000 flops in about 160 s and 2.6 GB.
-* The logic bench (``tb/``) closes the training loops around the link model.
+* The logic bench (``tb/``, ``make logic``, sign-off bench ``logic``) runs the RTL in Icarus under
+  cocotb, with the link model of the committed typical characterisation between ``tx_data`` and
+  ``rx_data`` for all eight lanes and a stand-in for zq_cal that compares rx_term's characterised
+  resistance with the bench's 100 Ω. Its cases are training on the long and on the short channel,
+  each followed by full PAM4 PRBS checked on every lane, a calibration that cannot succeed
+  (``zq_hi`` stuck), the initial strobe phase swept over a full UI with windows near each end of the
+  delay range, a lane stuck at zero, word alignment from every RX divider start phase with user
+  words checked across the byte, and the reset test above. It prints ``failures`` and ``cases``,
+  and a failed case stays in as a listed miss.
+* ``model/train.py`` runs one training on the model of a given characterisation. The ``model`` and
+  ``lane_long`` benches use it at their corner.
 
 Icarus 13 needs a few workarounds, which the RTL follows:
 
