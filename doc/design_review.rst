@@ -44,7 +44,7 @@ Findings on the plan
      - high
      - A compensated resistive level shift toward VDD puts the pair's gates near 1.05 V.
      - ``ctle`` block bench figure ``tail_margin_mv`` with the pads forced to 0.825 V: 147 mV at
-       typical, 86 mV at slow_cold (schematic). Lane rows at slow_cold pending.
+       typical, 86 mV at slow_cold (schematic). Lane rows at slow_cold on trained codes.
    * - R4
      - The 1 GHz strobe reaches strobe_rx as a slow sine, so each mV of offset moves the edges apart
        by about 2.8 ps.
@@ -58,14 +58,16 @@ Findings on the plan
      - A 7-bit segmented delay line of at least 900 ps at fast (the project aims at 1,020 ps, see
        S4) with at most 20 ps a step at slow. Only windows closed on both sides count.
      - ``delay_line`` bench rows and goals. Range 1,432 ps at typical and 1,038 ps at fast, largest step 17.0 ps at slow, smallest
-       5.6 ps at fast (schematic). Logic cases *pending*.
+       5.6 ps at fast (schematic). Logic bench case ``strobe_phase``: windows near each end of the
+       delay range, each found closed on both sides (RTL on the model).
    * - R6
      - Picking the slew code first, on the outer pattern, returns the fastest code on the short
        channel, and thresholds centred on restricted patterns carry an ISI bias.
      - high
      - Restricted patterns only give a start. The slew pick runs after them on full PRBS from a
        lowest allowed code, and thresholds are refined on full PRBS.
-     - *Pending*: logic bench cases and trained codes.
+     - Logic bench cases ``long_channel`` and ``short_channel``: training ends with no time-out and
+       full PAM4 PRBS is error-free on every lane (RTL on the model). The lane runs on trained codes.
    * - R7
      - With an open source, an 85 Ω termination makes the far end settle 7.9% high for one round
        trip on the short channel at fast.
@@ -88,14 +90,16 @@ Findings on the plan
      - high
      - Margin read as twice the distance from the trained phase to the 1e-12 edges, design eye
        width 0.4 UI.
-     - Row eye_width from ``lane_long``. At typical the worst eye is 0.636 UI wide (schematic). Row timing_margin *pending* (model).
+     - Row eye_width from ``lane_long`` on trained codes, read at the slicers' thresholds (R13),
+       and row timing_margin from the ``model`` bench at every corner (model estimate).
    * - R10
      - Each lane bench repeats the characterisation, so the CPU budget left out ten runs.
      - medium
      - A lean characterisation and a CPU figure printed by every command bench.
-     - ``lane_long`` prints ``cpu_s`` and ``cpu_s_per_bit``. At typical one run took 886 CPU s in CI (2.8 s a bit) and 1,465 s beside other
-       simulations (4.6 s a bit), against about one. The miss is listed in ``signoff/pending``. A whole
-       CI run took 32 minutes on 8 cores.
+     - ``model`` and ``lane_long`` print ``cpu_s``, ``peak_rss_mb`` and the characterisation's own CPU.
+       The lane took 886 CPU s at typical in the first lane's CI (2.8 s a bit) and 2,318 s beside other
+       runs, and the characterisation takes about 25 CPU minutes for the long channel, against 3
+       planned. Both misses are listed in ``signoff/pending``.
    * - R11
      - The CMFB was to be checked on about 1 pF, while the lines add about 15 pF (short) and
        36 pF (long) of common-mode load.
@@ -132,7 +136,8 @@ Cases from the second reading
      - high
      - A marker pattern sent in the same word on all lanes sets each lane's slip and FIFO delay.
        Fixed user words are then checked across the byte from every divider start phase.
-     - *Pending*: logic not built. The rule is in the logic's description.
+     - Logic bench case ``word_alignment``: user words arrive on every lane from each of the eight RX
+       divider start phases (RTL on the model).
    * - S3
      - rx_term's NMOS trim switches have only about 0.86 V of gate drive at slow_cold, so the
        termination could stay near 114 Ω.
@@ -147,14 +152,16 @@ Cases from the second reading
      - high
      - The range goal at fast is two UI plus two steps (1,020 ps). The logic bench will sweep the
        initial strobe phase over a full UI.
-     - ``delay_line`` goal ``range_ps >= 1020``. Logic sweep *pending*.
+     - ``delay_line`` goal ``range_ps >= 1020``. Logic bench case ``strobe_phase`` sweeps the initial
+       strobe phase over a full UI.
    * - S5
      - A lane stuck at -3, or a threshold above +3 during training, gives all-zero bit planes, which
        a PRBS7 checker scores as error-free.
      - high
      - Seven zeros in a row in a plane under test count as an error, since PRBS7 never has them.
        A stuck-at-zero lane joins the logic bench.
-     - *Pending*: logic not built. The rule is in the logic's description.
+     - Logic bench case ``stuck_lane``: the held lane counts errors on every word and does not pass
+       (RTL on the model).
 
 Findings on the first lane
 --------------------------
