@@ -213,3 +213,11 @@ Lane CPU time (open)
    equally slow with a looser reltol, a looser trtol or Gear integration, a 10 ps step limit saved
    only 27% on the lane without its serializer, and device bypass saved 12%. The cost is in evaluating about 2,900 BSIM4 devices at every step, of which the six string
    DACs, the 60-stage delay line and the serializer are the largest groups.
+
+Characterisation CPU time (open)
+   The characterisation at a corner was planned at 3 CPU minutes and takes about 25 for the long
+   channel alone (1,662 s at typical for both channels). The eight slew-code transients of the long
+   ladder with their level operating points take 714 s, the 128-code delay-line sweep 375 s, the
+   strobe path 235 s and the slicers 125 s. Each model and lane bench carries it at every corner, so
+   the CTLE boost fault, which reruns the model bench at five corners, is left out of CI for now.
+
