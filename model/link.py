@@ -311,7 +311,11 @@ class LinkModel:
             return self._responses[key]
         step = self._through_ctle(self._lane["slew"][slew]["step"], boost)
         pulse = self._one_ui(step)
-        neighbour_step = self._through_ctle(self._lane["xtalk"]["neighbour"], boost)
+        # The crosstalk record may be shorter than the victim's step. Its coupling has
+        # settled by its end, so the last value is held over the rest.
+        xtalk = np.asarray(self._lane["xtalk"]["neighbour"], dtype=float)[:len(step)]
+        xtalk = np.concatenate([xtalk, np.full(len(step) - len(xtalk), xtalk[-1])])
+        neighbour_step = self._through_ctle(xtalk, boost)
         neighbour = self._one_ui(neighbour_step)
 
         # The strobe sits at the outer levels, high for the UI after each even boundary.

@@ -296,3 +296,25 @@ def test_stream_rejects_bad_symbols():
     stream = link.ByteStream(model_of())
     with pytest.raises(ValueError):
         stream.step(np.full((8, 8), 2), CENTRED, 0.0)
+
+
+def test_short_crosstalk_record_is_held_at_its_last_value():
+    char = link.synthetic_characterisation(xtalk=0.02)
+    full = link.LinkModel(char, "long", noise=False)
+    for aggressor in ("strobe", "neighbour"):
+        record = char["channels"]["long"]["xtalk"][aggressor]
+        char["channels"]["long"]["xtalk"][aggressor] = record[:2 * len(record) // 3]
+    short = link.LinkModel(char, "long", noise=False)
+    symbols = np.tile(prbs_symbols(80), (8, 1))
+    run_stream(link.ByteStream(short), symbols, CENTRED, 10)
+
+    # a record that ends inside the victim's pulse still runs
+    clipped = link.synthetic_characterisation(xtalk=0.02)
+    clipped["channels"]["long"]["xtalk"]["neighbour"] = clipped["channels"]["long"]["xtalk"]["neighbour"][:200]
+    run_stream(link.ByteStream(link.LinkModel(clipped, "long", noise=False)), symbols, CENTRED, 10)
+
+    # the coupling has settled well before the cut, so the held tail changes nothing
+    times = np.arange(0, 60 * UI, UI / 10)
+    neighbour = [prbs_symbols(60)]
+    assert short.slicer_input(prbs_symbols(60), times, CENTRED, neighbours=neighbour) == \
+        pytest.approx(full.slicer_input(prbs_symbols(60), times, CENTRED, neighbours=neighbour), abs=1e-6)
