@@ -356,7 +356,8 @@ class Bench:
 STEP_AT = 0.2e-9
 STEP_SAMPLES = {"long": 2000, "short": 1100}  # 8 and 4.4 ns, past settling to 0.2% at typical
 XTALK_SAMPLES = 1500
-XTALK_WINDOW = 0.25e-9 + XTALK_SAMPLES * DT
+LAUNCH = 0.5e-9  # from the source edge to the TX-pad crossing, 0.2 ns at slow_cold
+XTALK_WINDOW = LAUNCH + XTALK_SAMPLES * DT
 STROBE_CYCLES = 5
 PADS = ("padp_tx", "padn_tx", "padp_rx", "padn_rx", "strobep_tx", "stroben_tx",
         "strobep_rx", "stroben_rx", "ap_tx", "an_tx", "ap_rx", "an_rx")
@@ -403,7 +404,7 @@ def channel_lines(bench, channel, strobe_driver):
 
 
 def step_run(channel):
-    return STEP_AT + 0.2e-9 + STEP_SAMPLES[channel] * DT
+    return STEP_AT + LAUNCH + STEP_SAMPLES[channel] * DT
 
 
 def channel_deck(bench, channel, slews=range(8)):
@@ -786,7 +787,7 @@ CODE_SETTLE = 0.3e-9  # the line's switches settle within 200 ps of a code chang
 FULL_CODES = (0, 127)
 FULL_SETTLE = 8e-9  # strobe_rx settles its duty cycle after the operating point
 FULL_SWITCH = 12.5e-9
-FULL_STOP = 18.5e-9
+FULL_STOP = 20e-9
 LINE_START = 8e-9
 LINE_MARGIN = 0.15e-9
 
@@ -833,44 +834,38 @@ def strobe_deck(bench, channel):
     return lines + bench.control(body, saved=STROBE_VECTORS)
 
 
-def hop_delays(time, waves, start, stop, period=STROBE_PERIOD):
-    """Delay of each hop from the pads to clk, on the last rising edge that crosses it
-    wholly inside [start, stop].
-
-    waves is a list of (waveform, level) along the path. Measured hop by hop, a delay longer
-    than a period is followed edge by edge, and a code change only spoils the hops that it
-    interrupts. Every hop must take under 0.9 of a period.
-    """
-    delays = []
-    for (before, level), (after, next_level) in zip(waves, waves[1:]):
-        found = None
-        arrivals = crossings(time, after, next_level, +1, start, stop)
-        for edge in crossings(time, before, level, +1, start, stop):
-            later = arrivals[arrivals > edge]
-            if not len(later):
-                break
-            if later[0] - edge > 0.9 * period:
-                raise CharacteriseError(f"a hop of the strobe path takes {later[0] - edge:.4g} s, "
-                                        "over 0.9 of a period")
-            found = later[0] - edge
-        if found is None:
-            raise CharacteriseError(f"no edge crosses a hop of the strobe path between "
-                                    f"{start:.4g} and {stop:.4g} s")
-        delays.append(found)
-    return delays
-
-
 def path_waves(data, vdd):
     pads = data["v(strobep_rx)"] - data["v(stroben_rx)"]
     return [(pads, 0.0)] + [(data[name], 0.5 * vdd) for name in LINE_HOPS]
+
+
+def full_path_delay(time, waves, start, stop, last):
+    """Pad-to-clk delay of a pad edge after start whose clk edge comes before stop, the
+    last such edge if last is set, else the first."""
+    delays = []
+    for edge in crossings(time, waves[0][0], waves[0][1], +1, start, stop):
+        try:
+            delay = path_delay(time, waves, edge)
+        except CharacteriseError:
+            break
+        if edge + delay >= stop:
+            break
+        delays.append(delay)
+        if not last:
+            break
+    if not delays:
+        raise CharacteriseError(f"strobe path: no edge crosses the whole path between "
+                                f"{start:.4g} and {stop:.4g} s")
+    return delays[-1]
 
 
 def measure_strobe(data, vdd):
     """Pad-to-clk delay at both codes of the full path, clk duty error and pad amplitude."""
     time = data["time"]
     waves = path_waves(data, vdd)
-    delays = {FULL_CODES[0]: sum(hop_delays(time, waves, FULL_SETTLE, FULL_SWITCH)),
-              FULL_CODES[1]: sum(hop_delays(time, waves, FULL_SWITCH + CODE_SETTLE, FULL_STOP))}
+    delays = {FULL_CODES[0]: full_path_delay(time, waves, FULL_SETTLE, FULL_SWITCH, last=True),
+              FULL_CODES[1]: full_path_delay(time, waves, FULL_SWITCH + CODE_SETTLE, FULL_STOP,
+                                             last=False)}
 
     clock = data["v(clk)"]
     rising = crossings(time, clock, 0.5 * vdd, +1, FULL_SETTLE, FULL_SWITCH)
@@ -946,7 +941,7 @@ def measure_line(data, schedule, vdd):
     waves = path_waves(data, vdd)
     delays = []
     for code, change, entry, end in schedule:
-        edges = crossings(time, waves[0][0], 0.0, +1, entry - 0.25 * STROBE_PERIOD,
+        edges = crossings(time, waves[0][0], waves[0][1], +1, entry - 0.25 * STROBE_PERIOD,
                           entry + 0.25 * STROBE_PERIOD)
         if len(edges) != 1 or edges[0] < change + CODE_SETTLE:
             raise CharacteriseError(f"line sweep: no pad edge after the change to code {code}")

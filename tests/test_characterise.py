@@ -296,12 +296,14 @@ def test_path_delay_with_a_hop_over_most_of_a_period_fails():
         ch.path_delay(time, waves, start)
 
 
-def test_hop_delays_take_the_last_whole_passage_in_the_window():
+def test_full_path_delay_takes_a_whole_crossing_inside_the_window():
     time = np.arange(0, 12e-9, 2e-12)
     waves = delayed_clocks(HOPS, time)
-    assert ch.hop_delays(time, waves, 4e-9, 11e-9) == pytest.approx(HOPS, abs=3e-12)
+    first = ch.full_path_delay(time, waves, 3e-9, 11e-9, last=False)
+    assert first == pytest.approx(sum(HOPS), abs=1e-12)
+    assert ch.full_path_delay(time, waves, 3e-9, 11e-9, last=True) == pytest.approx(first, abs=1e-12)
     with pytest.raises(ch.CharacteriseError):
-        ch.hop_delays(time, waves, 4e-9, 4.3e-9)
+        ch.full_path_delay(time, waves, 3e-9, 5.5e-9, last=True)
 
 
 def test_line_schedule_gives_each_code_its_own_edge():
@@ -357,3 +359,29 @@ def test_ctle_with_a_short_sweep_or_a_missing_code_fails(tmp_path):
     (tmp_path / "ctle_ac7.txt").unlink()
     with pytest.raises(ch.CharacteriseError):
         ch.measure_ctle(tmp_path)
+
+
+def line_data(delays, stop):
+    """Raw vectors of the strobe path with the same hop delays all through the run."""
+    time = np.arange(0, stop, 5e-12)
+    waves = delayed_clocks(delays, time)
+    data = {"time": time, "v(strobep_rx)": 0.9 + (waves[0][0] - 0.9) / 10,
+            "v(stroben_rx)": 0.9 - (waves[0][0] - 0.9) / 10}
+    for name, (wave, _) in zip(ch.LINE_HOPS, waves[1:]):
+        data[name] = wave
+    return RawData(data)
+
+
+def test_line_sweep_reads_one_edge_a_code():
+    hops = [0.15e-9] + [0.2e-9] * 10 + [0.25e-9]
+    schedule, stop = ch.line_schedule(sum(hops) - 5e-12, sum(hops) + 5e-12)
+    delays = ch.measure_line(line_data(hops, stop), schedule, 1.8)
+    assert len(delays) == 128
+    assert delays == pytest.approx(sum(hops), abs=6e-12)
+
+
+def test_line_sweep_with_a_schedule_too_short_fails():
+    hops = [0.15e-9] + [0.2e-9] * 10 + [0.25e-9]
+    schedule, stop = ch.line_schedule(sum(hops) - 0.5e-9, sum(hops) - 0.5e-9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.measure_line(line_data(hops, stop), schedule, 1.8)
