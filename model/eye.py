@@ -145,17 +145,24 @@ def plot_eyes(path, time, v_diff, ui, t_first, result, title=None):
         axes.set_title(title, fontsize=8)
     figure.tight_layout()
 
-    # a 64-colour palette keeps the PNG small enough to commit
+    save_png(figure, path)
+
+
+# HELPERS
+
+def save_png(figure, path):
+    """Write a matplotlib figure as a 64-colour palette PNG, small enough to commit."""
     import io
+
+    import matplotlib.pyplot as plt
     from PIL import Image
+
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
     plt.close(figure)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(64).save(path, optimize=True)
 
-
-# HELPERS
 
 def _usable(time, symbols, ui, earliest, latest, n_skip):
     """Symbol indices from n_skip whose samples from earliest + k*ui to latest + k*ui all lie in time."""

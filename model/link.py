@@ -13,6 +13,7 @@ from scipy.signal import fftconvolve
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import pam4  # noqa: E402
+from model.eye import save_png  # noqa: E402
 
 SYMBOLS = (-3, -1, 1, 3)
 SLICERS = (("even", "bottom", -3, -1), ("even", "middle", -1, 1), ("even", "top", 1, 3),
@@ -858,12 +859,9 @@ def _superpose(levels, times, step, pulse, ui, dt):
 
 def plot_bathtub(path, tub, title=None):
     """Bathtub PNG of the six slicers, with each sampling phase and the BER target marked."""
-    import io
-
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     phases = 1e12 * tub["phases_s"]
@@ -880,12 +878,7 @@ def plot_bathtub(path, tub, title=None):
     axes.set_title(title or tub["assumptions"], fontsize=7, wrap=True)
     figure.tight_layout()
 
-    # a 64-colour palette keeps the PNG small enough to commit
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    plt.close(figure)
-    buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(64).save(path, optimize=True)
+    save_png(figure, path)
 
 
 # COMMAND LINE

@@ -1,13 +1,14 @@
 import argparse
-import io
 import json
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT))
 
 import sim  # noqa: E402
+from model.eye import save_png  # noqa: E402
 
 FIELDS = ["slew", "boost", "trim", "delay"] + [f"threshold{slicer}" for slicer in range(6)]
 STEP_NAMES = ("termination", "strobe coarse", "threshold start", "slew pick", "threshold refine",
@@ -58,7 +59,6 @@ def plot_trace(path, result, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
 
     trace = result["trace"]
     clocks = list(trace["word_clocks"]) + [result["word_clocks"]]
@@ -98,12 +98,7 @@ def plot_trace(path, result, title=None):
         upper.set_title(title, fontsize=8)
     figure.tight_layout()
 
-    # a 64-colour palette keeps the PNG small enough to commit
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    plt.close(figure)
-    buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(64).save(path, optimize=True)
+    save_png(figure, path)
 
 
 def main(argv=None):

@@ -12,6 +12,11 @@ Two MSB bridge units and one LSB unit on shared pads make the four levels. The r
 100 Ω on die, equalises in one source-degenerated CTLE stage and decides in six StrongARM slicers, three
 for each half-rate phase of the forwarded strobe.
 
+The slice trains itself. The byte logic (SystemVerilog, 125 MHz on 32-bit words) calibrates the
+termination, finds the strobe delay, starts and refines the six thresholds of each lane and picks the
+slew code, each step with a time-out. Its codes are found on a bit-by-bit link model whose parameters
+come from block simulations at the corner, and the transistor lane then runs on them.
+
 ## Block diagram
 
 ```
@@ -27,75 +32,112 @@ for each half-rate phase of the forwarded strobe.
                                          └──────────────► 6 slicers (thr_dac each) ◄─── ctle ◄───────┘
                                                                │
                                                   therm_dec ─► demux4 x4 ─► 16 bits @ 250 MHz
+
+ byte logic (rtl/): prbs_gen, tx_gear ─► serializer inputs     demux outputs ─► rx_gear (FIFO) ─► prbs_chk
+                    regs, train_seq ─► slew, boost, trim, delay and threshold codes
 ```
 
 ## Results
 
-All figures are from the schematic (transistor netlists with junction areas and estimated wire
-loads), in ngspice 45, at the typical corner (tt, 1.8 V, 27 °C) unless a corner is named. Nothing is
-drawn or extracted yet, and there is no link model yet. The run is the `signoff sim` bench named.
+Every figure names the run that made it and says where it comes from. Nothing is drawn or extracted
+yet, so the transistor figures are from the schematic (transistor netlists with junction areas and
+estimated wire loads) in ngspice 45, and the model's figures are estimates from the link model at the
+stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
+
+### Training and the lane on trained codes
+
+The `model` and `lane_long` benches characterise, train and (for the lane) simulate at every corner.
+The figures of the first complete runs are below. TYPICAL_RUN
+
+Training on the committed typical characterisation (`python3 model/train.py`, RTL on the model, long
+channel, boost 3) ended in 8,523 word clocks with no time-out, with slew 0, trim 5, delay 46 and
+thresholds 7/31/57 (even) and 6/31/57 (odd) on lane 0. The model's timing margin at those codes is
+0.294 UI at an estimated 1e-12 (model, `model/bench.py --from`, with the jitter and noise stated
+below). That characterisation was made before the threshold DAC's range was widened.
+
+The first lane's hand-set codes, read at each eye's vertical centre, give outer eyes of 0.243 and
+0.255 UI at typical against the 0.3 UI row (`lane_long`, schematic, run before training existed), so
+the eye_width row stands in `signoff/pending` until the trained lanes show otherwise.
+
+### Blocks
 
 | figure | value | run |
 |---|---|---|
-| PAM4 PRBS7 errors, long channel | 0 in 136 symbols compared (320 bits simulated) | `lane_long` |
-| eye height at the slicer input | 93.5 mV worst (bottom 93.5, middle 95.5, top 98.2) | `lane_long` |
-| eye width at the slicer input | 0.636 UI worst (bottom 0.636, middle 0.680, top 0.643) | `lane_long` |
-| energy, lane and strobe path | 10.0 pJ/bit (TX data 4.1, TX strobe 3.1, RX data 1.05, RX strobe 1.8) | `lane_long` |
-| CPU of one lane run | 886 s, 2.8 s a bit (1,465 s beside other runs) | `lane_long` in CI |
-| outer swing into 100 Ω, 8 slew codes, 3 loads | 393 to 404 mVppd | `driver` |
-| output common mode | 0.918 to 0.924 V | `driver` |
-| level mismatch ratio | 0.955 or more | `driver` |
-| 20-80% outer edge, slew code 0 to 7 | 107 to 143 ps (126 to 160 ps at slow_cold) | `driver` |
-| MSB-to-LSB skew at the pads | within ±1.8 ps | `driver` |
-| CMFB phase margin, fixture / +7.5 pF / +18 pF a pad | 48 to 58° | `driver` |
-| strobe delay step | 9.7 to 12.4 ps (17.0 ps largest at slow) | `delay_line` |
-| strobe delay range | 1,432 ps (1,038 ps at fast) | `delay_line` |
+| outer swing into 100 Ω, 8 slew codes, 3 loads | 393 to 404 mVppd | `driver`, schematic, typical |
+| output common mode | 0.918 to 0.924 V (1.015 V at fast_hot, pending) | `driver`, schematic |
+| level mismatch ratio | 0.955 or more at typical, 0.934 at fast | `driver`, schematic |
+| strobe delay step | 9.7 to 12.5 ps at typical, 16.5 ps largest at slow_cold | `delay_line`, schematic |
+| strobe delay range | 1,432 ps at typical, 2,002 ps at slow_cold | `delay_line`, schematic |
+| threshold DAC one-code settle to a quarter step | 23.5 ns at typical, 18.5 to 38.5 ns over the corners | `thr_dac`, schematic |
+| threshold DAC range | -212.8 to +206.9 mV at typical, -201.7 to +196.2 mV at slow_cold, 6.1 to 7.0 mV a step | `thr_dac`, schematic |
+| threshold DAC ripple from its clocked slicer | 0.56 to 0.81 mV peak to peak | `thr_dac`, schematic |
 | channel loss at 1 GHz, short / long | 3.00 / 7.00 dB | `tests/test_channel.py` (channel model, ngspice AC) |
 
-The lane ran with fixed codes (slew 0, boost 4, trim 4, delay 2, thresholds 7, 32 and 57 on both
-phases), set by hand until the logic trains them. A run of 136 symbols proves no error rate.
+### Logic
 
-The same lane with the same hand-set codes at the other corners (schematic). The rows come from one
-`signoff run`, except slow_cold, which comes from `signoff sim`, because that corner of the full run was
-stopped by the out-of-memory killer while two more ngspice runs shared the machine. The energy column
-was measured again from those runs' raw files (`model/lane.py --raw`) after the energy window was cut
-to end with the last word launched.
+| figure | value | run |
+|---|---|---|
+| logic bench | 0 failures in 7 cases, 241 CPU s | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
+| reset test | 14,592 checks passed, 0 failed | `make reset-test` |
+| synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
+| training budget | 8,800 to 10,500 word clocks by design, time-outs 13,312 in all | `doc/logic.rst` |
 
-| corner | symbol errors | eye height | eye width | energy |
-|---|---|---|---|---|
-| typical | 0 | 93.5 mV | 0.636 UI | 10.0 pJ/bit |
-| fast | 0 | 63.4 mV | 0.664 UI | 10.3 pJ/bit |
-| slow | 75 | 102.6 mV | 0.435 UI | 9.8 pJ/bit |
-| fast_hot | 64 | 67.3 mV | 0.650 UI | 10.6 pJ/bit |
-| slow_cold | 29 | 111.5 mV | 0.354 UI | 9.1 pJ/bit |
-
-Slow, slow_cold and fast_hot fail with codes set for typical, and those corners wait for trained
-codes. The eye rows are met on the schematic at every corner. They ask for the extracted driver,
-which is not drawn yet. The driver bench meets swing and RLM at every corner, and its common mode
-misses at fast_hot (1.015 V). The delay line meets its rows at every corner.
-
-The plots are generated files. `channel/plot_loss.py` writes the channel loss, and `make eye` writes
-the eye from the typical lane run's raw file through `model/lane.py --raw`.
+The plots are generated files. `channel/plot_loss.py` writes the channel loss, `make eye` writes the
+eye from the typical lane run's raw file, and `make bathtub trace` writes the bathtub and the
+training trace from the typical model run's folder.
 
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
 
+![Bathtub, long channel, typical](doc/plots/bathtub_long_typical.png)
+
+![Training trace, long channel, typical](doc/plots/training_long_typical.png)
+
 ![Channel loss](doc/plots/channel_loss.png)
+
+## Training and the link model
+
+The `model` bench characterises the blocks at its corner (`model/characterise.py`): the driver into
+the channel and the receiver front end at each slew code, crosstalk from the strobe and the
+neighbouring pair, the CTLE's transfer and noise at each boost, the DAC's transfer and step response,
+the slicers' offsets, kickback and noise, rx_term at each trim code, and the absolute delay from the
+strobe's RX pads to the slicer clock at each of the 128 delay codes. The link model (`model/link.py`)
+builds each lane's slicer input from those responses, picks the CTLE boost for the channel, and
+drives the RTL through cocotb on Icarus (`model/train.py`), where the logic trains every lane. The
+bench prints the trained codes, the word clocks of the training and the timing margin at an estimated
+1e-12 error rate. The `lane_long` bench does the same and then runs the transistor lane on lane 0's
+trained codes. It reads each eye's width at the slicers' trained thresholds, compares the model's eyes
+on the lane's own symbols with the lane's (`model_error_pct`), and compares the model's clk edge with
+the lane's (`clock_phase_error_ps`).
+
+The model's figures assume 3 ps rms random strobe jitter and 20 ps peak-to-peak deterministic jitter
+(dual-Dirac in the statistical eye, a 7.3 MHz sinusoid in the byte stream), the characterised noise
+of the CTLE and the slicer, the slicers' kickback, and the strobe and one neighbouring lane as
+aggressors. A transient run proves no low error rate, and every rate from the model is an estimate.
+
+`model/data/char_typical.json` is generated by `make characterise` (the `characterise` bench at
+typical, both channels) and feeds the logic bench. The committed copy was made before the threshold
+DAC's range was widened, so its DAC table runs from -159 to +155 mV. Every corner run of the `model`
+and `lane_long` benches characterises the current design afresh.
 
 ## Set-up
 
 The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice 45,
-Python 3.11 with the packages in `requirements.txt`, and the sky130A PDK under `$PDK_ROOT`. `signoff`
+Icarus Verilog 13, Yosys with read_slang, Python 3.11 with the packages in `requirements.txt`
+(numpy, scipy, matplotlib, pillow, pytest, cocotb), and the sky130A PDK under `$PDK_ROOT`. `signoff`
 judges every bench and prints one verdict on its last line. Only `SIGNOFF PASS` is signed off. While
 rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
 ```
-make lane      # the transistor lane on the long channel at the typical corner
+make lane      # characterisation, training on the model and the transistor lane, long channel, typical
 make test      # the project's tests
 ```
 
-`make lane CORNER=slow` runs another corner, and `make signoff` runs the whole sign-off as CI does
-(`.ci/run`). A whole CI run took 32 minutes of wall time on 8 cores, with four sign-off runs at a
-time, because a lane run holds about 4.2 GB.
+`make lane CORNER=slow` runs another corner, `make model` the model bench alone, `make logic` the
+logic bench, and `make signoff` the whole sign-off. CI (`.ci/run`) runs the tests, synthesises the
+logic and runs the sign-off with as many jobs as memory allows at 2.5 GB each (eight here). A clean-clone run of `.ci/run` with an empty HOME was started on this work and stopped after
+45 minutes. By then the tests (123 passed) and the synthesis had passed, and no model or lane bench
+had finished: each characterises for 25 to 45 CPU minutes before its own run, and the fast corner's
+characterisation had not finished its operating points. The CI time is not known yet.
 
 ## Repository
 
@@ -104,10 +146,12 @@ time, because a lane run holds about 4.2 GB.
 | analog/ | one leaf subcircuit a file, and the levels above them with their wire loads |
 | channel/ | the channel generator and the generated short and long ladders |
 | benches/ | ngspice decks of the block benches |
-| model/ | the lane bench script and its measurements |
+| rtl/ | the byte logic in SystemVerilog |
+| tb/ | the cocotb logic bench and the reset test |
+| model/ | characterisation, link model, training runner, model and lane benches, measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes, plots |
-| tests/ | pytest tests |
+| doc/ | logic, design review, failure notes, plots |
+| tests/ | pytest tests, and faults/ with the planted faults |
 
 ## Open items
 
