@@ -84,7 +84,10 @@ the eye_width row stands in `signoff/pending` until the trained lanes show other
 
 The plots are generated files. `channel/plot_loss.py` writes the channel loss, `make eye` writes the
 eye from the typical lane run's raw file, and `make bathtub trace` writes the bathtub and the
-training trace from the typical model run's folder.
+training trace from the typical model run's folder. The eye shown is still the first lane's, on
+hand-set codes, drawn before widths were read at a fixed threshold. The bathtub and the trace
+shown come from the training above on the first typical characterisation (`model/bench.py --from`
+on that run's folder), not yet from a complete `model` bench run.
 
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
 
