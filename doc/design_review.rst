@@ -210,8 +210,8 @@ slow and slow_cold.
      - high
      - The lane and characterisation decks save only the vectors they write. Every command bench
        prints ``cpu_s`` and ``peak_rss_mb``, and CI runs the sign-off with eight jobs.
-     - A typical lane run held 2.11 GB with the ``save`` (``lane_long``, schematic). The CI time
-       is recorded in the README.
+     - A typical lane run held 2.11 GB with the ``save`` (``lane_long``, schematic). No clean-clone
+       CI run has finished since, so the CI time is not known (README).
    * - R15
      - The fixed strobe code sampled outside the eye at slow and slow_cold, because the strobe
        path's insertion delay moves by a good part of a UI over the corners.

@@ -514,7 +514,10 @@ def ctle_deck(bench, common_mode):
              "alter vncm dc = $&cm",
              "noise v(nleft, nright) vnin dec 50 10e6 50e9",
              "setplot previous",
-             "wrdata slicer_noise.txt inoise_spectrum"]
+             "wrdata slicer_noise.txt inoise_spectrum",
+             "dc vin -0.5 0.5 0.01",
+             "let slice = v(slicep) - v(slicen)",
+             "wrdata ctle_dc.txt slice"]
     for boost in range(8):
         body += [f"alter vb{k} dc = {bench.vdd * bit}" for k, bit in enumerate(bits(boost, 3))]
         body += [f"ac {AC_SWEEP}",
@@ -659,39 +662,51 @@ SLICER_VECTORS = ["v(slicep)", "v(slicen)", "v(clk)", "v(clkb)", "v(xslice1.outl
     [f"v({node})" for node in SLICER_NODES]
 
 
-def slicer_schedule(thresholds, gain):
-    """Pad differential PWL points: a kickback level, then one slow ramp a slicer group.
+def ctle_transfer(workdir):
+    """Source differential against slicer differential at boost 4, which must rise."""
+    table = read_table(Path(workdir) / "ctle_dc.txt", 2)
+    if np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) <= 0):
+        raise CharacteriseError("the CTLE's DC transfer does not rise")
+    return table
 
-    thresholds are the three group thresholds at the slicer input and gain the CTLE's DC
-    gain, so the ramps cross each threshold at the slicer input.
+
+def slicer_schedule(thresholds, transfer):
+    """Source differential PWL points: a kickback level, then one slow ramp a slicer group.
+
+    thresholds are the three group thresholds at the slicer input, and transfer the
+    CTLE's DC transfer from the source, which maps them back through its compression.
     """
-    kick_level = 0.5 * (thresholds[1] + thresholds[2])
-    points = [(0.0, kick_level / gain)]
+    def source(level):
+        if not transfer[0, 1] < level < transfer[-1, 1]:
+            raise CharacteriseError(f"{level:.4g} V at the slicer input is beyond the CTLE's reach")
+        return float(np.interp(level, transfer[:, 1], transfer[:, 0]))
+
+    points = [(0.0, source(0.5 * (thresholds[1] + thresholds[2])))]
     t = CLOCK_START + KICK_CYCLES * 2 * UI
     ramps = []
     for threshold in thresholds:
         start, stop = threshold - RAMP_WINDOW, threshold + RAMP_WINDOW
         if t > points[-1][0]:
             points.append((t, points[-1][1]))
-        points.append((t + 0.1e-9, start / gain))
+        points.append((t + 0.1e-9, source(start)))
         t += RAMP_SETTLE
-        points.append((t, start / gain))
+        points.append((t, source(start)))
         ramps.append((t, t + (stop - start) / RAMP_SLOPE))
         t = ramps[-1][1]
-        points.append((t, stop / gain))
+        points += [(t_ramp, source(level)) for t_ramp, level in
+                   zip(np.linspace(ramps[-1][0], t, 9)[1:], np.linspace(start, stop, 9)[1:])]
     return points, ramps, t + 0.5e-9
 
 
-def slicer_deck(bench, common_mode, thresholds, gain):
+def slicer_deck(bench, common_mode, thresholds, transfer):
     """rx_front into the slicers and DACs of rx_decision at the hand-set codes, clocked from the bench.
 
     The thermometer decoders and demultiplexers are left out, as they only load the latch
     outputs behind the SR latches.
     """
-    # The 50 ohm sources and the 100 ohm termination halve the source's swing at the pads.
-    points, ramps, stop = slicer_schedule(thresholds, gain)
-    positive = [(t, common_mode + v) for t, v in points]
-    negative = [(t, common_mode - v) for t, v in points]
+    points, ramps, stop = slicer_schedule(thresholds, transfer)
+    positive = [(t, common_mode + 0.5 * v) for t, v in points]
+    negative = [(t, common_mode - 0.5 * v) for t, v in points]
     period = 2 * UI
     high = period / 2 - CLOCK_EDGE
     lines = bench.head("slicers", ("rx_front",))
@@ -1077,7 +1092,6 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
     char["ctle"] = {"freq_hz": ctle["freq_hz"], "boost": ctle["boost"],
                     "noise_in_v_rms": ctle["noise_in_v_rms"],
                     "noise_out_v_rms": ctle["noise_out_v_rms"], "noise_band_hz": list(NOISE_BAND)}
-    gain = ctle["boost"][4]["re"][0]
 
     # THRESHOLD DAC
     log = bench.run("dac", dac_deck(bench, common_mode))
@@ -1090,7 +1104,7 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
 
     # SLICERS
     thresholds = [dac["vth_v"][code] for code in SLICER_CODES[:3]]
-    lines, ramps, stop = slicer_deck(bench, common_mode, thresholds, gain)
+    lines, ramps, stop = slicer_deck(bench, common_mode, thresholds, ctle_transfer(workdir))
     bench.run("slicers", lines)
     data = rawfile.read_raw(workdir / "slicers.raw", SLICER_VECTORS)
     check_stop(data, stop, "slicers")
