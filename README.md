@@ -47,7 +47,11 @@ stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
 ### Training and the lane on trained codes
 
 The `model` and `lane_long` benches characterise, train and (for the lane) simulate at every corner.
-The figures of the first complete runs are below. TYPICAL_RUN
+The first complete `model` run at typical (schematic characterisation, model estimate) trained in
+9,167 word clocks with no time-out, to slew 0, boost 3, trim 5, delay 92 and thresholds 12/31/51
+(even) and 13/31/52 (odd) on lane 0, and gives a timing margin of 0.273 UI at an estimated 1e-12.
+Its characterisation took 3,024 CPU s beside another run. No other corner and no trained lane had
+finished when this was written.
 
 Training on the committed typical characterisation (`python3 model/train.py`, RTL on the model, long
 channel, boost 3) ended in 8,523 word clocks with no time-out, with slew 0, trim 5, delay 46 and
@@ -86,8 +90,7 @@ The plots are generated files. `channel/plot_loss.py` writes the channel loss, `
 eye from the typical lane run's raw file, and `make bathtub trace` writes the bathtub and the
 training trace from the typical model run's folder. The eye shown is still the first lane's, on
 hand-set codes, drawn before widths were read at a fixed threshold. The bathtub and the trace
-shown come from the training above on the first typical characterisation (`model/bench.py --from`
-on that run's folder), not yet from a complete `model` bench run.
+come from that typical `model` run (`make bathtub trace`).
 
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
 
