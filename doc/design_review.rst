@@ -98,8 +98,10 @@ Findings on the plan
      - A lean characterisation and a CPU figure printed by every command bench.
      - ``model`` and ``lane_long`` print ``cpu_s``, ``peak_rss_mb`` and the characterisation's own CPU.
        The lane took 886 CPU s at typical in the first lane's CI (2.8 s a bit) and 2,318 s beside other
-       runs, and the characterisation takes about 25 CPU minutes for the long channel, against 3
-       planned. Both misses are listed in ``signoff/pending``.
+       runs. The characterisation took about 25 CPU minutes for the long channel; with gmin stepping
+       left out, KLU kept after each reset and a 38-code line sweep it takes 537 to 629 CPU s at
+       typical, fast and fast_hot (runs outside the sign-off), against 3 minutes planned. Both misses
+       are listed in ``signoff/pending``.
    * - R11
      - The CMFB was to be checked on about 1 pF, while the lines add about 15 pF (short) and
        36 pF (long) of common-mode load.

@@ -214,10 +214,39 @@ Lane CPU time (open)
    only 27% on the lane without its serializer, and device bypass saved 12%. The cost is in evaluating about 2,900 BSIM4 devices at every step, of which the six string
    DACs, the 60-stage delay line and the serializer are the largest groups.
 
-Characterisation CPU time (open)
-   The characterisation at a corner was planned at 3 CPU minutes and takes about 25 for the long
-   channel alone (1,662 s at typical for both channels). The eight slew-code transients of the long
-   ladder with their level operating points take 714 s, the 128-code delay-line sweep 375 s, the
-   strobe path 235 s and the slicers 125 s. Each model and lane bench carries it at every corner, so
-   the CTLE boost fault, which reruns the model bench at five corners, is left out of CI for now.
+Characterisation CPU time
+   The characterisation at a corner was planned at 3 CPU minutes and took about 25 for the long
+   channel alone (1,662 s at typical for both channels); at fast its operating points had not
+   finished after 40 CPU minutes. Three causes, three fixes. Every operating point at ff and
+   -40 C failed Newton, then both kinds of gmin stepping, before source stepping found it: 55 s a
+   point against 10 s with gmin stepping left out, and the same levels to six digits. The channel
+   deck's reset before each transient dropped KLU, so the transients ran on Sparse 1.3 at about 2.7
+   times the cost. The delay-line sweep ran all 128 codes; it now runs every fourth code and the
+   two low bits at both ends of the range (38 codes). The long channel's deck at fast went from
+   over 40 minutes to 325 s, and the long channel's whole characterisation at typical takes 537 s
+   (run in /tmp outside the sign-off, before the line sweep took 38 codes).
 
+Line sweep fitted by bit weights
+   A first lean sweep ran 14 codes and fitted a delay for each of the seven bits. At typical the fit
+   left 0.8 ps, at slow_cold 8.4 ps: the upper bits' loads slow the edges that their neighbours'
+   loads then delay, so the bits do not add. The sweep now measures every fourth code and adds the
+   two low bits' increment, the mean of the two ends of the range, which differ by 1.8 ps at
+   slow_cold. The groups of four codes still step by 41 to 73 ps there, so the model's table is
+   not monotonic at every code.
+
+CTLE transfer read with a moving common mode
+   The DC transfer that maps slicer-input thresholds back to the source was swept with one floating
+   source above a fixed n side, so the common mode moved with half the differential, while the
+   slicer run drives both sides about a fixed common mode. After thr_dac was widened the outer ramps
+   missed the slicers' trip points, and every model and lane bench of the last clean-clone run
+   stopped with "the ramp does not cross the slicer's threshold". Two sources now drive the pads at
+   plus and minus half the differential, for the transfer and the AC runs alike.
+
+Outer slicers trip beyond their DAC threshold
+   At slow the outer slicers did not trip within 45 mV of their DAC thresholds at codes 7 and 57:
+   their input pairs compress a large reference, so the trip point lies further out than the DAC's
+   differential. The slicers are now measured at codes 12 and 52, where training puts them (12, 31
+   and 51 at typical), with ramps that reach 100 mV outwards. At slow they trip 42 to 45 mV beyond
+   the DAC threshold, at fast_hot 4 to 8 mV inside it (characterisation runs in /tmp outside the
+   sign-off). The model holds one offset a slicer, so its thresholds are right near the trained
+   codes and not across the DAC's range.

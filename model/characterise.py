@@ -198,6 +198,14 @@ def stepped(initial, changes, edge):
     return points
 
 
+# Operating points: where Newton's method fails (ff at -40 C, in every deck that holds
+# rx_front or the driver), gmin stepping fails as well and source stepping, or else
+# ngspice's transient operating point, finds the point. So gmin stepping is left out: at
+# fast a driver operating point takes 10 s in place of 55, with the same levels to six
+# digits. reset drops options, so a deck sets them again after each reset.
+OP_OPTIONS = ["option itl1=100", "option gminsteps=0"]
+
+
 class Bench:
     """Deck writer and ngspice runner for one corner, counting CPU time and memory."""
 
@@ -323,6 +331,7 @@ class Bench:
         lines = ["", ".control", "set num_threads=1", "set filetype=binary"]
         if klu:
             lines.append("option klu")
+        lines += OP_OPTIONS
         if saved:
             lines.append("save " + " ".join(saved))
         lines += list(body)
@@ -346,7 +355,8 @@ class Bench:
         for line in log.splitlines():
             lower = line.lower()
             if lower.lstrip().startswith("error") or "aborted" in lower \
-                    or "timestep too small" in lower or "singular matrix" in lower:
+                    or "timestep too small" in lower or "singular matrix" in lower \
+                    or "could not be simulated" in lower or "dc solution failed" in lower:
                 raise CharacteriseError(f"{name}: {line.strip()} (see {name}.log)")
         return log
 
@@ -407,13 +417,12 @@ def step_run(channel):
     return STEP_AT + LAUNCH + STEP_SAMPLES[channel] * DT
 
 
+
+
 def channel_deck(bench, channel, slews=range(8)):
     """Every slew code's settled levels and outer step, then a step of the neighbouring lane."""
     lines = channel_lines(bench, channel, strobe_driver=False)
-
-    # A few more Newton iterations than the default 100 keep the operating points off
-    # gmin stepping, which reaches the same solution at many times the cost.
-    body = ["option itl1=400"]
+    body = []
     for slew in slews:
         body += slew_alters(slew, bench.vdd)
         for index, symbol in enumerate(LEVELS):
@@ -426,7 +435,7 @@ def channel_deck(bench, channel, slews=range(8)):
 
     # An operating point after a transient starts from its last state and lands on a false
     # solution, so every transient begins from a reset circuit.
-    restart = ["reset", "option itl1=400", "save " + " ".join(CHANNEL_VECTORS)]
+    restart = ["reset", "option klu"] + OP_OPTIONS + ["save " + " ".join(CHANNEL_VECTORS)]
     for slew in slews:
         body += restart + slew_alters(slew, bench.vdd)
         body += bench.symbol_alters(-3, [(STEP_AT, 3)])
@@ -443,7 +452,7 @@ def strobe_step_deck(bench, channel):
     toggle_at = STEP_AT + XTALK_WINDOW
     toggles = [(toggle_at + k * UI, k % 2) for k in range(2 * STROBE_CYCLES)]
     stop = toggle_at + 2 * STROBE_CYCLES * UI
-    body = ["option itl1=400"] + bench.strobe_alters([(STEP_AT, 1)] + toggles)
+    body = bench.strobe_alters([(STEP_AT, 1)] + toggles)
     body += [f"tran 1p {stop:.5e} 0 5p", f"write {channel}_strobe.raw"]
     return lines + bench.control(body, saved=CHANNEL_VECTORS), stop
 
@@ -476,20 +485,22 @@ def slicer_pair(netlist):
 AC_SWEEP = "dec 50 10e6 20e9"
 NOISE_SWEEP = "dec 50 10e6 21e9"  # ngspice's noise grid stops short of its last frequency
 NOISE_BAND = (10e6, 20e9)
+TRANSFER_SOURCE = np.linspace(-0.7, 0.7, 29)  # differential source volts for the DC transfer,
+# past the outer slicer ramps (RAMP_WINDOWS beyond DAC codes 12 and 52) at a DC gain near 0.4
 
 
 def ctle_deck(bench, common_mode):
     """AC transfer and output noise from the pads to the slicer input at every boost code.
 
-    One floating source drives the pads differentially through 100 ohm, and its
-    resistors are noiseless so that the noise is the receiver's own. Slicers 0 to 2 are
+    Two sources drive the pads differentially through 50 ohm a side, and their resistors
+    are noiseless so that the noise is the receiver's own. Slicers 0 to 2 are
     in reset and 3 to 5 in evaluation, as at a sampling edge.
     """
     lines = bench.head("CTLE transfer and noise", ("rx_front",))
     lines += ["", "* BOOST CODE"] + [f"vb{k} b{k} 0 0" for k in range(3)]
     lines += ["", "* PADS",
-              f"vcm srcn 0 {common_mode:.5g}",
-              "vin srcp srcn dc 0 ac 1",
+              f"vsp srcp 0 dc {common_mode:.5g} ac 0.5",
+              f"vsn srcn 0 dc {common_mode:.5g} ac -0.5",
               "rsp srcp padp_rx 50 noisy=0",
               "rsn srcn padn_rx 50 noisy=0"]
     lines += ["", "* RECEIVER",
@@ -514,10 +525,14 @@ def ctle_deck(bench, common_mode):
              "alter vncm dc = $&cm",
              "noise v(nleft, nright) vnin dec 50 10e6 50e9",
              "setplot previous",
-             "wrdata slicer_noise.txt inoise_spectrum",
-             "dc vin -0.5 0.5 0.01",
-             "let slice = v(slicep) - v(slicen)",
-             "wrdata ctle_dc.txt slice"]
+             "wrdata slicer_noise.txt inoise_spectrum"]
+    for index, source in enumerate(TRANSFER_SOURCE):
+        body += [f"alter vsp dc = {common_mode + 0.5 * source:.5g}",
+                 f"alter vsn dc = {common_mode - 0.5 * source:.5g}",
+                 "op",
+                 "let slice = v(slicep) - v(slicen)",
+                 f'echo "transfer {index} {source:.4g} $&slice"']
+    body += [f"alter vsp dc = {common_mode:.5g}", f"alter vsn dc = {common_mode:.5g}"]
     for boost in range(8):
         body += [f"alter vb{k} dc = {bench.vdd * bit}" for k, bit in enumerate(bits(boost, 3))]
         body += [f"ac {AC_SWEEP}",
@@ -525,7 +540,7 @@ def ctle_deck(bench, common_mode):
                  "let gain_re = real(gain)",
                  "let gain_im = imag(gain)",
                  f"wrdata ctle_ac{boost}.txt gain_re gain_im",
-                 f"noise v(slicep, slicen) vin {NOISE_SWEEP}",
+                 f"noise v(slicep, slicen) vsp {NOISE_SWEEP}",
                  "setplot previous",
                  f"wrdata ctle_noise{boost}.txt onoise_spectrum"]
     return lines + bench.control(body, klu=False)
@@ -649,22 +664,27 @@ def measure_dac(log, data):
 
 # SLICERS
 
-SLICER_CODES = (7, 32, 57, 7, 32, 57)
+# Each group's slicers are measured at the DAC code where training puts them (12, 31 and
+# 51 at typical), as their input pairs compress a large reference: at slow the outer
+# slicers trip more than 50 mV beyond their DAC threshold at codes 7 and 57.
+SLICER_CODES = (12, 32, 52, 12, 32, 52)
 SLICER_CLOCK_OHM = 100
 CLOCK_EDGE = 30e-12
 CLOCK_START = 1e-9
 KICK_CYCLES = 3
-RAMP_WINDOW = 10e-3  # volts either side of each group's DAC threshold
-RAMP_SLOPE = 1.25e-3 / 1e-9
+# Volts below and above each group's DAC threshold that its ramp covers: the outer slicers
+# trip beyond their thresholds, away from the middle, so their ramps reach further out.
+RAMP_WINDOWS = ((100e-3, 25e-3), (25e-3, 25e-3), (25e-3, 100e-3))
+RAMP_SLOPE = 4e-3 / 1e-9  # a decision every 4 mV, at one clock a nanosecond
 RAMP_SETTLE = 1.5e-9
 SLICER_NODES = ["even_t0", "even_t1", "even_t2", "odd_t0", "odd_t1", "odd_t2"]
 SLICER_VECTORS = ["v(slicep)", "v(slicen)", "v(clk)", "v(clkb)", "v(xslice1.outl)", "v(xslice1.outr)"] + \
     [f"v({node})" for node in SLICER_NODES]
 
 
-def ctle_transfer(workdir):
+def ctle_transfer(log):
     """Source differential against slicer differential at boost 4, which must rise."""
-    table = read_table(Path(workdir) / "ctle_dc.txt", 2)
+    table = parse_rows(log, "transfer", 2, len(TRANSFER_SOURCE))
     if np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) <= 0):
         raise CharacteriseError("the CTLE's DC transfer does not rise")
     return table
@@ -684,8 +704,8 @@ def slicer_schedule(thresholds, transfer):
     points = [(0.0, source(0.5 * (thresholds[1] + thresholds[2])))]
     t = CLOCK_START + KICK_CYCLES * 2 * UI
     ramps = []
-    for threshold in thresholds:
-        start, stop = threshold - RAMP_WINDOW, threshold + RAMP_WINDOW
+    for threshold, (below, above) in zip(thresholds, RAMP_WINDOWS):
+        start, stop = threshold - below, threshold + above
         if t > points[-1][0]:
             points.append((t, points[-1][1]))
         points.append((t + 0.1e-9, source(start)))
@@ -805,6 +825,13 @@ FULL_SWITCH = 12.5e-9
 FULL_STOP = 20e-9
 LINE_START = 8e-9
 LINE_MARGIN = 0.15e-9
+# The sweep runs every fourth code and the two low bits at both ends of the range: the
+# delay of a code is its multiple of four's plus the low bits' increment, the mean of the
+# two ends, and a sweep whose two ends differ by more than LINE_FIT_LIMIT fails. A fit of
+# all seven bit weights alone left 8.4 ps at slow_cold, where the upper bits' loads slow
+# the edges that their neighbours' loads then delay.
+LINE_CODES = tuple(range(0, 128, 4)) + (1, 2, 3, 125, 126, 127)
+LINE_FIT_LIMIT = 4e-12  # under half the smallest step of the line, 9 ps at typical
 
 
 def code_sources(name, width, changes, vdd):
@@ -844,7 +871,7 @@ def strobe_deck(bench, channel):
     lines += bench.reference("iref_rxs")
     lines += ["", "* DATA RECEIVER AND SLICERS"] + bench.data_receiver()
     lines += bench.slicer_load(clock="clk", clockb="clkb") + pad_nodeset(bench.vdd)
-    body = ["option itl1=400"] + bench.strobe_alters(toggles)
+    body = bench.strobe_alters(toggles)
     body += [f"tran 1p {FULL_STOP:.5e} 0 5p", "write strobe.raw"]
     return lines + bench.control(body, saved=STROBE_VECTORS)
 
@@ -899,16 +926,19 @@ def measure_strobe(data, vdd):
             "common_mode_v": cm, "period_s": period}
 
 
-def line_schedule(delay_first, delay_last):
+def line_schedule(delay_first, delay_last, codes=LINE_CODES):
     """Code changes for the sweep, each followed by one edge that crosses the whole line.
 
     An edge that was inside the line at a code change keeps part of the old code's delay,
     even in the hops that it crosses later, so each code gets its own edge, entering after
-    the switches settle. The delay is predicted from the full-path run's two codes.
+    the switches settle. The delay is predicted from the full-path run's two codes. The
+    sweep starts at code 0, where the code sources start.
     """
+    if codes[0] != 0:
+        raise CharacteriseError("the line sweep must start at code 0")
     schedule = []
     t = LINE_START
-    for code in range(128):
+    for code in codes:
         entry = STROBE_PERIOD * np.ceil((t + CODE_SETTLE) / STROBE_PERIOD)
         predicted = delay_first + (delay_last - delay_first) * code / 127
         end = entry + predicted + LINE_MARGIN
@@ -966,6 +996,26 @@ def measure_line(data, schedule, vdd):
                                     "the next change")
         delays.append(delay)
     return np.array(delays)
+
+
+def line_table(codes, delays, limit=LINE_FIT_LIMIT):
+    """Delay at all 128 codes from every fourth code and the two low bits' increments, and
+    the largest difference between the increments at the two ends of the range."""
+    if len(codes) != len(delays):
+        raise CharacteriseError("line_table: the sweep has a delay for each code or none")
+    measured = dict(zip((int(code) for code in codes), (float(delay) for delay in delays)))
+    missing = [code for code in list(range(0, 128, 4)) + [1, 2, 3, 125, 126, 127]
+               if code not in measured]
+    if missing:
+        raise CharacteriseError(f"line_table: no delay for codes {missing}")
+    low_start = np.array([measured[k] - measured[0] for k in (1, 2, 3)])
+    low_end = np.array([measured[124 + k] - measured[124] for k in (1, 2, 3)])
+    residual = float(np.max(np.abs(low_start - low_end)))
+    if residual > limit:
+        raise CharacteriseError(f"the low bits' delay differs by {1e12 * residual:.3g} ps between "
+                                "the two ends of the line's range")
+    low = np.concatenate([[0.0], 0.5 * (low_start + low_end)])
+    return np.array([measured[code & ~3] + low[code & 3] for code in range(128)]), residual
 
 
 def measure_step(data, low, high, tx_low, tx_high, count):
@@ -1089,6 +1139,7 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
     # CTLE
     log = bench.run("ctle", ctle_deck(bench, common_mode))
     ctle = measure_ctle(workdir)
+    transfer = ctle_transfer(log)
     char["ctle"] = {"freq_hz": ctle["freq_hz"], "boost": ctle["boost"],
                     "noise_in_v_rms": ctle["noise_in_v_rms"],
                     "noise_out_v_rms": ctle["noise_out_v_rms"], "noise_band_hz": list(NOISE_BAND)}
@@ -1104,7 +1155,7 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
 
     # SLICERS
     thresholds = [dac["vth_v"][code] for code in SLICER_CODES[:3]]
-    lines, ramps, stop = slicer_deck(bench, common_mode, thresholds, ctle_transfer(workdir))
+    lines, ramps, stop = slicer_deck(bench, common_mode, thresholds, transfer)
     bench.run("slicers", lines)
     data = rawfile.read_raw(workdir / "slicers.raw", SLICER_VECTORS)
     check_stop(data, stop, "slicers")
@@ -1131,12 +1182,13 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
     bench.run("line", line_deck(bench, strobe["amplitude_v"], strobe["common_mode_v"], schedule, stop))
     data = rawfile.read_raw(workdir / "line.raw", ["v(strobep_rx)", "v(stroben_rx)"] + LINE_HOPS)
     check_stop(data, stop, "line sweep")
-    line = measure_line(data, schedule, vdd)
+    line, fit = line_table([code for code, _, _, _ in schedule], measure_line(data, schedule, vdd))
     delay = line + (first - line[FULL_CODES[0]])
     char["strobe"] = {"delay_s": delay, "duty_error_s": strobe["duty_error_s"], "channel": channel}
     figures["delay_code0_ps"] = 1e12 * delay[0]
     figures["delay_range_ps"] = 1e12 * (delay[-1] - delay[0])
     figures["delay_check_ps"] = 1e12 * (last - delay[FULL_CODES[1]])
+    figures["delay_fit_ps"] = 1e12 * fit
     figures["strobe_duty_ps"] = 1e12 * strobe["duty_error_s"]
 
     char["cpu_s"] = sum(bench.cpu_s.values())

@@ -308,13 +308,55 @@ def test_full_path_delay_takes_a_whole_crossing_inside_the_window():
 
 def test_line_schedule_gives_each_code_its_own_edge():
     schedule, stop = ch.line_schedule(2.2e-9, 3.6e-9)
-    assert len(schedule) == 128
+    assert [code for code, _, _, _ in schedule] == list(ch.LINE_CODES)
     for (code, change, entry, end), following in zip(schedule, schedule[1:] + [(0, stop, 0, 0)]):
         assert entry >= change + ch.CODE_SETTLE
         assert entry % ch.STROBE_PERIOD == pytest.approx(0, abs=1e-15) or \
             entry % ch.STROBE_PERIOD == pytest.approx(ch.STROBE_PERIOD, abs=1e-15)
         assert end == pytest.approx(entry + 2.2e-9 + 1.4e-9 * code / 127 + ch.LINE_MARGIN)
         assert following[1] >= end
+
+
+def test_line_schedule_must_start_at_code_zero():
+    with pytest.raises(ch.CharacteriseError):
+        ch.line_schedule(2.2e-9, 3.6e-9, codes=(4, 0, 8, 12))
+
+
+WEIGHTS = np.array([11e-12, 23e-12, 45e-12, 89e-12, 180e-12, 360e-12, 719e-12])
+
+
+def additive_delay(code, first=2.2e-9):
+    return first + sum(w for k, w in enumerate(WEIGHTS) if code >> k & 1)
+
+
+def test_line_table_rebuilds_every_code_from_every_fourth_and_the_low_bits():
+    delays = [additive_delay(code) for code in ch.LINE_CODES]
+    table, residual = ch.line_table(ch.LINE_CODES, delays)
+    assert len(table) == 128
+    assert residual < 1e-15
+    assert table == pytest.approx([additive_delay(code) for code in range(128)], abs=1e-15)
+    # unequal neighbours: code 64 is 11 ps above code 63, not below
+    assert table[64] - table[63] == pytest.approx(11e-12, abs=1e-15)
+
+
+def test_line_table_fails_where_the_low_bits_differ_at_the_two_ends():
+    delays = [additive_delay(code) for code in ch.LINE_CODES]
+    delays[ch.LINE_CODES.index(127)] += 20e-12
+    with pytest.raises(ch.CharacteriseError):
+        ch.line_table(ch.LINE_CODES, delays)
+    # within the limit the table takes the mean of the two ends and names the difference
+    delays[ch.LINE_CODES.index(127)] -= 18e-12
+    table, residual = ch.line_table(ch.LINE_CODES, delays)
+    assert residual == pytest.approx(2e-12, abs=1e-15)
+    assert table[3] - table[0] == pytest.approx(WEIGHTS[0] + WEIGHTS[1] + 1e-12, abs=1e-15)
+
+
+def test_line_table_with_a_missing_code_or_delay_fails():
+    codes = [code for code in ch.LINE_CODES if code != 64]
+    with pytest.raises(ch.CharacteriseError):
+        ch.line_table(codes, [additive_delay(code) for code in codes])
+    with pytest.raises(ch.CharacteriseError):
+        ch.line_table(ch.LINE_CODES, [additive_delay(code) for code in ch.LINE_CODES][:-1])
 
 
 # FILE
@@ -376,7 +418,7 @@ def test_line_sweep_reads_one_edge_a_code():
     hops = [0.15e-9] + [0.2e-9] * 10 + [0.25e-9]
     schedule, stop = ch.line_schedule(sum(hops) - 5e-12, sum(hops) + 5e-12)
     delays = ch.measure_line(line_data(hops, stop), schedule, 1.8)
-    assert len(delays) == 128
+    assert len(delays) == len(ch.LINE_CODES)
     assert delays == pytest.approx(sum(hops), abs=6e-12)
 
 
@@ -385,3 +427,37 @@ def test_line_sweep_with_a_schedule_too_short_fails():
     schedule, stop = ch.line_schedule(sum(hops) - 0.5e-9, sum(hops) - 0.5e-9)
     with pytest.raises(ch.CharacteriseError):
         ch.measure_line(line_data(hops, stop), schedule, 1.8)
+
+
+# CTLE DC TRANSFER
+
+def transfer_log(gain=0.41, skip=None, flat_from=None):
+    lines = ["Circuit: savrel characterisation, ctle transfer and noise"]
+    for index, source in enumerate(ch.TRANSFER_SOURCE):
+        if index == skip:
+            continue
+        out = gain * min(source, flat_from) if flat_from is not None else gain * source
+        lines.append(f"transfer {index} {source:.4g} {out:.6g}")
+    return "\n".join(lines)
+
+
+def test_ctle_transfer_reads_the_source_against_the_slicer_input():
+    table = ch.ctle_transfer(transfer_log())
+    assert table.shape == (len(ch.TRANSFER_SOURCE), 2)
+    assert table[-1] == pytest.approx([0.7, 0.287])
+    assert table[0] == pytest.approx([-0.7, -0.287])
+
+
+def test_ctle_transfer_that_flattens_or_misses_a_point_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.ctle_transfer(transfer_log(flat_from=0.5))
+    with pytest.raises(ch.CharacteriseError):
+        ch.ctle_transfer(transfer_log(skip=3))
+
+
+def test_slicer_ramps_past_the_ctle_reach_fail():
+    table = ch.ctle_transfer(transfer_log(gain=0.2))
+    with pytest.raises(ch.CharacteriseError):
+        ch.slicer_schedule([-0.13, 0.0, 0.13], table)
+    points, ramps, stop = ch.slicer_schedule([-0.1, 0.0, 0.1], ch.ctle_transfer(transfer_log()))
+    assert len(ramps) == 3 and stop > ramps[-1][1]
