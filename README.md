@@ -81,7 +81,7 @@ the eye_width row stands in `signoff/pending` until the trained lanes show other
 
 | figure | value | run |
 |---|---|---|
-| logic bench | 0 failures in 7 cases, 241 CPU s | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
+| logic bench | 0 failures in 7 cases, 166 CPU s | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
 | reset test | 14,592 checks passed, 0 failed | `make reset-test` |
 | synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
 | training budget | 8,800 to 10,500 word clocks by design, time-outs 13,312 in all | `doc/logic.rst` |
