@@ -250,3 +250,10 @@ Outer slicers trip beyond their DAC threshold
    the DAC threshold, at fast_hot 4 to 8 mV inside it (characterisation runs in /tmp outside the
    sign-off). The model holds one offset a slicer, so its thresholds are right near the trained
    codes and not across the DAC's range.
+
+Transient stop rounded below its own check
+   The decks wrote each transient's stop with five decimals of mantissa, and the run's check asks
+   for the stop to within a millionth. The 38-code line sweep's stop at fast (130 ns) and fast_hot
+   (138.3 ns) rounded down by more than that, so the model and lane benches stopped there with "the
+   transient stopped at 1.3e-07 s of 1.3e-07 s" in a clean-clone run. The stops are now written
+   with nine decimals, and a test checks the line deck against a stop that five would round down.

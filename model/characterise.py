@@ -439,10 +439,10 @@ def channel_deck(bench, channel, slews=range(8)):
     for slew in slews:
         body += restart + slew_alters(slew, bench.vdd)
         body += bench.symbol_alters(-3, [(STEP_AT, 3)])
-        body += [f"tran 1p {step_run(channel):.5e} 0 5p", f"write {channel}_slew{slew}.raw"]
+        body += [f"tran 1p {step_run(channel):.9e} 0 5p", f"write {channel}_slew{slew}.raw"]
     body += restart + slew_alters(0, bench.vdd) + bench.symbol_alters(-3)
     body += bench.aggressor_alters([(STEP_AT, 3)])
-    body += [f"tran 1p {STEP_AT + XTALK_WINDOW:.5e} 0 5p", f"write {channel}_neighbour.raw"]
+    body += [f"tran 1p {STEP_AT + XTALK_WINDOW:.9e} 0 5p", f"write {channel}_neighbour.raw"]
     return lines + bench.control(body, saved=CHANNEL_VECTORS)
 
 
@@ -453,7 +453,7 @@ def strobe_step_deck(bench, channel):
     toggles = [(toggle_at + k * UI, k % 2) for k in range(2 * STROBE_CYCLES)]
     stop = toggle_at + 2 * STROBE_CYCLES * UI
     body = bench.strobe_alters([(STEP_AT, 1)] + toggles)
-    body += [f"tran 1p {stop:.5e} 0 5p", f"write {channel}_strobe.raw"]
+    body += [f"tran 1p {stop:.9e} 0 5p", f"write {channel}_strobe.raw"]
     return lines + bench.control(body, saved=CHANNEL_VECTORS), stop
 
 
@@ -751,7 +751,7 @@ def slicer_deck(bench, common_mode, thresholds, transfer):
         lines += [f"xdac{k} {code_nets(code, 6)} refp{k} refn{k} vdd 0 thr_dac",
                   f"xslice{k} slicep slicen refp{k} refn{k} {clock} {node} {node}b vdd 0 slicer",
                   f"cw{node} {node} 0 5f"]
-    body = [f"tran 10p {stop:.5e} 0 20p", "write slicers.raw"]
+    body = [f"tran 10p {stop:.9e} 0 20p", "write slicers.raw"]
     return lines + bench.control(body, saved=SLICER_VECTORS), ramps, stop
 
 
@@ -872,7 +872,7 @@ def strobe_deck(bench, channel):
     lines += ["", "* DATA RECEIVER AND SLICERS"] + bench.data_receiver()
     lines += bench.slicer_load(clock="clk", clockb="clkb") + pad_nodeset(bench.vdd)
     body = bench.strobe_alters(toggles)
-    body += [f"tran 1p {FULL_STOP:.5e} 0 5p", "write strobe.raw"]
+    body += [f"tran 1p {FULL_STOP:.9e} 0 5p", "write strobe.raw"]
     return lines + bench.control(body, saved=STROBE_VECTORS)
 
 
@@ -965,7 +965,7 @@ def line_deck(bench, amplitude, common_mode, schedule, stop):
     lines += bench.reference("iref_rxs")
     lines += ["cslk clk 0 48f", "cslkb clkb 0 48f"]
     saved = ["v(strobep_rx)", "v(stroben_rx)"] + LINE_HOPS
-    body = [f"tran 1p {stop:.5e} 0 10p", "write line.raw"]
+    body = [f"tran 1p {stop:.9e} 0 10p", "write line.raw"]
     return lines + bench.control(body, saved=saved)
 
 

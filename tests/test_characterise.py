@@ -461,3 +461,14 @@ def test_slicer_ramps_past_the_ctle_reach_fail():
         ch.slicer_schedule([-0.13, 0.0, 0.13], table)
     points, ramps, stop = ch.slicer_schedule([-0.1, 0.0, 0.1], ch.ctle_transfer(transfer_log()))
     assert len(ramps) == 3 and stop > ramps[-1][1]
+
+
+def test_line_deck_runs_to_the_stop_that_its_check_asks_for(tmp_path):
+    # a stop that five decimals of mantissa would round down by 4e-6 of itself
+    bench = ch.Bench(tmp_path, "header.spice", "cells.spice", 1.8)
+    schedule, _ = ch.line_schedule(2.2e-9, 3.6e-9)
+    stop = 1.2999946e-07
+    lines = ch.line_deck(bench, 0.2, 0.9, schedule, stop)
+    tran = [line for line in lines if line.startswith("tran ")]
+    assert len(tran) == 1
+    assert float(tran[0].split()[2]) >= stop
