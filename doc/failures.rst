@@ -231,7 +231,7 @@ Line sweep fitted by bit weights
    left 0.8 ps, at slow_cold 8.4 ps: the upper bits' loads slow the edges that their neighbours'
    loads then delay, so the bits do not add. The sweep now measures every fourth code and adds the
    two low bits' increment, the mean of the two ends of the range, which differ by 1.8 ps at
-   slow_cold. The groups of four codes still step by 41 to 73 ps there, so the model's table is
+   slow_cold and 4 ps at fast_hot, so the table is off by at most half that at either end. The groups of four codes still step by 41 to 73 ps there, so the model's table is
    not monotonic at every code.
 
 CTLE transfer read with a moving common mode

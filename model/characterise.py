@@ -827,7 +827,8 @@ LINE_START = 8e-9
 LINE_MARGIN = 0.15e-9
 # The sweep runs every fourth code and the two low bits at both ends of the range: the
 # delay of a code is its multiple of four's plus the low bits' increment, the mean of the
-# two ends, and a sweep whose two ends differ by more than LINE_FIT_LIMIT fails. A fit of
+# two ends, which is off by half their difference at either end; a sweep where that error
+# exceeds LINE_FIT_LIMIT fails. A fit of
 # all seven bit weights alone left 8.4 ps at slow_cold, where the upper bits' loads slow
 # the edges that their neighbours' loads then delay.
 LINE_CODES = tuple(range(0, 128, 4)) + (1, 2, 3, 125, 126, 127)
@@ -1000,7 +1001,8 @@ def measure_line(data, schedule, vdd):
 
 def line_table(codes, delays, limit=LINE_FIT_LIMIT):
     """Delay at all 128 codes from every fourth code and the two low bits' increments, and
-    the largest difference between the increments at the two ends of the range."""
+    the table's largest error at the ends of the range, half the difference between the
+    increments measured there."""
     if len(codes) != len(delays):
         raise CharacteriseError("line_table: the sweep has a delay for each code or none")
     measured = dict(zip((int(code) for code in codes), (float(delay) for delay in delays)))
@@ -1010,9 +1012,9 @@ def line_table(codes, delays, limit=LINE_FIT_LIMIT):
         raise CharacteriseError(f"line_table: no delay for codes {missing}")
     low_start = np.array([measured[k] - measured[0] for k in (1, 2, 3)])
     low_end = np.array([measured[124 + k] - measured[124] for k in (1, 2, 3)])
-    residual = float(np.max(np.abs(low_start - low_end)))
+    residual = 0.5 * float(np.max(np.abs(low_start - low_end)))
     if residual > limit:
-        raise CharacteriseError(f"the low bits' delay differs by {1e12 * residual:.3g} ps between "
+        raise CharacteriseError(f"the low bits' delay differs by {2e12 * residual:.3g} ps between "
                                 "the two ends of the line's range")
     low = np.concatenate([[0.0], 0.5 * (low_start + low_end)])
     return np.array([measured[code & ~3] + low[code & 3] for code in range(128)]), residual

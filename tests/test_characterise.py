@@ -344,10 +344,10 @@ def test_line_table_fails_where_the_low_bits_differ_at_the_two_ends():
     delays[ch.LINE_CODES.index(127)] += 20e-12
     with pytest.raises(ch.CharacteriseError):
         ch.line_table(ch.LINE_CODES, delays)
-    # within the limit the table takes the mean of the two ends and names the difference
+    # within the limit the table takes the mean of the two ends, off by half the difference
     delays[ch.LINE_CODES.index(127)] -= 18e-12
     table, residual = ch.line_table(ch.LINE_CODES, delays)
-    assert residual == pytest.approx(2e-12, abs=1e-15)
+    assert residual == pytest.approx(1e-12, abs=1e-15)
     assert table[3] - table[0] == pytest.approx(WEIGHTS[0] + WEIGHTS[1] + 1e-12, abs=1e-15)
 
 
