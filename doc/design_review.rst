@@ -97,11 +97,11 @@ Findings on the plan
      - medium
      - A lean characterisation and a CPU figure printed by every command bench.
      - ``model`` and ``lane_long`` print ``cpu_s``, ``peak_rss_mb`` and the characterisation's own CPU.
-       The lane took 886 CPU s at typical in the first lane's CI (2.8 s a bit) and 2,318 s beside other
-       runs. The characterisation took about 25 CPU minutes for the long channel; with gmin stepping
-       left out, KLU kept after each reset and a 38-code line sweep it takes 537 to 629 CPU s at
-       typical, fast and fast_hot (runs outside the sign-off), against 3 minutes planned. Both misses
-       are listed in ``signoff/pending``.
+       The characterisation took about 25 CPU minutes for the long channel; with gmin stepping left
+       out, KLU kept after each reset and a 38-code line sweep it takes 655 to 987 CPU s at the five
+       corners in the clean-clone CI, against 3 minutes planned, and a lane run 1,791 to 2,062 CPU s
+       (5.6 to 6.4 s a bit). The whole CI took 3,761 s on 8 cores. Both misses are listed in
+       ``signoff/pending``.
    * - R11
      - The CMFB was to be checked on about 1 pF, while the lines add about 15 pF (short) and
        36 pF (long) of common-mode load.
@@ -204,16 +204,17 @@ slow and slow_cold.
        the span at that threshold.
      - ``tests/test_measure.py``: a tilted eye whose middle eye is open for 1 UI at a moving
        threshold and 2/3 UI at 0 V, the span moving 0.1 UI with a 20 mV threshold shift and the
-       other way for the opposite tilt. The typical lane on the first lane's hand-set codes reads
-       0.243 UI at the bottom eye's centre (``lane_long``, schematic), so eye_width is back in
-       ``signoff/pending`` where it fails.
+       other way for the opposite tilt. On trained codes the lane reads 0.429 to 0.536 UI at
+       typical, slow and fast_hot, and 0.211 UI at fast and 0.253 UI at slow_cold, where training
+       fell short (``lane_long``, schematic, clean-clone CI), so eye_width stays in
+       ``signoff/pending``.
    * - R14
      - The lane deck had no ``save``, so ngspice kept about 7,600 nodes: 4.4 to 4.8 GB a run.
      - high
      - The lane and characterisation decks save only the vectors they write. Every command bench
        prints ``cpu_s`` and ``peak_rss_mb``, and CI runs the sign-off with eight jobs.
-     - A typical lane run held 2.11 GB with the ``save`` (``lane_long``, schematic). No clean-clone
-       CI run has finished since, so the CI time is not known (README).
+     - Every lane run held 2.19 GB with the ``save`` (``lane_long``, schematic, five corners in the
+       clean-clone CI, which took 3,761 s with eight jobs).
    * - R15
      - The fixed strobe code sampled outside the eye at slow and slow_cold, because the strobe
        path's insertion delay moves by a good part of a UI over the corners.
@@ -222,7 +223,9 @@ slow and slow_cold.
        clock at every delay code at the corner, the model places the sampling phase from it, and the
        lane runs on the codes that training finds on that model.
      - ``lane_long`` prints ``clock_phase_error_ps``, the model's clk edge at the trained code
-       against the lane's clk edges, with a goal of ±50 ps, and the prbs rows run on trained codes.
+       against the lane's clk edges, with a goal of ±50 ps: -4.1 to 1.3 ps at the five corners
+       (clean-clone CI, schematic). The prbs rows run on trained codes: no error at typical and
+       fast_hot, 1, 10 and 36 symbols at fast, slow and slow_cold (*pending*).
    * - R16
      - strobe_rx's feedback resistors were 20 kΩ and 40 kΩ, though meant to match.
      - medium

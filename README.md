@@ -46,22 +46,30 @@ stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
 
 ### Training and the lane on trained codes
 
-The `model` and `lane_long` benches characterise, train and (for the lane) simulate at every corner.
-The first complete `model` run at typical (schematic characterisation, model estimate) trained in
-9,167 word clocks with no time-out, to slew 0, boost 3, trim 5, delay 92 and thresholds 12/31/51
-(even) and 13/31/52 (odd) on lane 0, and gives a timing margin of 0.273 UI at an estimated 1e-12.
-Its characterisation took 3,024 CPU s beside another run. No other corner and no trained lane had
-finished when this was written.
+The `model` and `lane_long` benches characterise the blocks at their corner, train the byte logic on
+the link model, and (for the lane) run the transistor lane on lane 0's trained codes. The table is
+the clean-clone CI run of this work (`.ci/run`, commit `695a61f`, 3,761 s): training is the RTL on
+the model, the margin is the model's estimate at 1e-12, and the lane's figures are from the
+schematic, read at the slicers' trained thresholds (long channel, 160 symbols sent, 136 compared).
 
-Training on the committed typical characterisation (`python3 model/train.py`, RTL on the model, long
-channel, boost 3) ended in 8,523 word clocks with no time-out, with slew 0, trim 5, delay 46 and
-thresholds 7/31/57 (even) and 6/31/57 (odd) on lane 0. The model's timing margin at those codes is
-0.294 UI at an estimated 1e-12 (model, `model/bench.py --from`, with the jitter and noise stated
-below). That characterisation was made before the threshold DAC's range was widened.
+| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height (mV) | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | lane CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 9,167, 0x2 | 0, 3, 5, 92, 12/31/51/13/32/52 | 0.312 | 0 | 92.0 | 0.536 | 11.4 | 1.3 | 10.42 | 2,806 |
+| slow | 9,183, 0x6 | 1, 3, 4, 85, 11/32/52/12/32/53 | 0.235 | 10 | 122.7 | 0.471 | 5.4 | 1.2 | 9.80 | 2,537 |
+| fast | 10,026, 0x82 | 0, 5, 1, 66, 7/31/56/9/32/50 | -0.532 | 1 | 93.3 | 0.211 | 6.2 | -1.9 | 10.99 | 3,103 |
+| slow_cold | 11,973, 0x1a6 | 0, 3, 4, 44, 12/32/57/14/35/54 | -0.474 | 36 | 128.3 | 0.253 | 8.1 | 1.1 | 9.27 | 2,835 |
+| fast_hot | 9,264, 0x2 | 0, 5, 2, 37, 13/31/51/14/32/52 | -0.297 | 0 | 84.0 | 0.429 | 3.1 | -4.1 | 11.22 | 2,744 |
 
-The first lane's hand-set codes, read at each eye's vertical centre, give outer eyes of 0.243 and
-0.255 UI at typical against the 0.3 UI row (`lane_long`, schematic, run before training existed), so
-the eye_width row stands in `signoff/pending` until the trained lanes show otherwise.
+Thresholds are even then odd, bottom, middle and top. STATUS 0x2 is done with no time-out; bit 2 is
+the termination calibration (rx_term does not reach 100 Ω at slow or slow_cold), bit 5 the slew pick,
+bit 7 the fine strobe search and bit 8 the word alignment. The lane is error-free at typical and
+fast_hot. At slow every error falls on the odd phase while the slicer input read at the clk edges
+against the trained thresholds has none, so the decision path behind the slicers misses its timing
+there. At slow_cold training fell short and left the strobe 0.45 UI from the eye centre, and at fast
+the fine strobe search timed out. The model puts the clk edge within 4.1 ps of the lane's at every
+corner, and its eye heights on the lane's own symbols are within 3.1 to 11.4% of the lane's. At the
+ff corners its statistical margin is negative while the lane at fast_hot runs clean with 0.43 UI
+eyes. These rows stand in `signoff/pending`; the corners issue takes them on.
 
 ### Blocks
 
@@ -76,6 +84,7 @@ the eye_width row stands in `signoff/pending` until the trained lanes show other
 | threshold DAC range | -212.8 to +206.9 mV at typical, -201.7 to +196.2 mV at slow_cold, 6.1 to 7.0 mV a step | `thr_dac`, schematic |
 | threshold DAC ripple from its clocked slicer | 0.56 to 0.81 mV peak to peak | `thr_dac`, schematic |
 | channel loss at 1 GHz, short / long | 3.00 / 7.00 dB | `tests/test_channel.py` (channel model, ngspice AC) |
+| CTLE peaking at 1 GHz over DC, boost code 7 | 8.0 to 10.4 dB (row ctle_boost_range, at least 7) | `ctle`, schematic |
 
 ### Logic
 
@@ -86,11 +95,17 @@ the eye_width row stands in `signoff/pending` until the trained lanes show other
 | synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
 | training budget | 8,800 to 10,500 word clocks by design, time-outs 13,312 in all | `doc/logic.rst` |
 
+Two planted faults run in the sign-off, each a patch applied to a copy. The time-out counter that
+never expires (`tests/faults/logic_timeout.patch`) fails logic_failures. The CTLE's n-side boost
+capacitors wired to the p source (`tests/faults/ctle_boost_one_source.patch`) take the top code's
+peaking from 8.0 to 10.4 dB down to 0.2 to 0.8 dB (`signoff sim ... ctle` on a patched copy at each
+corner, schematic) and fail ctle_boost_range. That fault would move timing_margin too, but a fault
+must fail a row that passes without it, and timing_margin does not pass at every corner yet.
+
 The plots are generated files. `channel/plot_loss.py` writes the channel loss, `make eye` writes the
 eye from the typical lane run's raw file, and `make bathtub trace` writes the bathtub and the
-training trace from the typical model run's folder. The eye shown is still the first lane's, on
-hand-set codes, drawn before widths were read at a fixed threshold. The bathtub and the trace
-come from that typical `model` run (`make bathtub trace`).
+training trace from the typical model run's folder. The eye, the bathtub and the trace shown are
+from the typical `lane_long` and `model` runs of the clean-clone CI run above.
 
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
 
@@ -139,10 +154,10 @@ make test      # the project's tests
 
 `make lane CORNER=slow` runs another corner, `make model` the model bench alone, `make logic` the
 logic bench, and `make signoff` the whole sign-off. CI (`.ci/run`) runs the tests, synthesises the
-logic and runs the sign-off with as many jobs as memory allows at 2.5 GB each (eight here). A clean-clone run of `.ci/run` with an empty HOME was started on this work and stopped after
-45 minutes. By then the tests (123 passed) and the synthesis had passed, and no model or lane bench
-had finished: each characterises for 25 to 45 CPU minutes before its own run, and the fast corner's
-characterisation had not finished its operating points. The CI time is not known yet.
+logic and runs the sign-off with as many jobs as memory allows at 2.5 GB each (eight here). The last
+clean-clone run of `.ci/run` with an empty HOME took 3,761 s (63 minutes) on 8 cores, at commit
+`695a61f`; its only failures were two pending rows that no longer failed, since removed. The
+changes after it add the CTLE's boost-range row and fault and the clock-phase goal.
 
 ## Repository
 
