@@ -99,9 +99,9 @@ Findings on the plan
      - ``model`` and ``lane_long`` print ``cpu_s``, ``peak_rss_mb`` and the characterisation's own CPU.
        The characterisation took about 25 CPU minutes for the long channel; with gmin stepping left
        out, KLU kept after each reset and a 38-code line sweep it takes 655 to 987 CPU s at the five
-       corners in the clean-clone CI, against 3 minutes planned, and a lane run 1,791 to 2,062 CPU s
-       (5.6 to 6.4 s a bit). The whole CI took 3,761 s on 8 cores. Both misses are listed in
-       ``signoff/pending``.
+       corners in one clean-clone CI run and 945 to 1,251 in the next, against 3 minutes planned,
+       and a lane run 1,791 to 2,637 CPU s (5.6 to 8.2 s a bit). The two CI runs took 3,761 and
+       4,316 s on 8 cores. Both misses are listed in ``signoff/pending``.
    * - R11
      - The CMFB was to be checked on about 1 pF, while the lines add about 15 pF (short) and
        36 pF (long) of common-mode load.
@@ -214,7 +214,7 @@ slow and slow_cold.
      - The lane and characterisation decks save only the vectors they write. Every command bench
        prints ``cpu_s`` and ``peak_rss_mb``, and CI runs the sign-off with eight jobs.
      - Every lane run held 2.19 GB with the ``save`` (``lane_long``, schematic, five corners in the
-       clean-clone CI, which took 3,761 s with eight jobs).
+       clean-clone CI, which took 3,761 and 4,316 s with eight jobs).
    * - R15
      - The fixed strobe code sampled outside the eye at slow and slow_cold, because the strobe
        path's insertion delay moves by a good part of a UI over the corners.

@@ -48,17 +48,18 @@ stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
 
 The `model` and `lane_long` benches characterise the blocks at their corner, train the byte logic on
 the link model, and (for the lane) run the transistor lane on lane 0's trained codes. The table is
-the clean-clone CI run of this work (`.ci/run`, commit `695a61f`, 3,761 s): training is the RTL on
-the model, the margin is the model's estimate at 1e-12, and the lane's figures are from the
-schematic, read at the slicers' trained thresholds (long channel, 160 symbols sent, 136 compared).
+the last clean-clone CI run of this work (`.ci/run`, commit `9f7531a`, 4,316 s); the run before it
+(`695a61f`) gave the same figures but CPU time. Training is the RTL on the model, the margin is the
+model's estimate at 1e-12, and the lane's figures are from the schematic, read at the slicers'
+trained thresholds (long channel, 160 symbols sent, 136 compared).
 
-| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height (mV) | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | lane CPU (s) |
+| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height (mV) | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | lane bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 9,167, 0x2 | 0, 3, 5, 92, 12/31/51/13/32/52 | 0.312 | 0 | 92.0 | 0.536 | 11.4 | 1.3 | 10.42 | 2,806 |
-| slow | 9,183, 0x6 | 1, 3, 4, 85, 11/32/52/12/32/53 | 0.235 | 10 | 122.7 | 0.471 | 5.4 | 1.2 | 9.80 | 2,537 |
-| fast | 10,026, 0x82 | 0, 5, 1, 66, 7/31/56/9/32/50 | -0.532 | 1 | 93.3 | 0.211 | 6.2 | -1.9 | 10.99 | 3,103 |
-| slow_cold | 11,973, 0x1a6 | 0, 3, 4, 44, 12/32/57/14/35/54 | -0.474 | 36 | 128.3 | 0.253 | 8.1 | 1.1 | 9.27 | 2,835 |
-| fast_hot | 9,264, 0x2 | 0, 5, 2, 37, 13/31/51/14/32/52 | -0.297 | 0 | 84.0 | 0.429 | 3.1 | -4.1 | 11.22 | 2,744 |
+| typical | 9,167, 0x2 | 0, 3, 5, 92, 12/31/51/13/32/52 | 0.312 | 0 | 92.0 | 0.536 | 11.4 | 1.3 | 10.42 | 3,574 |
+| slow | 9,183, 0x6 | 1, 3, 4, 85, 11/32/52/12/32/53 | 0.235 | 10 | 122.7 | 0.471 | 5.4 | 1.2 | 9.80 | 3,227 |
+| fast | 10,026, 0x82 | 0, 5, 1, 66, 7/31/56/9/32/50 | -0.532 | 1 | 93.3 | 0.211 | 6.2 | -1.9 | 10.99 | 3,934 |
+| slow_cold | 11,973, 0x1a6 | 0, 3, 4, 44, 12/32/57/14/35/54 | -0.474 | 36 | 128.3 | 0.253 | 8.1 | 1.1 | 9.27 | 3,609 |
+| fast_hot | 9,264, 0x2 | 0, 5, 2, 37, 13/31/51/14/32/52 | -0.297 | 0 | 84.0 | 0.429 | 3.1 | -4.1 | 11.22 | 3,505 |
 
 Thresholds are even then odd, bottom, middle and top. STATUS 0x2 is done with no time-out; bit 2 is
 the termination calibration (rx_term does not reach 100 Ω at slow or slow_cold), bit 5 the slew pick,
@@ -105,7 +106,7 @@ must fail a row that passes without it, and timing_margin does not pass at every
 The plots are generated files. `channel/plot_loss.py` writes the channel loss, `make eye` writes the
 eye from the typical lane run's raw file, and `make bathtub trace` writes the bathtub and the
 training trace from the typical model run's folder. The eye, the bathtub and the trace shown are
-from the typical `lane_long` and `model` runs of the clean-clone CI run above.
+from the typical `lane_long` and `model` runs of the clean-clone CI run at `695a61f`, whose figures the last run repeated.
 
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
 
@@ -155,9 +156,9 @@ make test      # the project's tests
 `make lane CORNER=slow` runs another corner, `make model` the model bench alone, `make logic` the
 logic bench, and `make signoff` the whole sign-off. CI (`.ci/run`) runs the tests, synthesises the
 logic and runs the sign-off with as many jobs as memory allows at 2.5 GB each (eight here). The last
-clean-clone run of `.ci/run` with an empty HOME took 3,761 s (63 minutes) on 8 cores, at commit
-`695a61f`; its only failures were two pending rows that no longer failed, since removed. The
-changes after it add the CTLE's boost-range row and fault and the clock-phase goal.
+clean-clone run of `.ci/run` with an empty HOME took 4,316 s (72 minutes) on 8 cores, at commit
+`9f7531a`, and ended SIGNOFF OPEN (exit 0) with both faults caught; the run before it, at `695a61f`,
+took 3,761 s.
 
 ## Repository
 
