@@ -417,8 +417,6 @@ def step_run(channel):
     return STEP_AT + LAUNCH + STEP_SAMPLES[channel] * DT
 
 
-
-
 def channel_deck(bench, channel, slews=range(8)):
     """Every slew code's settled levels and outer step, then a step of the neighbouring lane."""
     lines = channel_lines(bench, channel, strobe_driver=False)
@@ -485,8 +483,9 @@ def slicer_pair(netlist):
 AC_SWEEP = "dec 50 10e6 20e9"
 NOISE_SWEEP = "dec 50 10e6 21e9"  # ngspice's noise grid stops short of its last frequency
 NOISE_BAND = (10e6, 20e9)
-TRANSFER_SOURCE = np.linspace(-0.7, 0.7, 29)  # differential source volts for the DC transfer,
-# past the outer slicer ramps (RAMP_WINDOWS beyond DAC codes 12 and 52) at a DC gain near 0.4
+# Differential source volts for the DC transfer, past the outer slicer ramps (RAMP_WINDOWS
+# beyond DAC codes 12 and 52) at a DC gain near 0.4.
+TRANSFER_SOURCE = np.linspace(-0.7, 0.7, 29)
 
 
 def ctle_deck(bench, common_mode):
@@ -683,7 +682,12 @@ SLICER_VECTORS = ["v(slicep)", "v(slicen)", "v(clk)", "v(clkb)", "v(xslice1.outl
 
 
 def ctle_transfer(log):
-    """Source differential against slicer differential at boost 4, which must rise."""
+    """Source differential against slicer differential, which must rise.
+
+    ctle_deck sweeps it before its boost loop, at boost code 0, while the slicer run uses
+    code 4, whose DC gain is about 1.5 dB lower at typical. The transfer only places the
+    slicer ramps; their trip points are read at the slicer input itself.
+    """
     table = parse_rows(log, "transfer", 2, len(TRANSFER_SOURCE))
     if np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) <= 0):
         raise CharacteriseError("the CTLE's DC transfer does not rise")
@@ -828,9 +832,9 @@ LINE_MARGIN = 0.15e-9
 # The sweep runs every fourth code and the two low bits at both ends of the range: the
 # delay of a code is its multiple of four's plus the low bits' increment, the mean of the
 # two ends, which is off by half their difference at either end; a sweep where that error
-# exceeds LINE_FIT_LIMIT fails. A fit of
-# all seven bit weights alone left 8.4 ps at slow_cold, where the upper bits' loads slow
-# the edges that their neighbours' loads then delay.
+# exceeds LINE_FIT_LIMIT fails. A fit of all seven bit weights alone left 8.4 ps at
+# slow_cold, where the upper bits' loads slow the edges that their neighbours' loads then
+# delay.
 LINE_CODES = tuple(range(0, 128, 4)) + (1, 2, 3, 125, 126, 127)
 LINE_FIT_LIMIT = 4e-12  # under half the smallest step of the line, 9 ps at typical
 
@@ -1006,8 +1010,7 @@ def line_table(codes, delays, limit=LINE_FIT_LIMIT):
     if len(codes) != len(delays):
         raise CharacteriseError("line_table: the sweep has a delay for each code or none")
     measured = dict(zip((int(code) for code in codes), (float(delay) for delay in delays)))
-    missing = [code for code in list(range(0, 128, 4)) + [1, 2, 3, 125, 126, 127]
-               if code not in measured]
+    missing = [code for code in LINE_CODES if code not in measured]
     if missing:
         raise CharacteriseError(f"line_table: no delay for codes {missing}")
     low_start = np.array([measured[k] - measured[0] for k in (1, 2, 3)])
