@@ -257,3 +257,18 @@ Transient stop rounded below its own check
    (138.3 ns) rounded down by more than that, so the model and lane benches stopped there with "the
    transient stopped at 1.3e-07 s of 1.3e-07 s" in a clean-clone run. The stops are now written
    with nine decimals, and a test checks the line deck against a stop that five would round down.
+
+Odd-phase decisions lost at slow (open)
+   On trained codes the slow lane gave 10 symbol errors of 136, all on the odd phase, while the
+   slicer input read at the clk edges against the trained thresholds decides every symbol right
+   (``lane_long``, schematic, clean-clone CI). The fault is in the decision path behind the
+   slicers, most likely the demux's setup for the odd phase after the even phase's hold fix; it is
+   not mended yet.
+
+Model eyes closed at the ff corners (open)
+   The model bench gives -0.53 UI at fast and -0.30 UI at fast_hot, at boost 5, while the fast_hot
+   lane runs clean with 0.43 UI eyes and the model within 3.1% of its heights on its own symbols.
+   On the fast_hot characterisation the margin stays negative (-0.10 UI) with noise, jitter and
+   crosstalk removed, so ISI over patterns that 136 symbols do not send closes the model's eyes.
+   The boost is picked by eye height; picking boost and slew by timing margin is the first fix to
+   try. At slow_cold training timed out in three steps and at fast the fine strobe search timed out.
