@@ -4,12 +4,15 @@ CORNER ?= typical
 
 LANE_RAW := build/signoff/savrel.sim.lane_long/spec/lane_long/typical/lane.raw
 
-.PHONY: all lane model eye bathtub trace characterise driver delay_line channel plots test signoff clean
+.PHONY: all lane lane-short model eye bathtub trace characterise driver delay_line channel plots test signoff clean
 
 all: test lane
 
 lane:
 	signoff sim $(CONFIG) lane_long --corner $(CORNER)
+
+lane-short:
+	signoff sim $(CONFIG) lane_short --corner $(CORNER)
 
 eye: lane
 	SIGNOFF_CORNER=typical $(PYTHON) model/lane.py --raw $(LANE_RAW) --plot doc/plots/eye_long_typical.png

@@ -65,9 +65,16 @@ Findings on the plan
        channel, and thresholds centred on restricted patterns carry an ISI bias.
      - high
      - Restricted patterns only give a start. The slew pick runs after them on full PRBS from a
-       lowest allowed code, and thresholds are refined on full PRBS.
+       lowest allowed code, and thresholds are refined on full PRBS. The lowest allowed code on each
+       channel comes from the characterisation at the corner: the fastest code whose -3 to +3 step
+       at the receiver pads overshoots by at most 8% (the overshoot row's 10% less 2 points), or
+       else the one that overshoots least (``LinkModel.lowest_slew``, printed as ``lowest_slew``).
      - Logic bench cases ``long_channel`` and ``short_channel``: training ends with no time-out and
-       full PAM4 PRBS is error-free on every lane (RTL on the model). The lane runs on trained codes.
+       full PAM4 PRBS is error-free on every lane (RTL on the model). The ``lane_long`` and
+       ``lane_short`` benches run on trained codes, and ``lane_short`` holds -3 and then +3 for
+       12 UI each after its PRBS and prints ``overshoot_pct`` at the receiver pads.
+       ``tests/test_link.py`` and ``tests/test_lane.py`` check the overshoot readings and the
+       lowest code on steps of known overshoot.
    * - R7
      - With an open source, an 85 Ω termination makes the far end settle 7.9% high for one round
        trip on the short channel at fast.
@@ -210,7 +217,10 @@ slow and slow_cold.
      - The lane deck had no ``save``, so ngspice kept about 7,600 nodes: 4.4 to 4.8 GB a run.
      - high
      - The lane and characterisation decks save only the vectors they write. Every command bench
-       prints ``cpu_s`` and ``peak_rss_mb``, and CI runs the sign-off with eight jobs.
+       prints ``cpu_s`` and ``peak_rss_mb``, and CI runs the sign-off with eight jobs. The lane
+       prints ngspice's time points, rejected steps, Newton iterations and equations, and the
+       lane and the characterisation share a 10 ps step limit (see the failure note on lane CPU
+       time).
      - Every lane run held 2.19 to 2.23 GB with the ``save`` (``lane_long``, schematic, five
        corners in each clean-clone CI run with eight jobs).
    * - R15
@@ -325,8 +335,13 @@ Findings while closing the corners
        unit's tail then arrives through the delayed Gm2 path.
      - high
      - Not mended yet: the Gm2 share and delay are to be rescaled so that every code keeps the pad
-       eye within a stated fraction of code 0's on both channels.
-     - *pending* (short_channel_mode), with the lane_short bench.
+       eye within a stated fraction of code 0's on both channels. The characterisation adds a
+       second reason: the -3 to +3 step at the receiver pads overshoots more at every higher code,
+       4.3% at code 0 and 8.8% at code 7 on the short channel at typical, and 10.8% and 18.7% on the
+       long channel at fast (the typical characterisation made at ``762ed31`` and the fast one of
+       the clean-clone CI run at ``b2b4350``, schematic, rx_term at its middle code), so the slew
+       code does not yet lower the ringing that it is there to lower.
+     - *pending* (slew_range).
    * - X1
      - Crossing ss, 1.71 V, -40 °C, res and cap low: strobe_rx gives no clock. Its first inverter
        swings 0.50 to 1.04 V and the keepers hold the squaring node low, so every delay_line row

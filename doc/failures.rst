@@ -273,12 +273,25 @@ Energy counted over held levels
 Lane CPU time (open)
    A lane run cost 2.8 CPU seconds a bit at typical in the first CI runs and 7.9 to 8.8 s a bit
    (2,528 to 2,818 CPU s) at the five corners in the clean-clone CI run at ``b2b4350``, where eight
-   jobs share the cores, against about one. A 30 ns sample of the deck ran equally slow with a
-   looser reltol, a looser trtol or Gear integration, a 10 ps step limit saved only 27% on the lane
-   without its serializer, and device bypass saved 12%. The cost is in evaluating about 2,900 BSIM4
-   devices at every step, of which the six string DACs, the 60-stage delay line and the serializer
-   are the largest groups. It keeps CI over 90 minutes once the mismatch benches are added, so
-   those run outside CI for now.
+   jobs share the cores, against about one. ngspice's own report on the first 20 ns of that run's
+   typical deck (run by hand outside the sign-off) shows where it goes: 4,391 time points, nearly all
+   held to the 5 ps step limit, 3.7 Newton iterations a point, and 16 to 20 ms of evaluation an
+   iteration for the lane's 2,765 MOSFETs, against 0.9 ms for the channel's 8,700 elements alone
+   (the channel deck driven from sources) and 4 ms for factoring and solving the 21,683 equations.
+   Device bypass saved 14% of the evaluation but changed the decisions during start-up, so it is not
+   used. Gear integration changed nothing in the cost. A 10 ps step limit cut the Newton iterations
+   by 38% and moved the slicer input by at most 3.4 mV and the decisions by at most 9 ps, about
+   what Gear against trapezoidal integration moves them at 5 ps; 20 ps brought 244 rejected steps
+   and moved decisions by up to 28 ps. An earlier 30 ns sample ran equally slow with a looser
+   reltol or trtol. Over the whole typical lane on the same trained codes, 10 ps gave the
+   same errors (0 of 136), eye heights within 0.4 mV, widths within 0.004 UI and energy within
+   0.02%, in 1,460 CPU s (4.6 s a bit) with 12,198 time points and 50,957 iterations, while the
+   strobe path's clk edge came 7 ps later. The lane and the characterisation now share the 10 ps
+   limit, so the model's delays come from the same integration as the lane's. The rest of the cost
+   is device evaluation, about 6.5 us a MOSFET an iteration: the six string DACs (720 devices), the
+   serializer (633) and the four demuxes (460) are the largest groups. Near one CPU second a bit
+   needs fewer devices at each step, not looser numerics. It keeps CI over 90 minutes once the
+   short channel's lane and the mismatch benches are added, so those are not in CI yet.
 
 Characterisation CPU time
    The characterisation at a corner was planned at 3 CPU minutes and took about 25 for the long

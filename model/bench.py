@@ -10,9 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import characterise, link, train  # noqa: E402
 
-# The slew pick starts here on each channel. Both start at the fastest code until the short
-# channel's overshoot sets its own floor.
-LOWEST_SLEW = {"long": 0, "short": 0}
+# The training's slew search starts at the fastest code whose characterised pad step overshoots
+# by at most this much (or else at the code that overshoots least): the specification's 10% on the
+# short channel, less 2 points for the model's error at the pads. The characterised step is taken
+# at rx_term's middle code, not the trained one.
+OVERSHOOT_TARGET_PCT = 8.0
 
 
 class BenchError(RuntimeError):
@@ -50,7 +52,7 @@ def prepare(channel, header, netlist, workdir, vdd):
     characterise.write_json(char, char_path)
 
     model = link.LinkModel(char, channel)
-    lowest = LOWEST_SLEW[channel]
+    lowest = model.lowest_slew(OVERSHOOT_TARGET_PCT)
     boost = model.best_boost(lowest)
     training = train.train(char_path, channel, workdir, boost, lowest)
     codes = lane_codes(training)
@@ -61,6 +63,8 @@ def prepare(channel, header, netlist, workdir, vdd):
         "characterise_cpu_s": char["cpu_s"],
         "training_word_clocks": training["word_clocks"],
         "training_status": training["status"],
+        "lowest_slew": lowest,
+        "model_pad_overshoot_pct": model.pad_overshoot_pct(codes.slew),
         "code_slew": codes.slew,
         "code_boost": codes.boost,
         "code_trim": codes.trim,

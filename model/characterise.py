@@ -205,6 +205,12 @@ def stepped(initial, changes, edge):
 # digits. reset drops options, so a deck sets them again after each reset.
 OP_OPTIONS = ["option itl1=100", "option gminsteps=0"]
 
+# Every transient here and in the lane run takes the same step limit, so that the model's delays
+# and the lane's come from one integration. Against 5 ps, 10 ps cuts the lane's Newton iterations by
+# 38% and moves its slicer input by at most 3.4 mV and its decisions by at most 9 ps over the first
+# 20 ns at typical, about what trapezoidal against Gear integration moves them at 5 ps.
+STEP_LIMIT = "10p"
+
 
 class Bench:
     """Deck writer and ngspice runner for one corner, counting CPU time and memory."""
@@ -437,10 +443,10 @@ def channel_deck(bench, channel, slews=range(8)):
     for slew in slews:
         body += restart + slew_alters(slew, bench.vdd)
         body += bench.symbol_alters(-3, [(STEP_AT, 3)])
-        body += [f"tran 1p {step_run(channel):.9e} 0 5p", f"write {channel}_slew{slew}.raw"]
+        body += [f"tran 1p {step_run(channel):.9e} 0 {STEP_LIMIT}", f"write {channel}_slew{slew}.raw"]
     body += restart + slew_alters(0, bench.vdd) + bench.symbol_alters(-3)
     body += bench.aggressor_alters([(STEP_AT, 3)])
-    body += [f"tran 1p {STEP_AT + XTALK_WINDOW:.9e} 0 5p", f"write {channel}_neighbour.raw"]
+    body += [f"tran 1p {STEP_AT + XTALK_WINDOW:.9e} 0 {STEP_LIMIT}", f"write {channel}_neighbour.raw"]
     return lines + bench.control(body, saved=CHANNEL_VECTORS)
 
 
@@ -451,7 +457,7 @@ def strobe_step_deck(bench, channel):
     toggles = [(toggle_at + k * UI, k % 2) for k in range(2 * STROBE_CYCLES)]
     stop = toggle_at + 2 * STROBE_CYCLES * UI
     body = bench.strobe_alters([(STEP_AT, 1)] + toggles)
-    body += [f"tran 1p {stop:.9e} 0 5p", f"write {channel}_strobe.raw"]
+    body += [f"tran 1p {stop:.9e} 0 {STEP_LIMIT}", f"write {channel}_strobe.raw"]
     return lines + bench.control(body, saved=CHANNEL_VECTORS), stop
 
 
@@ -877,7 +883,7 @@ def strobe_deck(bench, channel):
     lines += ["", "* DATA RECEIVER AND SLICERS"] + bench.data_receiver()
     lines += bench.slicer_load(clock="clk", clockb="clkb") + pad_nodeset(bench.vdd)
     body = bench.strobe_alters(toggles)
-    body += [f"tran 1p {FULL_STOP:.9e} 0 5p", "write strobe.raw"]
+    body += [f"tran 1p {FULL_STOP:.9e} 0 {STEP_LIMIT}", "write strobe.raw"]
     return lines + bench.control(body, saved=STROBE_VECTORS)
 
 
@@ -970,7 +976,7 @@ def line_deck(bench, amplitude, common_mode, schedule, stop):
     lines += bench.reference("iref_rxs")
     lines += ["cslk clk 0 48f", "cslkb clkb 0 48f"]
     saved = ["v(strobep_rx)", "v(stroben_rx)"] + LINE_HOPS
-    body = [f"tran 1p {stop:.9e} 0 10p", "write line.raw"]
+    body = [f"tran 1p {stop:.9e} 0 {STEP_LIMIT}", "write line.raw"]
     return lines + bench.control(body, saved=saved)
 
 

@@ -37,6 +37,11 @@ class Timing:
     clock_edge: float = 40e-12
 
 
+# After the PRBS the overshoot run holds -3 and then +3 for this many symbols each: at least the
+# 8 UI that the specification's overshoot row asks, and whole words together.
+HOLD_SYMBOLS = 12
+
+
 @dataclass
 class Stimulus:
     symbols: np.ndarray
@@ -44,6 +49,7 @@ class Stimulus:
     lsb: np.ndarray
     words: int
     aggressor: np.ndarray = field(default=None)
+    prbs: int = None  # how many of the symbols are PRBS; held levels follow them
 
 
 def bits(value, width):
@@ -60,11 +66,19 @@ def pwl(times, levels, edge):
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
 
 
-def make_stimulus(words, seed_aggressor=0x5A):
+def make_stimulus(words, seed_aggressor=0x5A, hold=0):
+    """words of PAM4 PRBS7, then hold symbols of -3 and hold of +3 when hold is not 0."""
     count = words * 8
     msb, lsb = pam4.pam4_prbs7(count)
-    aggressor = pam4.bits_to_levels(pam4.prbs7(count, seed_aggressor), pam4.prbs7(count, 0x11))
-    return Stimulus(pam4.bits_to_levels(msb, lsb), msb, lsb, words, aggressor)
+    symbols = pam4.bits_to_levels(msb, lsb)
+    if hold:
+        if (2 * hold) % 8:
+            raise ValueError("the held symbols must fill whole words")
+        symbols = np.concatenate([symbols, np.full(hold, -3), np.full(hold, 3)])
+        msb, lsb = pam4.levels_to_bits(symbols)
+    total = len(symbols)
+    aggressor = pam4.bits_to_levels(pam4.prbs7(total, seed_aggressor), pam4.prbs7(total, 0x11))
+    return Stimulus(symbols, msb, lsb, total // 8, aggressor, count)
 
 
 def source_lines(stim, timing, vdd):
@@ -183,13 +197,41 @@ def write_deck(path, header, netlist, channel, stim, timing, codes, vdd, stop):
         "set filetype=binary",
         "option klu",
         "save " + " ".join(SAVED),
-        f"tran 1p {stop:.4e} 0 5p",
+        f"tran 1p {stop:.4e} 0 {characterise.STEP_LIMIT}",
         "write lane.raw " + " ".join(SAVED),
+        "rusage all",
         "quit",
         ".endc",
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+RUN_STATISTICS = {"Transient timepoints": "lane_timepoints",
+                  "Rejected timepoints": "lane_rejected_timepoints",
+                  "Transient iterations": "lane_newton_iterations",
+                  "Circuit Equations": "lane_equations"}
+
+
+def run_statistics(log):
+    """Time points, rejected steps, Newton iterations and equations from ngspice's rusage report.
+
+    Each line must be there once, with a whole number after its '='."""
+    found = {}
+    for line in log.splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name in RUN_STATISTICS:
+            if name in found:
+                raise LaneError(f"ngspice reported '{name}' twice")
+            try:
+                found[name] = int(value.strip())
+            except ValueError:
+                raise LaneError(f"unreadable ngspice report line: {line.strip()}") from None
+    missing = [name for name in RUN_STATISTICS if name not in found]
+    if missing:
+        raise LaneError("ngspice's report lacks " + ", ".join(missing))
+    return {RUN_STATISTICS[name]: value for name, value in found.items()}
 
 
 def received_symbols(data, order, phase_offset, start, stop):
@@ -235,6 +277,47 @@ def compare_bits(data, sent, start, stop):
     if best is None:
         raise LaneError("no received words fall inside the data window")
     return best
+
+
+def overshoot_pct(time, diff, low_start, high_start, high_end, ui):
+    """Peak of a held +3 beyond its settled level, as a share of the settled step from -3.
+
+    diff holds -3 from low_start and +3 from high_start to high_end (times at the receiver
+    pads). Each level is settled over the last two UI of its hold, ending half a UI early, and
+    the peak is sought over the +3 hold from half a UI before it begins."""
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    if len(time) != len(diff) or len(time) < 2:
+        raise LaneError("the pad waveform and its time axis do not match")
+    if high_start - low_start < 3 * ui or high_end - high_start < 3 * ui:
+        raise LaneError("the held levels are too short to settle")
+    if time[0] > low_start or time[-1] < high_end:
+        raise LaneError("the run does not cover the held levels at the receiver pads")
+
+    def settled(end):
+        window = (time >= end - 2.5 * ui) & (time <= end - 0.5 * ui)
+        return float(np.mean(diff[window]))
+
+    low, high = settled(high_start), settled(high_end)
+    hold = (time >= high_start - 0.5 * ui) & (time <= high_end - 0.5 * ui)
+    peak = float(np.max(diff[hold]))
+    if not np.isfinite([low, high, peak]).all():
+        raise LaneError("the pad waveform is not finite over the held levels")
+    if not high > low:
+        raise LaneError("the held step at the receiver pads does not rise")
+    return 100 * max(peak - high, 0.0) / (high - low)
+
+
+def pad_overshoot(data, stim, timing):
+    """overshoot_pct of the held -3 and +3 after the PRBS, differential at the receiver pads,
+    placed by the pads' own latency on the PRBS."""
+    time = data["time"]
+    pads = data["v(padp_rx)"] - data["v(padn_rx)"]
+    latency = eye.find_latency(time, pads, stim.symbols[:stim.prbs], UI, timing.first_launch,
+                               n_skip=STARTUP_SYMBOLS, latency_range=(0, 48 * UI))
+    hold = (len(stim.symbols) - stim.prbs) // 2
+    low_start = timing.first_launch + latency + stim.prbs * UI
+    return overshoot_pct(time, pads, low_start, low_start + hold * UI, low_start + 2 * hold * UI, UI)
 
 
 def describe(codes):
@@ -292,13 +375,15 @@ def main(argv=None):
         description="transistor lane: PAM4 PRBS7 through a channel, bits compared with those sent")
     parser.add_argument("--channel", choices=("long", "short"), default="long")
     parser.add_argument("--words", type=int, default=20)
+    parser.add_argument("--overshoot", action="store_true",
+                        help="after the PRBS hold -3 and then +3 and print overshoot_pct at the receiver pads")
     parser.add_argument("--plot", help="write the slicer-input eye diagram to this PNG")
     parser.add_argument("--raw", help="measure this raw file of an earlier run instead of simulating; "
                         "its folder must hold that run's char.json and training.json")
     args = parser.parse_args(argv)
 
     timing = Timing()
-    stim = make_stimulus(args.words)
+    stim = make_stimulus(args.words, hold=HOLD_SYMBOLS if args.overshoot else 0)
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if args.raw:
@@ -312,7 +397,7 @@ def main(argv=None):
     header, netlist, workdir, vdd = bench.corner_environment()
     model, codes, training, figures = bench.prepare(args.channel, header, netlist, workdir, vdd)
 
-    stop = timing.first_launch + (args.words + 4) * WORD
+    stop = timing.first_launch + (stim.words + 4) * WORD
     deck = workdir / "lane.sp"
     write_deck(deck, header, netlist, args.channel, stim, timing, codes, vdd, stop)
 
@@ -324,6 +409,7 @@ def main(argv=None):
         raise LaneError(f"ngspice failed with exit code {run.returncode}, see lane.log")
     figures["lane_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     figures["lane_cpu_s_per_bit"] = figures["lane_cpu_s"] / (2 * len(stim.symbols))
+    figures.update(run_statistics(run.stdout + run.stderr))
 
     data = rawfile.read_raw(workdir / "lane.raw")
     if data["time"][-1] < 0.999 * stop:
@@ -332,7 +418,7 @@ def main(argv=None):
 
 
 def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vdd):
-    sent = stim.symbols
+    sent = stim.symbols[:stim.prbs]
     time = data["time"]
     slicer = data["v(slicep)"] - data["v(slicen)"]
     thresholds = slicer_thresholds(model, codes)
@@ -382,7 +468,9 @@ def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vd
     figures["energy_pj_per_bit"] = energy.energy_per_bit(total, start, stop, UI)
     for supply in SUPPLIES:
         figures[f"energy_{supply}_pj_per_bit"] = energy.energy_per_bit(joules[supply], start, stop, UI)
-    figures["bits_simulated"] = 2 * len(sent)
+    if args.overshoot:
+        figures["overshoot_pct"] = pad_overshoot(data, stim, timing)
+    figures["bits_simulated"] = 2 * len(stim.symbols)
     cpu, peak = bench.children_usage()
     figures["cpu_s"] = cpu + time_module.process_time()
     figures["peak_rss_mb"] = peak

@@ -534,6 +534,20 @@ class LinkModel:
         return {name: _widest_at_one_level(eye["upper_v"], eye["lower_v"], tolerance_v=step)
                 * self.dt / self.ui for name, eye in statistics["eyes"].items()}
 
+    def pad_overshoot_pct(self, slew):
+        """Peak of the characterised -3 to +3 step at the receiver pads beyond its settled
+        level, as a share of the settled step, differential. The characterisation's check
+        holds each step to a rise from 0 to 1."""
+        step = np.asarray(self._lane["slew"][slew]["step"], dtype=float)
+        return float(100 * max(step.max() - step[-1], 0.0) / (step[-1] - step[0]))
+
+    def lowest_slew(self, limit_pct):
+        """Fastest slew code whose pad overshoot stays within limit_pct: where the training's
+        slew search starts on this channel. Where no code does, the one that overshoots least."""
+        overshoot = [self.pad_overshoot_pct(slew) for slew in range(len(self._lane["slew"]))]
+        within = [slew for slew, value in enumerate(overshoot) if value <= limit_pct]
+        return within[0] if within else int(np.argmin(overshoot))
+
     def best_boost(self, slew, trim=CHAR_TRIM):
         """Boost whose narrowest eye is widest at its best threshold. A boost picked by
         height instead overequalised at the ff corners, where faster edges leave less ISI."""

@@ -364,3 +364,40 @@ def test_short_crosstalk_record_is_held_at_its_last_value():
     neighbour = [prbs_symbols(60)]
     assert short.slicer_input(prbs_symbols(60), times, CENTRED, neighbours=neighbour) == \
         pytest.approx(full.slicer_input(prbs_symbols(60), times, CENTRED, neighbours=neighbour), abs=1e-6)
+
+
+def ringing_characterisation(overshoots):
+    """A synthetic characterisation whose pad step at each slew code rises to 1 + overshoot
+    and settles at 1."""
+    char = link.synthetic_characterisation()
+    time = char["dt_s"] * np.arange(len(char["channels"]["long"]["slew"][0]["step"]))
+    for slew, overshoot in enumerate(overshoots):
+        step = np.clip(time / 100e-12, 0, 1) + overshoot * np.exp(-((time - 400e-12) / 100e-12) ** 2)
+        char["channels"]["long"]["slew"][slew]["step"] = step.tolist()
+    return char
+
+
+def test_pad_overshoot_is_the_peak_over_the_settled_step():
+    model = link.LinkModel(ringing_characterisation([0.12, 0.0, 0.05] + [0.3] * 5), "long")
+    assert model.pad_overshoot_pct(0) == pytest.approx(12.0, abs=0.05)
+    assert model.pad_overshoot_pct(1) == pytest.approx(0.0, abs=1e-9)
+    assert model.pad_overshoot_pct(2) == pytest.approx(5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("overshoots, lowest", [
+    ([0.12, 0.08, 0.05, 0.3, 0.3, 0.3, 0.3, 0.3], 1),
+    ([0.05, 0.12, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3], 0),
+    ([0.3] * 7 + [0.09], 7),
+    ([0.3, 0.3, 0.2, 0.25, 0.3, 0.3, 0.3, 0.3], 2),
+    ([0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.11], 7),
+])
+def test_lowest_slew_is_the_first_code_within_the_limit_or_the_least_overshoot(overshoots, lowest):
+    model = link.LinkModel(ringing_characterisation(overshoots), "long")
+    assert model.lowest_slew(10.0) == lowest
+
+
+def test_falling_pad_step_fails():
+    char = ringing_characterisation([0.0] * 8)
+    char["channels"]["long"]["slew"][3]["step"] = (-np.asarray(char["channels"]["long"]["slew"][3]["step"])).tolist()
+    with pytest.raises(link.CharacterisationError, match="slew 3 step"):
+        link.LinkModel(char, "long")

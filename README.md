@@ -196,7 +196,7 @@ make lane      # characterisation, training on the model and the transistor lane
 make test      # the project's tests
 ```
 
-`make lane CORNER=slow` runs another corner, `make model` the model bench alone, `make logic` the
+`make lane CORNER=slow` runs another corner, `make lane-short` the short channel's lane, `make model` the model bench alone, `make logic` the
 logic bench, and `make signoff` the whole sign-off. `make slicer-trim` and `make strobe` run the two
 mismatch benches and `make crossed` the block benches at the crossed corners, all outside CI.
 CI (`.ci/run`) runs the tests, synthesises the logic and runs the sign-off with as many jobs as memory allows at 2.5 GB each (eight here). The last
