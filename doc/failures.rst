@@ -352,6 +352,21 @@ Odd-phase decisions lost at slow
    and none at the five corners on the new one (schematic). No lane has run on the new
    decision path outside CI.
 
+Timing margin at fast (open)
+   The model's margin at fast is 0.137 UI in the clean-clone CI run at ``b2b4350`` and 0.130 UI on
+   the 10 ps step limit (the ``lane_long`` bench's characterisation and training at fast, by
+   ``signoff sim``), against 0.15. The top eyes are the narrowest there (0.193 UI wide at 1e-12 on
+   the even phase), and the fine strobe search centres on the window where every slicer passes its
+   PRBS count, which the other eyes bound, so the delay lands two codes late for the top eyes: two
+   codes earlier gives 0.185 UI. A fine step that found each kind of eye's window on its own and
+   took the narrowest one's centre inside the common window, run on the RTL with that CI run's
+   characterisations, gave 0.270 UI at typical (0.273 before), 0.233 at slow (0.290 before) and
+   0.314 at slow_cold, and its longer search timed out a step at each of the three; fast and
+   fast_hot were not run, because an earlier form of the lowest-slew rule stopped them. It was not
+   kept.
+   The next attempt is a fine search that scores each window at the thresholds a code or two
+   inside the trained ones, so that the short count's edges sit nearer the 1e-12 contours.
+
 Model eyes closed at the ff corners
    The model bench gave -0.53 UI at fast and -0.30 UI at fast_hot at boost 5, while the fast_hot
    lane ran clean with 0.43 UI eyes and the model within 3.1% of its heights on its own symbols. The
