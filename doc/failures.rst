@@ -290,8 +290,10 @@ Lane CPU time (open)
    limit, so the model's delays come from the same integration as the lane's. The rest of the cost
    is device evaluation, about 6.5 us a MOSFET an iteration: the six string DACs (720 devices), the
    serializer (633) and the four demuxes (460) are the largest groups. Near one CPU second a bit
-   needs fewer devices at each step, not looser numerics. It keeps CI over 90 minutes once the
-   short channel's lane and the mismatch benches are added, so those are not in CI yet.
+   needs fewer devices at each step, not looser numerics. In the clean-clone CI run at ``e047e6b``
+   the ten lane runs cost 1,281 to 1,773 CPU s each (3.5 to 5.5 s a bit) and CI took 89 minutes
+   with the short channel's lane in it; the mismatch benches would take it over 90, so they are not
+   in CI yet.
 
 Characterisation CPU time
    The characterisation at a corner was planned at 3 CPU minutes and took about 25 for the long
@@ -366,6 +368,26 @@ Timing margin at fast (open)
    kept.
    The next attempt is a fine search that scores each window at the thresholds a code or two
    inside the trained ones, so that the short count's edges sit nearer the 1e-12 contours.
+
+Odd-phase top decisions lost at slow_cold (open)
+   On the 10 ps step limit, training at slow_cold picked slew code 1 and delay code 58, a UI later
+   than the 26 of the run before, and the long channel's lane gave 2 symbol errors of 136 (clean-clone
+   CI at ``e047e6b``, schematic). Both are odd-phase symbols of +1 read as +3, each after a -1 on
+   that phase. Read at the lane's own clk rising and falling edges against the trained thresholds,
+   the slicer input puts every +1 about 30 mV or more below the top threshold, and the eyes are
+   91.4 mV and 0.514 UI; the rising edges sit at 0.50 UI and the falling edges at 0.54 UI of the
+   symbol (the run saves clk, not clkb). So the error
+   is after the slicers' inputs: a slicer, therm_dec or demux4 timing at this corner and delay code,
+   of the kind met at slow before the retiming latch. The run also rejected 766 time steps against
+   about 50 at the other corners. Not mended in this work; the ``prbs`` row stands in pending with
+   these figures, and the ``rx_decision`` bench is to be run with slow_cold's clocks at delay 58.
+
+Model figures on the unrounded characterisation (open)
+   The model and lane benches pick the boost and the lowest slew code and print the margin on the
+   characterisation as it is in memory, while training runs on the saved file, which rounds it. The
+   typical bathtub redrawn from the file reads 0.284 UI where the bench printed 0.282 (clean-clone
+   CI at ``e047e6b``). The benches are to build their model from the saved file, so that every
+   figure and the training see the same numbers.
 
 Model eyes closed at the ff corners
    The model bench gave -0.53 UI at fast and -0.30 UI at fast_hot at boost 5, while the fast_hot

@@ -46,31 +46,53 @@ stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
 
 ### Training and the lane on trained codes
 
-The `model` and `lane_long` benches characterise the blocks at their corner, train the byte logic on
-the link model, and (for the lane) run the transistor lane on lane 0's trained codes. The table is
-the last clean-clone run of `.ci/run` (commit `b2b4350`). Training is the RTL on the model, the
-margin is the model's estimate at 1e-12, and the lane's figures are from the schematic, read at the
-slicers' trained thresholds (long channel, 160 symbols sent, 136 compared).
+The `model`, `lane_long` and `lane_short` benches characterise the blocks at their corner, train the
+byte logic on the link model, and (for the lanes) run the transistor lane on lane 0's trained codes.
+The tables are the last clean-clone run of `.ci/run` (commit `e047e6b`). Training is the RTL on the
+model, the margin is the model's estimate at 1e-12, and the lanes' figures are from the schematic,
+read at the slicers' trained thresholds (160 PRBS symbols sent, 136 compared).
+
+Long channel (`model`, `lane_long`):
 
 | corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height (mV) | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | lane bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 9,276, 0x2 | 0, 3, 4, 92, 10/31/52/12/32/53 | 0.273 | 0 | 94.0 | 0.500 | 12.7 | 4.5 | 10.45 | 3,682 |
-| slow | 8,903, 0x2 | 0, 2, 7, 22, 17/32/47/18/32/47 | 0.290 | 0 | 92.3 | 0.542 | 11.6 | -0.8 | 9.44 | 3,468 |
-| fast | 8,957, 0x2 | 0, 3, 1, 67, 10/31/55/11/32/55 | 0.137 | 0 | 83.8 | 0.457 | 3.0 | -0.0 | 11.04 | 4,117 |
-| slow_cold | 8,920, 0x2 | 0, 2, 6, 26, 14/32/50/15/32/51 | 0.313 | 0 | 91.6 | 0.531 | 13.5 | 3.1 | 9.22 | 3,747 |
-| fast_hot | 9,356, 0x2 | 0, 3, 2, 39, 14/31/50/15/32/51 | 0.182 | 0 | 76.6 | 0.462 | 6.7 | 1.8 | 11.27 | 3,650 |
+| typical | 9,138, 0x2 | 0, 3, 4, 46, 11/31/53/11/31/52 | 0.282 | 0 | 94.0 | 0.526 | 11.5 | -0.8 | 10.23 | 2,507 |
+| slow | 8,903, 0x2 | 0, 2, 7, 21, 17/32/47/18/32/48 | 0.266 | 0 | 91.4 | 0.530 | 12.8 | -2.5 | 9.44 | 2,225 |
+| fast | 8,957, 0x2 | 0, 3, 1, 66, 10/30/54/11/32/55 | 0.130 | 0 | 84.3 | 0.456 | 3.6 | -2.5 | 11.04 | 2,880 |
+| slow_cold | 8,920, 0x2 | 1, 2, 6, 58, 15/32/50/14/31/50 | 0.278 | 2 | 91.4 | 0.514 | 12.4 | 4.7 | 9.43 | 2,571 |
+| fast_hot | 9,448, 0x2 | 0, 3, 2, 36, 14/31/50/14/32/51 | 0.174 | 0 | 76.7 | 0.460 | 6.6 | -2.6 | 11.26 | 2,421 |
+
+Short channel (`lane_short`; its margin is the model's on the lane bench's own characterisation and
+training, read outside CI, since the `model` bench runs the long channel):
+
+| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height (mV) | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | overshoot (%) | lane bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 9,368, 0x2 | 0, 1, 4, 49, 11/31/52/11/31/52 | 0.528 | 0 | 116.6 | 0.679 | 2.1 | 2.1 | 10.24 | 5.07 | 2,124 |
+| slow | 8,903, 0x2 | 0, 1, 7, 23, 14/32/50/14/32/50 | 0.451 | 0 | 113.3 | 0.664 | 4.5 | -4.8 | 9.45 | 5.27 | 1,968 |
+| fast | 9,095, 0x2 | 0, 1, 1, 68, 9/31/55/10/32/55 | 0.568 | 0 | 111.3 | 0.685 | 2.2 | 5.3 | 11.04 | 4.11 | 2,487 |
+| slow_cold | 8,874, 0x2 | 0, 1, 6, 27, 11/32/52/11/32/53 | 0.510 | 0 | 119.7 | 0.668 | 5.2 | -5.4 | 9.22 | 5.46 | 2,070 |
+| fast_hot | 9,540, 0x2 | 0, 1, 2, 40, 13/31/50/14/32/51 | 0.549 | 0 | 101.3 | 0.680 | 2.0 | 3.0 | 11.27 | 4.13 | 1,978 |
 
 Thresholds are even then odd, bottom, middle and top. STATUS 0x2 is done with no time-out. Training
-ends at every corner, and the termination step settles on the code that the `zq_cal` bench gives
-at each corner. The lane runs without error at all five corners, with eyes 0.457 to 0.542 UI wide
-and 76.6 to 94.0 mV tall. The model's margin misses 0.15 UI only at fast (0.137 UI), where the top
-eyes are the narrowest. The model puts the clk edge within 4.5 ps of the lane's, and its eye heights
-on the lane's own symbols are within 3.0 to 13.5% of the lane's. A lane run costs 2,528 to 2,818
-CPU s (7.9 to 8.8 s a bit) and 2.23 GB, and the characterisation before it 881 to 1,231 CPU s.
+ends at every corner on both channels, and the termination step settles on the code that the
+`zq_cal` bench gives at each corner. The short channel runs without error at all five corners, with
+eyes 0.664 to 0.685 UI wide and 101 to 120 mV tall, and overshoots its settled -3 to +3 step by 4.1
+to 5.5% at the receiver pads (-3 and +3 each held for 12 UI after the PRBS). The long channel runs
+without error at four corners; at slow_cold it made 2 errors of 136, both odd-phase +1 read as +3,
+with the slicer input 30 mV or more below the top threshold at the clk edges, so the fault lies in
+the decision path after the slicer inputs (see the failure notes; pending). The model's margin
+misses 0.15 UI only at fast on the long channel (0.130 UI), where the top eyes are the narrowest. The
+model puts the clk edge within 5.4 ps of the lane's, and its eye heights on the lane's own symbols
+are within 2.0 to 12.8% of the lane's.
 
-The CTLE boost is picked on the model (boost 3 at typical, fast and fast_hot, 2 at slow and
-slow_cold). An earlier pick by eye height chose boost 5 at the ff corners, where it over-equalised
-and closed the model's eyes to about 0.04 UI.
+The CTLE boost is picked on the model, on each channel (on the long channel boost 3 at typical,
+fast and fast_hot and 2 at slow and slow_cold; boost 1 on the short channel at every corner). An
+earlier pick by eye height chose boost 5 at the ff corners, where it over-equalised and closed the
+model's eyes to about 0.04 UI. The slew search starts at the lowest code that the characterisation
+allows on each channel (code 0 at every corner here; see design-review R6).
+
+A lane run costs 1,281 to 1,773 CPU s (3.5 to 5.5 s a bit) and 2.22 GB on the 10 ps step limit,
+and the characterisation before it 615 to 1,054 CPU s for one channel.
 
 ### Blocks
 
@@ -97,7 +119,7 @@ its five corners.
 ### Mismatch benches
 
 Both run outside CI (`make slicer-trim`, `make strobe`, configuration `offline/savrel.toml`) because
-their samples cost more than CI can carry while a lane run costs 8 to 9 CPU seconds a bit, and both
+their samples cost more than CI can carry while a lane run costs 3.5 to 5.5 CPU seconds a bit, and both
 rows stand in `signoff/pending`. Both are schematic runs with the kit's mismatch, by `signoff sim`.
 
 | bench | result | CPU a sample |
@@ -146,10 +168,15 @@ it fails swing.
 
 The plots are generated files. `channel/plot_loss.py` writes the channel loss, `make eye` writes the
 eye from the typical lane run's raw file, and `make bathtub trace` writes the bathtub and the
-training trace from the typical model run's folder. The eye, the bathtub and the trace shown are
-from the typical `lane_long` and `model` runs of the clean-clone CI run at `b2b4350`.
+training trace from the typical model run's folder. The eyes, the bathtub and the trace shown are
+redrawn (`model/lane.py --raw`, `model/bench.py --from`) from the typical `lane_long`, `lane_short`
+and `model` runs of the clean-clone CI run at `e047e6b`. The redrawn bathtub reads 0.284 UI where
+the bench printed 0.282: the redraw reads the run's saved characterisation, which is rounded, and
+the bench computed its figure on the unrounded one, while training ran on the saved file.
 
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
+
+![Slicer-input eye, short channel, typical](doc/plots/eye_short_typical.png)
 
 ![Bathtub, long channel, typical](doc/plots/bathtub_long_typical.png)
 
@@ -179,9 +206,9 @@ of the CTLE and the slicer, the slicers' kickback, and the strobe and one neighb
 aggressors. A transient run proves no low error rate, and every rate from the model is an estimate.
 
 `model/data/char_typical.json` is generated by `make characterise` (the `characterise` bench at
-typical, both channels, 1,246 CPU s, made at `762ed31`, before the decision path's retiming latch)
-and feeds the logic bench. Every corner run of the `model` and
-`lane_long` benches characterises the current design afresh.
+typical, both channels, 1,011 CPU s, made for `e90696c` with the 10 ps step limit) and feeds the
+logic bench. Every corner run of the `model`, `lane_long` and `lane_short` benches characterises
+the current design afresh.
 
 ## Set-up
 
@@ -200,13 +227,12 @@ make test      # the project's tests
 logic bench, and `make signoff` the whole sign-off. `make slicer-trim` and `make strobe` run the two
 mismatch benches and `make crossed` the block benches at the crossed corners, all outside CI.
 CI (`.ci/run`) runs the tests, synthesises the logic and runs the sign-off with as many jobs as memory allows at 2.5 GB each (eight here). The last
-clean-clone run of `.ci/run` with an empty HOME, at commit `b2b4350`, took 5,646 s (94 minutes) on
-8 cores, over the 90 minutes it must keep to: the rows took 4,486 s while four other simulations
-shared the machine for their first 45 minutes, and the three faults 859 s. Tests and synthesis
-passed, all three faults were caught, and the sign-off ended SIGNOFF FAIL only because two rows of
-`signoff/pending` (prbs and eye_width) had nothing left failing under them. They were removed after
-the run, so every item that failed in it now stands in the list; the run was not repeated. The
-mismatch benches run outside CI for their cost.
+clean-clone run of `.ci/run` with an empty HOME, at commit `e047e6b`, took 5,366 s (89 minutes) on
+8 cores with the ten lane runs (long and short channel at five corners): the rows took 4,329 s and
+the three faults 728 s. Tests (217) and synthesis passed and all three faults were caught. The
+sign-off ended SIGNOFF FAIL because the long channel's lane made 2 errors at slow_cold, which were
+not on `signoff/pending` then; that row was added after the run, so every item that failed in it now
+stands in the list, and the run was not repeated. The mismatch benches run outside CI for their cost.
 
 ## Repository
 
