@@ -379,8 +379,12 @@ Odd-phase top decisions lost at slow_cold (open)
    symbol (the run saves clk, not clkb). So the error
    is after the slicers' inputs: a slicer, therm_dec or demux4 timing at this corner and delay code,
    of the kind met at slow before the retiming latch. The run also rejected 766 time steps against
-   about 50 at the other corners. Not mended in this work; the ``prbs`` row stands in pending with
-   these figures, and the ``rx_decision`` bench is to be run with slow_cold's clocks at delay 58.
+   about 50 at the other corners. The lane's clk stays high 519 to 531 ps there (526 ps on average,
+   from its saved clk), inside the 560 ps that the ``rx_decision`` bench drives, and that bench gave
+   no error in 60 symbols at slow_cold after the run (``signoff sim``, schematic), so its stimulus
+   does not reproduce the fault: the next step is a replay of the receiver from the lane's saved
+   pad waveforms with the slicers' outputs and clkb saved. Not mended in this work; the ``prbs`` row
+   stands in pending with these figures.
 
 Model figures on the unrounded characterisation (open)
    The model and lane benches pick the boost and the lowest slew code and print the margin on the
