@@ -131,14 +131,18 @@ def test_run_statistics_twice_fails():
 RING_PEAK = float(np.sin(np.arctan(np.pi)) * np.exp(-np.arctan(np.pi) / np.pi))
 
 
+def ring(after, peak, period=400e-12):
+    """A damped ring that starts at 0 and reaches peak once, after = time since its start."""
+    return peak * np.sin(np.pi * after / period) * np.exp(-after / period) / RING_PEAK
+
+
 def held_step(ui=500e-12, overshoot=0.03, low=-0.2, high=0.2, dt=2e-12):
     """-3 held for 12 UI from 1 ns, then +3 for 12 UI with a ring of the given peak."""
     time = np.arange(0.0, 1e-9 + 26 * ui, dt)
     high_start = 1e-9 + 12 * ui
     rise = np.clip((time - high_start) / 50e-12, 0, 1)
     after = np.clip(time - high_start, 0, None)
-    ring = overshoot * np.sin(np.pi * after / 400e-12) * np.exp(-after / 400e-12) / RING_PEAK
-    wave = low + (high - low) * rise + np.where(after > 0, ring, 0.0)
+    wave = low + (high - low) * rise + np.where(after > 0, ring(after, overshoot), 0.0)
     return time, wave, 1e-9, high_start, high_start + 12 * ui
 
 
@@ -193,7 +197,6 @@ def test_pad_overshoot_finds_the_held_levels_by_latency():
                      stim.symbols[index.clip(0, len(stim.symbols) - 1)], 0) * 0.2 / 3
     high_start = timing.first_launch + latency + (stim.prbs + lane.HOLD_SYMBOLS) * ui
     after = np.clip(time - high_start, 0, None)
-    ring = 0.02 * np.sin(np.pi * after / 400e-12) * np.exp(-after / 400e-12) / RING_PEAK
-    pads = level + np.where((after > 0) & (index < len(stim.symbols)), ring, 0.0)
+    pads = level + np.where((after > 0) & (index < len(stim.symbols)), ring(after, 0.02), 0.0)
     data = rawfile.RawData({"time": time, "v(padp_rx)": 0.9 + pads / 2, "v(padn_rx)": 0.9 - pads / 2})
     assert lane.pad_overshoot(data, stim, timing) == pytest.approx(5.0, abs=0.15)
