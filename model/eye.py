@@ -106,8 +106,119 @@ def pam4_eyes(time, v_diff, symbols, ui, t_first, n_skip=16, latency=None, laten
     }
 
 
-def plot_eyes(path, time, v_diff, ui, t_first, result, title=None):
-    """Eye diagram PNG over two UI with each eye's height and width marked."""
+CLOCKS = ("clk", "clkb")
+
+
+def sampling_instants(edges, count, ui, t_first, latency, n_skip=16, span=None):
+    """Each symbol's sampling instant at the slicer input, from the rising edges of clk and clkb.
+
+    Symbol k is centred at t_first + latency + (k + 0.5) * ui, and the slicers of one clock
+    take every other symbol. The parity whose centres sit nearer the clk edges is clk's, the
+    other clkb's, and each symbol is sampled at its own clock's edge nearest its centre. span
+    keeps the symbols whose centre lies at least one UI inside it. Returns
+    {clock: (index, instants)}.
+    """
+    origin = t_first + latency + 0.5 * ui
+    index = np.arange(n_skip, count)
+    if span is not None:
+        centres = origin + index * ui
+        index = index[(centres - ui >= span[0]) & (centres + ui <= span[1])]
+    if len(index) < 16:
+        raise ValueError(f"only {len(index)} symbols fall inside the waveform")
+
+    clock_edges = {}
+    for clock in CLOCKS:
+        if clock not in edges:
+            raise ValueError(f"no {clock} edges given")
+        times = np.asarray(edges[clock], dtype=float)
+        if times.ndim != 1 or len(times) < 2:
+            raise ValueError(f"{clock} has {times.size} rising edges, so it did not toggle")
+        if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise ValueError(f"the {clock} edges are not finite and increasing")
+        clock_edges[clock] = times
+
+    centres = origin + index * ui
+    distance = np.abs(_nearest(clock_edges["clk"], centres) - centres)
+    parity = int(distance[index % 2 == 1].mean() < distance[index % 2 == 0].mean())
+
+    instants = {}
+    for clock, own in zip(CLOCKS, (parity, 1 - parity)):
+        mine = index[index % 2 == own]
+        centres = origin + mine * ui
+        at = _nearest(clock_edges[clock], centres)
+        # Edges come every 2 UI, so a symbol more than a UI from its clock's nearest edge
+        # means that clock stopped or missed a beat.
+        far = np.abs(at - centres) > ui
+        if np.any(far):
+            raise ValueError(f"{clock} has no edge within a UI of symbol {int(mine[far][0])}")
+        instants[clock] = (mine, at)
+    return instants
+
+
+def sampled_heights(time, v_diff, symbols, ui, t_first, latency, instants):
+    """Heights of the three PAM4 eyes as the slicers see them, at given sampling instants.
+
+    instants is {clock: (index, instants)} as sampling_instants gives it. For each clock the
+    height is the lowest sample of the symbols above the eye less the highest of those below,
+    each symbol sampled at its own instant, and the lower of the clocks' readings stands.
+    Heights are in mV and each clock's mean phase from the symbol centre is in UI.
+    """
+    time = np.asarray(time, dtype=float)
+    v_diff = np.asarray(v_diff, dtype=float)
+    symbols = np.asarray(symbols, dtype=int)
+    origin = t_first + latency + 0.5 * ui
+
+    readings = {}
+    for clock, (index, at) in instants.items():
+        index = np.asarray(index, dtype=int)
+        at = np.asarray(at, dtype=float)
+        if len(index) == 0 or len(index) != len(at):
+            raise ValueError(f"the {clock} instants do not match its symbols")
+        if at.min() < time[0] or at.max() > time[-1]:
+            raise ValueError(f"the {clock} instants fall outside the waveform")
+        samples = np.interp(at, time, v_diff)
+        if not np.all(np.isfinite(samples)):
+            raise ValueError(f"the waveform is not finite at the {clock} instants")
+        readings[clock] = (symbols[index], samples, float(np.mean((at - origin) / ui - index)))
+
+    eyes = {}
+    for name, below, above in EYES:
+        clocks = {}
+        for clock, (sent, samples, phase) in readings.items():
+            if not np.any(sent >= above) or not np.any(sent <= below):
+                raise ValueError(f"no {below}/{above} symbols at the {clock} instants "
+                                 f"for the {name} eye")
+            top = float(samples[sent >= above].min())
+            bottom = float(samples[sent <= below].max())
+            clocks[clock] = {"height_mv": 1e3 * (top - bottom), "top_v": top, "bottom_v": bottom,
+                             "phase_ui": phase}
+        worst = min(clocks, key=lambda clock: clocks[clock]["height_mv"])
+        eyes[name] = dict(clocks[worst], clock=worst, clocks=clocks)
+
+    worst_height = min(eyes, key=lambda name: eyes[name]["height_mv"])
+    return {
+        "latency": float(latency),
+        "phases_ui": {clock: reading[2] for clock, reading in readings.items()},
+        "eyes": eyes,
+        "height_mv": eyes[worst_height]["height_mv"],
+        "worst_height_eye": worst_height,
+    }
+
+
+def sampled_eyes(time, v_diff, symbols, ui, t_first, latency, edges, n_skip=16):
+    """sampled_heights at the clk and clkb edges, with the instants it used."""
+    instants = sampling_instants(edges, len(symbols), ui, t_first, latency, n_skip,
+                                 (time[0], time[-1]))
+    result = sampled_heights(time, v_diff, symbols, ui, t_first, latency, instants)
+    result["instants"] = instants
+    return result
+
+
+def plot_eyes(path, time, v_diff, ui, t_first, result, title=None, sampled=None):
+    """Eye diagram PNG over two UI with each eye's height and width marked.
+
+    With sampled (from sampled_heights) the clk and clkb phases are drawn and the heights
+    are marked there, and without it at each eye's best phase."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -125,15 +236,30 @@ def plot_eyes(path, time, v_diff, ui, t_first, result, title=None):
         axes.plot((time[start:end] - centre) / ui - index, 1e3 * v_diff[start:end],
                   color="tab:blue", lw=0.4, alpha=0.3)
 
+    # sampling phases
+    bars = []
+    if sampled is not None:
+        for clock, phase in sampled["phases_ui"].items():
+            axes.axvline(phase, color="tab:green", lw=0.8, ls="--")
+            axes.annotate(clock, (phase, 1), xycoords=("data", "axes fraction"), fontsize=7,
+                          xytext=(2, -10), textcoords="offset points", color="tab:green")
+        for name, eye in sampled["eyes"].items():
+            bars += [(name, reading) for reading in eye["clocks"].values()]
+    else:
+        bars = list(result["eyes"].items())
+
     # eye markers
+    for name, reading in bars:
+        if reading["height_mv"] > 0:
+            span = [1e3 * reading["bottom_v"], 1e3 * reading["top_v"]]
+            axes.plot([reading["phase_ui"]] * 2, span, color="tab:red", lw=1.5)
     for name, eye in result["eyes"].items():
-        if eye["height_mv"] <= 0:
+        height = eye["height_mv"] if sampled is None else sampled["eyes"][name]["height_mv"]
+        if eye["width_ui"] <= 0 and height <= 0:
             continue
         level = 1e3 * eye["threshold_v"]
-        axes.plot([eye["phase_ui"]] * 2, [1e3 * eye["bottom_v"], 1e3 * eye["top_v"]],
-                  color="tab:red", lw=1.5)
         axes.plot([eye["left_ui"], eye["right_ui"]], [level, level], color="tab:red", lw=1.5)
-        axes.annotate(f"{name} {eye['height_mv']:.1f} mV {eye['width_ui']:.2f} UI",
+        axes.annotate(f"{name} {height:.1f} mV {eye['width_ui']:.2f} UI",
                       (eye["right_ui"], level), fontsize=7, xytext=(3, 2),
                       textcoords="offset points")
 
@@ -171,6 +297,13 @@ def _usable(time, symbols, ui, earliest, latest, n_skip):
     if len(index) < 16:
         raise ValueError(f"only {len(index)} symbols fall inside the waveform")
     return index
+
+
+def _nearest(edges, times):
+    """The edge nearest each time; edges must be sorted."""
+    after = np.searchsorted(edges, times).clip(1, len(edges) - 1)
+    earlier, later = edges[after - 1], edges[after]
+    return np.where(times - earlier <= later - times, earlier, later)
 
 
 def _open_span(opening, best):

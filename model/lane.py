@@ -136,7 +136,8 @@ def code_nets(value, width):
 
 
 SAVED = ["v(slicep)", "v(slicen)", "v(padp_rx)", "v(padn_rx)", "v(padp_tx)", "v(padn_tx)",
-         "v(strobep_tx)", "v(stroben_tx)", "v(clk)", "v(ck4)"] + [f"v(q{k})" for k in range(16)] + \
+         "v(strobep_tx)", "v(stroben_tx)", "v(clk)", "v(clkb)", "v(ck4)"] + \
+        [f"v(q{k})" for k in range(16)] + \
         ["i(vdd_tx)", "i(vdd_txs)", "i(vdd_rx)", "i(vdd_rxs)", "v(vtx)", "v(vtxs)", "v(vrx)", "v(vrxs)"]
 
 
@@ -362,12 +363,82 @@ def slicer_thresholds(model, codes):
     return [model.threshold_v(code) + offsets[k] for k, code in enumerate(codes.thresholds)]
 
 
-def model_eyes(model, codes, sent, thresholds):
-    """The model's eyes on the lane's own symbols, noise-free, read by the same eye code."""
-    times = np.arange(0.0, (len(sent) + 8) * UI, 2e-12)
+def clock_edges(data, vdd):
+    """Rising edges of the slicer clocks clk and clkb through half the supply."""
+    time = data["time"]
+    edges = {}
+    for clock in eye.CLOCKS:
+        value = np.asarray(data[f"v({clock})"], dtype=float)
+        if value.shape != time.shape or not np.all(np.isfinite(value)):
+            raise LaneError(f"the {clock} vector is garbled")
+        edges[clock] = rising_edges(time, value, vdd / 2)
+        if len(edges[clock]) < 4:
+            raise LaneError(f"{clock} did not toggle")
+    return edges
+
+
+def model_eyes(model, codes, sent, thresholds, instants, lane_origin):
+    """The model's eyes on the lane's own symbols, noise-free, read by the same eye code at the
+    best phase and at the lane's sampling instants.
+
+    lane_origin is where the lane's symbol 0 starts at the slicer (first launch plus latency)."""
+    times = np.arange(0.0, (len(sent) + 56) * UI, 2e-12)
     wave = model.slicer_input(sent, times, codes, strobe=True)
-    return eye.pam4_eyes(times, wave, sent, UI, 0.0, n_skip=STARTUP_SYMBOLS,
+    best = eye.pam4_eyes(times, wave, sent, UI, 0.0, n_skip=STARTUP_SYMBOLS,
                          latency_range=(0, 48 * UI), thresholds=thresholds[:3])
+
+    # Each run's latency puts symbol k's start at origin + k UI, so an instant keeps its
+    # place within its symbol when it moves from the lane's origin to the model's. The
+    # model's own clock placement is left out here and judged by clock_phase_error_ps.
+    shift = best["latency"] - lane_origin
+    mapped = {clock: (index, at + shift) for clock, (index, at) in instants.items()}
+    sampled = eye.sampled_heights(times, wave, sent, UI, 0.0, best["latency"], mapped)
+    return best, sampled
+
+
+def height_error_pct(model, lane):
+    """Largest difference of the model's eye heights from the lane's, relative to the lane's."""
+    deviation = []
+    for name, _, _ in eye.EYES:
+        reference = lane["eyes"][name]["height_mv"]
+        if reference == 0:
+            raise LaneError(f"the lane's {name} eye height is zero")
+        deviation.append(abs(model["eyes"][name]["height_mv"] - reference) / abs(reference))
+    return 100 * max(deviation)
+
+
+def eye_figures(data, sent, timing, model, codes, vdd):
+    """Eyes at the slicer input: widths at the trained thresholds, heights at the clk and clkb
+    edges and at the best phase, and the model's heights at the same instants."""
+    time = data["time"]
+    slicer = data["v(slicep)"] - data["v(slicen)"]
+    thresholds = slicer_thresholds(model, codes)
+
+    # Each phase's slicers are read at their own thresholds over every symbol, and the
+    # narrower of the two readings stands.
+    phases = [eye.pam4_eyes(time, slicer, sent, UI, timing.first_launch, n_skip=STARTUP_SYMBOLS,
+                            latency_range=(0, 48 * UI), thresholds=thresholds[first:first + 3])
+              for first in (0, 3)]
+    eyes = min(phases, key=lambda result: result["width_ui"])
+    sampled = eye.sampled_eyes(time, slicer, sent, UI, timing.first_launch, eyes["latency"],
+                               clock_edges(data, vdd), n_skip=STARTUP_SYMBOLS)
+
+    predicted, predicted_sampled = model_eyes(model, codes, sent, thresholds, sampled["instants"],
+                                              timing.first_launch + eyes["latency"])
+
+    figures = {
+        "eye_height_mv": sampled["height_mv"],
+        "eye_width_ui": min(result["width_ui"] for result in phases),
+        "eye_height_best_mv": eyes["height_mv"],
+    }
+    for name, _, _ in eye.EYES:
+        figures[f"eye_{name}_height_mv"] = sampled["eyes"][name]["height_mv"]
+        figures[f"eye_{name}_height_best_mv"] = eyes["eyes"][name]["height_mv"]
+        figures[f"eye_{name}_width_ui"] = min(result["eyes"][name]["width_ui"] for result in phases)
+        figures[f"model_eye_{name}_height_mv"] = predicted_sampled["eyes"][name]["height_mv"]
+        figures[f"model_eye_{name}_height_best_mv"] = predicted["eyes"][name]["height_mv"]
+    figures["model_error_pct"] = height_error_pct(predicted_sampled, sampled)
+    return figures, eyes, sampled
 
 
 def main(argv=None):
@@ -421,14 +492,7 @@ def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vd
     sent = stim.symbols[:stim.prbs]
     time = data["time"]
     slicer = data["v(slicep)"] - data["v(slicen)"]
-    thresholds = slicer_thresholds(model, codes)
-
-    # Each phase's slicers are read at their own thresholds over every symbol, and the
-    # narrower of the two readings stands.
-    phases = [eye.pam4_eyes(time, slicer, sent, UI, timing.first_launch, n_skip=STARTUP_SYMBOLS,
-                            latency_range=(0, 48 * UI), thresholds=thresholds[first:first + 3])
-              for first in (0, 3)]
-    eyes = min(phases, key=lambda result: result["width_ui"])
+    eye_results, eyes, sampled = eye_figures(data, sent, timing, model, codes, vdd)
 
     # The demux lags the slicer input by up to three words, and the last words sent are
     # followed by held levels that are no data.
@@ -437,7 +501,7 @@ def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vd
     title = (f"Slicer input, {args.channel} channel, {corner} corner, schematic, trained codes "
              f"(lane_{args.channel}, {len(sent)} symbols)")
     for path in filter(None, (args.plot, workdir / "eye.png")):
-        eye.plot_eyes(path, time, slicer, UI, timing.first_launch, eyes, title)
+        eye.plot_eyes(path, time, slicer, UI, timing.first_launch, eyes, title, sampled)
 
     # The energy window ends with the last word launched, so held levels count no bits.
     start = timing.first_launch + 4 * WORD
@@ -448,22 +512,8 @@ def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vd
         joules[supply] = energy.supply_energy(data, f"i({supply})", voltage, start, stop)
     total = sum(joules.values())
 
-    # Model against transistors, like with like
-    predicted = model_eyes(model, codes, sent, thresholds)
-    deviation = max(abs(predicted["eyes"][name]["height_mv"] - eyes["eyes"][name]["height_mv"])
-                    / abs(eyes["eyes"][name]["height_mv"]) for name in ("bottom", "middle", "top"))
-
-    figures.update({
-        "errors": alignment.errors,
-        "symbols": alignment.compared,
-        "eye_height_mv": eyes["height_mv"],
-        "eye_width_ui": min(result["width_ui"] for result in phases),
-    })
-    for name in ("bottom", "middle", "top"):
-        figures[f"eye_{name}_height_mv"] = eyes["eyes"][name]["height_mv"]
-        figures[f"eye_{name}_width_ui"] = min(result["eyes"][name]["width_ui"] for result in phases)
-        figures[f"model_eye_{name}_height_mv"] = predicted["eyes"][name]["height_mv"]
-    figures["model_error_pct"] = 100 * deviation
+    figures.update({"errors": alignment.errors, "symbols": alignment.compared})
+    figures.update(eye_results)
     figures["clock_phase_error_ps"] = 1e12 * clock_phase_error(data, model, codes, start, vdd)
     figures["energy_pj_per_bit"] = energy.energy_per_bit(total, start, stop, UI)
     for supply in SUPPLIES:
@@ -483,7 +533,7 @@ def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vd
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, rawfile.RawFileError, bench.BenchError, characterise.CharacteriseError,
-            link.CharacterisationError, train.TrainingError) as error:
+    except (LaneError, ValueError, rawfile.RawFileError, bench.BenchError,
+            characterise.CharacteriseError, link.CharacterisationError, train.TrainingError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.energy import energy_per_bit, supply_energy
-from model.eye import find_latency, pam4_eyes, plot_eyes
+from model.eye import (find_latency, pam4_eyes, plot_eyes, sampled_eyes, sampled_heights,
+                       sampling_instants)
 from model.pam4 import align_and_count, bits_to_levels, levels_to_bits, pam4_prbs7, prbs7
 from model.rawfile import RawFileError, read_raw
 
@@ -171,6 +172,111 @@ def test_threshold_count_is_checked():
     time, wave, symbols = tilted_wave(slope=0.2)
     with pytest.raises(ValueError):
         pam4_eyes(time, wave, symbols, UI, 0.0, latency=0.0, thresholds=(0.0, 0.1))
+
+
+# HEIGHTS AT THE CLOCK EDGES
+
+def edges_at(parity, phase, delay, count=SYMBOLS):
+    """Rising edges at phase (UI) from the centre of every other symbol, from symbol parity."""
+    index = np.arange(parity, count, 2)
+    return T_FIRST + delay + (index + 0.5 + phase) * UI
+
+
+def cosine_height(phase):
+    """Every eye of EQUAL with full-UI raised-cosine edges, phase UI from its centre: a symbol
+    next to the far level has moved (1 - cos(pi phase)) / 2 of 4 level steps towards it."""
+    return 133.33 * (2 * np.cos(np.pi * phase) - 1)
+
+
+@pytest.mark.parametrize("clk, clkb", [(0.1, -0.2), (-0.2, 0.1)])
+@pytest.mark.parametrize("parity", [0, 1])
+def test_heights_at_the_clock_edges(clk, clkb, parity):
+    delay = 1.3e-9
+    time, wave, symbols = pam4_wave(EQUAL, delay=delay, rise=UI)
+    edges = {"clk": edges_at(parity, clk, delay), "clkb": edges_at(1 - parity, clkb, delay)}
+    result = sampled_eyes(time, wave, symbols, UI, T_FIRST, delay, edges)
+
+    # 120.3 mV at 0.1 UI and 82.4 mV at 0.2 UI, against 133.3 mV at the centre
+    assert result["phases_ui"]["clk"] == pytest.approx(clk, abs=1e-6)
+    assert result["phases_ui"]["clkb"] == pytest.approx(clkb, abs=1e-6)
+    for eye in result["eyes"].values():
+        assert eye["clocks"]["clk"]["height_mv"] == pytest.approx(cosine_height(clk), rel=0.005)
+        assert eye["clocks"]["clkb"]["height_mv"] == pytest.approx(cosine_height(clkb), rel=0.005)
+        assert eye["height_mv"] == pytest.approx(82.40, rel=0.005)
+        assert eye["clock"] == ("clk" if clk < clkb else "clkb")
+    assert result["height_mv"] == pytest.approx(82.40, rel=0.005)
+
+    index, instants = result["instants"]["clk"]
+    assert set(index % 2) == {parity}
+    assert np.allclose(instants, T_FIRST + delay + (index + 0.5 + clk) * UI)
+
+    best = pam4_eyes(time, wave, symbols, UI, T_FIRST, latency=delay)
+    assert best["height_mv"] == pytest.approx(133.33, rel=0.005)
+
+
+def test_each_symbol_is_read_at_its_own_edge():
+    # The clk edges alternate between the centre and 0.2 UI late, so only half of clk's
+    # symbols see the closed-down eye, and they set its height.
+    delay = 1.3e-9
+    time, wave, symbols = pam4_wave(EQUAL, delay=delay, rise=UI)
+    clk = edges_at(0, 0.0, delay)
+    clk[1::2] += 0.2 * UI
+    edges = {"clk": clk, "clkb": edges_at(1, 0.0, delay)}
+    result = sampled_eyes(time, wave, symbols, UI, T_FIRST, delay, edges)
+    assert result["eyes"]["middle"]["clocks"]["clk"]["height_mv"] == pytest.approx(82.40, rel=0.005)
+    assert result["eyes"]["middle"]["clocks"]["clkb"]["height_mv"] == pytest.approx(133.33, rel=0.005)
+    assert result["phases_ui"]["clk"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_idle_or_missing_clock_fails():
+    delay = 1.3e-9
+    time, wave, symbols = pam4_wave(EQUAL, delay=delay, rise=UI)
+    clk, clkb = edges_at(0, 0.1, delay), edges_at(1, 0.1, delay)
+
+    with pytest.raises(ValueError, match="did not toggle"):
+        sampled_eyes(time, wave, symbols, UI, T_FIRST, delay, {"clk": clk, "clkb": []})
+    with pytest.raises(ValueError, match="no clkb"):
+        sampled_eyes(time, wave, symbols, UI, T_FIRST, delay, {"clk": clk})
+
+    # clkb stops halfway through the data
+    with pytest.raises(ValueError, match="clkb has no edge"):
+        sampled_eyes(time, wave, symbols, UI, T_FIRST, delay, {"clk": clk, "clkb": clkb[:60]})
+
+    # one clk edge lost
+    with pytest.raises(ValueError, match="clk has no edge"):
+        sampled_eyes(time, wave, symbols, UI, T_FIRST, delay,
+                     {"clk": np.delete(clk, 50), "clkb": clkb})
+
+    garbled = clk.copy()
+    garbled[40] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        sampled_eyes(time, wave, symbols, UI, T_FIRST, delay, {"clk": garbled, "clkb": clkb})
+
+
+def test_instants_outside_the_waveform_fail():
+    delay = 1.3e-9
+    time, wave, symbols = pam4_wave(EQUAL, delay=delay, rise=UI)
+    edges = {"clk": edges_at(0, 0.1, delay), "clkb": edges_at(1, 0.1, delay)}
+    instants = sampling_instants(edges, len(symbols), UI, T_FIRST, delay, 16, (time[0], time[-1]))
+    late = {clock: (index, at + 2e-9) for clock, (index, at) in instants.items()}
+    cut = time < time[-1] - 1e-9
+    with pytest.raises(ValueError, match="outside"):
+        sampled_heights(time[cut], wave[cut], symbols, UI, T_FIRST, delay, late)
+
+    wave = wave.copy()
+    wave[np.searchsorted(time, instants["clkb"][1][30]) + np.array([-1, 0, 1])] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        sampled_heights(time, wave, symbols, UI, T_FIRST, delay, instants)
+
+
+def test_sampled_eye_plot(tmp_path):
+    delay = 1.3e-9
+    time, wave, symbols = pam4_wave(EQUAL, delay=delay, rise=UI)
+    edges = {"clk": edges_at(0, 0.1, delay), "clkb": edges_at(1, -0.2, delay)}
+    best = pam4_eyes(time, wave, symbols, UI, T_FIRST, latency=delay)
+    sampled = sampled_eyes(time, wave, symbols, UI, T_FIRST, delay, edges)
+    plot_eyes(tmp_path / "eye.png", time, wave, UI, T_FIRST, best, "test", sampled)
+    assert (tmp_path / "eye.png").stat().st_size > 1000
 
 
 # PRBS AND ALIGNMENT
