@@ -151,6 +151,8 @@ def sampling_instants(edges, count, ui, t_first, latency, n_skip=16, span=None):
         far = np.abs(at - centres) > ui
         if np.any(far):
             raise ValueError(f"{clock} has no edge within a UI of symbol {int(mine[far][0])}")
+        if np.mean(np.abs(at - centres)) > 0.5 * ui:
+            raise ValueError(f"the {clock} edges sit nearer the other clock's symbols")
         instants[clock] = (mine, at)
     return instants
 
@@ -252,7 +254,7 @@ def plot_eyes(path, time, v_diff, ui, t_first, result, title=None, sampled=None)
     for name, reading in bars:
         if reading["height_mv"] > 0:
             span = [1e3 * reading["bottom_v"], 1e3 * reading["top_v"]]
-            axes.plot([reading["phase_ui"]] * 2, span, color="tab:red", lw=1.5)
+            axes.plot([reading["phase_ui"]] * 2, span, color="tab:red", lw=1.5, marker="_", ms=8)
     for name, eye in result["eyes"].items():
         height = eye["height_mv"] if sampled is None else sampled["eyes"][name]["height_mv"]
         if eye["width_ui"] <= 0 and height <= 0:

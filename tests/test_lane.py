@@ -200,3 +200,167 @@ def test_pad_overshoot_finds_the_held_levels_by_latency():
     pads = level + np.where((after > 0) & (index < len(stim.symbols)), ring(after, 0.02), 0.0)
     data = rawfile.RawData({"time": time, "v(padp_rx)": 0.9 + pads / 2, "v(padn_rx)": 0.9 - pads / 2})
     assert lane.pad_overshoot(data, stim, timing) == pytest.approx(5.0, abs=0.15)
+
+
+# EYES AT THE CLOCK EDGES
+
+LEVELS = np.array([-0.2, -0.2 / 3, 0.2 / 3, 0.2])
+
+
+def cosine_pam4(symbols, times, start):
+    """PAM4 levels of 0.2 V with full-UI raised-cosine edges, symbol k from start + k UI."""
+    ui = lane.UI
+    values = LEVELS[(np.asarray(symbols) + 3) // 2]
+    position = (np.asarray(times) - start) / ui
+    index = np.floor(position).astype(int)
+    offset = position - index
+    last = len(values) - 1
+    here = values[index.clip(0, last)]
+    before = values[(index - 1).clip(0, last)]
+    after = values[(index + 1).clip(0, last)]
+    wave = here + (before - here) * (1 + np.cos(np.pi * np.clip(offset + 0.5, 0, 1))) / 2
+    return wave + (after - here) * (1 - np.cos(np.pi * np.clip(offset - 0.5, 0, 1))) / 2
+
+
+def cosine_height(phase):
+    """Every eye of cosine_pam4 phase UI from its centre, in mV."""
+    return 133.33 * (2 * np.cos(np.pi * phase) - 1)
+
+
+def clock(time, first_rise, vdd=1.8):
+    """A 1 GHz clock rising through vdd / 2 at first_rise and every 2 UI after."""
+    return vdd / 2 * (1 + np.clip(5 * np.sin(np.pi * (time - first_rise) / lane.UI), -1, 1))
+
+
+class Codes:
+    thresholds = (0, 1, 2, 0, 1, 2)
+
+
+class StubModel:
+    """The model's methods that eye_figures calls, with cosine_pam4 for the slicer input."""
+
+    char = {"slicer": {"offset_v": [0.0] * 6}}
+
+    def __init__(self, delay):
+        self.delay = delay
+
+    def threshold_v(self, code):
+        return (-0.4 / 3, 0.0, 0.4 / 3)[code]
+
+    def slicer_input(self, symbols, times, codes, strobe=False):
+        return cosine_pam4(symbols, times, self.delay)
+
+
+LANE_DELAY = 3.1e-9
+
+
+def lane_run(clk_phase=0.1, clkb_phase=-0.2):
+    """The lane's slicer input and clocks: 160 PRBS symbols from first launch plus LANE_DELAY,
+    clk at clk_phase UI from the even symbols' centres and clkb at clkb_phase from the odd."""
+    ui = lane.UI
+    timing = lane.Timing()
+    sent = lane.make_stimulus(20).symbols
+    time = np.arange(0.0, timing.first_launch + LANE_DELAY + (len(sent) + 8) * ui, 2e-12)
+    wave = cosine_pam4(sent, time, timing.first_launch + LANE_DELAY)
+    centre = timing.first_launch + LANE_DELAY + 0.5 * ui
+    data = rawfile.RawData({
+        "time": time,
+        "v(slicep)": 0.9 + wave / 2,
+        "v(slicen)": 0.9 - wave / 2,
+        "v(clk)": clock(time, centre + clk_phase * ui),
+        "v(clkb)": clock(time, centre + (1 + clkb_phase) * ui),
+    })
+    return data, sent, timing
+
+
+@pytest.mark.parametrize("clk_phase, clkb_phase", [(0.1, -0.2), (-0.2, 0.1)])
+def test_eye_figures_at_the_clock_edges(clk_phase, clkb_phase):
+    data, sent, timing = lane_run(clk_phase, clkb_phase)
+    figures, eyes, sampled = lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+
+    assert eyes["latency"] == pytest.approx(LANE_DELAY, abs=1e-12)
+    assert sampled["phases_ui"]["clk"] == pytest.approx(clk_phase, abs=0.002)
+    assert sampled["phases_ui"]["clkb"] == pytest.approx(clkb_phase, abs=0.002)
+    assert figures["eye_height_mv"] == pytest.approx(82.40, rel=0.005)
+    assert figures["eye_height_best_mv"] == pytest.approx(133.33, rel=0.005)
+    for name in ("bottom", "middle", "top"):
+        assert figures[f"eye_{name}_height_mv"] == pytest.approx(82.40, rel=0.005)
+        assert figures[f"eye_{name}_height_best_mv"] == pytest.approx(133.33, rel=0.005)
+        assert figures[f"model_eye_{name}_height_mv"] == pytest.approx(82.40, rel=0.005)
+        assert figures[f"model_eye_{name}_height_best_mv"] == pytest.approx(133.33, rel=0.005)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.3)
+
+
+def test_model_latency_is_taken_out():
+    # The model's waveform 10 ps later than its symbols suggest is found by its own latency,
+    # so it is read at the same place within each symbol as the lane.
+    data, sent, timing = lane_run()
+    figures, _, _ = lane.eye_figures(data, sent, timing, StubModel(2.3e-9 + 10e-12), Codes(), 1.8)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.3)
+
+
+def test_model_read_10_ps_late():
+    # The instants moved 10 ps later within each symbol put clk at 0.12 UI (114.7 mV) and
+    # clkb at -0.18 UI (91.8 mV), so each eye of the model reads 91.8 mV against the lane's
+    # 82.4 mV at clkb, 11.4% high.
+    data, sent, timing = lane_run()
+    _, eyes, sampled = lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+    origin = timing.first_launch + eyes["latency"]
+    thresholds = [-0.4 / 3, 0.0, 0.4 / 3]
+    _, model = lane.model_eyes(StubModel(2.3e-9), Codes(), sent, thresholds, sampled["instants"],
+                               origin - 10e-12)
+    assert model["phases_ui"]["clk"] == pytest.approx(0.12, abs=0.002)
+    assert model["phases_ui"]["clkb"] == pytest.approx(-0.18, abs=0.002)
+    for name in ("bottom", "middle", "top"):
+        assert model["eyes"][name]["clocks"]["clk"]["height_mv"] == \
+            pytest.approx(cosine_height(0.12), rel=0.005)
+        assert model["eyes"][name]["height_mv"] == pytest.approx(cosine_height(0.18), rel=0.005)
+    expected = 100 * (cosine_height(0.18) / cosine_height(0.2) - 1)
+    assert expected == pytest.approx(11.4, abs=0.1)
+    assert lane.height_error_pct(model, sampled) == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("lane_height, model_height, expected", [(80.0, 100.0, 25.0),
+                                                                  (100.0, 80.0, 20.0)])
+def test_height_error_is_relative_to_the_lane(lane_height, model_height, expected):
+    def reading(middle):
+        return {"eyes": {"bottom": {"height_mv": 90.0}, "middle": {"height_mv": middle},
+                         "top": {"height_mv": 90.0}}}
+    assert lane.height_error_pct(reading(model_height), reading(lane_height)) == \
+        pytest.approx(expected)
+
+
+def test_idle_clkb_fails():
+    data, sent, timing = lane_run()
+    data["v(clkb)"] = np.full_like(data["time"], 1.8)
+    with pytest.raises(lane.LaneError, match="clkb did not toggle"):
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+
+
+def test_clk_stopping_in_the_window_fails():
+    data, sent, timing = lane_run()
+    data["v(clk)"] = np.where(data["time"] < 60e-9, data["v(clk)"], 0.0)
+    with pytest.raises(ValueError, match="clk has no edge"):
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+
+
+def test_garbled_clock_vector_fails():
+    data, sent, timing = lane_run()
+    data["v(clk)"] = data["v(clk)"].copy()
+    data["v(clk)"][5000] = np.nan
+    with pytest.raises(lane.LaneError, match="clk vector is garbled"):
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+    data["v(clk)"] = data["v(clk)"][:-10]
+    with pytest.raises(lane.LaneError, match="clk vector is garbled"):
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+
+
+def test_missing_clock_vector_fails():
+    data, sent, timing = lane_run()
+    del data["v(clkb)"]
+    with pytest.raises(rawfile.RawFileError, match="clkb"):
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+
+
+def test_clkb_is_saved():
+    assert "v(clk)" in lane.SAVED and "v(clkb)" in lane.SAVED

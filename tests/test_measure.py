@@ -247,6 +247,10 @@ def test_idle_or_missing_clock_fails():
         sampled_eyes(time, wave, symbols, UI, T_FIRST, delay,
                      {"clk": np.delete(clk, 50), "clkb": clkb})
 
+    # clkb wired to clk
+    with pytest.raises(ValueError, match="clkb edges sit nearer"):
+        sampled_eyes(time, wave, symbols, UI, T_FIRST, delay, {"clk": clk, "clkb": clk})
+
     garbled = clk.copy()
     garbled[40] = np.nan
     with pytest.raises(ValueError, match="not finite"):
