@@ -437,6 +437,10 @@ def eye_figures(data, sent, timing, model, codes, vdd):
         figures[f"eye_{name}_width_ui"] = min(result["eyes"][name]["width_ui"] for result in phases)
         figures[f"model_eye_{name}_height_mv"] = predicted_sampled["eyes"][name]["height_mv"]
         figures[f"model_eye_{name}_height_best_mv"] = predicted["eyes"][name]["height_mv"]
+    for clock in eye.CLOCKS:
+        figures[f"eye_height_{clock}_mv"] = min(reading["clocks"][clock]["height_mv"]
+                                                for reading in sampled["eyes"].values())
+        figures[f"sampling_phase_{clock}_ui"] = sampled["phases_ui"][clock]
     figures["model_error_pct"] = height_error_pct(predicted_sampled, sampled)
     return figures, eyes, sampled
 

@@ -288,6 +288,10 @@ def test_eye_figures_at_the_clock_edges(clk_phase, clkb_phase):
         assert figures[f"eye_{name}_height_best_mv"] == pytest.approx(133.33, rel=0.005)
         assert figures[f"model_eye_{name}_height_mv"] == pytest.approx(82.40, rel=0.005)
         assert figures[f"model_eye_{name}_height_best_mv"] == pytest.approx(133.33, rel=0.005)
+    assert figures["eye_height_clk_mv"] == pytest.approx(cosine_height(clk_phase), rel=0.005)
+    assert figures["eye_height_clkb_mv"] == pytest.approx(cosine_height(clkb_phase), rel=0.005)
+    assert figures["sampling_phase_clk_ui"] == pytest.approx(clk_phase, abs=0.002)
+    assert figures["sampling_phase_clkb_ui"] == pytest.approx(clkb_phase, abs=0.002)
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.3)
 
 
