@@ -15,18 +15,18 @@ Xlsn padn an vss sky130_fd_pr__res_high_po w=1.41 l=4.0
 Xlin an vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=8 ad=27.84 as=34.8 pd=2.32 ps=98.9
 
 * GM2 GATE DELAY
-Xcgp0 ap kgp0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 5 fF, with the lift resistor a delay that grows with the code
-Xswgp0 kgp0 s0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um a weight, under 150 ohm in series with the delay capacitors
-Xcgn0 an kgn0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-Xswgn0 kgn0 s0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcgp1 ap kgp1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 10 fF, with the lift resistor a delay that grows with the code
-Xswgp1 kgp1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-Xcgn1 an kgn1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-Xswgn1 kgn1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-Xcgp2 ap kgp2 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF, with the lift resistor a delay that grows with the code
-Xswgp2 kgp2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-Xcgn2 an kgn2 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-Xswgn2 kgn2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+Xcgp0 ap kgp0 sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94 $ 160 fF, with the lift resistor a Gm2 delay of about 1.5 ns at code 7, slow enough to cancel the line's low-frequency impedance droop
+Xswgp0 kgp0 s0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um a weight, about 100 ohm in series with the delay capacitors
+Xcgn0 an kgn0 sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
+Xswgn0 kgn0 s0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcgp1 ap kgp1 sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65 $ 320 fF, with the lift resistor a Gm2 delay of about 1.5 ns at code 7, slow enough to cancel the line's low-frequency impedance droop
+Xswgp1 kgp1 s1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+Xcgn1 an kgn1 sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
+Xswgn1 kgn1 s1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+Xcgp2 ap kgp2 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89 $ 640 fF, with the lift resistor a Gm2 delay of about 1.5 ns at code 7, slow enough to cancel the line's low-frequency impedance droop
+Xswgp2 kgp2 s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+Xcgn2 an kgn2 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89
+Xswgn2 kgn2 s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 
 * UNIT M0
 Xtfm0 tm0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=6 $ fixed share of the top tail
@@ -35,8 +35,8 @@ Xg1ppm0 padp m0n tm0 tm0 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.
 Xg1pnm0 padn m0p tm0 tm0 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 Xg1npm0 padp m0n bm0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 Xg1nnm0 padn m0p bm0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-Xtbm0 bm0 vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=14 $ Gm1 share that the code never moves, 64% of the unit tail at code 0
-Xtspm00 dpm00 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 cells a weight over the two Gm2 sources, so code 7 moves 36% of the unit tail
+Xtbm0 bm0 vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=14 $ Gm1 share that the code never moves, 64% of the unit tail
+Xtspm00 dpm00 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 cells a weight over the two Gm2 sources, so code 7 moves 36% of the unit tail and Gm2 times the load stays near 0.13
 Xsw1pm00 dpm00 sb0 bm0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsw2pm00 dpm00 s0 epm00 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xtxpm00 xpm00 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ extra eighth of a cell a weight makes up what a partly steered Gm2 loses from the outer level
@@ -47,10 +47,10 @@ Xsw2nm00 dnm00 s0 enm00 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 Xtxnm00 xnm00 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw3nm00 xnm00 s0 enm00 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtum00 um00 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ top cells that follow the extra bottom current, so the CMFB stays centred
-Xsw4m00 tm0 sb0 um00 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide so the followed top cells keep their margin at slow_cold
+Xsw4m00 tm0 sb0 um00 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um, so the followed top cells keep their saturation margin at ss and -40 C
 Xg2pm00 padp an epm00 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um a weight keeps Gm2 near weak inversion and its gates light
 Xg2nm00 padn ap enm00 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrgm00 epm00 enm00 vss sky130_fd_pr__res_high_po w=0.35 l=2.88 $ twice the earlier degeneration, which halves Gm2 at code 7 with the smaller tail
+Xrgm00 epm00 enm00 vss sky130_fd_pr__res_high_po w=0.35 l=2.88 $ 3.8 kohm a weight, so Gm2 stays linear over the outer swing
 Xtspm01 dpm01 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 Xsw1pm01 dpm01 sb1 bm0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 Xsw2pm01 dpm01 s1 epm01 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
