@@ -19,8 +19,8 @@ Xipsup top cmg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd
 Xrsa outp cms vss sky130_fd_pr__res_high_po w=0.35 l=39.23 $ light load on the outputs
 Xrsb outn cms vss sky130_fd_pr__res_high_po w=0.35 l=39.23
 Xrsu vdd cms vss sky130_fd_pr__res_high_po w=0.35 l=59.33 $ lifts the sensed level by a quarter of the way to vdd for the NMOS pair
-Xrrt vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=14.12
-Xrrb ref vss vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ sets the output level near 0.45 of the supply
+Xrrt vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=14.85
+Xrrb ref vss vss sky130_fd_pr__res_high_po w=0.35 l=21.67 $ output level 0.815 V at typical, low enough that the PMOS switches of Gm1 and the follower cells keep their drive at ss and -40 C
 Xioa oa cms ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xiob cmg ref ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xioc oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
