@@ -55,9 +55,44 @@ Slew code could not hold the swing
 
 Slew code did not move the edge
    With the total current fixed, a linear Gm2 delivers late only its loop gain (0.15 to 0.3) of the
-   step, and the fixture's 10 to 20 ps pad pole hid under the predriver edge. A 50 fF capacitor on the
-   Gm2 gate node delays Gm2 by about 60 ps. The edge now rises from 107 to 143 ps over the codes at
+   step, and the fixture's 10 to 20 ps pad pole hid under the predriver edge. An earlier version of
+   this note credited a 50 fF capacitor on the Gm2 gate node, but the netlist never had one. The delay
+   came from the 1.2 kΩ lift resistor with the 84 µm of Gm2 gate and the wide lift drain on that node,
+   a pole at 958 MHz (166 ps) at code 7 at typical. The edge rose from 107 to 143 ps over the codes at
    typical.
+
+Slew code raised the overshoot it was meant to lower
+   A cross-coupled pair on an unterminated driver is a negative conductance. At code 7 the driver's own
+   output conductance was -2.7 to -3.1 mS at 10 MHz and -1.8 mS at 500 MHz, so the near end reflected
+   1.7 times at low frequency and 1.4 times at 500 MHz, where the short channel's input reflects most
+   (0.15 near 350 MHz). The receiver-pad overshoot on the short channel rose from 4.3% at code 0 to
+   8.7% at code 7, and the transmit-pad eye closed (-0.9 mV against 87.6 mV). Code 7 now moves 36% of
+   each unit's tail in place of 70%, the degeneration is 3.8 kΩ a weight in place of 2.4 kΩ, and each
+   code bit switches 160, 320 or 640 fF of MIM capacitance onto each Gm2 gate node, which puts the Gm2
+   pole at 103 MHz at code 7. Through the lift resistor these capacitors also load each pad with about
+   1.2 kΩ above 200 MHz at code 7, so the driver's conductance at 500 MHz rises with the code (+0.20 mS
+   at code 0, +0.49 mS at code 7) while at 10 MHz it falls to -1.26 mS. The largest round-trip echo now
+   falls slightly with the code on both channels (short 0.149 to 0.142 near 350 MHz, long 0.248 to
+   0.244 near 2.4 GHz). On the short channel the receiver-pad overshoot falls from 4.2% at code 0 to
+   0.3% at code 4 and to zero above it, and the transmit-pad eye stays within 81.1 to 97.1 mV against
+   85.1 mV at code 0. The receiver-pad eye before the CTLE falls from 74.5 to 26.0 mV over the codes,
+   because the receiver-pad step now settles to 5% in 2 ns at code 7 against 0.3 ns at code 0. On the
+   short channel at fast the overshoot falls from 9.5% to zero and the transmit-pad eye opens from 37
+   to 70 mV. The capacitor steps tried first were too fast: at code 7 on the short channel no
+   capacitors gave 6.0% overshoot and a 48 mV eye, 5 to 20 fF gave 5.8% and 42 mV, 20 to 80 fF gave
+   4.7% and 40 mV, and 80 to 320 fF gave 0.3% and 77 mV. Figures are from steps of tx_output into each
+   channel and rx_front and from the output admittance into 100 Ω and 200 fF a side, at typical,
+   schematic. The eyes are the smallest of the three eyes of 1,200 random symbols built from each step.
+
+Long channel's transmit-pad eye falls with the slew code (open)
+   On the long channel the eye is widest when sampled 140 ps after the crossing, before the stub's
+   reflection returns, so the part of the step that Gm2 delivers late is lost from the main cursor.
+   At typical the transmit-pad eye is 83.9 mV at code 0, 74.9 mV at code 1, 63.6 mV at code 2 and
+   35.7 mV at code 7, while the receiver-pad overshoot falls from 4.9% to 0.1%. At fast the long
+   channel overshoots 10.4% at code 0 and the codes do not bring it under 10% before code 7 (6.8%).
+   Holding 80% of the eye at every code would leave code 7 about a fifth of the present Gm2 share,
+   and the short channel's overshoot would then fall only to about 3.4%. The long channel is left to
+   train at its lowest codes.
 
 Predriver common-mode loop rang at 400 MHz
    The 200 fF dominant-pole capacitor was enough with ideal inputs but not behind 300 Ω. It is now
@@ -92,7 +127,7 @@ CMFB phase margin read from a step
    53.5 degrees. The loop gain measured in AC by Tian's injection at a break resistor showed 27 to 36
    degrees on the fixture at code 0 on the same circuit. The compensation is now 24 pF with 250 Ω:
    46.0 to 51.1 degrees at three corners, 42.5 at slow_cold on the fixture and 44.5 at fast_hot on
-   the long load (open). The two cases pull the lag-lead resistor opposite ways.
+   the long load.
 
 Loop-gain check rejected a loop turned before the sweep
    The driver bench first took a loop gain whose phase at 10 kHz was beyond 30 degrees for one of
@@ -100,10 +135,23 @@ Loop-gain check rejected a loop turned before the sweep
    stand-in test found it. The sign is now read from the real part of the loop gain at the sweep's
    start, and the gain figure is named for 10 kHz, where it is read.
 
-Common mode at ss, cold, low resistors (open)
-   At the crossing ss, 1.71 V, -40 °C with res and cap low, the new driver's common mode falls to
-   0.815 V on the long load at code 7, 10 mV under the row (``make crossed``, schematic). The CMFB
-   leaves about 40 mV below VDD/2 there against 20 mV at the locked corners.
+Common mode at ss, cold, low resistors
+   At the crossing ss, 1.71 V, -40 °C with res and cap low, the driver's common mode fell to 0.815 V
+   on the long load at code 7, 10 mV under the row. The top cells that follow the code sat behind a
+   2 µm PMOS switch, which dropped 42 mV and left them 30 mV of saturation margin. The switch is now
+   6 µm and the predriver's output level is 45 mV lower (0.815 V at typical), so the common mode is
+   0.839 V there, and 0.839 to 0.965 V at the five corners (``driver``, schematic).
+
+CMFB margin short at slow_cold and fast_hot
+   After the lag-lead the margin was 42.5° at slow_cold on the fixture (210 MHz crossover) and 44.5°
+   at fast_hot on the long load (11 MHz), and the two cases pull the lag-lead resistor opposite ways.
+   The CMFB pair's gates load the sense node behind 40 kΩ, so a smaller pair moves the sense pole up
+   for the fixture case and lowers the crossover for the long load. We tried 150 fF in place of
+   100 fF across each sense resistor (42.3° and 45.8°), a 20 µm pair (47.4° and 46.5°) and a 20 µm
+   pair with 80 fF (48.5° and 45.9°). The pair is now 16 µm (50.6° and 47.6°), which costs 2 dB of
+   loop gain at 10 kHz and raised the common mode at fast_hot to 0.978 V, so the reference now puts
+   the pads about 10 mV lower. The margin is 47.6° or more at the five corners and 50.7° at the
+   crossing above (``driver``, schematic).
 
 RX front end
 ------------
