@@ -15,25 +15,25 @@ Xlsn padn an vss sky130_fd_pr__res_high_po w=1.41 l=4.0
 Xlin an vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=8 ad=27.84 as=34.8 pd=2.32 ps=98.9
 
 * GM2 GATE DELAY
-Xcgp0 ap kgp0 sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94 $ 160 fF, with the lift resistor a Gm2 delay of about 1.5 ns at code 7, slow enough to cancel the line's low-frequency impedance droop
-Xswgp0 kgp0 s0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um a weight, about 100 ohm in series with the delay capacitors
+Xcgp0 ap kgp0 sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94 $ 160 fF a weight, so with the lift resistor the Gm2 pole falls to about 100 MHz at code 7, where its late current offsets the short channel's slow impedance droop
+Xswgp0 kgp0 s0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um a weight, about 190 ohm, a sixth of the lift resistor
 Xcgn0 an kgn0 sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 Xswgn0 kgn0 s0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcgp1 ap kgp1 sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65 $ 320 fF, with the lift resistor a Gm2 delay of about 1.5 ns at code 7, slow enough to cancel the line's low-frequency impedance droop
+Xcgp1 ap kgp1 sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
 Xswgp1 kgp1 s1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 Xcgn1 an kgn1 sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
 Xswgn1 kgn1 s1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-Xcgp2 ap kgp2 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89 $ 640 fF, with the lift resistor a Gm2 delay of about 1.5 ns at code 7, slow enough to cancel the line's low-frequency impedance droop
+Xcgp2 ap kgp2 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89
 Xswgp2 kgp2 s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 Xcgn2 an kgn2 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89
 Xswgn2 kgn2 s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 
 * UNIT M0
 Xtfm0 tm0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=6 $ fixed share of the top tail
-Xtcm0 tm0 cmd vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77.38 ps=77.38 m=5 $ CMFB share
-Xg1ppm0 padp m0n tm0 tm0 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+Xtcm0 tm0 cmd vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77.38 ps=77.38 m=5 $ CMFB share, long enough to track the loop diode with 0.25 V across it at slow_cold
+Xg1ppm0 padp m0n tm0 tm0 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9 $ wide, body on the tail node, so the top tail keeps margin at slow_cold
 Xg1pnm0 padn m0p tm0 tm0 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-Xg1npm0 padp m0n bm0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+Xg1npm0 padp m0n bm0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ wide so the bottom tail keeps margin at slow_cold
 Xg1nnm0 padn m0p bm0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 Xtbm0 bm0 vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=14 $ Gm1 share that the code never moves, 64% of the unit tail
 Xtspm00 dpm00 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 cells a weight over the two Gm2 sources, so code 7 moves 36% of the unit tail and Gm2 times the load stays near 0.13
@@ -84,10 +84,10 @@ Xrgm02 epm02 enm02 vss sky130_fd_pr__res_high_po w=0.35 l=2.88 m=4
 
 * UNIT M1
 Xtfm1 tm1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=6 $ fixed share of the top tail
-Xtcm1 tm1 cmd vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77.38 ps=77.38 m=5 $ CMFB share
-Xg1ppm1 padp m1n tm1 tm1 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+Xtcm1 tm1 cmd vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77.38 ps=77.38 m=5 $ CMFB share, long enough to track the loop diode with 0.25 V across it at slow_cold
+Xg1ppm1 padp m1n tm1 tm1 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9 $ wide, body on the tail node, so the top tail keeps margin at slow_cold
 Xg1pnm1 padn m1p tm1 tm1 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-Xg1npm1 padp m1n bm1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+Xg1npm1 padp m1n bm1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ wide so the bottom tail keeps margin at slow_cold
 Xg1nnm1 padn m1p bm1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 Xtbm1 bm1 vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=14
 Xtspm10 dpm10 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -138,10 +138,10 @@ Xrgm12 epm12 enm12 vss sky130_fd_pr__res_high_po w=0.35 l=2.88 m=4
 
 * UNIT L
 Xtfl tl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=6 $ fixed share of the top tail
-Xtcl tl cmd vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77.38 ps=77.38 m=5 $ CMFB share
-Xg1ppl padp ln tl tl sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+Xtcl tl cmd vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77.38 ps=77.38 m=5 $ CMFB share, long enough to track the loop diode with 0.25 V across it at slow_cold
+Xg1ppl padp ln tl tl sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9 $ wide, body on the tail node, so the top tail keeps margin at slow_cold
 Xg1pnl padn lp tl tl sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-Xg1npl padp ln bl vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+Xg1npl padp ln bl vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ wide so the bottom tail keeps margin at slow_cold
 Xg1nnl padn lp bl vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 Xtbl bl vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=14
 Xtspl0 dpl0 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
