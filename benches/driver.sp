@@ -31,6 +31,8 @@ cp1 p1 0 200f
 cn1 n1 0 200f
 icmp1 0 p1 pwl(0 0 34n 0 34.1n 20u)
 icmn1 0 n1 pwl(0 0 34n 0 34.1n 20u)
+iadp 0 p1 dc 0 ac 0
+iadn n1 0 dc 0 ac 0
 
 * SHORT CHANNEL COPY
 rmp2 msbp mp2 300
@@ -139,6 +141,53 @@ foreach code 0 1 2 3 4 5 6 7
     end
     destroy all
   end
+
+* OUTPUT ADMITTANCE ON THE FIXTURE
+* The port current is 0.5 A into p1 and out of n1, so the differential admittance is 0.5 / v(p1, n1). The
+* load's 100 ohm and its two 200 fF pad capacitors in series (100 fF across the pads) are taken off, which
+* leaves the driver's own admittance. The worst per code is read over the whole 10 MHz grid.
+  alter iadp ac = 0.5
+  alter iadn ac = 0.5
+  let gworst = 1
+  let rworst = 0
+  foreach level -3 -1 1 3
+    let symbol = ($level + 3) / 2
+    let msb = floor(symbol / 2) * $vddv
+    let lsb = (symbol - 2 * floor(symbol / 2)) * $vddv
+    let msbb = $vddv - msb
+    let lsbb = $vddv - lsb
+    alter vmp dc = $&msb
+    alter vmn dc = $&msbb
+    alter vlp dc = $&lsb
+    alter vln dc = $&lsbb
+    ac lin 300 10meg 3g
+    let ydriver = 0.5 / (v(p1) - v(n1)) - 0.01 - j(2 * pi * frequency * 1e-13)
+    let gms = real(ydriver) * 1000
+    let cff = imag(ydriver) / (2 * pi * frequency) * 1e15
+    let gamma = mag((1 - 100 * ydriver) / (1 + 100 * ydriver))
+    foreach point 0 49 99 199 299
+      let f = real(frequency[$point])
+      echo "code $code level $level freq $&f"
+      let value = gms[$point]
+      echo "out_g_ms = $&value"
+      let value = cff[$point]
+      echo "out_c_ff = $&value"
+      let value = gamma[$point]
+      echo "gamma_near = $&value"
+    end
+    if vecmin(gms) < gworst
+      let gworst = vecmin(gms)
+    end
+    if vecmax(gamma) > rworst
+      let rworst = vecmax(gamma)
+    end
+    destroy all
+  end
+  echo "code $code"
+  echo "out_g_worst_ms = $&gworst"
+  echo "gamma_near_worst = $&rworst"
+  alter iadp ac = 0
+  alter iadn ac = 0
   alter vmp dc = 0
   alter vmn dc = $vddv
   alter vlp dc = 0
@@ -213,6 +262,30 @@ foreach code 0 1 2 3 4 5 6 7
     end
   else
     echo "outer edge not found at code $code"
+    quit 1
+  end
+
+* SETTLING ON THE FIXTURE
+* Time from the outer rising edge's 50% crossing to the last sample outside 5% of the step about the
+* settled +3 level, before the next symbol at 9 ns, interpolated to the band's edge.
+  let band = 0.05 * (l3 - l0)
+  let half = (l0 + l3) / 2
+  let t50 = 0
+  meas tran t50 when vd = $&half rise=1 from=1n to=3n
+  let excess = abs(vd - l3) - band
+  let outside = (excess gt 0) * (time lt 8.9n)
+  let point = vecmax(outside * vector(length(time)))
+  set point = "$&point"
+  let tout = time[$point]
+  let tin = time[$point + 1]
+  let eout = excess[$point]
+  let ein = excess[$point + 1]
+  if ( t50 > 1n ) & ( tin < 8.9n ) & ( ein <= 0 )
+    let settle = (tout + (tin - tout) * eout / (eout - ein) - t50) * 1e12
+    echo "code $code load 1"
+    echo "settle_ps = $&settle"
+  else
+    echo "outer step on the fixture does not settle to 5% at code $code"
     quit 1
   end
   if ( tmsb > 25n ) & ( tlsb > 9n )

@@ -21,6 +21,7 @@ LOOPS = [(code, load) for code in (0, 7) for load in (1, 2, 3)]
 OUTPUT_POLE = {
     "gm": 5e-3, "rout": 40e3, "cpad": 3.8e-12, "rsense": 10e3, "csense": 1e-12, "cgate": 50e-15,
     "rsquare": 1, "code_gain": 1, "gdm": 2e-3,
+    "gdiff": 0, "gcode": 0, "glevel": 0, "rcx": 1e12, "ccx": 1e-15, "rlx": 1e12, "llx": 1e-12,
 }
 # The gate pole is dominant and the pad load sets the second pole, so load 3 has the least margin.
 GATE_POLE = {**OUTPUT_POLE, "gm": 0.1, "rout": 2e3, "cpad": 0.3e-12, "cgate": 100e-12, "rsquare": 10e3}
@@ -210,3 +211,168 @@ def test_garbled_figures_fail(text):
 def test_garbled_pad_loads_fail(text):
     with pytest.raises(ValueError):
         pad_loads(text)
+
+
+# OUTPUT ADMITTANCE
+
+ADMITTANCE = ("out_g_ms", "out_c_ff", "gamma_near")
+WORST = ("out_g_worst_ms", "gamma_near_worst", "settle_ps")
+CODES = range(8)
+LEVELS = (-3, -1, 1, 3)
+REPORTED_HZ = (1e7, 5e8, 1e9, 2e9, 3e9)
+GRID_HZ = np.linspace(1e7, 3e9, 300)
+
+
+def read_figures(text):
+    """Figures under their headers: (code, level, freq) for the admittance, (code,) for the worst
+    admittance per code and (code, load) for settling."""
+    figures = {}
+    key = None
+    for line in text.splitlines():
+        line = line.strip()
+        header = re.match(r"^code (\d+)(?: level (-?\d+) freq (\S+)| load (\d+))?$", line)
+        if header:
+            code, level, freq, load = header.groups()
+            if level is not None:
+                key = (int(code), int(level), float(freq))
+            elif load is not None:
+                key = (int(code), int(load))
+            else:
+                key = (int(code),)
+            continue
+        match = re.match(r"^(\w+)\s*=\s*(.*)$", line)
+        if not match or match.group(1) not in ADMITTANCE + WORST:
+            continue
+        name, value = match.groups()
+        if key is None:
+            raise ValueError(f"{name} printed before any header")
+        entry = figures.setdefault(key, {})
+        if name in entry:
+            raise ValueError(f"{name} printed twice under {key}")
+        number = float(value)
+        if not math.isfinite(number):
+            raise ValueError(f"{name} = {value}")
+        entry[name] = number
+    return figures
+
+
+def driver_admittance(values, code, frequency, level_volts=0.0):
+    """The stand-in's own differential admittance between its pads."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    conductance = (1 / (2 * values["rout"]) + 1 / (2 * values["rsense"]) + values["gdiff"]
+                   + (values["gcode"] if code >= 4 else 0) + 2 * values["glevel"] * level_volts)
+    return (conductance + s * values["cpad"] / 2 + 1 / (values["rcx"] + 1 / (s * values["ccx"]))
+            + 1 / (values["rlx"] + s * values["llx"]))
+
+
+def near_reflection(y):
+    return abs((1 - 100 * y) / (1 + 100 * y))
+
+
+def admittance(run_deck, values):
+    returncode, log = run_deck(values)
+    assert returncode == 0, log
+    figures = read_figures(log)
+    keys = {(code, level, freq) for code in CODES for level in LEVELS for freq in REPORTED_HZ}
+    assert {key for key in figures if len(key) == 3} == keys, log
+    return figures
+
+
+@pytest.mark.parametrize("gdiff", [0.5e-3, -2e-3], ids=["positive", "negative"])
+def test_admittance_of_a_known_conductance_and_capacitance(run_deck, gdiff):
+    # 2 kohm across the pads or -2 mS, beside the stand-in's own 0.0625 mS and 1.9 pF a side
+    values = {**OUTPUT_POLE, "gdiff": gdiff}
+    figures = admittance(run_deck, values)
+    for (code, level, freq), entry in ((k, v) for k, v in figures.items() if len(k) == 3):
+        y = driver_admittance(values, code, freq)
+        assert entry["out_g_ms"] == pytest.approx(1e3 * y.real, rel=1e-3, abs=1e-5), (code, level, freq)
+        assert entry["out_c_ff"] == pytest.approx(1e15 * y.imag / (2 * np.pi * freq), rel=1e-3)
+        assert entry["gamma_near"] == pytest.approx(near_reflection(y), rel=1e-4)
+    sign = 1 if gdiff > 0 else -1
+    assert all(np.sign(figures[key]["out_g_worst_ms"]) == sign for key in [(code,) for code in CODES])
+
+
+@pytest.mark.parametrize("gcode, worst", [(-1e-3, 7), (1e-3, 0)])
+def test_worst_conductance_per_code_in_either_order(run_deck, gcode, worst):
+    values = {**OUTPUT_POLE, "gdiff": -1e-3, "gcode": gcode}
+    figures = admittance(run_deck, values)
+    worst_g = {code: figures[(code,)]["out_g_worst_ms"] for code in CODES}
+    for code in CODES:
+        y = driver_admittance(values, code, GRID_HZ)
+        assert worst_g[code] == pytest.approx(1e3 * y.real.min(), rel=1e-3)
+        assert figures[(code,)]["gamma_near_worst"] == pytest.approx(near_reflection(y).max(), rel=1e-4)
+    assert min(worst_g, key=worst_g.get) // 4 == worst // 4
+
+
+@pytest.mark.parametrize("branch, worst_hz", [
+    ({"rcx": 1e3, "ccx": 0.2e-12}, 1e7),    # conductance rises with frequency
+    ({"rlx": 1e3, "llx": 200e-9}, 3e9),     # and falls
+], ids=["rising", "falling"])
+def test_worst_conductance_over_frequency_in_either_order(run_deck, branch, worst_hz):
+    values = {**OUTPUT_POLE, "gdiff": -2e-3, **branch}
+    figures = admittance(run_deck, values)
+    y = driver_admittance(values, 0, GRID_HZ)
+    assert figures[(0,)]["out_g_worst_ms"] == pytest.approx(1e3 * y.real.min(), rel=1e-3)
+    assert GRID_HZ[np.argmin(y.real)] == pytest.approx(worst_hz)
+    printed = {freq: figures[(0, 3, freq)]["out_g_ms"] for freq in REPORTED_HZ}
+    assert min(printed, key=printed.get) == worst_hz
+    assert figures[(0,)]["out_g_worst_ms"] == pytest.approx(min(printed.values()), rel=1e-3)
+
+
+@pytest.mark.parametrize("glevel, worst_level", [(2e-3, -3), (-2e-3, 3)])
+def test_worst_conductance_over_levels_in_either_order(run_deck, glevel, worst_level):
+    values = {**OUTPUT_POLE, "gdiff": -1e-3, "glevel": glevel}
+    figures = admittance(run_deck, values)
+    by_level = {level: figures[(0, level, 1e7)]["out_g_ms"] for level in LEVELS}
+    assert min(by_level, key=by_level.get) == worst_level
+    assert figures[(0,)]["out_g_worst_ms"] == pytest.approx(by_level[worst_level], rel=1e-3)
+    assert max(by_level.values()) - min(by_level.values()) > 0.5
+
+
+# SETTLING
+
+def ramp_response(t, tau, ramp):
+    """First-order response to a unit ramp of the given duration, from the ramp's start."""
+    t = np.asarray(t, dtype=float)
+    during = (t - tau * (1 - np.exp(-t / tau))) / ramp
+    after = 1 - tau / ramp * (np.exp(ramp / tau) - 1) * np.exp(-t / tau)
+    return np.where(t < ramp, during, after)
+
+
+def test_first_order_step_settles_at_its_known_time(run_deck):
+    figures = read_figures(measured_log(run_deck, OUTPUT_POLE))
+    side = 1 / (1 / OUTPUT_POLE["rout"] + 1 / OUTPUT_POLE["rsense"] + 1 / 50)
+    tau = side * (OUTPUT_POLE["cpad"] + pad_loads(DECK.read_text())[1])
+    ramp = 40e-12
+    t50 = brentq(lambda t: ramp_response(t, tau, ramp) - 0.5, 0, 10 * tau)
+    t95 = tau * math.log(tau / ramp * (math.exp(ramp / tau) - 1) / 0.05)
+    expected_ps = 1e12 * (t95 - t50)  # 463 ps for a 199 ps time constant
+    for code in CODES:
+        assert figures[code, 1]["settle_ps"] == pytest.approx(expected_ps, rel=0.01), code
+
+
+def test_step_with_a_slow_tail_stops_the_deck(run_deck):
+    # a 1 uH branch across the pads halves the level over 5 ns, past the 8 ns window at 5%
+    returncode, log = run_deck({**OUTPUT_POLE, "rlx": 100, "llx": 1e-6})
+    assert returncode == 1, log
+    assert "does not settle to 5%" in log
+    assert "settle_ps" not in log
+
+
+def measured_log(run_deck, values):
+    returncode, log = run_deck(values)
+    assert returncode == 0, log
+    return log
+
+
+@pytest.mark.parametrize("text", [
+    "out_g_ms = 1.2\n",
+    "code 0 level 3 freq 1e9\nout_g_ms = 1.2x\n",
+    "code 0 level 3 freq 1e9\nout_g_ms = nan\n",
+    "code 0 level 3 freq 1e9\nout_g_ms =\n",
+    "code 0 level 3 freq 1e9\nout_g_ms = 1.2\nout_g_ms = 1.3\n",
+    "code 0 level 3 freq 1e9x\nout_g_ms = 1.2\n",
+])
+def test_garbled_admittance_fails(text):
+    with pytest.raises(ValueError):
+        read_figures(text)

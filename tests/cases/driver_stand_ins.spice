@@ -35,6 +35,16 @@ ron padn mid {rout}
 cop padp vss {cpad}
 con padn vss {cpad}
 
+* DIFFERENTIAL ADMITTANCE
+* gdiff across the pads, gcode more at codes 4 to 7, and glevel times the square of the pad voltage, whose
+* conductance rises with the level. The RC and RL branches give a conductance that rises and falls with
+* frequency.
+bgdiff padp padn i = ({gdiff} + {gcode} * v(s2,vss) / v(vdd,vss)) * v(padp,padn) + {glevel} * v(padp,padn) * v(padp,padn)
+rcx padp cx {rcx}
+ccx cx padn {ccx}
+rlx padp lx {rlx}
+llx lx padn {llx}
+
 * COMMON-MODE LOOP
 * Both pads sink current as cmg rises, so the loop inverts. Slew code 7 scales the transconductance by
 * code_gain.
