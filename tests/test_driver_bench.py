@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import re
 import shutil
@@ -376,3 +377,208 @@ def measured_log(run_deck, values):
 def test_garbled_admittance_fails(text):
     with pytest.raises(ValueError):
         read_figures(text)
+
+
+# CHANNEL BENCH
+
+def load_channel_bench():
+    spec = importlib.util.spec_from_file_location("driver_channel", ROOT / "benches" / "driver_channel.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+channel_bench = load_channel_bench()
+UI = channel_bench.UI
+
+
+def test_driver_admittance_takes_off_the_fixture():
+    # -2 mS and 0.5 pF of driver beside the fixture's 100 ohm and 200 fF a side
+    frequency = np.array([1e7, 1e9, 3e9])
+    omega = 2 * np.pi * frequency
+    driver = -2e-3 + 1j * omega * 0.5e-12
+    port = driver + 1 / 100 + 1j * omega * 100e-15
+    y = channel_bench.driver_admittance(frequency, 0.5 / port)
+    assert y == pytest.approx(driver, rel=1e-9)
+
+
+@pytest.mark.parametrize("y, z_in, expected", [
+    (0.5e-3, 150, 0.95 / 1.05 * 0.2),    # 2 kohm driver, 150 ohm line input
+    (-2e-3, 75, 1.2 / 0.8 / 7),          # -2 mS driver, 75 ohm line input
+])
+def test_echo_of_a_known_mismatch(y, z_in, expected):
+    gamma_near = {(0, level): channel_bench.reflection_of_admittance(np.array([y])) for level in LEVELS}
+    assert channel_bench.worst_echo(gamma_near, np.array([z_in]), 0)[0] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("worst", [-3, 3])
+def test_echo_takes_the_worst_level_at_each_frequency(worst):
+    z_in = np.array([150.0, 60.0])
+    gamma_near = {(0, level): channel_bench.reflection_of_admittance(np.array([1e-3, 1e-3]))
+                  for level in LEVELS}
+    gamma_near[0, worst] = channel_bench.reflection_of_admittance(np.array([-3e-3, 2e-3]))
+    echoes = channel_bench.worst_echo(gamma_near, z_in, 0)
+    assert echoes[0] == pytest.approx(1.3 / 0.7 * 0.2)           # the worst level at 150 ohm
+    assert echoes[1] == pytest.approx(0.9 / 1.1 * 40 / 160)      # another level at 60 ohm
+
+
+def exponential_step(time, start, low, high, tau):
+    return np.where(time < start, low, high - (high - low) * np.exp(-(time - start) / tau))
+
+
+@pytest.mark.parametrize("low, high", [(-0.2, 0.2), (0.2, -0.2)], ids=["rising", "falling"])
+def test_first_order_step_settles_in_tau_ln_10(low, high):
+    time = np.linspace(0, 4e-9, 4001)
+    value = exponential_step(time, 1e-9, low, high, 200e-12)
+    settle = channel_bench.settle_time(time, value, 0.5e-9, 3.9e-9, low, high)
+    assert settle == pytest.approx(200e-12 * math.log(10), rel=2e-3)  # 461 ps
+
+
+def test_ringing_step_settles_at_its_last_exit():
+    def ring(t):
+        return 1 - np.exp(-t / 600e-12) * np.cos(2 * np.pi * t / 500e-12)
+
+    time = np.linspace(0, 8e-9, 16001)
+    value = np.where(time < 1e-9, 0, ring(np.clip(time - 1e-9, 0, None)))
+    outside = np.nonzero(np.abs(value - 1) > 0.05)[0][-1]
+    exit_time = brentq(lambda t: abs(ring(t) - 1) - 0.05, time[outside] - 1e-9, time[outside + 1] - 1e-9)
+    expected = exit_time - brentq(lambda t: ring(t) - 0.5, 0, 125e-12)
+    settle = channel_bench.settle_time(time, value, 0.5e-9, 7.9e-9, 0, 1)
+    assert settle == pytest.approx(expected, abs=1e-12)
+    assert settle > 1.5e-9
+
+
+@pytest.mark.parametrize("change", ["late", "flat", "nan", "short", "outside"])
+def test_step_that_cannot_be_read_fails(change):
+    time = np.linspace(0, 4e-9, 4001)
+    value = exponential_step(time, 1e-9, -0.2, 0.2, 200e-12 if change != "late" else 2e-9)
+    stop = 3.9e-9
+    if change == "flat":
+        value = np.full_like(time, -0.2)
+    if change == "nan":
+        value[2000] = np.nan
+    if change == "short":
+        value = value[:-1]
+    if change == "outside":
+        stop = 5e-9
+    with pytest.raises(channel_bench.ChannelBenchError):
+        channel_bench.settle_time(time, value, 0.5e-9, stop, -0.2, 0.2)
+
+
+def pam4_wave(symbols, latency, levels, edge=60e-12, step=2e-12):
+    """Symbols with raised-cosine edges, symbol k from START + latency + k UI."""
+    time = np.arange(0, channel_bench.START + latency + (len(symbols) + 2) * UI, step)
+    value = np.full_like(time, levels[symbols[0]])
+    for k in range(1, len(symbols)):
+        t0 = channel_bench.START + latency + k * UI - edge / 2
+        ramp = np.clip((time - t0) / edge, 0, 1)
+        value += (levels[symbols[k]] - levels[symbols[k - 1]]) * (1 - np.cos(np.pi * ramp)) / 2
+    return time, value
+
+
+@pytest.mark.parametrize("small", [3, -3], ids=["top", "bottom"])
+def test_pad_eye_is_the_smallest_eye(small):
+    symbols = channel_bench.pattern()[:channel_bench.PRBS_SYMBOLS]
+    levels = {-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}
+    levels[small] = 0.18 * np.sign(small)   # its eye 80 mV high, the others 200 mV
+    time, value = pam4_wave(symbols, 150e-12, levels)
+    height, _ = channel_bench.pad_eye(time, value, symbols)
+    assert height == pytest.approx(80, abs=0.5)
+
+
+def test_receiver_overshoot_of_a_known_ring():
+    symbols = channel_bench.pattern()
+    levels = {-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}
+    latency = 700e-12
+    time, value = pam4_wave(symbols, latency, levels)
+    edge = channel_bench.START + latency + (channel_bench.PRBS_SYMBOLS + channel_bench.HOLD_SYMBOLS) * UI
+    after = np.clip(time - edge, 0, None)
+    value += 0.6 * 0.06 * np.sin(np.pi * np.clip(after / 400e-12, 0, 1))   # 6% of the 0.6 V step
+    assert channel_bench.receiver_overshoot(time, value, symbols) == pytest.approx(6, abs=0.05)
+
+
+@pytest.mark.parametrize("text", [
+    "frequency vdr vdi\n1e7 1 2\n2e7 1\n",
+    "frequency vdr vdi\n1e7 1 nan\n",
+    "frequency vdr vdi\n1e7 1 2x\n",
+    "frequency vdr\n1e7 1\n",
+    "frequency vdr vdi\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    (tmp_path / "table.txt").write_text(text)
+    with pytest.raises(channel_bench.ChannelBenchError):
+        channel_bench.read_table(tmp_path / "table.txt", ["frequency", "vdr", "vdi"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(channel_bench.ChannelBenchError):
+        channel_bench.read_table(tmp_path / "table.txt", ["frequency"])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "".join(f"level {code} {level} 0.2\n" for code in range(8) for level in (-3, 3))
+    + "level 0 3 0.2\n",
+    "".join(f"level {code} {level} 0.2\n" for code in range(7) for level in (-3, 3)),
+])
+def test_missing_or_repeated_levels_fail(text):
+    with pytest.raises(channel_bench.ChannelBenchError):
+        channel_bench.parse_levels(text)
+
+
+def test_missing_common_mode_fails():
+    with pytest.raises(channel_bench.ChannelBenchError):
+        channel_bench.parse_common_mode("pad_cm\n")
+
+
+STAND_IN_CHANNEL = """.subckt channel_{name} ap_tx an_tx vp_tx vn_tx sp_tx sn_tx ap_rx an_rx vp_rx vn_rx sp_rx sn_rx vss
+rvp vp_tx vp_rx {half}
+rvn vn_tx vn_rx {half}
+cv vp_tx vn_tx 1p
+rap ap_tx ap_rx 1
+ran an_tx an_rx 1
+rsp sp_tx sp_rx 1
+rsn sn_tx sn_rx 1
+.ends
+"""
+STAND_IN_CELLS = """.subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
+r r0 r1 {1000 * l / w}
+.ends
+.subckt rx_term padp padn t0 t1 t2 vss
+r padp padn 100
+.ends
+"""
+
+
+def test_channel_input_impedance_of_a_known_network(tmp_path):
+    # 10 and 40 ohm a side into the 100 ohm stand-in termination, 1 pF across the near end
+    (tmp_path / "short.spice").write_text(STAND_IN_CHANNEL.format(name="short", half=10))
+    (tmp_path / "long.spice").write_text(STAND_IN_CHANNEL.format(name="long", half=40))
+    (tmp_path / "cells.spice").write_text(STAND_IN_CELLS)
+    (tmp_path / "header.spice").write_text("* no models\n")
+    bench = channel_bench.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD)
+    bench.run("input", channel_bench.input_deck(bench, 0.9, channels=tmp_path))
+    table = channel_bench.read_table(tmp_path / "input.txt", ["frequency", "zr_s", "zi_s", "zr_l", "zi_l"])
+    frequency = table["frequency"]
+    assert frequency[[0, 49, 99, 199, 299]] == pytest.approx(REPORTED_HZ)
+    for part, resistance in (("s", 120), ("l", 180)):
+        expected = 1 / (1 / resistance + 2j * np.pi * frequency * 1e-12)
+        measured = table[f"zr_{part}"] + 1j * table[f"zi_{part}"]
+        assert np.abs(measured / expected - 1).max() < 1e-3, part
+
+
+def test_fixture_deck_reads_a_known_driver(tmp_path):
+    values = {**OUTPUT_POLE, "gdiff": -2e-3, "gcode": -1e-3}
+    parameters = ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    (tmp_path / "cells.spice").write_text(parameters + "\n" + STAND_INS.read_text())
+    (tmp_path / "header.spice").write_text("* no models\n")
+    bench = channel_bench.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD)
+    log = bench.run("fixture", channel_bench.fixture_deck(bench))
+    assert 0.5 < channel_bench.parse_common_mode(log) < 1.3
+    for code in (0, 7):
+        for level in LEVELS:
+            table = channel_bench.read_table(tmp_path / f"fixture_{code}_{level + 3}.txt",
+                                             ["frequency", "vdr", "vdi"])
+            y = channel_bench.driver_admittance(table["frequency"], table["vdr"] + 1j * table["vdi"])
+            expected = driver_admittance(values, code, table["frequency"])
+            assert np.abs(y / expected - 1).max() < 1e-3, (code, level)
