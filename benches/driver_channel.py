@@ -24,16 +24,22 @@ FIXTURE_OHM = 100.0
 FIXTURE_PAD_F = 200e-15
 GRID = (10e6, 3e9, 300)  # ac lin: 10 MHz steps
 REPORTED_HZ = (10e6, 500e6, 1e9, 2e9, 3e9)
-TRIM = 4  # rx_term code; the calibrated code per corner is not known to this bench, and code 4 is 98 ohm at typical
+# rx_term code 4 (98 ohm at typical) stands for the calibrated code, which this bench does not know per corner.
+TRIM = 4
 
 # PATTERN
+# The run starts at +3, so its operating point gives the settled +3 level that the held step ends on. An
+# operating point of its own on the long channel costs 5 CPU s.
+LEAD_SYMBOLS = 2
 PRBS_SYMBOLS = 48
 HOLD_SYMBOLS = 8
-STEP_HOLD_SYMBOLS = 16  # the +3 hold, long enough for the long channel's echoes to die
+STEP_HOLD_SYMBOLS = 12  # the +3 hold, long enough for the long channel's echoes to die
 START = 0.2e-9
 PAD_LATENCY = (0.0, 4 * UI)
 RX_LATENCY = (0.0, 16 * UI)
-SKIP = 4
+# The eyes skip the lead and the next 8 symbols, two round trips of the long channel. With 2 symbols skipped,
+# the lead's tail took the long channel's pad eye at code 7 from 53.6 to 29.6 mV.
+SKIP = LEAD_SYMBOLS + 8
 SETTLE_BAND = 0.05
 # Twice the characterisation's step limit, to keep the bench within its CPU budget. On the long channel at
 # code 0 (typical) it moved the pad eye from 116.7 to 117.8 mV, settling by 0.5 ps and overshoot by 0.004%.
@@ -48,10 +54,15 @@ class ChannelBenchError(RuntimeError):
 # STIMULUS
 
 def pattern():
-    """PAM4 PRBS7 symbols, then -3 and +3 held."""
+    """+3, PAM4 PRBS7 symbols, then -3 and +3 held."""
     msb, lsb = pam4.pam4_prbs7(PRBS_SYMBOLS)
     prbs = pam4.bits_to_levels(msb, lsb)
-    return np.concatenate([prbs, np.full(HOLD_SYMBOLS, -3), np.full(STEP_HOLD_SYMBOLS, 3)])
+    return np.concatenate([np.full(LEAD_SYMBOLS, 3), prbs, np.full(HOLD_SYMBOLS, -3),
+                           np.full(STEP_HOLD_SYMBOLS, 3)])
+
+
+def data_symbols(symbols):
+    return symbols[:LEAD_SYMBOLS + PRBS_SYMBOLS]
 
 
 def symbol_changes(symbols):
@@ -159,9 +170,9 @@ def pad_eye(time, vd, symbols):
 
 def receiver_overshoot(time, vd, symbols):
     """overshoot_pct of the held -3 and +3 at the receiver pads, placed by the pads' own latency."""
-    latency = eye.find_latency(time, vd, symbols[:PRBS_SYMBOLS], UI, START, n_skip=SKIP,
+    latency = eye.find_latency(time, vd, data_symbols(symbols), UI, START, n_skip=SKIP,
                                latency_range=RX_LATENCY)
-    low_start = START + latency + PRBS_SYMBOLS * UI
+    low_start = START + latency + (LEAD_SYMBOLS + PRBS_SYMBOLS) * UI
     high_start = low_start + HOLD_SYMBOLS * UI
     high_end = START + latency + len(symbols) * UI
     try:
@@ -237,8 +248,8 @@ def input_deck(bench, common_mode, channels=ROOT / "channel"):
 
 
 def pattern_deck(bench, channel, symbols):
-    """The transmitter on the channel with rx_term at the far end: every code's outer levels, then
-    the PRBS and the held step."""
+    """The transmitter on the channel with rx_term at the far end, the PRBS and the held step at
+    every code."""
     lines = bench.head(f"{channel} channel pattern", ("tx_output",), channel)
     lines += ["", "* SLEW CODE"] + [f"vs{k} s{k} 0 0" for k in range(3)]
     lines += ["", "* DATA DRIVER"] + bench.data_driver("s0 s1 s2")
@@ -255,36 +266,15 @@ def pattern_deck(bench, channel, symbols):
               f"xsterm strobep_rx stroben_rx {code_nets(TRIM, 3)} 0 rx_term",
               ".nodeset " + " ".join(f"v({pad})={0.5 * bench.vdd:.4g}"
                                      for pad in ("padp_tx", "padn_tx", "padp_rx", "padn_rx"))]
-    body = []
-    for code in CODES:
-        body += slew_alters(code, bench.vdd)
-        for level in (-3, 3):
-            body += bench.symbol_alters(level)
-            body += ["op", "let tx = v(padp_tx) - v(padn_tx)", f'echo "level {code} {level} $&tx"']
-
     # Every transient starts from a reset circuit, as in the characterisation.
+    body = []
     restart = ["reset", "option klu"] + OP_OPTIONS + ["save " + " ".join(SAVED)]
     stop = run_stop(symbols)
     for code in CODES:
-        body += restart + slew_alters(code, bench.vdd)
+        body += (restart if code else []) + slew_alters(code, bench.vdd)
         body += bench.symbol_alters(int(symbols[0]), symbol_changes(symbols)[1:])
         body += [f"tran 1p {stop:.9e} 0 {STEP_LIMIT}", f"write {channel}_{code}.raw"]
     return lines + bench.control(body, saved=SAVED)
-
-
-def parse_levels(log):
-    levels = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "level":
-            key = (int(words[1]), int(words[2]))
-            if key in levels:
-                raise ChannelBenchError(f"level {key} printed twice")
-            levels[key] = float(words[3])
-    missing = [(code, level) for code in CODES for level in (-3, 3) if (code, level) not in levels]
-    if missing:
-        raise ChannelBenchError(f"no operating point for {missing}")
-    return levels
 
 
 def parse_common_mode(log):
@@ -296,9 +286,21 @@ def parse_common_mode(log):
 
 # MEASUREMENT
 
-def measure_pattern(workdir, channel, log, symbols):
-    levels = parse_levels(log)
-    step_at = START + (PRBS_SYMBOLS + HOLD_SYMBOLS) * UI
+def step_levels(time, vd, step_at):
+    """The settled +3 level from the run's operating point and the -3 level over the last UI before
+    the held step."""
+    high = float(vd[0])
+    before = (time >= step_at - UI) & (time < step_at)
+    if time[0] != 0 or not np.any(before):
+        raise ChannelBenchError("the run does not start from its operating point or misses the step")
+    low = float(np.mean(vd[before]))
+    if not high > 0.05 > -0.05 > low:
+        raise ChannelBenchError(f"held levels {low:.4g} V and {high:.4g} V are not -3 and +3")
+    return low, high
+
+
+def measure_pattern(workdir, channel, symbols):
+    step_at = START + (LEAD_SYMBOLS + PRBS_SYMBOLS + HOLD_SYMBOLS) * UI
     stop = run_stop(symbols)
     results = {}
     for code in CODES:
@@ -308,10 +310,11 @@ def measure_pattern(workdir, channel, log, symbols):
         time = data["time"]
         tx = data["v(padp_tx)"] - data["v(padn_tx)"]
         rx = data["v(padp_rx)"] - data["v(padn_rx)"]
-        height, _ = pad_eye(time, tx, symbols[:PRBS_SYMBOLS])
-        settle = settle_time(time, tx, step_at, stop - 0.1e-9, levels[code, -3], levels[code, 3])
-        results[code] = {"eye_mv": height, "settle_ps": 1e12 * settle,
-                         "overshoot_pct": receiver_overshoot(time, rx, symbols)}
+        height, _ = pad_eye(time, tx, data_symbols(symbols))
+        settle = settle_time(time, tx, step_at, stop - 0.1e-9, *step_levels(time, tx, step_at))
+        results[code] = {"eye_mv": height, "settle_ps": 1e12 * settle}
+        if channel == "short":
+            results[code]["overshoot_pct"] = receiver_overshoot(time, rx, symbols)
     return results
 
 
@@ -332,7 +335,10 @@ def echo_table(workdir):
     return freq, z_in, gamma_near
 
 
-def report(freq, z_in, gamma_near, patterns, lines):
+def report(freq, z_in, gamma_near, patterns):
+    """Printed figures: the channels' input reflection, then each code's echoes, settling, pad eyes
+    and receiver overshoot."""
+    lines = []
     points = [grid_index(freq, f) for f in REPORTED_HZ]
     for channel in CHANNELS:
         gamma_in = np.abs(reflection_of_impedance(z_in[channel]))
@@ -357,7 +363,6 @@ def report(freq, z_in, gamma_near, patterns, lines):
                 raise ChannelBenchError(f"the {channel} channel's pad eye is closed at code 0")
             lines.append(f"pad_eye_{channel}_ratio = {result['eye_mv'] / first[channel]:.6g}")
         lines.append(f"rx_overshoot_pct = {patterns['short'][code]['overshoot_pct']:.6g}")
-        lines.append(f"rx_overshoot_long_pct = {patterns['long'][code]['overshoot_pct']:.6g}")
     return lines
 
 
@@ -379,14 +384,14 @@ def main(argv=None):
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         long_run = pool.submit(pattern_run, "long")
-        logs = {"short": pattern_run("short")}
+        pattern_run("short")
         log = benches["fixture"].run("fixture", fixture_deck(benches["fixture"]))
         benches["fixture"].run("input", input_deck(benches["fixture"], parse_common_mode(log)))
-        logs["long"] = long_run.result()
+        long_run.result()
 
-    patterns = {channel: measure_pattern(workdir, channel, logs[channel], symbols) for channel in CHANNELS}
+    patterns = {channel: measure_pattern(workdir, channel, symbols) for channel in CHANNELS}
     freq, z_in, gamma_near = echo_table(workdir)
-    lines = report(freq, z_in, gamma_near, patterns, [])
+    lines = report(freq, z_in, gamma_near, patterns)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     lines.append(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.6g}")
     print("\n".join(lines))

@@ -478,7 +478,7 @@ def pam4_wave(symbols, latency, levels, edge=60e-12, step=2e-12):
 
 @pytest.mark.parametrize("small", [3, -3], ids=["top", "bottom"])
 def test_pad_eye_is_the_smallest_eye(small):
-    symbols = channel_bench.pattern()[:channel_bench.PRBS_SYMBOLS]
+    symbols = channel_bench.data_symbols(channel_bench.pattern())
     levels = {-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}
     levels[small] = 0.18 * np.sign(small)   # its eye 80 mV high, the others 200 mV
     time, value = pam4_wave(symbols, 150e-12, levels)
@@ -491,7 +491,8 @@ def test_receiver_overshoot_of_a_known_ring():
     levels = {-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}
     latency = 700e-12
     time, value = pam4_wave(symbols, latency, levels)
-    edge = channel_bench.START + latency + (channel_bench.PRBS_SYMBOLS + channel_bench.HOLD_SYMBOLS) * UI
+    held = channel_bench.LEAD_SYMBOLS + channel_bench.PRBS_SYMBOLS + channel_bench.HOLD_SYMBOLS
+    edge = channel_bench.START + latency + held * UI
     after = np.clip(time - edge, 0, None)
     value += 0.6 * 0.06 * np.sin(np.pi * np.clip(after / 400e-12, 0, 1))   # 6% of the 0.6 V step
     assert channel_bench.receiver_overshoot(time, value, symbols) == pytest.approx(6, abs=0.05)
@@ -515,15 +516,25 @@ def test_missing_table_fails(tmp_path):
         channel_bench.read_table(tmp_path / "table.txt", ["frequency"])
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "".join(f"level {code} {level} 0.2\n" for code in range(8) for level in (-3, 3))
-    + "level 0 3 0.2\n",
-    "".join(f"level {code} {level} 0.2\n" for code in range(7) for level in (-3, 3)),
-])
-def test_missing_or_repeated_levels_fail(text):
+def test_step_levels_from_the_operating_point_and_the_held_low():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where(time < 4e-9, 0.23, np.where(time < 6e-9, -0.21, 0.23))
+    assert channel_bench.step_levels(time, value, 6e-9) == pytest.approx((-0.21, 0.23))
+
+
+@pytest.mark.parametrize("change", ["late start", "low start", "step outside"])
+def test_step_levels_that_cannot_be_read_fail(change):
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where(time < 4e-9, 0.23, np.where(time < 6e-9, -0.21, 0.23))
+    step_at = 6e-9
+    if change == "late start":
+        time = time + 1e-12
+    if change == "low start":
+        value[0] = -0.21
+    if change == "step outside":
+        step_at = 12e-9
     with pytest.raises(channel_bench.ChannelBenchError):
-        channel_bench.parse_levels(text)
+        channel_bench.step_levels(time, value, step_at)
 
 
 def test_missing_common_mode_fails():
@@ -582,3 +593,39 @@ def test_fixture_deck_reads_a_known_driver(tmp_path):
             y = channel_bench.driver_admittance(table["frequency"], table["vdr"] + 1j * table["vdi"])
             expected = driver_admittance(values, code, table["frequency"])
             assert np.abs(y / expected - 1).max() < 1e-3, (code, level)
+
+
+def figures_of(lines, header, name):
+    """The value printed under name after the header line."""
+    at = lines.index(header)
+    for line in lines[at + 1:]:
+        if line.startswith("code ") or line.startswith("channel "):
+            break
+        if line.startswith(f"{name} = "):
+            return float(line.split(" = ")[1])
+    raise KeyError(f"{name} under {header}")
+
+
+def report_inputs(first_eye=100.0):
+    freq = np.linspace(*channel_bench.GRID[:2], channel_bench.GRID[2])
+    z_in = {"short": np.full(len(freq), 150.0), "long": np.full(len(freq), 75.0)}
+    gamma_near = {(code, level): channel_bench.reflection_of_admittance(np.full(len(freq), 1e-3 - 0.5e-3 * code))
+                  for code in CODES for level in LEVELS}
+    patterns = {channel: {code: {"eye_mv": first_eye if code == 0 else 100.0 - 10 * code,
+                                 "settle_ps": 1000.0 + code, "overshoot_pct": 4.0 + code}
+                          for code in CODES} for channel in ("short", "long")}
+    return freq, z_in, gamma_near, patterns
+
+
+def test_report_prints_each_code():
+    lines = channel_bench.report(*report_inputs())
+    assert figures_of(lines, "code 5", "pad_eye_long_ratio") == pytest.approx(0.5)
+    assert figures_of(lines, "code 5", "rx_overshoot_pct") == pytest.approx(9)
+    assert figures_of(lines, "code 7", "echo_short_worst") == pytest.approx(1.25 / 0.75 * 0.2, rel=1e-5)
+    assert figures_of(lines, "code 7 freq 1e+09", "echo_long") == pytest.approx(1.25 / 0.75 / 7, rel=1e-5)
+    assert figures_of(lines, "channel long freq 3e+09", "gamma_in_long") == pytest.approx(1 / 7, rel=1e-5)
+
+
+def test_report_with_a_closed_first_eye_fails():
+    with pytest.raises(channel_bench.ChannelBenchError):
+        channel_bench.report(*report_inputs(first_eye=-5.0))
