@@ -12,8 +12,7 @@ from model import characterise, link, train  # noqa: E402
 
 # The training's slew search starts at the fastest code whose characterised pad step overshoots
 # by at most this much (or else at the code that overshoots least): the specification's 10% on the
-# short channel, less 2 points for the model's error at the pads. The characterised step is taken
-# at rx_term's middle code, not the trained one.
+# short channel, less 2 points for the model's error at the pads.
 OVERSHOOT_TARGET_PCT = 8.0
 
 
@@ -38,28 +37,60 @@ def lane_codes(training):
                       delay=int(lane["delay"]), thresholds=tuple(int(k) for k in lane["thresholds"]))
 
 
+def train_on(char, char_path, channel, workdir):
+    """Write char, choose the lowest slew code and the boost on its model and train on it."""
+    characterise.write_json(char, char_path)
+    model = link.LinkModel(char, channel)
+    lowest = model.lowest_slew(OVERSHOOT_TARGET_PCT)
+    boost = model.best_boost(lowest)
+    training = train.train(char_path, channel, workdir, boost, lowest)
+    return model, lowest, training
+
+
+def add_trim(char, channel, trim, header, netlist, workdir, vdd):
+    """Characterise the channel at trim in a folder of its own, add it to char and make it the
+    characterised trim."""
+    bench = characterise.Bench(workdir / f"trim{trim}", header, netlist, vdd, trim)
+    bench.workdir.mkdir(parents=True, exist_ok=True)
+    entry = characterise.channel_entries(bench, [channel], [trim])[channel, trim][0]
+    char["channels"][channel]["trims"][str(trim)] = entry
+    char["channels"][channel]["trim"] = trim
+    char["cpu_s"] += sum(bench.cpu_s.values())
+    return bench.peak_rss_mb
+
+
 def prepare(channel, header, netlist, workdir, vdd):
     """Characterise the blocks at the corner, choose the boost on the model and train on it.
 
-    Returns the link model, the trained codes, the training result and the figures of the
-    characterisation and training.
+    The channel is characterised at the trim that training is predicted to calibrate. Where the
+    training commits another trim, the channel is characterised again at that trim and trained
+    once more, and a second disagreement fails. Returns the link model, the trained codes, the
+    training result and the figures of the characterisation and training.
     """
     started = time.process_time()
     char_path = workdir / "char.json"
     char, char_figures = characterise.characterise(
         workdir, header, netlist, [channel], vdd, corner=os.environ.get("SIGNOFF_CORNER", "typical"),
         process=os.environ.get("SIGNOFF_PROCESS", "tt"), temp=float(os.environ.get("SIGNOFF_TEMP", "27")))
-    characterise.write_json(char, char_path)
-
-    model = link.LinkModel(char, channel)
-    lowest = model.lowest_slew(OVERSHOOT_TARGET_PCT)
-    boost = model.best_boost(lowest)
-    training = train.train(char_path, channel, workdir, boost, lowest)
+    characterised = char["channels"][channel]["trim"]
+    model, lowest, training = train_on(char, char_path, channel, workdir)
     codes = lane_codes(training)
+
+    trained = codes.trim
+    if codes.trim != model.trim:
+        add_trim(char, channel, codes.trim, header, netlist, workdir, vdd)
+        model, lowest, training = train_on(char, char_path, channel, workdir)
+        codes = lane_codes(training)
+        if codes.trim != model.trim:
+            raise BenchError(f"training committed rx_term trim {trained} on the channel characterised "
+                             f"at trim {characterised}, and trim {codes.trim} on the channel "
+                             f"characterised again at trim {trained}")
 
     figures = {f"char_{name}": value for name, value in char_figures.items()
                if not name.startswith("cpu_") and name not in ("cpu_s", "peak_rss_mb")}
     figures.update({
+        "characterised_trim": characterised,
+        "recharacterised": int(trained != characterised),
         "characterise_cpu_s": char["cpu_s"],
         "training_word_clocks": training["word_clocks"],
         "training_status": training["status"],

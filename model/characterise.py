@@ -1,9 +1,9 @@
 import argparse
 import json
 import os
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +19,10 @@ SCHEMA = 1
 LEVELS = (-3, -1, 1, 3)
 AGGRESSOR_CM = 0.9
 AGGRESSOR_UNIT = 0.0667  # volts a symbol unit on each side, as in the lane
+# zq_cal's balance: its replica's seventh of the precision resistor stands for 102.5 ohm, half a trim
+# step above 100 ohm, so the first code below it is the nearest to 100 ohm.
+PRECISION_OHM = 102.5
+RESET_TRIM = 4  # TRIM register after reset
 
 
 class CharacteriseError(RuntimeError):
@@ -218,11 +222,12 @@ class Bench:
     drive_ohm = 300  # the predriver inputs are driven as on the driver bench
     drive_edge = 40e-12
 
-    def __init__(self, workdir, header, netlist, vdd):
+    def __init__(self, workdir, header, netlist, vdd, trim=RESET_TRIM):
         self.workdir = Path(workdir)
         self.header = header
         self.netlist = netlist
         self.vdd = float(vdd)
+        self.trim = trim  # rx_term trim of every receiver in the decks
         self.cpu_s = {}
         self.peak_rss_mb = 0.0
 
@@ -308,8 +313,9 @@ class Bench:
                            [(t, AGGRESSOR_CM - s * AGGRESSOR_UNIT) for t, s in changes], edge)
         return [alter_pwl("vagp", positive), alter_pwl("vagn", negative)]
 
-    def data_receiver(self, trim=4, boost=4):
+    def data_receiver(self, trim=None, boost=4):
         """rx_front with the wire of analog/rx.spice on its outputs."""
+        trim = self.trim if trim is None else trim
         lines = [f"xfront padp_rx padn_rx {code_nets(trim, 3)} {code_nets(boost, 3)} iref_rx"
                  " slicep slicen vdd 0 rx_front",
                  "cwslp slicep 0 20f",
@@ -325,8 +331,9 @@ class Bench:
                          f" q{k} qb{k} vdd 0 slicer")
         return lines
 
-    def strobe_front(self, trim=4):
+    def strobe_front(self, trim=None):
         """The pad side of analog/rx_strobe.spice, which loads a quiet strobe pair."""
+        trim = self.trim if trim is None else trim
         return [f"xsterm strobep_rx stroben_rx {code_nets(trim, 3)} 0 rx_term",
                 "xsbias iref_rxs svbn vdd 0 rx_bias",
                 "xsctle strobep_rx stroben_rx ssp ssn lo lo hi svbn vdd 0 ctle",
@@ -348,16 +355,19 @@ class Bench:
         """Write name.sp, run ngspice on it and return its log; any failure raises."""
         deck = self.workdir / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
-                                capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = result.stdout + result.stderr
-        (self.workdir / f"{name}.log").write_text(log)
-        self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.peak_rss_mb = max(self.peak_rss_mb, after.ru_maxrss / 1024)
-        if result.returncode != 0:
-            raise CharacteriseError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+        log_path = self.workdir / f"{name}.log"
+
+        # The run's own usage comes from wait4, because several runs can share the process.
+        with open(log_path, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.workdir,
+                                       stdout=stream, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log = log_path.read_text(errors="replace")
+        self.cpu_s[name] = usage.ru_utime + usage.ru_stime
+        self.peak_rss_mb = max(self.peak_rss_mb, usage.ru_maxrss / 1024)
+        if process.returncode != 0:
+            raise CharacteriseError(f"{name}: ngspice exited with {process.returncode}, see {name}.log")
         for line in log.splitlines():
             lower = line.lower()
             if lower.lstrip().startswith("error") or "aborted" in lower \
@@ -509,7 +519,7 @@ def ctle_deck(bench, common_mode):
               "rsp srcp padp_rx 50 noisy=0",
               "rsn srcn padn_rx 50 noisy=0"]
     lines += ["", "* RECEIVER",
-              f"xfront padp_rx padn_rx {code_nets(4, 3)} b0 b1 b2 iref_rx slicep slicen vdd 0 rx_front",
+              f"xfront padp_rx padn_rx {code_nets(bench.trim, 3)} b0 b1 b2 iref_rx slicep slicen vdd 0 rx_front",
               "cwslp slicep 0 20f",
               "cwsln slicen 0 20f"] + bench.reference("iref_rx")
     lines += bench.slicer_load(clockb="hi")
@@ -576,7 +586,7 @@ def measure_ctle(workdir):
 # TERMINATION
 
 def term_deck(bench, common_mode):
-    """rx_term alone, 10 mV across the pads at their common mode, every trim code."""
+    """rx_term alone, 10 mV across the pads at common_mode, every trim code."""
     lines = bench.head("termination")
     lines += ["", "* PADS",
               f"vcm cm 0 {common_mode:.5g}",
@@ -589,6 +599,27 @@ def term_deck(bench, common_mode):
         body += [f"alter vt{k} dc = {bench.vdd * bit}" for k, bit in enumerate(bits(trim, 3))]
         body += ["op", "let ohm = (v(padp) - v(padn)) / -i(vdp)", f'echo "term {trim} $&ohm"']
     return lines + bench.control(body, klu=False)
+
+
+def calibrated_trim(ohm, precision=PRECISION_OHM, register=RESET_TRIM):
+    """Trim that training's termination step commits for rx_term's resistance at each code.
+
+    The step sets codes 0 to 7 in turn and stops at the first code where the comparator, high
+    while the termination is above the precision resistor, differs from the code before. It
+    keeps whichever of the two codes is not above. Where the comparator never changes, the step
+    runs to its time-out and commits nothing, so the register's trim stays.
+    """
+    try:
+        ohm = np.asarray(ohm, dtype=float)
+    except (TypeError, ValueError):
+        raise CharacteriseError("calibrated_trim: the termination table is not numbers") from None
+    if ohm.shape != (8,) or not np.all(np.isfinite(ohm)) or np.any(ohm <= 0):
+        raise CharacteriseError(f"calibrated_trim: need 8 positive resistances, got {ohm.tolist()}")
+    above = ohm > precision
+    for code in range(1, 8):
+        if above[code] != above[code - 1]:
+            return code - 1 if above[code] else code
+    return register
 
 
 def parse_rows(log, key, fields, count):
@@ -855,9 +886,9 @@ def code_sources(name, width, changes, vdd):
     return lines
 
 
-def strobe_receiver(delay_nets):
-    """rx_strobe at trim 4 with the wire loads of analog/rx.spice on its clocks."""
-    return [f"xrxs strobep_rx stroben_rx {code_nets(4, 3)} iref_rxs {delay_nets} clk clkb ck2 ck4"
+def strobe_receiver(delay_nets, trim):
+    """rx_strobe at an rx_term trim with the wire loads of analog/rx.spice on its clocks."""
+    return [f"xrxs strobep_rx stroben_rx {code_nets(trim, 3)} iref_rxs {delay_nets} clk clkb ck2 ck4"
             " vdd 0 rx_strobe",
             "cwck clk 0 16f",
             "cwckb clkb 0 16f",
@@ -878,7 +909,7 @@ def strobe_deck(bench, channel):
               f" ap_rx an_rx padp_rx padn_rx strobep_rx stroben_rx 0 channel_{channel}"]
     lines += ["", "* DELAY CODE"] + code_sources("d", 7, [(0, FULL_CODES[0]),
                                                          (FULL_SWITCH, FULL_CODES[1])], bench.vdd)
-    lines += ["", "* STROBE RECEIVER"] + strobe_receiver(" ".join(f"d{k}" for k in range(7)))
+    lines += ["", "* STROBE RECEIVER"] + strobe_receiver(" ".join(f"d{k}" for k in range(7)), bench.trim)
     lines += bench.reference("iref_rxs")
     lines += ["", "* DATA RECEIVER AND SLICERS"] + bench.data_receiver()
     lines += bench.slicer_load(clock="clk", clockb="clkb") + pad_nodeset(bench.vdd)
@@ -972,7 +1003,7 @@ def line_deck(bench, amplitude, common_mode, schedule, stop):
               "rsn sn_src stroben_rx 50"]
     lines += ["", "* DELAY CODE"] + code_sources(
         "d", 7, [(0, 0)] + [(change, code) for code, change, _, _ in schedule[1:]], bench.vdd)
-    lines += ["", "* STROBE RECEIVER"] + strobe_receiver(" ".join(f"d{k}" for k in range(7)))
+    lines += ["", "* STROBE RECEIVER"] + strobe_receiver(" ".join(f"d{k}" for k in range(7)), bench.trim)
     lines += bench.reference("iref_rxs")
     lines += ["cslk clk 0 48f", "cslkb clkb 0 48f"]
     saved = ["v(strobep_rx)", "v(stroben_rx)"] + LINE_HOPS
@@ -1119,10 +1150,52 @@ def check_stop(data, stop, what):
                                 f"of {stop:.4g} s")
 
 
+def channel_entry(bench, channel):
+    """Steps, crosstalk and strobe flight of one channel at the bench's trim, the pads' common
+    mode and the largest step tail."""
+    log = bench.run(channel, channel_deck(bench, channel))
+    entry, common_mode, tail = measure_channel(bench.workdir, channel, log)
+    lines, stop = strobe_step_deck(bench, channel)
+    bench.run(f"{channel}_strobe", lines)
+    data = rawfile.read_raw(bench.workdir / f"{channel}_strobe.raw", CHANNEL_VECTORS)
+    check_stop(data, stop, f"{channel} strobe step")
+    entry["xtalk"]["strobe"], entry["strobe_flight_s"], _ = measure_strobe_step(data)
+    return entry, common_mode, tail
+
+
+def channel_entries(bench, channels, trims, jobs=1):
+    """channel_entry of every channel at every trim, jobs runs at a time, keyed by (channel, trim).
+
+    The bench's own trim runs in its folder and every other trim in a folder of its own.
+    """
+    benches = {}
+    for trim in trims:
+        if trim == bench.trim:
+            benches[trim] = bench
+        else:
+            benches[trim] = Bench(bench.workdir / f"trim{trim}", bench.header, bench.netlist, bench.vdd, trim)
+            benches[trim].workdir.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        futures = {(channel, trim): pool.submit(channel_entry, benches[trim], channel)
+                   for channel in channels for trim in trims}
+        results = {key: future.result() for key, future in futures.items()}
+    for trim, other in benches.items():
+        if other is not bench:
+            bench.cpu_s.update({f"{name}_trim{trim}": seconds for name, seconds in other.cpu_s.items()})
+            bench.peak_rss_mb = max(bench.peak_rss_mb, other.peak_rss_mb)
+    return results
+
+
 # CHARACTERISATION
 
-def characterise(workdir, header, netlist, channels, vdd, corner="typical", process="tt", temp=27.0):
-    """Run every block characterisation at one corner and return the file's content and figures."""
+def characterise(workdir, header, netlist, channels, vdd, corner="typical", process="tt", temp=27.0,
+                 trim=None, all_trims=False, jobs=1):
+    """Run every block characterisation at one corner and return the file's content and figures.
+
+    Every receiver sits at the trim that training calibrates from the termination table, or at
+    trim where it is given. With all_trims the channels are characterised at all eight trims
+    as well, jobs runs at a time.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     bench = Bench(workdir, header, netlist, vdd)
@@ -1130,17 +1203,25 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
             "temp": float(temp), "ui_s": UI, "dt_s": DT, "channels": {}}
     figures = {}
 
+    # TERMINATION
+    # The pads' common mode comes from the channel run, which needs the trim first, so the
+    # table is taken at mid-supply as on the zq_cal bench.
+    log = bench.run("term", term_deck(bench, 0.5 * bench.vdd))
+    ohm = parse_rows(log, "term", 1, 8)[:, 0]
+    bench.trim = calibrated_trim(ohm) if trim is None else int(trim)
+    char["term"] = {"ohm": ohm, "common_mode_v": 0.5 * bench.vdd}
+    figures["term_trim"] = bench.trim
+    figures["term_ohm_trimmed"] = ohm[bench.trim]
+
     # DRIVER, CHANNEL AND PADS
+    trims = list(range(8)) if all_trims else [bench.trim]
+    entries = channel_entries(bench, channels, trims, jobs)
     common_mode = None
     for channel in channels:
-        log = bench.run(channel, channel_deck(bench, channel))
-        entry, cm, tail = measure_channel(workdir, channel, log)
-        lines, stop = strobe_step_deck(bench, channel)
-        bench.run(f"{channel}_strobe", lines)
-        data = rawfile.read_raw(workdir / f"{channel}_strobe.raw", CHANNEL_VECTORS)
-        check_stop(data, stop, f"{channel} strobe step")
-        entry["xtalk"]["strobe"], entry["strobe_flight_s"], _ = measure_strobe_step(data)
-        char["channels"][channel] = entry
+        char["channels"][channel] = {
+            "trim": bench.trim,
+            "trims": {str(code): entries[channel, code][0] for code in trims}}
+        entry, cm, tail = entries[channel, bench.trim]
         if common_mode is None:
             common_mode = cm
         figures[f"{channel}_outer_mv"] = 1e3 * entry["slew"][0]["levels_v"][3]
@@ -1177,11 +1258,6 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
     figures["kickback_mv"] = 1e3 * slicers["kickback_v"]
     figures["slicer_noise_mv"] = 1e3 * noise
 
-    # TERMINATION
-    log = bench.run("term", term_deck(bench, common_mode))
-    char["term"] = {"ohm": parse_rows(log, "term", 1, 8)[:, 0]}
-    figures["term_ohm_code4"] = char["term"]["ohm"][4]
-
     # STROBE PATH
     channel = channels[0]
     bench.run("strobe", strobe_deck(bench, channel))
@@ -1195,7 +1271,8 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
     check_stop(data, stop, "line sweep")
     line, fit = line_table([code for code, _, _, _ in schedule], measure_line(data, schedule, vdd))
     delay = line + (first - line[FULL_CODES[0]])
-    char["strobe"] = {"delay_s": delay, "duty_error_s": strobe["duty_error_s"], "channel": channel}
+    char["strobe"] = {"delay_s": delay, "duty_error_s": strobe["duty_error_s"], "channel": channel,
+                      "trim": bench.trim}
     figures["delay_code0_ps"] = 1e12 * delay[0]
     figures["delay_range_ps"] = 1e12 * (delay[-1] - delay[0])
     figures["delay_check_ps"] = 1e12 * (last - delay[FULL_CODES[1]])
@@ -1220,7 +1297,12 @@ def main(argv=None):
     parser.add_argument("--channel", action="append", choices=("long", "short"),
                         help="channel to characterise, repeated for both (default long)")
     parser.add_argument("--out", help="JSON file to write (default $SIGNOFF_DIR/char.json)")
+    parser.add_argument("--all-trims", action="store_true",
+                        help="characterise the channels at all eight rx_term trims as well")
+    parser.add_argument("--jobs", type=int, default=1, help="channel runs at a time (default 1)")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        raise CharacteriseError("--jobs must be at least 1")
 
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -1231,7 +1313,8 @@ def main(argv=None):
                                  float(os.environ.get("SIGNOFF_VDD", "1.8")),
                                  os.environ.get("SIGNOFF_CORNER", "typical"),
                                  os.environ.get("SIGNOFF_PROCESS", "tt"),
-                                 float(os.environ.get("SIGNOFF_TEMP", "27")))
+                                 float(os.environ.get("SIGNOFF_TEMP", "27")),
+                                 all_trims=args.all_trims, jobs=args.jobs)
     write_json(char, args.out or workdir / "char.json")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -13,13 +13,14 @@ from scipy.signal import fftconvolve
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import pam4  # noqa: E402
+from model.characterise import calibrated_trim  # noqa: E402
 from model.eye import save_png  # noqa: E402
 
 SYMBOLS = (-3, -1, 1, 3)
 SLICERS = (("even", "bottom", -3, -1), ("even", "middle", -1, 1), ("even", "top", 1, 3),
            ("odd", "bottom", -3, -1), ("odd", "middle", -1, 1), ("odd", "top", 1, 3))
 BER_TARGET = 1e-12
-CHAR_TRIM = 4            # rx_term trim of the characterised levels
+TRIM_KEYS = tuple(str(code) for code in range(8))
 PULSE_FLOOR = 1e-3       # ByteStream keeps the pulse where it exceeds this fraction of its peak
 DJ_HZ = 7.3e6            # ByteStream's sinusoidal DJ
 VOLTAGE_BIN = 0.25e-3
@@ -98,19 +99,38 @@ def validate(char, source="characterisation"):
     if not isinstance(channels, dict) or not channels:
         fail("no channels")
     for name in channels:
-        slews = get(char, "channels", name, "slew")
-        if not isinstance(slews, list) or len(slews) != 8:
-            fail(f"channels.{name}.slew must hold 8 slew codes")
-        for code, entry in enumerate(slews):
-            levels = array(get(entry, "levels_v"), f"{name} slew {code} levels_v", 4)
-            if not np.all(np.diff(levels) > 0):
-                fail(f"{name} slew {code} levels_v do not rise")
-            step = array(get(entry, "step"), f"{name} slew {code} step", minimum=int(8 * ui / dt))
-            if abs(step[-1] - 1) > 0.1 or abs(step[0]) > 0.1:
-                fail(f"{name} slew {code} step does not run from 0 to 1")
-        for aggressor in ("strobe", "neighbour"):
-            array(get(char, "channels", name, "xtalk", aggressor), f"{name} xtalk {aggressor}")
-        number("channels", name, "strobe_flight_s")
+        if isinstance(channels[name], dict) and "slew" in channels[name]:
+            fail(f"channels.{name} holds one response without its rx_term trim, from a characterisation "
+                 "older than the per-trim layout; characterise again")
+        trim = get(char, "channels", name, "trim")
+        trims = get(char, "channels", name, "trims")
+        if not isinstance(trims, dict) or not trims:
+            fail(f"channels.{name}.trims is empty")
+        if any(key not in TRIM_KEYS for key in trims):
+            fail(f"channels.{name}.trims has keys {sorted(trims)}, expected trim codes 0 to 7")
+        if isinstance(trim, bool) or not isinstance(trim, int) or str(trim) not in trims:
+            fail(f"channels.{name}.trim {trim!r} has no response in channels.{name}.trims")
+        lengths = set()
+        for key, response in trims.items():
+            where = f"{name} trim {key}"
+            slews = get(response, "slew")
+            if not isinstance(slews, list) or len(slews) != 8:
+                fail(f"{where} must hold 8 slew codes")
+            for code, entry in enumerate(slews):
+                levels = array(get(entry, "levels_v"), f"{where} slew {code} levels_v", 4)
+                if not np.all(np.diff(levels) > 0):
+                    fail(f"{where} slew {code} levels_v do not rise")
+                step = array(get(entry, "step"), f"{where} slew {code} step", minimum=int(8 * ui / dt))
+                if abs(step[-1] - 1) > 0.1 or abs(step[0]) > 0.1:
+                    fail(f"{where} slew {code} step does not run from 0 to 1")
+                lengths.add(len(step))
+            for aggressor in ("strobe", "neighbour"):
+                array(get(response, "xtalk", aggressor), f"{where} xtalk {aggressor}")
+            value = get(response, "strobe_flight_s")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                fail(f"{where} strobe_flight_s is not a finite number")
+        if len(lengths) != 1:
+            fail(f"channels.{name}: the steps differ in length between trims")
 
     freq = array(get(char, "ctle", "freq_hz"), "ctle.freq_hz")
     if not np.all(np.diff(freq) > 0) or freq[0] <= 0:
@@ -140,18 +160,21 @@ def synthetic_characterisation(tau_s=50e-12, flight_s=200e-12, levels_v=(-0.18, 
                                delay_step_s=8e-12, strobe_flight_s=200e-12, duty_error_s=0.0,
                                xtalk=0.0, ctle_noise_v=0.0, slicer_noise_v=0.0, offsets_v=(0,) * 6,
                                kickback_v=0.0, ctle_gain=(1.0,) * 8, ctle_pole_hz=None,
-                               length_s=20e-9, dt_s=2e-12, channels=("long", "short")):
+                               length_s=20e-9, dt_s=2e-12, channels=("long", "short"), trims=(4,)):
     """A single-pole channel, a CTLE of flat gain (or one pole), and a linear DAC, in the
-    file's layout. The crosstalk responses are xtalk times a one-tau bump of the step."""
+    file's layout. The crosstalk responses are xtalk times a one-tau bump of the step. The
+    channel is the same at each of trims, which must hold the calibrated trim (4)."""
     time = dt_s * np.arange(int(round(length_s / dt_s)))
     arrived = np.clip(time - flight_s, 0, None)
     step = np.where(time >= flight_s, 1 - np.exp(-arrived / tau_s), 0.0)
     bump = xtalk * (step - np.interp(time - tau_s, time, step, left=0))
-    channel = {
+    response = {
         "slew": [{"levels_v": list(levels_v), "step": step.tolist()} for _ in range(8)],
         "xtalk": {"strobe": bump.tolist(), "neighbour": bump.tolist()},
         "strobe_flight_s": strobe_flight_s,
     }
+    ohm = [100.0 + 4 * (code - 4) for code in range(8)]
+    channel = {"trim": calibrated_trim(ohm), "trims": {str(trim): response for trim in trims}}
     freq = np.geomspace(1e6, 0.5 / dt_s, 400)
     shape = 1 / (1 + 1j * freq / ctle_pole_hz) if ctle_pole_hz else np.ones(len(freq))
     return {
@@ -165,7 +188,7 @@ def synthetic_characterisation(tau_s=50e-12, flight_s=200e-12, levels_v=(-0.18, 
         "dac": {"vth_v": (dac_step_v * (np.arange(64) - 32)).tolist(), "tau_s": dac_tau_s,
                 "settle_s": dac_tau_s * math.log(4)},
         "slicer": {"offset_v": list(offsets_v), "kickback_v": kickback_v, "noise_v_rms": slicer_noise_v},
-        "term": {"ohm": [100.0 + 4 * (code - CHAR_TRIM) for code in range(8)]},
+        "term": {"ohm": ohm},
         "strobe": {"delay_s": (delay_base_s + delay_step_s * np.arange(128)).tolist(),
                    "duty_error_s": duty_error_s},
         "cpu_s": 0.0,
@@ -205,7 +228,8 @@ class LinkModel:
         self.ui = float(char["ui_s"])
         self.dt = float(char["dt_s"])
         self.ui_samples = int(round(self.ui / self.dt))
-        self._lane = char["channels"][channel]
+        self.trim = int(char["channels"][channel]["trim"])
+        self._trims = {int(key): entry for key, entry in char["channels"][channel]["trims"].items()}
         self._responses = {}
         self._ctle = {}
         self._cursor_sets = {}
@@ -213,18 +237,36 @@ class LinkModel:
 
     # CODES
 
-    def trim_scale(self, trim):
-        """The drivers steer current into rx_term, so pad voltages scale with its resistance."""
-        ohm = self.char["term"]["ohm"]
-        return ohm[trim] / ohm[CHAR_TRIM]
+    @property
+    def trims(self):
+        """rx_term trims at which the characterisation holds the channel."""
+        return sorted(self._trims)
+
+    def has_trim(self, trim):
+        return int(trim) in self._trims
+
+    def lane(self, trim=None):
+        """The channel's characterised responses at one rx_term trim, the calibrated one by default.
+
+        A trim that was not characterised is refused: the far end's reflection changes the
+        shape of the step, not only its height, so no other trim's response stands in.
+        """
+        trim = self.trim if trim is None else int(trim)
+        if trim not in self._trims:
+            raise CharacterisationError(f"the {self.channel} channel has no response at rx_term trim "
+                                        f"{trim}, only at {self.trims}")
+        return self._trims[trim]
+
+    @property
+    def step_length(self):
+        return len(self.lane()["slew"][0]["step"])
 
     def levels_v(self, codes):
         """Settled pad levels of -3, -1, +1 and +3."""
-        levels = np.asarray(self._lane["slew"][codes.slew]["levels_v"], dtype=float)
-        return self.trim_scale(codes.trim) * levels
+        return np.asarray(self.lane(codes.trim)["slew"][codes.slew]["levels_v"], dtype=float)
 
-    def clock_time(self, delay_code):
-        return float(self._lane["strobe_flight_s"] + self.char["strobe"]["delay_s"][delay_code])
+    def clock_time(self, delay_code, trim=None):
+        return float(self.lane(trim)["strobe_flight_s"] + self.char["strobe"]["delay_s"][delay_code])
 
     def threshold_v(self, code):
         return float(self.char["dac"]["vth_v"][code])
@@ -254,7 +296,7 @@ class LinkModel:
         freq = np.asarray(self.char["ctle"]["freq_hz"], dtype=float)
         entry = self.char["ctle"]["boost"][boost]
         gain = np.asarray(entry["re"], dtype=float) + 1j * np.asarray(entry["im"], dtype=float)
-        length = len(self._lane["slew"][0]["step"])
+        length = self.step_length
         size = 1 << int(math.ceil(math.log2(4 * length)))
         grid = np.fft.rfftfreq(size, self.dt)
 
@@ -306,22 +348,24 @@ class LinkModel:
         shifted = np.concatenate([np.zeros(self.ui_samples), step[:-self.ui_samples]])
         return step - shifted
 
-    def _response(self, slew, boost):
-        key = (slew, boost)
+    def _response(self, slew, boost, trim=None):
+        trim = self.trim if trim is None else int(trim)
+        key = (slew, boost, trim)
         if key in self._responses:
             return self._responses[key]
-        step = self._through_ctle(self._lane["slew"][slew]["step"], boost)
+        lane = self.lane(trim)
+        step = self._through_ctle(lane["slew"][slew]["step"], boost)
         pulse = self._one_ui(step)
         # The crosstalk record may be shorter than the victim's step. Its coupling has
         # settled by its end, so the last value is held over the rest.
-        xtalk = np.asarray(self._lane["xtalk"]["neighbour"], dtype=float)[:len(step)]
+        xtalk = np.asarray(lane["xtalk"]["neighbour"], dtype=float)[:len(step)]
         xtalk = np.concatenate([xtalk, np.full(len(step) - len(xtalk), xtalk[-1])])
         neighbour_step = self._through_ctle(xtalk, boost)
         neighbour = self._one_ui(neighbour_step)
 
         # The strobe sits at the outer levels, high for the UI after each even boundary.
-        levels = np.asarray(self._lane["slew"][slew]["levels_v"], dtype=float)
-        coupled = self._through_ctle(self._lane["xtalk"]["strobe"], boost)
+        levels = np.asarray(lane["slew"][slew]["levels_v"], dtype=float)
+        coupled = self._through_ctle(lane["xtalk"]["strobe"], boost)
         period = 2 * self.ui_samples
         index = np.arange(period)
         strobe = np.full(period, levels[0] * coupled[-1])
@@ -338,7 +382,7 @@ class LinkModel:
 
     def pulse(self, codes):
         """Slicer-input response (V) to one symbol of value +1, a sixth of the outer swing."""
-        response = self._response(codes.slew, codes.boost)
+        response = self._response(codes.slew, codes.boost, codes.trim)
         levels = self.levels_v(codes)
         time = self.dt * np.arange(len(response.pulse))
         return time, response.pulse * (levels[3] - levels[0]) / 6
@@ -347,7 +391,7 @@ class LinkModel:
         """Grid index of the middle of the span where a symbol's own pulse outweighs
         those of the symbols either side. The pulse's peak can sit near the end of that
         span (a one-pole channel peaks at the end of its UI)."""
-        pulse = self._response(codes.slew, codes.boost).pulse
+        pulse = self._response(codes.slew, codes.boost, codes.trim).pulse
         peak = int(np.argmax(pulse))
         index = np.arange(peak - self.ui_samples, peak + self.ui_samples + 1)
         own = _held(pulse, index, after=0.0)
@@ -366,14 +410,14 @@ class LinkModel:
         return self.dt * self._centre(codes)
 
     def strobe_xtalk(self, codes, times):
-        strobe = self._response(codes.slew, codes.boost).strobe * self.trim_scale(codes.trim)
+        strobe = self._response(codes.slew, codes.boost, codes.trim).strobe
         position = (np.asarray(times, dtype=float) / self.dt) % len(strobe)
         return np.interp(position, np.arange(len(strobe)), strobe, period=len(strobe))
 
     def slicer_input(self, symbols, times, codes, neighbours=(), strobe=False):
         """Noise-free slicer input for symbol k launched at k UI. The line holds the first
         symbol before t = 0 and the last after the end, and each neighbour likewise."""
-        response = self._response(codes.slew, codes.boost)
+        response = self._response(codes.slew, codes.boost, codes.trim)
         levels = self.levels_v(codes)
         times = np.asarray(times, dtype=float)
         wave = _superpose(_levels_of(symbols, levels), times, response.step, response.pulse,
@@ -393,7 +437,7 @@ class LinkModel:
         key = (codes.slew, codes.boost, codes.trim)
         if key in self._cursor_sets:
             return self._cursor_sets[key]
-        response = self._response(codes.slew, codes.boost)
+        response = self._response(codes.slew, codes.boost, codes.trim)
         levels = self.levels_v(codes)
         centre = self._centre(codes)
         phases = np.arange(centre - self.ui_samples, centre + self.ui_samples + 1)
@@ -448,7 +492,7 @@ class LinkModel:
 
     def sample_times(self, codes):
         """clk and clkb rising edges at the slicers, the first at the trained delay code."""
-        clock = self.clock_time(codes.delay)
+        clock = self.clock_time(codes.delay, codes.trim)
         return clock, clock + self.ui + self.char["strobe"]["duty_error_s"]
 
     def stat_eye(self, codes):
@@ -534,23 +578,24 @@ class LinkModel:
         return {name: _widest_at_one_level(eye["upper_v"], eye["lower_v"], tolerance_v=step)
                 * self.dt / self.ui for name, eye in statistics["eyes"].items()}
 
-    def pad_overshoot_pct(self, slew):
+    def pad_overshoot_pct(self, slew, trim=None):
         """Peak of the characterised -3 to +3 step at the receiver pads beyond its settled
         level, as a share of the settled step, differential. The characterisation's check
         holds each step to a rise from 0 to 1."""
-        step = np.asarray(self._lane["slew"][slew]["step"], dtype=float)
+        step = np.asarray(self.lane(trim)["slew"][slew]["step"], dtype=float)
         return float(100 * max(step.max() - step[-1], 0.0) / (step[-1] - step[0]))
 
-    def lowest_slew(self, limit_pct):
+    def lowest_slew(self, limit_pct, trim=None):
         """Fastest slew code whose pad overshoot stays within limit_pct: where the training's
         slew search starts on this channel. Where no code does, the one that overshoots least."""
-        overshoot = [self.pad_overshoot_pct(slew) for slew in range(len(self._lane["slew"]))]
+        overshoot = [self.pad_overshoot_pct(slew, trim) for slew in range(len(self.lane(trim)["slew"]))]
         within = [slew for slew, value in enumerate(overshoot) if value <= limit_pct]
         return within[0] if within else int(np.argmin(overshoot))
 
-    def best_boost(self, slew, trim=CHAR_TRIM):
+    def best_boost(self, slew, trim=None):
         """Boost whose narrowest eye is widest at its best threshold. A boost picked by
         height instead overequalised at the ff corners, where faster edges leave less ISI."""
+        trim = self.trim if trim is None else trim
         widths = [min(self.eye_openings(Codes(slew=slew, boost=boost, trim=trim)).values())
                   for boost in range(8)]
         return int(np.argmax(widths))
@@ -565,10 +610,18 @@ class ByteStream:
     edge (slicers 3..5) for odd n. The first is the first clk rising edge at or after
     now_s less one word, so a step returns the previous word's edges and codes take effect
     from that word's start. A lane idles at 0 V before its first word.
+
+    A lane at an rx_term trim that the model has no response for is refused, unless
+    idle_unmodelled is set. Then its slicer input is held at 0 V, so its decisions are noise,
+    and the trim is added to idled_trims. Training needs this while its termination step sweeps
+    the trim on a characterisation made at one trim, because that step scores nothing.
     """
 
-    def __init__(self, model, lanes=8, seed=1, strobe_offset_s=0.0, stuck_lane=None, stuck_symbol=-3):
+    def __init__(self, model, lanes=8, seed=1, strobe_offset_s=0.0, stuck_lane=None, stuck_symbol=-3,
+                 idle_unmodelled=False):
         self.model = model
+        self.idle_unmodelled = idle_unmodelled
+        self.idled_trims = set()
         self.lanes = lanes
         self.strobe_offset_s = strobe_offset_s
         self.stuck_lane = stuck_lane
@@ -577,7 +630,7 @@ class ByteStream:
         self.dj_phase = self.rng.uniform(0, 2 * np.pi)
         self.edge_times = None
 
-        length = len(model._lane["slew"][0]["step"]) * model.dt
+        length = model.step_length * model.dt
         self.depth = int(math.ceil(length / model.ui)) + 24
         self.symbols = np.full((lanes, self.depth), 3)  # symbol + 3, so 3 is an idle line
         self.aggressors = np.full((lanes, model.neighbours, self.depth), 3)
@@ -632,7 +685,7 @@ class ByteStream:
         self.edge_times = edges
 
         # SLICER INPUT
-        signal = np.empty((self.lanes, 8))
+        signal = np.zeros((self.lanes, 8))
         for group in setup["groups"]:
             used = group["used"]
             delay = times[:, None] - self.launch[None, -used:]
@@ -647,8 +700,10 @@ class ByteStream:
             phase = (times / model.dt) % len(group["strobe"])
             total += np.interp(phase, group["strobe_grid"], group["strobe"], period=len(group["strobe"]))
             signal[lanes] = total
-        if self.stuck_lane is not None:
+        if self.stuck_lane is not None and setup["stuck_v"] is not None:
             signal[self.stuck_lane] = setup["stuck_v"]
+        if setup["idle"]:
+            self.idled_trims.update(setup["idle"])
 
         # THRESHOLDS
         target = setup["target"]
@@ -696,11 +751,14 @@ class ByteStream:
             raise ValueError("the strobe delay code is one for the byte")
 
         model = self.model
+        idle = {c.trim for c in codes if not model.has_trim(c.trim)}
+        if idle and not self.idle_unmodelled:
+            model.lane(min(idle))
         groups = []
-        for slew, boost in sorted({(c.slew, c.boost) for c in codes}):
-            lanes = np.array([l for l, c in enumerate(codes) if (c.slew, c.boost) == (slew, boost)])
-            response = model._response(slew, boost)
-            strobe = response.strobe * model.trim_scale(codes[lanes[0]].trim)
+        for slew, boost, trim in sorted({(c.slew, c.boost, c.trim) for c in codes if c.trim not in idle}):
+            lanes = np.array([l for l, c in enumerate(codes) if (c.slew, c.boost, c.trim) == (slew, boost, trim)])
+            response = model._response(slew, boost, trim)
+            strobe = response.strobe
             groups.append({
                 "lanes": lanes,
                 "rows": np.arange(len(lanes))[:, None],
@@ -717,8 +775,11 @@ class ByteStream:
         sigma_slicer = model.char["slicer"]["noise_v_rms"] if model.noise else 0.0
         target = np.array([[model.threshold_v(code) for code in c.thresholds] for c in codes])
         offset = np.asarray(model.char["slicer"]["offset_v"], dtype=float)
+        clock_trim = model.trim if codes[0].trim in idle else codes[0].trim
         setup = {
-            "clock": model.clock_time(codes[0].delay) + self.strobe_offset_s,
+            "idle": idle,
+            "stuck_v": None,
+            "clock": model.clock_time(codes[0].delay, clock_trim) + self.strobe_offset_s,
             "duty": model.char["strobe"]["duty_error_s"],
             "groups": groups,
             "target": target,
@@ -726,10 +787,10 @@ class ByteStream:
             "sigma_slicer": sigma_slicer,
             "sigma_ctle": math.sqrt(max(model.sigma_v(codes[0]) ** 2 - sigma_slicer ** 2, 0.0)),
         }
-        if self.stuck_lane is not None:
+        if self.stuck_lane is not None and codes[self.stuck_lane].trim not in idle:
             stuck = codes[self.stuck_lane]
             level = model.levels_v(stuck)[SYMBOLS.index(self.stuck_symbol)]
-            setup["stuck_v"] = level * model._response(stuck.slew, stuck.boost).step[-1]
+            setup["stuck_v"] = level * model._response(stuck.slew, stuck.boost, stuck.trim).step[-1]
         self._key, self._cached = key, setup
         return setup
 
@@ -951,15 +1012,16 @@ def main(argv=None):
     parser.add_argument("--channel", default="long")
     parser.add_argument("--slew", type=int, default=0)
     parser.add_argument("--boost", type=int, help="default: the boost with the tallest eye")
-    parser.add_argument("--trim", type=int, default=CHAR_TRIM)
+    parser.add_argument("--trim", type=int, help="rx_term trim (default: the characterised one)")
     parser.add_argument("--delay", type=int, default=0)
     parser.add_argument("--thresholds", type=int, nargs=6, default=Codes().thresholds)
     parser.add_argument("--plot", help="write the bathtubs to this PNG")
     args = parser.parse_args(argv)
 
     model = LinkModel(args.characterisation, args.channel)
-    boost = model.best_boost(args.slew, args.trim) if args.boost is None else args.boost
-    codes = Codes(args.slew, boost, args.trim, args.delay, tuple(args.thresholds))
+    trim = model.trim if args.trim is None else args.trim
+    boost = model.best_boost(args.slew, trim) if args.boost is None else args.boost
+    codes = Codes(args.slew, boost, trim, args.delay, tuple(args.thresholds))
     figures = report(model, codes)
     if args.plot:
         plot_bathtub(args.plot, model.bathtub(codes),

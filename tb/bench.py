@@ -14,16 +14,14 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import link, pam4  # noqa: E402
+from model import characterise, link, pam4  # noqa: E402
 
 LANES = 8
 UI = 500e-12
 WORD = 8 * UI
 CLK_PS = 8000
 GEAR_PS = 4000
-# zq_cal's balance: its replica's seventh of the precision resistor stands for 102.5 ohm, half a trim
-# step above 100 ohm, so the first code below it is the nearest to 100 ohm.
-PRECISION_OHM = 102.5
+PRECISION_OHM = characterise.PRECISION_OHM
 DEMUX_WORDS = 1
 
 
@@ -155,13 +153,17 @@ class Trace:
 class Harness:
     """Clocks, the link model between tx_data and rx_data, the zq stand-in and register access."""
 
-    def __init__(self, dut, char, case):
+    def __init__(self, dut, char, case, idle_unmodelled=False):
         self.dut = dut
         self.case = case
-        char = dict(char, channels={name: dict(lane) for name, lane in char["channels"].items()})
-        char["channels"][case.channel]["strobe_flight_s"] += case.strobe_offset_s
+        channels = {name: dict(lane, trims={key: dict(entry) for key, entry in lane["trims"].items()})
+                    for name, lane in char["channels"].items()}
+        for entry in channels[case.channel]["trims"].values():
+            entry["strobe_flight_s"] += case.strobe_offset_s
+        char = dict(char, channels=channels)
         self.model = link.LinkModel(char, case.channel)
-        self.stream = link.ByteStream(self.model, lanes=LANES, seed=case.seed)
+        self.stream = link.ByteStream(self.model, lanes=LANES, seed=case.seed,
+                                      idle_unmodelled=idle_unmodelled)
         self.term_ohm = np.asarray(char["term"]["ohm"], dtype=float)
         self.demux = Demux(LANES, case.first_even, case.odd_lag)
         self.words = deque()
@@ -406,7 +408,8 @@ def outer_windows(model, codes, length=254):
     symbols = 3 * (2 * pam4.prbs7(length).astype(int) - 1)
     cursor = model.cursor_s(lane)
     delays = np.arange(len(model.char["strobe"]["delay_s"]))
-    phase = np.array([((model.clock_time(delay) - cursor) / UI + 0.5) % 1.0 - 0.5 for delay in delays])
+    phase = np.array([((model.clock_time(delay, lane.trim) - cursor) / UI + 0.5) % 1.0 - 0.5
+                      for delay in delays])
     jitter = (0.5 * model.dj_pp_s + 3 * model.rj_rms_s) / UI
     margin = 3 * model.sigma_v(lane) + model.char["slicer"]["kickback_v"]
     threshold = model.threshold_v(lane.thresholds[1]) + model.char["slicer"]["offset_v"][1]
@@ -441,7 +444,7 @@ def bracketing_trims(ohm):
 
 def sampling_phase_ui(model, codes):
     """Distance in UI (-0.5 to 0.5) of the clk edge at the trained delay from the pulse peak."""
-    offset = (model.clock_time(codes["delay"]) - model.cursor_s(model_codes(model, codes))) / UI
+    offset = (model.clock_time(codes["delay"], codes["trim"]) - model.cursor_s(model_codes(model, codes))) / UI
     return float((offset + 0.5) % 1.0 - 0.5)
 
 
@@ -468,4 +471,4 @@ loaded = {}
 # crosstalk and slicer offset so that a search has edges to find.
 SYNTHETIC = {"tau_s": 250e-12, "flight_s": 1.0e-9, "strobe_flight_s": 1.0e-9, "xtalk": 0.02,
              "ctle_noise_v": 1e-3, "slicer_noise_v": 1e-3, "kickback_v": 2e-3,
-             "offsets_v": (4e-3, -3e-3, 2e-3, -2e-3, 3e-3, -4e-3)}
+             "offsets_v": (4e-3, -3e-3, 2e-3, -2e-3, 3e-3, -4e-3), "trims": tuple(range(8))}

@@ -13,7 +13,9 @@ TRAIN_BOUND = 25000
 async def training(dut):
     case = Case(os.environ["SAVREL_CHANNEL"], int(os.environ["SAVREL_BOOST"]),
                 int(os.environ["SAVREL_LOWEST_SLEW"]), seed=int(os.environ.get("SAVREL_SEED", 1)))
-    harness = Harness(dut, bench.load_char(), case)
+    # The characterisation may hold the channel at the calibrated trim alone, so the trims that
+    # the termination step sweeps are held idle.
+    harness = Harness(dut, bench.load_char(), case, idle_unmodelled=True)
     await harness.start()
     await bench.configure(harness, case.boost, case.lowest_slew)
     result = await bench.train(harness, TRAIN_BOUND)
@@ -22,7 +24,9 @@ async def training(dut):
     codes = result["codes"]
     result["lane0"] = {"slew": codes["slew"], "boost": codes["boost"], "trim": codes["trim"],
                        "delay": codes["delay"], "thresholds": list(codes["thresholds"][0])}
-    result["sampling_phase_ui"] = bench.sampling_phase_ui(harness.model, codes)
+    result["idled_trims"] = sorted(harness.stream.idled_trims)
+    if harness.model.has_trim(codes["trim"]):
+        result["sampling_phase_ui"] = bench.sampling_phase_ui(harness.model, codes)
     with open(os.environ["SAVREL_RESULT"], "w") as stream:
         json.dump(result, stream, indent=1)
     assert result["ended"], f"training did not end within {TRAIN_BOUND} clocks"

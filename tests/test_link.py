@@ -56,13 +56,27 @@ def test_garbled_file_raises(tmp_path):
         link.load_characterisation(path)
 
 
+def lane_of(char, trim=4, channel="long"):
+    return char["channels"][channel]["trims"][str(trim)]
+
+
+def single_response(char):
+    """The file's layout before the channels carried their trim."""
+    char["channels"] = {name: lane_of(char, channel=name) for name in char["channels"]}
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda c: c["dac"].pop("tau_s"), "dac.tau_s"),
     (lambda c: c["strobe"]["delay_s"].pop(), "strobe.delay_s"),
-    (lambda c: c["channels"]["long"]["slew"].pop(), "8 slew codes"),
+    (lambda c: lane_of(c)["slew"].pop(), "8 slew codes"),
     (lambda c: c["ctle"]["boost"][3]["im"].pop(), "boost 3 im"),
     (lambda c: c["slicer"].update(noise_v_rms="1e-3"), "noise_v_rms"),
-    (lambda c: c["channels"]["long"]["slew"][2]["levels_v"].reverse(), "do not rise"),
+    (lambda c: lane_of(c)["slew"][2]["levels_v"].reverse(), "do not rise"),
+    (single_response, "without its rx_term trim"),
+    (lambda c: c["channels"]["long"].update(trim=3), "trim 3 has no response"),
+    (lambda c: c["channels"]["long"].pop("trim"), "missing channels.long.trim"),
+    (lambda c: c["channels"]["long"]["trims"].update({"8": lane_of(c)}), "trim codes 0 to 7"),
+    (lambda c: lane_of(c).pop("strobe_flight_s"), "strobe_flight_s"),
 ])
 def test_damaged_file_raises(tmp_path, damage, message):
     char = link.synthetic_characterisation()
@@ -100,10 +114,68 @@ def test_odd_edge_moves_by_duty_error():
     assert clkb - clk == pytest.approx(UI + 7e-12)
 
 
-def test_levels_scale_with_termination():
-    model = model_of()
-    ohm = model.char["term"]["ohm"]
-    assert model.levels_v(replace(CENTRED, trim=6))[3] == pytest.approx(0.18 * ohm[6] / ohm[4])
+def test_model_refuses_a_trim_it_has_no_response_for():
+    model = model_of(noise=False)
+    assert model.trim == 4 and model.trims == [4]
+    for ask in (lambda: model.levels_v(replace(CENTRED, trim=6)),
+                lambda: model.pulse(replace(CENTRED, trim=3)),
+                lambda: model.clock_time(0, trim=5),
+                lambda: model.bathtub(replace(CENTRED, trim=5))):
+        with pytest.raises(link.CharacterisationError, match="no response at rx_term trim"):
+            ask()
+    with pytest.raises(link.CharacterisationError, match="trim 7"):
+        link.ByteStream(model).step(np.full((8, 8), 1), replace(CENTRED, trim=7), 0.0)
+
+
+def two_trim_characterisation():
+    """Trim 4 as synthesised, and trim 2 with a step twice as slow, levels 10% lower and 30 ps
+    more strobe flight."""
+    char = link.synthetic_characterisation(trims=(2, 4))
+    slow = link.synthetic_characterisation(tau_s=2 * TAU, levels_v=(-0.162, -0.054, 0.054, 0.162),
+                                           strobe_flight_s=230e-12)
+    char["channels"]["long"]["trims"]["2"] = lane_of(slow)
+    return char
+
+
+def test_model_uses_each_trims_own_response():
+    model = link.LinkModel(two_trim_characterisation(), "long", noise=False)
+    assert model.trims == [2, 4] and model.trim == 4
+    assert model.levels_v(replace(CENTRED, trim=2))[3] == pytest.approx(0.162)
+    assert model.levels_v(replace(CENTRED, trim=4))[3] == pytest.approx(0.18)
+    assert model.clock_time(0, trim=2) - model.clock_time(0) == pytest.approx(30e-12)
+    assert model.sample_times(replace(CENTRED, trim=2))[0] == pytest.approx(model.clock_time(0, 2))
+
+    # the slow step reaches 1 - 1/e one tau later at trim 2
+    time = model.dt * np.arange(model.step_length)
+    fast = model._response(0, 4, 4).step
+    slow = model._response(0, 4, 2).step
+    fast_at = np.interp(1 - np.exp(-1), fast / fast[-1], time)
+    slow_at = np.interp(1 - np.exp(-1), slow / slow[-1], time)
+    assert slow_at - fast_at == pytest.approx(TAU, abs=4e-12)
+
+    # the same history through the stream follows the trim's levels
+    symbols = np.full((8, 8), 3)
+    for trim, level in ((4, 0.18), (2, 0.162)):
+        stream = link.ByteStream(model)
+        for word in range(40):
+            stream.step(symbols, replace(CENTRED, trim=trim), word * 8 * UI)
+        setup = stream._setup(replace(CENTRED, trim=trim))
+        assert setup["groups"][0]["levels"][0][6] == pytest.approx(level)
+
+
+def test_stream_idles_an_unmodelled_trim_only_when_asked():
+    model = model_of(noise=False)
+    symbols = np.full((8, 8), 3)
+    idle = link.ByteStream(model, idle_unmodelled=True)
+    for word in range(30):
+        decisions = idle.step(symbols, replace(CENTRED, trim=6), word * 8 * UI)
+    assert idle.idled_trims == {6}
+    # 0 V sits above the bottom threshold and below the middle and top ones
+    assert decisions[:, :, 0].all() and not decisions[:, :, 1:].any()
+    for word in range(30, 60):
+        decisions = idle.step(symbols, CENTRED, word * 8 * UI)
+    assert decisions.all()
+    assert idle.idled_trims == {6}
 
 
 # RESPONSES
@@ -348,15 +420,15 @@ def test_short_crosstalk_record_is_held_at_its_last_value():
     char = link.synthetic_characterisation(xtalk=0.02)
     full = link.LinkModel(char, "long", noise=False)
     for aggressor in ("strobe", "neighbour"):
-        record = char["channels"]["long"]["xtalk"][aggressor]
-        char["channels"]["long"]["xtalk"][aggressor] = record[:2 * len(record) // 3]
+        record = lane_of(char)["xtalk"][aggressor]
+        lane_of(char)["xtalk"][aggressor] = record[:2 * len(record) // 3]
     short = link.LinkModel(char, "long", noise=False)
     symbols = np.tile(prbs_symbols(80), (8, 1))
     run_stream(link.ByteStream(short), symbols, CENTRED, 10)
 
     # a record that ends inside the victim's pulse still runs
     clipped = link.synthetic_characterisation(xtalk=0.02)
-    clipped["channels"]["long"]["xtalk"]["neighbour"] = clipped["channels"]["long"]["xtalk"]["neighbour"][:200]
+    lane_of(clipped)["xtalk"]["neighbour"] = lane_of(clipped)["xtalk"]["neighbour"][:200]
     run_stream(link.ByteStream(link.LinkModel(clipped, "long", noise=False)), symbols, CENTRED, 10)
 
     # the coupling has settled well before the cut, so the held tail changes nothing
@@ -370,10 +442,10 @@ def ringing_characterisation(overshoots):
     """A synthetic characterisation whose pad step at each slew code rises to 1 + overshoot
     and settles at 1."""
     char = link.synthetic_characterisation()
-    time = char["dt_s"] * np.arange(len(char["channels"]["long"]["slew"][0]["step"]))
+    time = char["dt_s"] * np.arange(len(lane_of(char)["slew"][0]["step"]))
     for slew, overshoot in enumerate(overshoots):
         step = np.clip(time / 100e-12, 0, 1) + overshoot * np.exp(-((time - 400e-12) / 100e-12) ** 2)
-        char["channels"]["long"]["slew"][slew]["step"] = step.tolist()
+        lane_of(char)["slew"][slew]["step"] = step.tolist()
     return char
 
 
@@ -398,6 +470,6 @@ def test_lowest_slew_is_the_first_code_within_the_limit_or_the_least_overshoot(o
 
 def test_falling_pad_step_fails():
     char = ringing_characterisation([0.0] * 8)
-    char["channels"]["long"]["slew"][3]["step"] = (-np.asarray(char["channels"]["long"]["slew"][3]["step"])).tolist()
+    lane_of(char)["slew"][3]["step"] = (-np.asarray(lane_of(char)["slew"][3]["step"])).tolist()
     with pytest.raises(link.CharacterisationError, match="slew 3 step"):
         link.LinkModel(char, "long")
