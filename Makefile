@@ -27,7 +27,8 @@ bathtub trace: model
 	SIGNOFF_CORNER=typical $(PYTHON) model/bench.py --channel long --from $(MODEL_DIR) \
 	  --bathtub doc/plots/bathtub_long_typical.png --trace doc/plots/training_long_typical.png
 
-# model/data/char_typical.json is generated here, for the logic bench.
+# model/data/char_typical.json is generated here, for the logic bench. The characterise bench holds
+# the channels at all eight rx_term trims and runs eight ngspice processes at once.
 CHAR_DIR := build/signoff/savrel.sim.characterise/spec/characterise/typical
 
 characterise:

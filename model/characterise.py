@@ -1188,20 +1188,9 @@ def channel_entries(bench, channels, trims, jobs=1):
 
 # CHARACTERISATION
 
-def characterise(workdir, header, netlist, channels, vdd, corner="typical", process="tt", temp=27.0,
-                 trim=None, all_trims=False, jobs=1):
-    """Run every block characterisation at one corner and return the file's content and figures.
-
-    Every receiver sits at the trim that training calibrates from the termination table, or at
-    trim where it is given. With all_trims the channels are characterised at all eight trims
-    as well, jobs runs at a time.
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    bench = Bench(workdir, header, netlist, vdd)
-    char = {"schema": SCHEMA, "corner": corner, "process": process, "vdd": float(vdd),
-            "temp": float(temp), "ui_s": UI, "dt_s": DT, "channels": {}}
-    figures = {}
+def terminated_channels(bench, char, figures, channels, trim=None, all_trims=False, jobs=1):
+    """The termination table, then the channels at the trim that training calibrates from it (or
+    at trim), into char and figures. Sets the bench's trim and returns the pads' common mode."""
 
     # TERMINATION
     # The pads' common mode comes from the channel run, which needs the trim first, so the
@@ -1227,6 +1216,25 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
         figures[f"{channel}_outer_mv"] = 1e3 * entry["slew"][0]["levels_v"][3]
         figures[f"{channel}_step_tail"] = tail
         figures[f"{channel}_strobe_flight_ps"] = 1e12 * entry["strobe_flight_s"]
+    return common_mode
+
+
+def characterise(workdir, header, netlist, channels, vdd, corner="typical", process="tt", temp=27.0,
+                 trim=None, all_trims=False, jobs=1):
+    """Run every block characterisation at one corner and return the file's content and figures.
+
+    Every receiver sits at the trim that training calibrates from the termination table, or at
+    trim where it is given. With all_trims the channels are characterised at all eight trims
+    as well, jobs runs at a time.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    bench = Bench(workdir, header, netlist, vdd)
+    char = {"schema": SCHEMA, "corner": corner, "process": process, "vdd": float(vdd),
+            "temp": float(temp), "ui_s": UI, "dt_s": DT, "channels": {}}
+    figures = {}
+
+    common_mode = terminated_channels(bench, char, figures, channels, trim, all_trims, jobs)
 
     # CTLE
     log = bench.run("ctle", ctle_deck(bench, common_mode))

@@ -9,8 +9,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import sim  # noqa: E402
+from model import link  # noqa: E402
 
 CASES = ("long_channel", "short_channel", "zq_stuck", "strobe_phase", "stuck_lane", "word_alignment")
 RESET_CASE = "reset"
@@ -101,6 +103,18 @@ def main(argv=None):
     if char != "synthetic" and not char.is_file():
         print(f"characterisation {char} not found", file=sys.stderr)
         return 2
+    # Training sweeps the trim and a case can end on any of them, so every trim must be there.
+    if char != "synthetic":
+        try:
+            channels = link.load_characterisation(char)["channels"]
+        except link.CharacterisationError as error:
+            print(error, file=sys.stderr)
+            return 2
+        partial = [name for name, lane in channels.items() if len(lane["trims"]) != 8]
+        if partial:
+            print(f"{char}: channels {partial} are not characterised at all eight rx_term trims "
+                  "(make characterise)", file=sys.stderr)
+            return 2
 
     try:
         runner = sim.build(build_dir)

@@ -472,3 +472,232 @@ def test_line_deck_runs_to_the_stop_that_its_check_asks_for(tmp_path):
     tran = [line for line in lines if line.startswith("tran ")]
     assert len(tran) == 1
     assert float(tran[0].split()[2]) >= stop
+
+
+# TERMINATION TRIM
+
+FALLING = [124.9, 116.8, 109.7, 103.5, 97.9, 92.9, 88.3, 84.2]
+RISING = FALLING[::-1]
+
+
+def test_calibrated_trim_keeps_the_code_not_above_the_precision_resistor():
+    assert ch.calibrated_trim(FALLING) == 4
+    assert ch.calibrated_trim(RISING) == 3
+    assert ch.calibrated_trim([100.0, 101.0, 102.0, 102.4, 102.6, 110.0, 115.0, 120.0]) == 3
+
+
+def test_calibrated_trim_reaches_the_end_codes():
+    assert ch.calibrated_trim([130, 125, 120, 115, 110, 106, 103, 99]) == 7
+    assert ch.calibrated_trim([99, 103, 106, 110, 115, 120, 125, 130]) == 0
+    assert ch.calibrated_trim([125, 99, 97, 95, 93, 91, 89, 87]) == 1
+
+
+def test_calibrated_trim_stops_at_the_first_change():
+    assert ch.calibrated_trim([110, 100, 110, 100, 110, 100, 110, 100]) == 1
+
+
+def test_calibrated_trim_without_a_change_keeps_the_register():
+    assert ch.calibrated_trim([130, 125, 120, 115, 110, 106, 104, 103]) == ch.RESET_TRIM == 4
+    assert ch.calibrated_trim([80, 82, 84, 86, 88, 90, 92, 94], register=2) == 2
+
+
+def test_calibrated_trim_of_a_broken_table_fails():
+    for table in (FALLING[:7], FALLING[:7] + [float("nan")], ["a"] * 8, FALLING[:7] + [0.0]):
+        with pytest.raises(ch.CharacteriseError):
+            ch.calibrated_trim(table)
+
+
+def test_decks_put_every_receiver_at_the_bench_trim(tmp_path):
+    bench = ch.Bench(tmp_path, "header.spice", "cells.spice", 1.8, trim=6)
+    trim_nets = ch.code_nets(6, 3)
+    assert trim_nets == "lo hi hi"
+    assert f"xfront padp_rx padn_rx {trim_nets} " in bench.data_receiver()[0]
+    assert f"xsterm strobep_rx stroben_rx {trim_nets} 0 rx_term" == bench.strobe_front()[0]
+    assert f"padp_rx padn_rx {ch.code_nets(1, 3)} " in bench.data_receiver(trim=1)[0]
+    deck = "\n".join(ch.channel_deck(bench, "long"))
+    assert f"xfront padp_rx padn_rx {trim_nets} lo lo hi iref_rx" in deck
+    assert f"xsterm strobep_rx stroben_rx {trim_nets} 0 rx_term" in deck
+    assert "padp_rx padn_rx lo lo hi lo lo hi" not in deck
+    assert f" {trim_nets} " in "\n".join(ch.strobe_step_deck(bench, "long")[0])
+    assert f"xrxs strobep_rx stroben_rx {trim_nets} iref_rxs" in "\n".join(ch.strobe_deck(bench, "long"))
+    schedule, stop = ch.line_schedule(300e-12, 1300e-12)
+    line = "\n".join(ch.line_deck(bench, 0.1, 1.0, schedule, stop))
+    assert f"xrxs strobep_rx stroben_rx {trim_nets} iref_rxs" in line
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt slicer a b\n" + "".join(f"{name} a b 0 0 nfet\n" for name in ch.PAIR_DEVICES)
+                     + ".ends\n")
+    bench.netlist = cells
+    assert f"padp_rx padn_rx {trim_nets} b0 b1 b2" in "\n".join(ch.ctle_deck(bench, 0.9))
+
+
+def term_log(table):
+    return "\n".join(f"term {code} {ohm}" for code, ohm in enumerate(table)) + "\n"
+
+
+def fake_entry(trim):
+    """A channel entry that names its trim in its levels."""
+    return {"slew": [{"levels_v": [-0.1 * trim - 0.1, 0, 1, 2], "step": [0, 1]}] * 8,
+            "xtalk": {"neighbour": [0, 0], "strobe": [0, 0]}, "strobe_flight_s": 1e-9 + trim * 1e-12}
+
+
+@pytest.fixture
+def stubbed_channels(monkeypatch):
+    """Bench.run answers the term deck with a table and channel_entry records its calls."""
+    calls = []
+    table = list(FALLING)
+
+    def run(bench, name, lines):
+        bench.cpu_s[name] = 1.0
+        if name == "term":
+            assert "vcm cm 0 0.9" in lines
+            return term_log(table)
+        raise AssertionError(f"unexpected run {name}")
+
+    def entry(bench, channel):
+        calls.append((channel, bench.trim, bench.workdir))
+        bench.cpu_s[f"{channel}_run"] = 10.0
+        return fake_entry(bench.trim), 0.8 + 0.01 * bench.trim, 0.001
+
+    monkeypatch.setattr(ch.Bench, "run", run)
+    monkeypatch.setattr(ch, "channel_entry", entry)
+    return calls, table
+
+
+def test_channels_are_characterised_at_the_calibrated_trim(tmp_path, stubbed_channels):
+    calls, _ = stubbed_channels
+    bench = ch.Bench(tmp_path, "header.spice", "cells.spice", 1.8)
+    char, figures = {"channels": {}}, {}
+    common_mode = ch.terminated_channels(bench, char, figures, ["long", "short"])
+    assert bench.trim == 4 and figures["term_trim"] == 4
+    assert figures["term_ohm_trimmed"] == pytest.approx(97.9)
+    assert sorted(calls) == [("long", 4, tmp_path), ("short", 4, tmp_path)]
+    for channel in ("long", "short"):
+        assert char["channels"][channel]["trim"] == 4
+        assert list(char["channels"][channel]["trims"]) == ["4"]
+    assert common_mode == pytest.approx(0.84)
+    assert list(char["term"]["ohm"]) == FALLING
+
+
+def test_a_rising_table_moves_the_channel_trim(tmp_path, stubbed_channels):
+    calls, table = stubbed_channels
+    table.reverse()
+    bench = ch.Bench(tmp_path, "header.spice", "cells.spice", 1.8)
+    char = {"channels": {}}
+    ch.terminated_channels(bench, char, {}, ["long"])
+    assert calls == [("long", 3, tmp_path)] and char["channels"]["long"]["trim"] == 3
+    assert char["channels"]["long"]["trims"]["3"]["strobe_flight_s"] == pytest.approx(1.003e-9)
+
+
+def test_all_trims_run_each_in_its_own_folder(tmp_path, stubbed_channels):
+    calls, _ = stubbed_channels
+    bench = ch.Bench(tmp_path, "header.spice", "cells.spice", 1.8)
+    char, figures = {"channels": {}}, {}
+    common_mode = ch.terminated_channels(bench, char, figures, ["long"], all_trims=True, jobs=3)
+    assert sorted(trim for _, trim, _ in calls) == list(range(8))
+    for _, trim, folder in calls:
+        assert folder == (tmp_path if trim == 4 else tmp_path / f"trim{trim}")
+    trims = char["channels"]["long"]["trims"]
+    assert sorted(trims, key=int) == [str(trim) for trim in range(8)]
+    for key, entry in trims.items():
+        assert entry["slew"][0]["levels_v"][0] == pytest.approx(-0.1 * int(key) - 0.1)
+    assert char["channels"]["long"]["trim"] == 4
+    assert common_mode == pytest.approx(0.84)
+    assert bench.cpu_s["long_run_trim0"] == 10.0 and "long_run_trim4" not in bench.cpu_s
+
+
+def test_a_given_trim_overrides_the_calibration(tmp_path, stubbed_channels):
+    calls, _ = stubbed_channels
+    bench = ch.Bench(tmp_path, "header.spice", "cells.spice", 1.8)
+    char = {"channels": {}}
+    ch.terminated_channels(bench, char, {}, ["long"], trim=6)
+    assert calls == [("long", 6, tmp_path)] and char["channels"]["long"]["trim"] == 6
+
+
+def test_a_term_log_short_of_a_code_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch.Bench, "run", lambda bench, name, lines: term_log(FALLING[:7]))
+    bench = ch.Bench(tmp_path, "header.spice", "cells.spice", 1.8)
+    with pytest.raises(ch.CharacteriseError, match=r"no term line for \[7\]"):
+        ch.terminated_channels(bench, {"channels": {}}, {}, ["long"])
+
+
+def test_characterisation_file_carries_its_trim(tmp_path):
+    from model import link
+    char = link.synthetic_characterisation(trims=(3,))
+    char["channels"]["long"]["trim"] = char["channels"]["short"]["trim"] = 3
+    path = tmp_path / "char.json"
+    ch.write_json(char, path)
+    model = link.LinkModel(link.load_characterisation(path), "long")
+    assert model.trim == 3 and model.trims == [3]
+
+
+def test_jobs_below_one_fail(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    with pytest.raises(ch.CharacteriseError, match="--jobs"):
+        ch.main(["--all-trims", "--jobs", "0"])
+
+
+# TRAINING AT THE CHARACTERISED TRIM
+
+@pytest.fixture
+def stubbed_prepare(monkeypatch, tmp_path):
+    """prepare() with the characterisation and the training stubbed: the trainings commit the
+    trims of the list in turn, and every added trim is recorded."""
+    from model import bench, link, train
+    state = {"trained": [], "added": [], "trainings": 0}
+
+    def characterise(workdir, header, netlist, channels, vdd, **options):
+        char = link.synthetic_characterisation(channels=tuple(channels))
+        char["cpu_s"] = 100.0
+        return char, {"term_trim": 4, "cpu_s": 100.0}
+
+    def entries(bench_, channels, trims, jobs=1):
+        state["added"].append((bench_.trim, bench_.workdir))
+        bench_.cpu_s["long"] = 50.0
+        entry = link.synthetic_characterisation(tau_s=80e-12)["channels"]["long"]["trims"]["4"]
+        return {(channel, trim): (entry, 0.9, 0.0) for channel in channels for trim in trims}
+
+    def training(char_path, channel, workdir, boost, lowest, seed=1):
+        written = link.load_characterisation(char_path)["channels"][channel]
+        trim = state["trained"][state["trainings"]]
+        state["trainings"] += 1
+        state.setdefault("written", []).append((written["trim"], sorted(int(key) for key in written["trims"])))
+        return {"lane0": {"slew": 0, "boost": boost, "trim": trim, "delay": 10,
+                          "thresholds": [8, 32, 56, 8, 32, 56]},
+                "word_clocks": 9000, "status": 2}
+
+    monkeypatch.setattr(bench.characterise, "characterise", characterise)
+    monkeypatch.setattr(bench.characterise, "channel_entries", entries)
+    monkeypatch.setattr(bench.train, "train", training)
+    monkeypatch.setattr(link.LinkModel, "best_boost", lambda self, slew, trim=None: 3)
+    return state, lambda: bench.prepare("long", "header.spice", "cells.spice", tmp_path, 1.8)
+
+
+def test_prepare_trains_once_when_the_trims_agree(stubbed_prepare):
+    state, prepare = stubbed_prepare
+    state["trained"] = [4]
+    model, codes, _, figures = prepare()
+    assert state["trainings"] == 1 and state["added"] == []
+    assert model.trim == codes.trim == 4
+    assert figures["characterised_trim"] == 4 and figures["recharacterised"] == 0
+    assert figures["code_trim"] == 4
+
+
+def test_prepare_characterises_again_at_the_trained_trim(stubbed_prepare, tmp_path):
+    state, prepare = stubbed_prepare
+    state["trained"] = [2, 2]
+    model, codes, _, figures = prepare()
+    assert state["added"] == [(2, tmp_path / "trim2")]
+    assert state["written"] == [(4, [4]), (2, [2, 4])]
+    assert model.trim == codes.trim == 2
+    assert figures["characterised_trim"] == 4 and figures["recharacterised"] == 1
+    assert figures["characterise_cpu_s"] == pytest.approx(150.0)
+
+
+def test_prepare_fails_when_the_second_training_moves_the_trim(stubbed_prepare):
+    from model import bench
+    state, prepare = stubbed_prepare
+    state["trained"] = [2, 5]
+    with pytest.raises(bench.BenchError, match="trim 2.*trim 4.*trim 5"):
+        prepare()
+    assert state["trainings"] == 2

@@ -223,3 +223,18 @@ def test_bracketing_trims_in_either_direction():
     assert bench.bracketing_trims([90, 94, 97.5, 99.9, 103, 106, 109, 112]) == [3, 4]
     assert bench.bracketing_trims([112, 108, 105, 103.5, 101, 97, 93, 89]) == [3, 4]
     assert bench.bracketing_trims([80, 82, 84, 86, 88, 90, 92, 94]) == []
+
+
+# CHARACTERISATION FILE
+
+def test_logic_bench_refuses_a_file_without_every_trim(tmp_path, capsys):
+    from model import link
+    old = link.synthetic_characterisation(length_s=5e-9)
+    old["channels"] = {name: lane["trims"]["4"] for name, lane in old["channels"].items()}
+    partial = link.synthetic_characterisation(length_s=5e-9, trims=(3, 4))
+    for name, char, message in (("old", old, "without its rx_term trim"),
+                                ("partial", partial, "all eight rx_term trims")):
+        path = tmp_path / f"{name}.json"
+        path.write_text(json.dumps(char))
+        assert logic_bench.main(["--build", str(tmp_path / name), "--char", str(path)]) == 2
+        assert message in capsys.readouterr().err
