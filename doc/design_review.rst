@@ -342,6 +342,21 @@ Findings while closing the corners
        the clean-clone CI run at ``b2b4350``, schematic, rx_term at its middle code), so the slew
        code does not yet lower the ringing that it is there to lower.
      - *pending* (slew_range).
+   * - R20
+     - The characterisation built every slew code's pad step and the strobe front with rx_term at
+       code 4 and scaled the model to the trained code by the ratio of resistances. Code 4 is
+       82.9 Ω at fast and 115 Ω at slow, while training sets about 99 Ω, and the far end's
+       reflection changes the step's shape and not only its height.
+     - high
+     - The termination deck runs first, ``calibrated_trim()`` repeats training's termination step
+       on its table, and every receiver of the characterisation sits at that trim, which the file
+       stores with the channel's responses. The model refuses a trim without responses, and the
+       ``model`` and lane benches characterise again and train once more where training commits
+       another trim.
+     - ``model`` bench, schematic: trim 4 (97.9 Ω) characterised and trained at typical, margin
+       0.282 UI as before, and trim 1 (99.3 Ω) at fast, margin 0.266 UI where rx_term at code 4
+       gave 0.130. The calibration rule, the file's trim, the refusal and the second training are
+       checked in ``tests/test_characterise.py`` and ``tests/test_link.py``.
    * - X1
      - Crossing ss, 1.71 V, -40 °C, res and cap low: strobe_rx gives no clock. Its first inverter
        swings 0.50 to 1.04 V and the keepers hold the squaring node low, so every delay_line row
