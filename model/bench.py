@@ -56,7 +56,6 @@ def add_trim(char, channel, trim, header, netlist, workdir, vdd):
     char["channels"][channel]["trims"][str(trim)] = entry
     char["channels"][channel]["trim"] = trim
     char["cpu_s"] += sum(bench.cpu_s.values())
-    return bench.peak_rss_mb
 
 
 def prepare(channel, header, netlist, workdir, vdd):
