@@ -424,18 +424,21 @@ def step_run(channel):
 
 
 def channel_deck(bench, channel, slews=range(8)):
-    """Every slew code's settled levels and outer step, then a step of the neighbouring lane."""
+    """Every slew code's -1 level and outer step, then a step of the neighbouring lane.
+
+    The driver, channel and receiver are the same seen from either pad, so the +1 and +3
+    levels are the -1 and -3 levels negated (the operating points agreed to six digits at
+    fast). The -3 level is the first point of each step run, its own operating point.
+    """
     lines = channel_lines(bench, channel, strobe_driver=False)
-    body = []
+    body = bench.symbol_alters(-1)
     for slew in slews:
         body += slew_alters(slew, bench.vdd)
-        for index, symbol in enumerate(LEVELS):
-            body += bench.symbol_alters(symbol)
-            body += ["op",
-                     "let rx = v(padp_rx) - v(padn_rx)",
-                     "let tx = v(padp_tx) - v(padn_tx)",
-                     "let cm = 0.5 * (v(padp_rx) + v(padn_rx))",
-                     f'echo "level{slew} {index} $&rx $&tx $&cm"']
+        body += ["op",
+                 "let rx = v(padp_rx) - v(padn_rx)",
+                 "let tx = v(padp_tx) - v(padn_tx)",
+                 "let cm = 0.5 * (v(padp_rx) + v(padn_rx))",
+                 f'echo "inner {slew} $&rx $&tx $&cm"']
 
     # An operating point after a transient starts from its last state and lands on a false
     # solution, so every transient begins from a reset circuit.
@@ -1094,17 +1097,45 @@ def measure_strobe_step(data):
     return response, float(np.mean(flights)), step_flight
 
 
+def pad_levels(data, inner):
+    """rx, tx and rx common mode at -3, -1, +1 and +3, from the step run's first point and
+    the -1 operating point (rx, tx, cm), the upper two by symmetry."""
+    start = [float(data[f"v({pad})"][0]) for pad in ("padp_rx", "padn_rx", "padp_tx", "padn_tx")]
+    outer = np.array([start[0] - start[1], start[2] - start[3], 0.5 * (start[0] + start[1])])
+    inner = np.asarray(inner, dtype=float)
+    if not np.all(np.isfinite(outer)) or inner.shape != (3,) or not np.all(np.isfinite(inner)):
+        raise CharacteriseError("the -3 or -1 level is missing or not finite")
+    if not outer[0] < inner[0] < 0 or not outer[1] < inner[1] < 0:
+        raise CharacteriseError(f"levels -3 and -1 ({outer[0]:.4g} V, {inner[0]:.4g} V) are not "
+                                "ordered below zero")
+    flip = np.array([-1.0, -1.0, 1.0])
+    return np.array([outer, inner, flip * inner, flip * outer])
+
+
+def settled_mirror(data, low, limit=0.1):
+    """The step run's final level against the -3 level negated, which the +3 level is taken to be."""
+    time = data["time"]
+    rx = data["v(padp_rx)"] - data["v(padn_rx)"]
+    final = settled(time, rx, time[-1] - 0.4e-9, time[-1])
+    if abs(final + low) > limit * abs(low):
+        raise CharacteriseError(f"the step settles at {final:.4g} V, not near the mirrored -3 level "
+                                f"{-low:.4g} V")
+    return final
+
+
 def measure_channel(workdir, channel, log):
     entries = []
     common_mode = None
     tail = 0.0
+    inner = parse_rows(log, "inner", 3, 8)
     for slew in range(8):
-        levels = parse_rows(log, f"level{slew}", 3, 4)
+        data = rawfile.read_raw(Path(workdir) / f"{channel}_slew{slew}.raw", CHANNEL_VECTORS)
+        check_stop(data, step_run(channel), f"{channel} slew {slew}")
+        levels = pad_levels(data, inner[slew])
         rx, tx = levels[:, 0], levels[:, 1]
         if common_mode is None:
             common_mode = float(levels[0, 2])
-        data = rawfile.read_raw(Path(workdir) / f"{channel}_slew{slew}.raw", CHANNEL_VECTORS)
-        check_stop(data, step_run(channel), f"{channel} slew {slew}")
+        settled_mirror(data, rx[0])
         step = measure_step(data, rx[0], rx[3], tx[0], tx[3], STEP_SAMPLES[channel])
         tail = max(tail, float(np.max(np.abs(step[-STEP_SAMPLES[channel] // 20:] - 1))))
         entries.append({"levels_v": rx, "step": step})

@@ -132,6 +132,41 @@ def test_step_from_the_wrong_level_fails():
         ch.measure_step(pad_step(low=-0.1), -0.2, 0.2, -0.24, 0.24, 1000)
 
 
+def pad_start(rx=-0.2, tx=-0.24, cm=0.9):
+    time = np.arange(0, 1e-9, 10e-12)
+    flat = np.ones_like(time)
+    return RawData({"time": time, "v(padp_rx)": (cm + rx / 2) * flat, "v(padn_rx)": (cm - rx / 2) * flat,
+                    "v(padp_tx)": (0.9 + tx / 2) * flat, "v(padn_tx)": (0.9 - tx / 2) * flat})
+
+
+def test_pad_levels_mirror_the_lower_two():
+    levels = ch.pad_levels(pad_start(), (-0.07, -0.08, 0.91))
+    assert levels[:, 0] == pytest.approx([-0.2, -0.07, 0.07, 0.2])
+    assert levels[:, 1] == pytest.approx([-0.24, -0.08, 0.08, 0.24])
+    assert levels[:, 2] == pytest.approx([0.9, 0.91, 0.91, 0.9])
+
+
+def test_pad_levels_out_of_order_or_missing_fail():
+    with pytest.raises(ch.CharacteriseError):
+        ch.pad_levels(pad_start(rx=-0.05), (-0.07, -0.08, 0.91))
+    with pytest.raises(ch.CharacteriseError):
+        ch.pad_levels(pad_start(rx=0.2, tx=0.24), (-0.07, -0.08, 0.91))
+    with pytest.raises(ch.CharacteriseError):
+        ch.pad_levels(pad_start(), (-0.07, 0.91))
+    with pytest.raises(ch.CharacteriseError):
+        ch.pad_levels(pad_start(), (-0.07, float("nan"), 0.91))
+
+
+def test_step_settles_near_the_mirrored_outer_level():
+    assert ch.settled_mirror(pad_step(), -0.2) == pytest.approx(0.2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled_mirror(pad_step(high=0.1), -0.2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled_mirror(pad_step(high=0.4), -0.2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled_mirror(pad_step(), 0.2)
+
+
 # DAC SETTLING
 
 def exponential_steps(taus, vth=(0.0, 0.005, 0.010)):
@@ -420,6 +455,37 @@ def test_line_sweep_reads_one_edge_a_code():
     delays = ch.measure_line(line_data(hops, stop), schedule, 1.8)
     assert len(delays) == len(ch.LINE_CODES)
     assert delays == pytest.approx(sum(hops), abs=6e-12)
+
+
+def strobe_data(hops, high=0.5, stop=ch.FULL_STOP):
+    """Full-path vectors whose clk is high for the fraction high of each period."""
+    data = dict(line_data(hops, stop).items())
+    time = data["time"]
+    phase = ((time - sum(hops)) % PERIOD) / PERIOD
+    clock = np.where((phase > 0.02) & (phase < 0.02 + high), 1.8, 0.0) * (time > sum(hops))
+    data["v(clk)"] = np.convolve(clock, np.ones(5) / 5, mode="same")
+    return RawData(data)
+
+
+def test_strobe_path_reads_the_delay_duty_and_pads():
+    hops = [0.15e-9] + [0.2e-9] * 10 + [0.25e-9]
+    strobe = ch.measure_strobe(strobe_data(hops), 1.8)
+    assert strobe["delays"][0] == pytest.approx(sum(hops), abs=6e-12)
+    assert strobe["delays"][127] == pytest.approx(sum(hops), abs=6e-12)
+    assert strobe["duty_error_s"] == pytest.approx(0, abs=2e-12)
+    assert strobe["amplitude_v"] == pytest.approx(0.18, rel=1e-3)
+    assert strobe["common_mode_v"] == pytest.approx(0.9, abs=1e-6)
+    assert strobe["period_s"] == pytest.approx(PERIOD, rel=1e-3)
+    wide = ch.measure_strobe(strobe_data(hops, high=0.6), 1.8)
+    assert wide["duty_error_s"] == pytest.approx(0.1e-9, abs=2e-12)
+    narrow = ch.measure_strobe(strobe_data(hops, high=0.4), 1.8)
+    assert narrow["duty_error_s"] == pytest.approx(-0.1e-9, abs=2e-12)
+
+
+def test_strobe_path_without_a_whole_edge_in_its_window_fails():
+    hops = [0.15e-9] + [0.5e-9] * 10 + [0.25e-9]
+    with pytest.raises(ch.CharacteriseError):
+        ch.measure_strobe(strobe_data(hops), 1.8)
 
 
 def test_line_sweep_with_a_schedule_too_short_fails():
