@@ -427,8 +427,9 @@ def channel_deck(bench, channel, slews=range(8)):
     """Every slew code's -1 level and outer step, then a step of the neighbouring lane.
 
     The driver, channel and receiver are the same seen from either pad, so the +1 and +3
-    levels are the -1 and -3 levels negated (the operating points agreed to six digits at
-    fast). The -3 level is the first point of each step run, its own operating point.
+    levels are the -1 and -3 levels negated (operating points of both signs agreed within
+    10 uV at typical and fast). The -3 level is the first point of each step run, its own
+    operating point.
     """
     lines = channel_lines(bench, channel, strobe_driver=False)
     body = bench.symbol_alters(-1)
