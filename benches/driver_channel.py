@@ -363,6 +363,14 @@ def report(freq, z_in, gamma_near, patterns):
                 raise ChannelBenchError(f"the {channel} channel's pad eye is closed at code 0")
             lines.append(f"pad_eye_{channel}_ratio = {result['eye_mv'] / first[channel]:.6g}")
         lines.append(f"rx_overshoot_pct = {patterns['short'][code]['overshoot_pct']:.6g}")
+
+    # The slew codes are there to lower the short channel's ringing, so the least overshoot
+    # of codes 1 to 7 is also given against code 0's.
+    base = patterns["short"][0]["overshoot_pct"]
+    if base <= 0:
+        raise ChannelBenchError("the short channel does not overshoot at code 0, so no code can lower it")
+    least = min(patterns["short"][code]["overshoot_pct"] for code in CODES if code > 0)
+    lines.append(f"rx_overshoot_least_ratio = {least / base:.6g}")
     return lines
 
 

@@ -629,3 +629,26 @@ def test_report_prints_each_code():
 def test_report_with_a_closed_first_eye_fails():
     with pytest.raises(channel_bench.ChannelBenchError):
         channel_bench.report(*report_inputs(first_eye=-5.0))
+
+
+def overshoot_report(overshoots):
+    freq, z_in, gamma_near, patterns = report_inputs()
+    for code, value in enumerate(overshoots):
+        patterns["short"][code]["overshoot_pct"] = value
+    lines = channel_bench.report(freq, z_in, gamma_near, patterns)
+    return float(next(line for line in lines if line.startswith("rx_overshoot_least_ratio")).split(" = ")[1])
+
+
+def test_overshoot_ratio_takes_the_least_code_above_zero():
+    assert overshoot_report([4.0, 3.9, 3.0, 2.0, 1.0, 0.5, 1.5, 2.5]) == pytest.approx(0.125)
+    assert overshoot_report([4.0, 2.5, 1.5, 0.5, 1.0, 2.0, 3.0, 3.9]) == pytest.approx(0.125)
+
+
+def test_overshoot_ratio_leaves_code_zero_out():
+    # code 0 itself never counts, so a driver whose codes all ring harder reads above one
+    assert overshoot_report([2.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]) == pytest.approx(2.0)
+
+
+def test_overshoot_ratio_without_code_zero_overshoot_fails():
+    with pytest.raises(channel_bench.ChannelBenchError):
+        overshoot_report([0.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0])
