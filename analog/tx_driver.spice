@@ -36,7 +36,7 @@ Xg1pnm0 padn m0p tm0 tm0 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.
 Xg1npm0 padp m0n bm0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ wide so the bottom tail keeps margin at slow_cold
 Xg1nnm0 padn m0p bm0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 Xtbm0 bm0 vbn vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 m=14 $ Gm1 share that the code never moves, 82% of the unit tail
-Xtspm00 dpm00 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.625 cell a weight over the two Gm2 sources, so code 7 moves 18% of the unit tail and Gm2 times the load stays near 0.05
+Xtspm00 dpm00 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.625 cell a weight over the two Gm2 sources, so code 7 moves 18% of the unit tail and Gm2 times the load stays below 0.12
 Xsw1pm00 dpm00 sb0 bm0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsw2pm00 dpm00 s0 epm00 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xtxpm00 xpm00 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um, the narrowest cell, makes up what a partly steered Gm2 loses from the outer level

@@ -63,36 +63,40 @@ Slew code did not move the edge
 
 Slew code raised the overshoot it was meant to lower
    A cross-coupled pair on an unterminated driver is a negative conductance. At code 7 the driver's own
-   output conductance was -2.7 to -3.1 mS at 10 MHz and -1.8 mS at 500 MHz, so the near end reflected
-   1.7 times at low frequency and 1.4 times at 500 MHz, where the short channel's input reflects most
-   (0.15 near 350 MHz). The receiver-pad overshoot on the short channel rose from 4.3% at code 0 to
-   8.7% at code 7, and the transmit-pad eye closed (-0.9 mV against 87.6 mV). Code 7 now moves 36% of
-   each unit's tail in place of 70%, the degeneration is 3.8 kΩ a weight in place of 2.4 kΩ, and each
-   code bit switches 160, 320 or 640 fF of MIM capacitance onto each Gm2 gate node, which puts the Gm2
-   pole at 103 MHz at code 7. Through the lift resistor these capacitors also load each pad with about
-   1.2 kΩ above 200 MHz at code 7, so the driver's conductance at 500 MHz rises with the code (+0.20 mS
-   at code 0, +0.49 mS at code 7) while at 10 MHz it falls to -1.26 mS. The largest round-trip echo now
-   falls slightly with the code on both channels (short 0.149 to 0.142 near 350 MHz, long 0.248 to
-   0.244 near 2.4 GHz). On the short channel the receiver-pad overshoot falls from 4.2% at code 0 to
-   0.3% at code 4 and to zero above it, and the transmit-pad eye stays within 81.1 to 97.1 mV against
-   85.1 mV at code 0. The receiver-pad eye before the CTLE falls from 74.5 to 26.0 mV over the codes,
-   because the receiver-pad step now settles to 5% in 2 ns at code 7 against 0.3 ns at code 0. On the
-   short channel at fast the overshoot falls from 9.5% to zero and the transmit-pad eye opens from 37
-   to 70 mV. The capacitor steps tried first were too fast: at code 7 on the short channel no
-   capacitors gave 6.0% overshoot and a 48 mV eye, 5 to 20 fF gave 5.8% and 42 mV, 20 to 80 fF gave
-   4.7% and 40 mV, and 80 to 320 fF gave 0.3% and 77 mV. Figures are from steps of tx_output into each
-   channel and rx_front and from the output admittance into 100 Ω and 200 fF a side, at typical,
-   schematic. The eyes are the smallest of the three eyes of 1,200 random symbols built from each step.
+   output conductance was -2.7 to -3.1 mS at 10 MHz and -1.8 to -2.2 mS at 500 MHz, so the near end
+   reflected 1.7 to 1.9 times at low frequency and 1.4 to 1.5 times at 500 MHz, where the short
+   channel's input reflects most (0.15). The receiver-pad overshoot on the short channel rose from 4.3%
+   at code 0 to 8.7% at code 7, and the transmit-pad eye closed. Code 7 now moves 18% of each unit's
+   tail in place of 70%, the degeneration is 3.8 kΩ a weight in place of 2.4 kΩ, and each code bit
+   switches 160, 320 or 640 fF of MIM capacitance onto each Gm2 gate node, which puts the Gm2 pole at
+   about 100 MHz at code 7. Gm2's late current then makes up for the short channel's input impedance,
+   which falls over the first 2 ns, and through the lift resistor the same capacitors load each pad
+   with about 1.2 kΩ above 200 MHz. At code 7 the driver's conductance is -0.44 mS at the outer levels
+   and -1.19 mS at the inner ones at 10 MHz (a near-end reflection of 1.09 to 1.27), and at 500 MHz it
+   is +0.46 to +0.48 mS against +0.17 to +0.20 mS at code 0, so from 500 MHz up every code reflects
+   less than code 0 (``driver``, typical, schematic).
 
-Long channel's transmit-pad eye falls with the slew code (open)
-   On the long channel the eye is widest when sampled 140 ps after the crossing, before the stub's
-   reflection returns, so the part of the step that Gm2 delivers late is lost from the main cursor.
-   At typical the transmit-pad eye is 83.9 mV at code 0, 74.9 mV at code 1, 63.6 mV at code 2 and
-   35.7 mV at code 7, while the receiver-pad overshoot falls from 4.9% to 0.1%. At fast the long
-   channel overshoots 10.4% at code 0 and the codes do not bring it under 10% before code 7 (6.8%).
-   Holding 80% of the eye at every code would leave code 7 about a fifth of the present Gm2 share,
-   and the short channel's overshoot would then fall only to about 3.4%. The long channel is left to
-   train at its lowest codes.
+   On the short channel at typical the receiver-pad overshoot falls from 4.3% at code 0 to 1.2% at code
+   4 and 0.1% at code 7, the transmit-pad eye is 109.5 mV at code 0 and 109.5 to 118.5 mV above it, and
+   the settling at the transmit pad shortens from 1.8 to 1.3 ns. The largest round-trip echo falls from
+   0.152 to 0.144 on the short channel and stays within 0.254 to 0.257 on the long one
+   (``driver_channel``, typical, schematic).
+
+   Several steps were tried. Moving 36% of the tail with no gate capacitors, 5 to 20 fF or 20 to 80 fF
+   still raised the short channel's overshoot at code 7 (6.0%, 5.8% and 4.7%) and cut its transmit-pad
+   eye to about half of code 0's, because a Gm2 pole near 1 GHz leaves its negative conductance in the
+   100 to 500 MHz band. These figures are from steps of tx_output into each channel and rx_front, with
+   the eyes built from each step, at typical on the schematic. With 160 to 640 fF the short channel's
+   overshoot fell to zero, but the long channel's transmit-pad eye fell to 60% of code 0's at code 7
+   (69.4 against 115.0 mV), and moving 21% of the tail still gave 78% there (``driver_channel``,
+   typical, schematic).
+
+Long channel's transmit-pad eye falls with the slew code
+   On the long channel the eye is widest when sampled soon after the crossing, before the stub's
+   reflection returns, so the part of the step that Gm2 delivers late is lost from it. At typical the
+   transmit-pad eye falls from 115.4 mV at code 0 to 104.4 mV at code 4 and 94.9 mV at code 7 (82%).
+   The top share is set by this channel, so the short channel's overshoot falls under 0.3% only from
+   code 5 up.
 
 Predriver common-mode loop rang at 400 MHz
    The 200 fF dominant-pole capacitor was enough with ideal inputs but not behind 300 Ω. It is now
@@ -136,22 +140,25 @@ Loop-gain check rejected a loop turned before the sweep
    start, and the gain figure is named for 10 kHz, where it is read.
 
 Common mode at ss, cold, low resistors
-   At the crossing ss, 1.71 V, -40 °C with res and cap low, the driver's common mode fell to 0.815 V
-   on the long load at code 7, 10 mV under the row. The top cells that follow the code sat behind a
-   2 µm PMOS switch, which dropped 42 mV and left them 30 mV of saturation margin. The switch is now
-   6 µm and the predriver's output level is 45 mV lower (0.815 V at typical), so the common mode is
-   0.839 V there, and 0.839 to 0.965 V at the five corners (``driver``, schematic).
+   At the crossing ss, 1.71 V, -40 °C with res and cap low, the driver's common mode fell to 0.815 V on
+   the long load at code 7, 10 mV under the row. The top cells that follow the code sat behind a 2 µm
+   PMOS switch, which dropped 42 mV and left them 30 mV of saturation margin. The switch is now 6 µm
+   and the predriver's output level is 45 mV lower (0.815 V at typical), so the common mode is 0.834 V
+   there, and 0.834 to 0.966 V at the five corners (``driver``, schematic).
 
 CMFB margin short at slow_cold and fast_hot
    After the lag-lead the margin was 42.5° at slow_cold on the fixture (210 MHz crossover) and 44.5°
-   at fast_hot on the long load (11 MHz), and the two cases pull the lag-lead resistor opposite ways.
-   The CMFB pair's gates load the sense node behind 40 kΩ, so a smaller pair moves the sense pole up
-   for the fixture case and lowers the crossover for the long load. We tried 150 fF in place of
-   100 fF across each sense resistor (42.3° and 45.8°), a 20 µm pair (47.4° and 46.5°) and a 20 µm
-   pair with 80 fF (48.5° and 45.9°). The pair is now 16 µm (50.6° and 47.6°), which costs 2 dB of
-   loop gain at 10 kHz and raised the common mode at fast_hot to 0.978 V, so the reference now puts
-   the pads about 10 mV lower. The margin is 47.6° or more at the five corners and 50.7° at the
-   crossing above (``driver``, schematic).
+   at fast_hot on the long load (11 MHz), and the two cases pull the lag-lead resistor opposite
+   ways. The CMFB pair's gates load the sense node behind 40 kΩ, so a smaller pair moves the sense
+   pole up for the fixture case and lowers the crossover for the long load. We tried 150 fF in place
+   of 100 fF across each sense resistor (42.3° and 45.8°), a 20 µm pair (47.4° and 46.5°) and a 20
+   µm pair with 80 fF (48.5° and 45.9°). The pair is now 16 µm (50.6° and 47.6°), which costs 2 dB
+   of loop gain at 10 kHz and raised the common mode at fast_hot to 0.978 V, so the reference now
+   puts the pads about 10 mV lower. The margin is 47.7° or more at the five corners and 51.1° at the
+   crossing above (``driver``, schematic). At the other crossings where it missed, it is 44.3° at
+   ss, 1.89 V, -40 °C with res and cap high (36.3° before), 47.5° at ss, 1.71 V, 125 °C with res and
+   cap low and 50.2° at ff, 1.89 V, -40 °C with res and cap high, measured with an earlier slew
+   section and the same CMFB.
 
 RX front end
 ------------
