@@ -342,21 +342,6 @@ Findings while closing the corners
        the clean-clone CI run at ``b2b4350``, schematic, rx_term at its middle code), so the slew
        code does not yet lower the ringing that it is there to lower.
      - *pending* (slew_range).
-   * - R20
-     - The characterisation built every slew code's pad step and the strobe front with rx_term at
-       code 4 and scaled the model to the trained code by the ratio of resistances. Code 4 is
-       82.9 Ω at fast and 115 Ω at slow, while training sets about 99 Ω, and the far end's
-       reflection changes the step's shape and not only its height.
-     - high
-     - The termination deck runs first, ``calibrated_trim()`` repeats training's termination step
-       on its table, and every receiver of the characterisation sits at that trim, which the file
-       stores with the channel's responses. The model refuses a trim without responses, and the
-       ``model`` and lane benches characterise again and train once more where training commits
-       another trim.
-     - ``model`` bench, schematic: trim 4 (97.9 Ω) characterised and trained at typical, margin
-       0.282 UI as before, and trim 1 (99.3 Ω) at fast, margin 0.266 UI where rx_term at code 4
-       gave 0.130. The calibration rule, the file's trim, the refusal and the second training are
-       checked in ``tests/test_characterise.py`` and ``tests/test_link.py``.
    * - X1
      - Crossing ss, 1.71 V, -40 °C, res and cap low: strobe_rx gives no clock. Its first inverter
        swings 0.50 to 1.04 V and the keepers hold the squaring node low, so every delay_line row
@@ -386,3 +371,143 @@ Findings while closing the corners
      - medium
      - The matched Gm2 lift sources and CMFB mirror (see the failure notes).
      - ``make crossed``, ``driver`` at fast_rc_high_hot on the new driver: 0.958 to 0.962 V.
+
+Review of the trained slice
+---------------------------
+
+The slice as landed after the corners work was read netlist by netlist, and the logic and model
+file by file, by two reviewers with no part in it, who measured the driver's output admittance in AC
+and ran a held-out channel through training and the lane. Each finding came with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+R19_ROW
+   * - R20
+     - The characterisation built every slew code's pad step and the strobe front with rx_term at
+       code 4 and scaled the model to the trained code by the ratio of resistances. Code 4 is
+       82.9 Ω at fast and 115 Ω at slow, while training sets about 99 Ω, and the far end's
+       reflection changes the step's shape and not only its height.
+     - high
+     - The termination deck runs first, ``calibrated_trim()`` repeats training's termination step
+       on its table, and every receiver of the characterisation sits at that trim, which the file
+       stores with the channel's responses. The model refuses a trim without responses, and the
+       ``model`` and lane benches characterise again and train once more where training commits
+       another trim.
+     - ``model`` bench, schematic: trim 4 (97.9 Ω) characterised and trained at typical, margin
+       0.282 UI as before, and trim 1 (99.3 Ω) at fast, margin 0.266 UI where rx_term at code 4
+       gave 0.130. The calibration rule, the file's trim, the refusal and the second training are
+       checked in ``tests/test_characterise.py`` and ``tests/test_link.py``.
+   * - R21
+     - The long channel's lane made 2 errors of 136 at slow_cold, both an odd-phase +1 after a -1
+       read as +3: a new MSB captured with an old LSB, so the LSB path misses setup there.
+     - high
+     - Not mended yet: a replay of the lane's receiver from its pad waveforms, then a shorter LSB
+       path and wider pull-ups, and an rx_decision case with the lane's clk low time.
+     - *pending* (``savrel:spec:prbs``).
+   * - R22
+     - slicer_trim misses at fast (24.7 mV against 12), with an offset sigma of 35 to 41 mV that the
+       latch and reset PMOS dominate and a DAC centre that does not follow the CTLE's output.
+     - high
+     - Not mended yet.
+     - *pending* (``savrel:spec:slicer_residual``).
+   * - R23
+     - The strobe's duty error reaches 27.5 ps at typical against 10, and nothing corrects it.
+     - high
+     - Not mended yet: a duty-cycle correction at the slicer clock.
+     - *pending* (``savrel:spec:strobe_duty``).
+   * - R24
+     - strobe_rx gives no clock at ss, 1.71 V, -40 °C with res and cap low.
+     - high at that crossing
+     - Not mended yet (see X1).
+     - *pending* (``crossed_strobe_rx``).
+   * - R25
+     - One lane without a marker leaves the whole byte unaligned, because each retry of the
+       alignment step clears every lock and FALLBACK then names all eight lanes.
+     - medium
+     - Not mended yet.
+     - *pending* (``byte_alignment_fallback``).
+   * - R26
+     - A termination calibration whose comparator never flips keeps the register's trim (about
+       119 Ω at slow) where the answer is an end code.
+     - medium
+     - Not mended yet.
+     - *pending* (``zq_end_code``).
+   * - R27
+     - The lane read each eye's height at the phase of its largest opening. On the model's
+       noise-free waveform of the typical lane's symbols the heights at the trained clk phase were
+       80.7, 75.1 and 86.3 mV against 104.3, 101.8 and 114.9 mV at the best phase.
+     - medium
+     - Each eye's height is read at the lane's own clk and clkb rising edges, each symbol at the
+       edge of the clock whose slicers decide it, and the smaller of the two clocks' readings
+       stands. The best-phase height is printed as ``eye_height_best_mv``. The eye plot marks both
+       sampling phases and draws the height bars there.
+     - ``lane_long`` and ``lane_short`` ``eye_height_mv``. ``tests/test_measure.py`` reads a
+       raised-cosine PAM4 eye whose height at phase φ is 133.3 (2 cos πφ - 1) mV at clk +0.1 UI and
+       clkb -0.2 UI (120.3 and 82.4 mV against 133.3 at the best phase), with the lower reading
+       winning in both orders and with the phases' symbols swapped, and fails on a missing, idle,
+       garbled or shorted clkb.
+   * - R28
+     - The mismatch rows ran only outside CI, and CI had no room for them: 15 characterisations of
+       615 to 1,054 CPU s and ten lane runs of about 1,500 CPU s beside about 10,000 CPU s of
+       mismatch samples.
+     - high
+     - The characterisation is cut first (C9). Moving the two mismatch benches into CI is not done
+       yet.
+     - *pending* (``savrel:spec:slicer_residual``, ``savrel:spec:strobe_duty``, ``ci_time``).
+
+Review of the changes for the trained slice
+-------------------------------------------
+
+The fixes planned for R19, R20, R23, R27 and R28 were given, with the specification, to one
+reviewer with no part in them, who worked numbers through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+C5_ROW
+   * - C6
+     - A continuous duty loop through strobe_rx, the delay line and the splitter would settle in 30
+       to 60 ns, which every strobe sample and lane run would pay.
+     - high
+     - Not built yet: the correction is to settle within 30 ns from the deck's operating point, or
+       to be a trim that training sets.
+     - *pending* (``savrel:spec:strobe_duty``).
+   * - C7
+     - A calibration that times out commits a trim at which the model holds no channel, and
+       scaling by the resistance ratio is what R20 removed.
+     - medium
+     - The committed typical characterisation carries the channel at all eight trims
+       (``--all-trims``), the model refuses a trim that it has no response for, and the ``model``
+       and lane benches characterise the channel again at the trained trim, and train once more,
+       where it differs from the characterised one. A second difference fails the bench.
+     - ``tests/test_link.py`` (an unknown trim refused, the right trim's response used where several
+       are held), ``tests/test_characterise.py`` (each deck at the bench's trim, all trims in
+       folders of their own, ``prepare()`` when the trims agree, differ once and differ twice,
+       with the characterisation stubbed), ``tests/test_logic_bench.py`` (the logic bench refuses
+       a file that lacks a trim). The timed-out calibration itself keeps the register's trim in the
+       logic today, so the end code of R26 is still *pending*.
+   * - C8
+     - Heights read at the clock edges would carry the model's clock placement into
+       ``model_error_pct``: 2.5 to 4.7 ps of edge error on flanks of 0.5 to 0.8 mV a ps would
+       read 18 to 22% at slow and slow_cold.
+     - medium
+     - The model's heights are read at the lane's own clk and clkb instants, moved into the model's
+       time base by the difference of the two latencies, so each instant keeps its place within
+       its symbol. The edge placement is judged by ``clock_phase_error_ps`` alone.
+     - ``tests/test_lane.py``: a model waveform on another latency reads 0.02%, and with the
+       model's instants put 10 ps late the model reads 91.8 mV against the lane's 82.4 mV (11.4%),
+       as the shifted raised-cosine eye gives. ``lane_long`` ``model_error_pct`` at every corner.
+C9_ROW
