@@ -334,14 +334,11 @@ Findings while closing the corners
        (25 to 47 mV against 111 to 119 mV at code 0, 37 symbol errors), because about 70% of each
        unit's tail then arrives through the delayed Gm2 path.
      - high
-     - Not mended yet: the Gm2 share and delay are to be rescaled so that every code keeps the pad
-       eye within a stated fraction of code 0's on both channels. The characterisation adds a
-       second reason: the -3 to +3 step at the receiver pads overshoots more at every higher code,
-       4.3% at code 0 and 8.8% at code 7 on the short channel at typical, and 10.8% and 18.7% on the
-       long channel at fast (the typical characterisation made at ``762ed31`` and the fast one of
-       the clean-clone CI run at ``b2b4350``, schematic, rx_term at its middle code), so the slew
-       code does not yet lower the ringing that it is there to lower.
-     - *pending* (slew_range).
+     - Mended with R19: Gm2's share and delay were rescaled so that its late current lowers the
+       short channel's ringing instead of closing the eye.
+     - ``driver_channel`` transmit-pad eyes at every code on both channels, with goals of 0.8 of code
+       0's: 1.00 to 1.08 on the short channel and 0.82 on the long channel at typical (schematic).
+       The long channel's 0.77 at fast is *pending* (slew_pad_eye_long goal).
    * - X1
      - Crossing ss, 1.71 V, -40 °C, res and cap low: strobe_rx gives no clock. Its first inverter
        swings 0.50 to 1.04 V and the keepers hold the squaring node low, so every delay_line row
@@ -352,8 +349,10 @@ Findings while closing the corners
    * - X2
      - Same crossing: the driver's common mode falls to 0.815 V on the long load at code 7.
      - medium
-     - Not mended (*pending*, crossed_common_mode).
-     - ``make crossed``, ``driver`` at slow_rc_low_cold (schematic).
+     - The code-following top cells sat behind a 2 µm switch with 30 mV of saturation margin at
+       code 7. The switch is 6 µm and the predriver's output level 45 mV lower.
+     - ``driver`` at slow_rc_low_cold by ``signoff sim`` in the crossed configuration: 0.834 V
+       (schematic).
    * - X3
      - Same crossing: the slicer resolves 2 mV in 487 ps against its 400 ps budget.
      - medium
@@ -363,8 +362,12 @@ Findings while closing the corners
      - The CMFB phase margin misses its 45-degree goal at three crossings (36.3, 44.7 and 43.5
        degrees), as at slow_cold and fast_hot (R17).
      - medium
-     - Not mended (*pending*, crossed_cmfb_margin).
-     - ``make crossed``, ``driver`` (schematic).
+     - A 16 µm CMFB pair in place of 30 µm moves the sense pole up. One crossing still misses
+       (*pending*, crossed_cmfb_margin).
+     - ``driver`` by ``signoff sim`` in the crossed configuration: 44.3 degrees at ss, 1.89 V,
+       -40 °C, res high, on the 16 µm pair with the earlier 36% slew share; 47.5 and 50.2 at the
+       other two crossings, and 51.1 at ss, 1.71 V, -40 °C, res low on the final driver
+       (schematic).
    * - X5
      - Crossing ff, 1.89 V, 125 °C, res and cap high: the old driver's common mode was 1.005 to
        1.015 V.
@@ -388,7 +391,26 @@ and ran a held-out channel through training and the lane. Each finding came with
      - Severity
      - Fix
      - Covered by
-R19_ROW
+   * - R19
+     - The slew code turned the driver into a negative conductance. Into 100 Ω and 200 fF a side at
+       typical, its own differential output conductance was +0.04 mS at code 0 and -2.7 mS at code 7
+       at 10 MHz (-1.8 mS at 500 MHz), so a returning wave was reflected at the near end by up to
+       1.7, the receiver-pad overshoot on the short channel rose with the code (4.3% to 8.8%) and code
+       7 closed the transmit-pad eye. Training picked code 0 in nine of ten lane runs.
+     - high
+     - Code 7 moves 18% of each unit's tail to Gm2 in place of 70%, the degeneration is 3.8 kΩ a
+       weight, and each code bit switches 160, 320 or 640 fF of MIM capacitance onto Gm2's gates,
+       which puts Gm2's pole near 100 MHz at code 7. From 500 MHz up every code now reflects less
+       than code 0. The follower switch is 6 µm and the predriver's output level 45 mV lower, and a
+       16 µm CMFB pair brings its phase margin over 45 degrees at every corner.
+     - ``driver`` bench: output conductance at the four levels and five frequencies, near-end
+       reflection and settling at every code. ``driver_channel`` bench: round-trip echo, transmit-pad
+       eyes on both channels and receiver-pad overshoot on the short channel at every code. At
+       typical the short channel's overshoot falls from 4.28% at code 0 to 0.10% at code 7 with
+       its transmit-pad eye at 1.00 to 1.08 of code 0's; the long channel's eye holds 0.82 of
+       code 0's at code 7 at typical and 0.77 at fast (*pending*, slew_pad_eye_long goal). Both
+       schematic. ``tests/test_driver_bench.py`` checks the admittance, echo, settling, eye and
+       overshoot readers on stand-ins.
    * - R20
      - The characterisation built every slew code's pad step and the strobe front with rx_term at
        code 4 and scaled the model to the trained code by the ratio of resistances. Code 4 is
@@ -477,7 +499,22 @@ reviewer with no part in them, who worked numbers through them.
      - Severity
      - Fix
      - Covered by
-C5_ROW
+   * - C5
+     - A bound on the near-end reflection alone (1.2, so -0.91 mS) would leave Gm2 at most about 9%
+       of a step and take the swing under 360 mVppd beyond about 14% of the fast drive, while at DC
+       the trimmed far end reflects at most about 0.026: the ringing comes from the band where the
+       far end reflects.
+     - high
+     - The codes are judged by the round-trip echo from 10 MHz to 3 GHz on each channel's load (the
+       near-end reflection times the reflection seen into the loaded channel), by the short
+       channel's receiver-pad overshoot and by the transmit-pad eyes. The negative conductance is
+       left at low frequency, where the echo is small (0.04 on the short channel at 10 MHz at code
+       7), and removed above 500 MHz. The 20-80% edge ratio goal of 1.1 is dropped, because the
+       delayed Gm2 current now shapes the settling and not the first 80% of the edge (1.008 to 1.062),
+       and the top Gm2 share is held under half (0.19 to 0.21) instead of over it.
+     - ``driver_channel`` goals: least overshoot of codes 1 to 7 at most half of code 0's, and
+       transmit-pad eyes at least 0.8 of code 0's on each channel. ``driver`` stretch row
+       gm2_share_top at most 0.5.
    * - C6
      - A continuous duty loop through strobe_rx, the delay line and the splitter would settle in 30
        to 60 ns, which every strobe sample and lane run would pay.
