@@ -441,6 +441,22 @@ Odd-phase top decisions lost at slow_cold (open)
    pad waveforms with the slicers' outputs and clkb saved. Not mended in this work; the ``prbs`` row
    stands in pending with these figures.
 
+Model heights above the lane's middle eye at slow and slow_cold (open)
+   With the new slew section the model's eye heights on the long channel's lane symbols, read at the
+   lane's own clk and clkb edges, are 17.6% above the lane's at typical, 26.4% at slow and 50.9% at
+   slow_cold, against 20 (clean-clone CI at ``611bf29``, schematic lane, model on that run's
+   characterisation). The middle eye sets each figure: at slow_cold the lane reads 60.5 mV at the
+   clock edges (84.4 mV at its best phase) where the model reads 91.3 mV (100.7 mV). Its lowest +1
+   samples are +1 symbols that follow a -3 to +3 pair (24.6 and 31.6 mV against about 70 mV for the
+   others), and its highest -1 sample is the first counted symbol. The model builds every transition
+   from one normalised -3 to +3 step, so anything that the MSB and LSB units do differently, which a
+   -1 to +1 transition shows because both planes switch the opposite way, is not in it. Read at
+   each symbol's centre after the latency, the lane's samples differ from the model's by 6.0 to 9.6 mV
+   rms for each level, and a fit of that difference on the symbol and its five predecessors leaves
+   6.5 mV rms, so most of it is not linear ISI that the model has with other weights. Before this
+   driver, at best phase, the figure was 12.4% at slow_cold. The next step is to characterise the
+   MSB-only and LSB-only steps and build each transition from the two. Not mended in this work.
+
 Model figures on the unrounded characterisation (open)
    The model and lane benches pick the boost and the lowest slew code and print the margin on the
    characterisation as it is in memory, while training runs on the saved file, which rounds it. The
