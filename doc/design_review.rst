@@ -364,10 +364,9 @@ Findings while closing the corners
      - medium
      - A 16 µm CMFB pair in place of 30 µm moves the sense pole up. One crossing still misses
        (*pending*, crossed_cmfb_margin).
-     - ``driver`` by ``signoff sim`` in the crossed configuration: 44.3 degrees at ss, 1.89 V,
-       -40 °C, res high, on the 16 µm pair with the earlier 36% slew share; 47.5 and 50.2 at the
-       other two crossings, and 51.1 at ss, 1.71 V, -40 °C, res low on the final driver
-       (schematic).
+     - ``driver`` by ``signoff sim`` at every crossing of the crossed configuration on the final
+       driver at ``05bfc82`` (schematic): 44.4 degrees at ss, 1.89 V, -40 °C, res high, and 47.5 to
+       54.3 at the other five crossings.
    * - X5
      - Crossing ff, 1.89 V, 125 °C, res and cap high: the old driver's common mode was 1.005 to
        1.015 V.

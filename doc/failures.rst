@@ -155,10 +155,10 @@ CMFB margin short at slow_cold and fast_hot
    µm pair with 80 fF (48.5° and 45.9°). The pair is now 16 µm (50.6° and 47.6°), which costs 2 dB
    of loop gain at 10 kHz and raised the common mode at fast_hot to 0.978 V, so the reference now
    puts the pads about 10 mV lower. The margin is 47.7° or more at the five corners and 51.1° at the
-   crossing above (``driver``, schematic). At the other crossings where it missed, it is 44.3° at
-   ss, 1.89 V, -40 °C with res and cap high (36.3° before), 47.5° at ss, 1.71 V, 125 °C with res and
-   cap low and 50.2° at ff, 1.89 V, -40 °C with res and cap high, measured with an earlier slew
-   section and the same CMFB.
+   crossing above (``driver``, schematic). On the final driver (``signoff sim`` at each crossing,
+   commit ``05bfc82``) it is 44.4° at ss, 1.89 V, -40 °C with res and cap high (36.3° before the
+   16 µm pair), 47.5° at ss, 1.71 V, 125 °C with res and cap low, 50.4° at ff, 1.89 V, -40 °C with
+   res and cap high, 49.3° at ff, 1.71 V, 125 °C and 54.3° at ff, 1.89 V, 125 °C.
 
 RX front end
 ------------
