@@ -868,8 +868,13 @@ FULL_CODES = (0, 127)
 FULL_SETTLE = 8e-9  # strobe_rx settles its duty cycle after the operating point
 FULL_SWITCH = 12.5e-9
 FULL_STOP = 20e-9
-LINE_START = 8e-9
-LINE_MARGIN = 0.15e-9
+# The sine at the pads starts from a zero differential, so the line deck needs no long settle:
+# its code-0 delay was within 0.5 ps of its later value from the edge at 3 ns on, at fast and at
+# typical. The margin after the predicted exit of each edge covers the delay's departure from a
+# straight line between the full path's two codes, 6 ps at most at fast; an edge that outlasts
+# it fails the sweep (measure_line).
+LINE_START = 4e-9
+LINE_MARGIN = 0.08e-9
 # The sweep runs every fourth code and the two low bits at both ends of the range: the
 # delay of a code is its multiple of four's plus the low bits' increment, the mean of the
 # two ends, which is off by half their difference at either end; a sweep where that error

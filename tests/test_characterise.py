@@ -352,6 +352,16 @@ def test_line_schedule_gives_each_code_its_own_edge():
         assert following[1] >= end
 
 
+def test_line_schedule_starts_at_line_start_and_stays_short():
+    # 38 codes at 2.2 to 3.6 ns a code: each code takes its delay, the margin, the switch settle
+    # and at most one period's wait for its edge, so the sweep is under 150 ns (it was 153 ns
+    # with an 8 ns start and 150 ps margins) and over 100 ns.
+    schedule, stop = ch.line_schedule(2.2e-9, 3.6e-9)
+    assert schedule[0][1] == pytest.approx(ch.LINE_START)
+    assert schedule[0][2] - ch.LINE_START <= ch.CODE_SETTLE + ch.STROBE_PERIOD
+    assert 100e-9 < stop < 150e-9
+
+
 def test_line_schedule_must_start_at_code_zero():
     with pytest.raises(ch.CharacteriseError):
         ch.line_schedule(2.2e-9, 3.6e-9, codes=(4, 0, 8, 12))
