@@ -140,12 +140,12 @@ by `signoff sim`). The slicer_trim and strobe benches were not run at the crossi
 |---|---|---|
 | slow_cold_high_supply | ss, 1.89 V, -40 °C, high | CMFB phase margin 44.4 degrees against the 45-degree goal (36.3 before the 16 µm CMFB pair) |
 | fast_hot_low_supply | ff, 1.71 V, 125 °C, low | nothing (the delay line's own duty figure reads 16.6 ps, which no row holds) |
-| slow_rc_low_cold | ss, 1.71 V, -40 °C, low | strobe_rx gives no clock, so every delay_line row fails; the slicer resolves 2 mV in 487 ps against the 400 ps budget; the driver's common mode, 0.815 V before, is 0.834 V on the final driver (met) |
+| slow_rc_low_cold | ss, 1.71 V, -40 °C, low | strobe_rx gives no clock, so every delay_line row fails; the slicer resolves 2 mV in 487 ps against the 400 ps budget; the driver's common mode, 0.815 V before, is 0.834 V on the final driver (met), and its CMFB phase margin 51.1 degrees |
 | slow_rc_low_hot | ss, 1.71 V, 125 °C, low | nothing on the final driver (CMFB phase margin 47.5 degrees, 44.7 before) |
 | fast_rc_high_cold | ff, 1.89 V, -40 °C, high | nothing on the final driver (CMFB phase margin 50.4 degrees, 43.5 before) |
 | fast_rc_high_hot | ff, 1.89 V, 125 °C, high | nothing on the final driver (common mode 0.957 to 0.962 V, 1.005 to 1.015 V on the first driver) |
 
-Everything else met its row or budget: swing (379 to 421 mVppd on the final driver), RLM (0.986
+Everything else met its row or budget: swing (375 to 421 mVppd on the final driver), RLM (0.979
 or more), skew (-2.0 to 4.9 ps), the top Gm2 share (0.19 to 0.21), the CTLE's peaking (7.8 dB or
 more), the DAC's settling and ripple, the serializer, the decision path (no error at any crossing)
 and rx_term with zq_cal's code (97.8 to 99.4 Ω).
