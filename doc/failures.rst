@@ -362,6 +362,24 @@ Characterisation CPU time
    over 40 minutes to 325 s, and the long channel's whole characterisation at typical takes 537 s
    (run in /tmp outside the sign-off, before the line sweep took 38 codes).
 
+   The plan then capped one channel's characterisation at 300 CPU s, so that a whole lane job fits
+   1,500. The channel deck now takes one operating point a slew code at the -1 level and reads the
+   -3 level from the first point of each step run, with +1 and +3 by symmetry (both signs agreed
+   within 10 µV at typical and fast), 8 operating points in place of 32. The line sweep starts at
+   4 ns in place of 8 and keeps 80 ps in place of 150 after each edge's predicted exit, 5% fewer
+   time points. On the ``model`` bench (``signoff sim``, long channel, at ``3b4c776``) the
+   characterisation then took 326 CPU s at typical, 362 at fast and 364 at slow_cold, split at fast
+   as the long channel's deck 121 s, its strobe step 27, the CTLE 13, the DAC 14, the slicers 67,
+   the strobe path 78 and the line sweep 42. Its training codes did not move, and the margin moved by
+   0.5% at most. Three more cuts were tried and not kept. The long deck's 17 operating points fall
+   back to source stepping at about 5.5 s each, and node sets taken from another code's or level's
+   solution did not converge any sooner. Codes 1 to 7 with code 0's tail spliced on after 6 ns
+   were within 0.16% of the step, but that moved the step-tail figure by more than its own size.
+   The strobe path's 8 ns settle depends on its stimulus: a strobe held high for 1 ns before
+   toggling settled flat within 0.5 ps, but 9 ps away from the present run's delay, more than one
+   delay step at fast. So the cap is still missed (*pending*, characterise_cpu). A coarse-then-fine
+   slicer ramp and all eight slew codes in one transient are the next cuts.
+
 Line sweep fitted by bit weights
    A first lean sweep ran 14 codes and fitted a delay for each of the seven bits. At typical the fit
    left 0.8 ps, at slow_cold 8.4 ps: the upper bits' loads slow the edges that their neighbours'
