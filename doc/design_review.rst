@@ -404,12 +404,15 @@ and ran a held-out channel through training and the lane. Each finding came with
        16 µm CMFB pair brings its phase margin over 45 degrees at every corner.
      - ``driver`` bench: output conductance at the four levels and five frequencies, near-end
        reflection and settling at every code. ``driver_channel`` bench: round-trip echo, transmit-pad
-       eyes on both channels and receiver-pad overshoot on the short channel at every code. At
-       typical the short channel's overshoot falls from 4.28% at code 0 to 0.10% at code 7 with
-       its transmit-pad eye at 1.00 to 1.08 of code 0's; the long channel's eye holds 0.82 of
-       code 0's at code 7 at typical and 0.77 at fast (*pending*, slew_pad_eye_long goal). Both
-       schematic. ``tests/test_driver_bench.py`` checks the admittance, echo, settling, eye and
-       overshoot readers on stand-ins.
+       eyes on both channels and receiver-pad overshoot on the short channel at every code. In
+       the clean-clone CI run at ``9962a5e`` (schematic) the best code lowers the short channel's
+       overshoot to 0.03 to 1.04% from 2.1 to 9.4% at code 0 at the five corners, with its
+       transmit-pad eye at 0.84 to 1.13 of code 0's. The long channel's eye falls to 0.77 of code
+       0's at code 7 at fast and 0.78 at slow_cold (*pending*, slew_pad_eye_long goal). Training
+       scores the strobe window, where the short channel's codes tie at four corners, so it keeps
+       code 0 there and picks code 1 at fast_hot, and its overshoot at the trained code (3.7 to
+       5.6%) meets the 10% row. ``tests/test_driver_bench.py`` checks the admittance, echo,
+       settling, eye and overshoot readers on stand-ins.
    * - R20
      - The characterisation built every slew code's pad step and the strobe front with rx_term at
        code 4 and scaled the model to the trained code by the ratio of resistances. Code 4 is
@@ -421,9 +424,10 @@ and ran a held-out channel through training and the lane. Each finding came with
        stores with the channel's responses. The model refuses a trim without responses, and the
        ``model`` and lane benches characterise again and train once more where training commits
        another trim.
-     - ``model`` bench, schematic: trim 4 (97.9 Ω) characterised and trained at typical, margin
-       0.282 UI as before, and trim 1 (99.3 Ω) at fast, margin 0.266 UI where rx_term at code 4
-       gave 0.130. The calibration rule, the file's trim, the refusal and the second training are
+     - ``model`` bench, schematic: on the old slew section trim 4 (97.9 Ω) at typical gave 0.282 UI
+       as before, and trim 1 (99.3 Ω) at fast 0.266 UI where rx_term at code 4 gave 0.130. On the
+       final driver the margin is 0.226 to 0.266 UI at the five corners (clean-clone CI at
+       ``9962a5e``), and timing_margin is met everywhere. The calibration rule, the file's trim, the refusal and the second training are
        checked in ``tests/test_characterise.py`` and ``tests/test_link.py``.
    * - R21
      - The long channel's lane made 2 errors of 136 at slow_cold, both an odd-phase +1 after a -1
@@ -431,7 +435,9 @@ and ran a held-out channel through training and the lane. Each finding came with
      - high
      - Not mended yet: a replay of the lane's receiver from its pad waveforms, then a shorter LSB
        path and wider pull-ups, and an rx_decision case with the lane's clk low time.
-     - *pending* (``savrel:spec:prbs``).
+     - ``lane_long`` at slow_cold made no error in the clean-clone CI run at ``9962a5e``, where
+       training picked slew 0 and delay 26, but the cause stands (*pending*,
+       ``slow_cold_decisions``).
    * - R22
      - slicer_trim misses at fast (24.7 mV against 12), with an offset sigma of 35 to 41 mV that the
        latch and reset PMOS dominate and a DAC centre that does not follow the CTLE's output.
@@ -473,14 +479,17 @@ and ran a held-out channel through training and the lane. Each finding came with
        raised-cosine PAM4 eye whose height at phase φ is 133.3 (2 cos πφ - 1) mV at clk +0.1 UI and
        clkb -0.2 UI (120.3 and 82.4 mV against 133.3 at the best phase), with the lower reading
        winning in both orders and with the phases' symbols swapped, and fails on a missing, idle,
-       garbled or shorted clkb.
+       garbled or shorted clkb. In the clean-clone CI run at ``9962a5e`` (schematic) the heights at
+       the clock edges are 60.5 to 79.6 mV on the long channel and 82.6 to 104.7 mV on the short
+       channel, against 72.9 to 84.4 and 105.6 to 114.0 mV at the best phase.
    * - R28
      - The mismatch rows ran only outside CI, and CI had no room for them: 15 characterisations of
        615 to 1,054 CPU s and ten lane runs of about 1,500 CPU s beside about 10,000 CPU s of
        mismatch samples.
      - high
-     - The characterisation is cut first (C9). Moving the two mismatch benches into CI is not done
-       yet.
+     - The characterisation and the lane job are cut first (C9), and the clean-clone CI run at
+       ``9962a5e`` took 52 minutes with the ten lane runs. Moving the two mismatch benches into CI
+       is not done yet.
      - *pending* (``savrel:spec:slicer_residual``, ``savrel:spec:strobe_duty``, ``ci_time``).
 
 Review of the changes for the trained slice
@@ -545,5 +554,20 @@ reviewer with no part in them, who worked numbers through them.
        its symbol. The edge placement is judged by ``clock_phase_error_ps`` alone.
      - ``tests/test_lane.py``: a model waveform on another latency reads 0.02%, and with the
        model's instants put 10 ps late the model reads 91.8 mV against the lane's 82.4 mV (11.4%),
-       as the shifted raised-cosine eye gives. ``lane_long`` ``model_error_pct`` at every corner.
-C9_ROW
+       as the shifted raised-cosine eye gives. ``lane_long`` ``model_error_pct`` at every corner:
+       3.7 to 17.6% at typical and the ff corners, 39.6% at slow and 50.9% at slow_cold in the
+       clean-clone CI run at ``9962a5e``, where the model misses the lane's middle eye (*pending*,
+       ``savrel:spec:model_agreement``).
+   * - C9
+     - The CI budget held only with every cap met and nothing added: ten lane jobs of 2,000 to
+       2,900 CPU s on eight slots run in two rounds, so the lanes alone took about 80 minutes.
+     - high
+     - A lane job is capped at 1,500 CPU s, one channel's characterisation at 300 and the
+       transistor lane near 1,000. The channel deck takes one operating point a slew code (8 in
+       place of 32, the other levels by symmetry), and the line sweep starts sooner and keeps a
+       shorter margin after each edge. Both caps are still missed in part (*pending*,
+       ``characterise_cpu``, ``lane_cpu``).
+     - ``cpu_s`` printed by every command bench, tabled in the README. Clean-clone CI at
+       ``9962a5e``: lane jobs 1,151 to 1,671 CPU s (only ``lane_long`` at fast over 1,500),
+       characterisation 260 to 409 CPU s for one channel, transistor lane 864 to 1,239 CPU s, and
+       CI 3,092 s (52 minutes) on 8 cores.

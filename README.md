@@ -48,51 +48,102 @@ stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
 
 The `model`, `lane_long` and `lane_short` benches characterise the blocks at their corner, train the
 byte logic on the link model, and (for the lanes) run the transistor lane on lane 0's trained codes.
-The tables are the last clean-clone run of `.ci/run` (commit `e047e6b`). Training is the RTL on the
+The tables are the last clean-clone run of `.ci/run` (commit `9962a5e`). Training is the RTL on the
 model, the margin is the model's estimate at 1e-12, and the lanes' figures are from the schematic,
-read at the slicers' trained thresholds (160 PRBS symbols sent, 136 compared).
+read at the slicers' trained thresholds (160 PRBS symbols sent, 136 compared). Each eye's height is
+read at the lane's own clk and clkb rising edges, each symbol at the edge of the clock whose slicers
+decide it, and the best-phase height follows in brackets. The best phase is one phase for both
+clocks' symbols, so where the two clocks sample at different places in the symbol it can read below
+the clock-edge height. The model error compares the model's heights with the lane's at the same
+instants.
 
 Long channel (`model`, `lane_long`):
 
-| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height (mV) | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | lane bench CPU (s) |
+| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | CPU s: characterisation, lane, whole job |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 9,138, 0x2 | 0, 3, 4, 46, 11/31/53/11/31/52 | 0.282 | 0 | 94.0 | 0.526 | 11.5 | -0.8 | 10.23 | 2,507 |
-| slow | 8,903, 0x2 | 0, 2, 7, 21, 17/32/47/18/32/48 | 0.266 | 0 | 91.4 | 0.530 | 12.8 | -2.5 | 9.44 | 2,225 |
-| fast | 8,957, 0x2 | 0, 3, 1, 66, 10/30/54/11/32/55 | 0.130 | 0 | 84.3 | 0.456 | 3.6 | -2.5 | 11.04 | 2,880 |
-| slow_cold | 8,920, 0x2 | 1, 2, 6, 58, 15/32/50/14/31/50 | 0.278 | 2 | 91.4 | 0.514 | 12.4 | 4.7 | 9.43 | 2,571 |
-| fast_hot | 9,448, 0x2 | 0, 3, 2, 36, 14/31/50/14/32/51 | 0.174 | 0 | 76.7 | 0.460 | 6.6 | -2.6 | 11.26 | 2,421 |
+| typical | 8,862, 0x2 | 0, 2, 4, 47, 15/31/50/15/31/50 | 0.238 | 0 | 75.0 (72.9) | 0.490 | 17.6 | 0.9 | 10.18 | 368, 1,020, 1,411 |
+| slow | 8,857, 0x2 | 0, 2, 7, 22, 16/31/47/17/32/49 | 0.252 | 0 | 68.0 (84.1) | 0.473 | 39.6 | -2.4 | 9.36 | 362, 947, 1,335 |
+| fast | 9,511, 0x2 | 0, 3, 1, 65, 12/31/52/13/32/53 | 0.226 | 0 | 79.6 (81.2) | 0.508 | 3.7 | -3.8 | 10.98 | 409, 1,239, 1,671 |
+| slow_cold | 8,920, 0x2 | 0, 2, 6, 26, 14/31/51/14/32/52 | 0.265 | 0 | 60.5 (84.4) | 0.482 | 50.9 | 5.1 | 9.15 | 373, 1,086, 1,482 |
+| fast_hot | 9,448, 0x2 | 0, 3, 2, 37, 15/31/48/16/32/49 | 0.266 | 0 | 74.5 (74.1) | 0.489 | 10.6 | -1.9 | 11.21 | 331, 985, 1,343 |
 
-Short channel (`lane_short`; its margin is the model's on the lane bench's own characterisation and
-training, read outside CI, since the `model` bench runs the long channel):
+Short channel (`lane_short`; the `model` bench runs the long channel only, so no margin is given):
 
-| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height (mV) | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | overshoot (%) | lane bench CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 9,368, 0x2 | 0, 1, 4, 49, 11/31/52/11/31/52 | 0.528 | 0 | 116.6 | 0.679 | 2.1 | 2.1 | 10.24 | 5.07 | 2,124 |
-| slow | 8,903, 0x2 | 0, 1, 7, 23, 14/32/50/14/32/50 | 0.451 | 0 | 113.3 | 0.664 | 4.5 | -4.8 | 9.45 | 5.27 | 1,968 |
-| fast | 9,095, 0x2 | 0, 1, 1, 68, 9/31/55/10/32/55 | 0.568 | 0 | 111.3 | 0.685 | 2.2 | 5.3 | 11.04 | 4.11 | 2,487 |
-| slow_cold | 8,874, 0x2 | 0, 1, 6, 27, 11/32/52/11/32/53 | 0.510 | 0 | 119.7 | 0.668 | 5.2 | -5.4 | 9.22 | 5.46 | 2,070 |
-| fast_hot | 9,540, 0x2 | 0, 1, 2, 40, 13/31/50/14/32/51 | 0.549 | 0 | 101.3 | 0.680 | 2.0 | 3.0 | 11.27 | 4.13 | 1,978 |
+| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | overshoot (%) | CPU s: characterisation, lane, whole job |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 9,368, 0x2 | 0, 1, 4, 50, 12/32/52/12/32/52 | 0 | 104.7 (114.0) | 0.660 | 3.1 | 1.3 | 10.18 | 4.98 | 270, 945, 1,244 |
+| slow | 8,903, 0x2 | 0, 1, 7, 24, 14/32/50/14/32/50 | 0 | 82.6 (107.1) | 0.624 | 24.4 | 0.7 | 9.37 | 5.17 | 260, 864, 1,151 |
+| fast | 9,557, 0x2 | 0, 1, 1, 66, 11/31/52/12/32/52 | 0 | 99.6 (109.3) | 0.726 | 2.5 | 1.9 | 10.98 | 3.89 | 280, 1,135, 1,445 |
+| slow_cold | 8,874, 0x2 | 0, 1, 6, 28, 10/32/53/10/32/54 | 0 | 90.6 (112.1) | 0.623 | 9.5 | -1.7 | 9.16 | 5.63 | 306, 943, 1,282 |
+| fast_hot | 9,448, 0x2 | 1, 2, 2, 37, 12/32/51/13/32/51 | 0 | 92.8 (105.6) | 0.729 | 5.5 | 2.2 | 11.22 | 3.71 | 282, 906, 1,223 |
 
 Thresholds are even then odd, bottom, middle and top. STATUS 0x2 is done with no time-out. Training
 ends at every corner on both channels, and the termination step settles on the code that the
-`zq_cal` bench gives at each corner. The short channel runs without error at all five corners, with
-eyes 0.664 to 0.685 UI wide and 101 to 120 mV tall, and overshoots its settled -3 to +3 step by 4.1
-to 5.5% at the receiver pads (-3 and +3 each held for 12 UI after the PRBS). The long channel runs
-without error at four corners; at slow_cold it made 2 errors of 136, both odd-phase +1 read as +3,
-with the slicer input 30 mV or more below the top threshold at the clk edges, so the fault lies in
-the decision path after the slicer inputs (see the failure notes; pending). The model's margin
-misses 0.15 UI only at fast on the long channel (0.130 UI), where the top eyes are the narrowest. The
-model puts the clk edge within 5.4 ps of the lane's, and its eye heights on the lane's own symbols
-are within 2.0 to 12.8% of the lane's.
+`zq_cal` bench gives at each corner. Both channels run without error at all five corners. The short
+channel's eyes are 0.62 to 0.73 UI wide and 83 to 105 mV tall at the clock edges, and it overshoots
+its settled -3 to +3 step by 3.7 to 5.6% at the receiver pads (-3 and +3 each held for 12 UI after
+the PRBS). The long channel's eyes are 0.47 to 0.51 UI wide and 61 to 80 mV tall, and the model's
+margin is 0.226 to 0.266 UI. The model puts the clk edge within 5.1 ps of the lane's. Its heights
+are within 3.7 to 17.6% of the lane's at typical and the ff corners but 39.6% and 50.9% above them
+at slow and slow_cold, where the lane's middle eye is smaller than the model gives (see the failure
+notes; `model_agreement` is pending).
 
-The CTLE boost is picked on the model, on each channel (on the long channel boost 3 at typical,
-fast and fast_hot and 2 at slow and slow_cold; boost 1 on the short channel at every corner). An
-earlier pick by eye height chose boost 5 at the ff corners, where it over-equalised and closed the
-model's eyes to about 0.04 UI. The slew search starts at the lowest code that the characterisation
-allows on each channel (code 0 at every corner here; see design-review R6).
+The CTLE boost is picked on the model, on each channel (boost 2 or 3 on the long channel, 1 on the
+short channel and 2 at fast_hot). An earlier pick by eye height chose boost 5 at the ff corners,
+where it over-equalised and closed the model's eyes to about 0.04 UI. The slew search starts at the
+lowest code that the characterisation allows on each channel (code 0 at every corner here; see
+design-review R6).
 
-A lane run costs 1,281 to 1,773 CPU s (3.5 to 5.5 s a bit) and 2.22 GB on the 10 ps step limit,
-and the characterisation before it 615 to 1,054 CPU s for one channel.
+A whole lane job (characterisation, training and the transistor lane) costs 1,151 to 1,671 CPU s
+and 2.23 GB. Only the long channel's job at fast is over the 1,500 s cap, and one channel's
+characterisation at 260 to 409 CPU s is over its 300 s cap at most corners (both pending).
+
+### Slew control
+
+The slew code moves 0 to 18% of each bridge unit's tail into Gm2 and switches 160 to 1,120 fF of MIM
+capacitance onto Gm2's gates, so Gm2's current arrives late and its pole sits near 100 MHz at code
+7. Below that pole the driver's own differential output conductance goes negative with the code,
+and above it every code is positive and larger than code 0's. The `driver` bench reads the output
+admittance at the four levels, the near-end reflection and the settling into its fixture, and the
+`driver_channel` bench runs a PAM4 pattern through each channel at every code and reads the
+round-trip echo (near-end reflection times the loaded channel's reflection), the transmit-pad eyes
+and the short channel's receiver-pad overshoot. Typical corner, clean-clone CI at `9962a5e`,
+schematic:
+
+| code | least output conductance (mS) at 10 MHz, 500 MHz, 1, 2, 3 GHz | worst near-end reflection | settling to 5% on the fixture (ps) | worst round-trip echo, short / long | short channel: RX-pad overshoot (%), TX-pad eye against code 0 | long channel: TX-pad eye against code 0 |
+|---|---|---|---|---|---|---|
+| 0 | +0.03, +0.17, +0.37, +0.71, +1.04 | 0.993 | 326 | 0.152 / 0.256 | 4.28, 1.000 | 1.000 |
+| 1 | -0.14, +0.25, +0.44, +0.70, +1.00 | 1.029 | 277 | 0.151 / 0.257 | 3.86, 1.000 | 0.979 |
+| 2 | -0.32, +0.31, +0.47, +0.71, +1.00 | 1.066 | 237 | 0.149 / 0.257 | 3.16, 1.026 | 0.956 |
+| 3 | -0.50, +0.36, +0.50, +0.73, +1.00 | 1.105 | 199 | 0.148 / 0.257 | 2.23, 1.052 | 0.940 |
+| 4 | -0.67, +0.40, +0.52, +0.74, +1.01 | 1.144 | 86 | 0.146 / 0.256 | 1.22, 1.070 | 0.905 |
+| 5 | -0.85, +0.43, +0.54, +0.76, +1.02 | 1.185 | 1012 | 0.145 / 0.256 | 0.27, 1.082 | 0.874 |
+| 6 | -1.02, +0.44, +0.55, +0.78, +1.02 | 1.227 | 1391 | 0.144 / 0.255 | 0.06, 1.081 | 0.845 |
+| 7 | -1.19, +0.46, +0.56, +0.79, +1.03 | 1.270 | 1796 | 0.144 / 0.254 | 0.10, 1.062 | 0.823 |
+
+Over the corners (same run):
+
+| corner | short channel RX-pad overshoot at code 0 (%) | least overshoot of codes 1 to 7 (%, code) | short TX-pad eye against code 0, codes 1 to 7 | long TX-pad eye against code 0, least (code) | slew code trained, long / short |
+|---|---|---|---|---|---|
+| typical | 4.28 | 0.06 (6) | 1.000 to 1.082 | 0.823 (7) | 0 / 0 |
+| slow | 2.07 | 0.03 (4) | 0.844 to 0.967 | 0.859 (6) | 0 / 0 |
+| fast | 9.44 | 1.04 (7) | 0.969 to 1.128 | 0.768 (7) | 0 / 0 |
+| slow_cold | 2.76 | 0.05 (5) | 0.848 to 0.964 | 0.779 (7) | 0 / 0 |
+| fast_hot | 6.67 | 0.05 (7) | 0.987 to 1.103 | 0.824 (7) | 0 / 1 |
+
+Every code above 0 lowers the short channel's receiver-pad overshoot, to 0.03 to 1.04% at the best
+code from 2.1 to 9.4% at code 0, while its transmit-pad eye stays within 0.84 to 1.13 of code 0's.
+On the fixture the codes up to 4 settle faster (326 to 86 ps at typical), and codes 5 to 7 leave a
+slow tail of Gm2's late current that takes 1.0 to 1.8 ns to fall under 5%. On the long channel the
+same late current is lost from the early-sampled main cursor, and the transmit-pad eye falls to 0.77
+to 0.86 of code 0's at the top codes (goal 0.8, pending at fast and slow_cold).
+
+Training picks the slew code whose strobe window is widest, keeping the lowest code on a tie. It
+picks code 0 on the long channel at every corner. On the short channel it picks code 0 at four
+corners and code 1 at fast_hot: there the code-0 ringing does not narrow the window by a delay
+step, so the codes tie. The short channel's overshoot at its trained code (3.7 to 5.6%) meets its
+10% row. Training does not score the overshoot itself, so it uses the slew control only where the
+ringing costs timing.
 
 ### Blocks
 
@@ -101,10 +152,10 @@ its five corners.
 
 | figure | value | run |
 |---|---|---|
-| outer swing into 100 Ω, 8 slew codes, 3 loads | 379 to 419 mVppd over the corners | `driver`, schematic, five corners |
-| output common mode | 0.837 to 0.964 V over the corners, within 20 mV of VDD/2 | `driver`, schematic |
-| level mismatch ratio | 0.982 or more at every corner (0.997 at typical) | `driver`, schematic |
-| CMFB phase margin, loop gain by Tian's injection | 46.0 to 51.1 degrees, 42.5 at slow_cold on the fixture and 44.5 at fast_hot on the long load (goal 45) | `driver`, schematic |
+| outer swing into 100 Ω, 8 slew codes, 3 loads | 388.9 to 415.7 mVppd over the corners | `driver`, schematic, five corners, clean-clone CI at `9962a5e` |
+| output common mode | 0.834 to 0.966 V over the corners | `driver`, schematic, CI at `9962a5e` |
+| level mismatch ratio | 0.976 or more at every corner and code | `driver`, schematic, CI at `9962a5e` |
+| CMFB phase margin, loop gain by Tian's injection | 47.7 degrees or more over the corners and loads (goal 45) | `driver`, schematic, CI at `9962a5e` |
 | rx_term with zq_cal's code | 97.9 to 99.3 Ω (codes 4, 7, 1, 6, 2 at typical, slow, fast, slow_cold, fast_hot) | `zq_cal`, schematic |
 | zq_cal decision error | 0.04 to 0.14% without mismatch; -1.41 to +0.67% over 10 mismatch samples at typical | `zq_cal`, schematic (the mismatch samples by `signoff sim`, outside CI) |
 | strobe delay step | 5.8 ps smallest (fast), 17.1 ps largest (slow) | `delay_line`, schematic |
@@ -154,27 +205,27 @@ and rx_term with zq_cal's code (97.8 to 99.4 Ω).
 
 | figure | value | run |
 |---|---|---|
-| logic bench | 0 failures in 7 cases, 249 CPU s | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
+| logic bench | 0 failures in 7 cases, 114 CPU s (CI at `9962a5e`) | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
 | reset test | 14,592 checks passed, 0 failed | `make reset-test` |
 | synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
 | training budget | 8,800 to 10,500 word clocks by design, time-outs 13,312 in all | `doc/logic.rst` |
 
-Three planted faults run in the sign-off, each a patch applied to a copy. The time-out counter that
-never expires (`tests/faults/logic_timeout.patch`) fails logic_failures. The CTLE's n-side boost
+Three planted faults run in the sign-off, each a patch applied to a copy, and the clean-clone CI run
+at `9962a5e` caught all three. The time-out counter that never expires
+(`tests/faults/logic_timeout.patch`) fails logic_failures (6 checks). The CTLE's n-side boost
 capacitors wired to the p source (`tests/faults/ctle_boost_one_source.patch`) take the top code's
-peaking from 8.0 to 10.4 dB down to 0.2 to 0.8 dB (`signoff sim ... ctle` on a patched copy at each
-corner, schematic) and fail ctle_boost_range. Gm2's level-shift resistors taken from the wrong pads
-(`tests/faults/gm2_straight.patch`) make each Gm2 pair load the bridge, and the swing at slew code 7
-falls to 204 mVppd at typical against 360 (`signoff sim ... driver` on a patched copy, schematic), so
-it fails swing.
+peaking down to 0.2 to 0.8 dB and fail ctle_boost_range. Gm2's level-shift resistors taken from the
+wrong pads (`tests/faults/gm2_straight.patch`) make each Gm2 pair load the bridge, and the swing
+falls to 324 mVppd at fast and 330 mVppd at typical against 360 (schematic), so it fails swing.
 
 The plots are generated files. `channel/plot_loss.py` writes the channel loss, `make eye` writes the
 eye from the typical lane run's raw file, and `make bathtub trace` writes the bathtub and the
 training trace from the typical model run's folder. The eyes, the bathtub and the trace shown are
 redrawn (`model/lane.py --raw`, `model/bench.py --from`) from the typical `lane_long`, `lane_short`
-and `model` runs of the clean-clone CI run at `e047e6b`. The redrawn bathtub reads 0.284 UI where
-the bench printed 0.282: the redraw reads the run's saved characterisation, which is rounded, and
-the bench computed its figure on the unrounded one, while training ran on the saved file.
+and `model` runs of the clean-clone CI run at `9962a5e`. The eye plots mark the clk and clkb
+sampling phases and draw the height bars there. The redraw reads the run's saved characterisation,
+which is rounded, so the redrawn long-channel figures differ slightly from the bench's (model error
+17.2% against 17.6%, bathtub 0.240 UI against 0.238).
 
 ![Slicer-input eye, long channel, typical](doc/plots/eye_long_typical.png)
 
@@ -242,13 +293,35 @@ make test      # the project's tests
 `make lane CORNER=slow` runs another corner, `make lane-short` the short channel's lane, `make model` the model bench alone, `make logic` the
 logic bench, and `make signoff` the whole sign-off. `make slicer-trim` and `make strobe` run the two
 mismatch benches and `make crossed` the block benches at the crossed corners, all outside CI.
-CI (`.ci/run`) runs the tests, synthesises the logic and runs the sign-off with as many jobs as memory allows at 2.5 GB each (eight here). The last
-clean-clone run of `.ci/run` with an empty HOME, at commit `e047e6b`, took 5,366 s (89 minutes) on
-8 cores with the ten lane runs (long and short channel at five corners): the rows took 4,329 s and
-the three faults 728 s. Tests (217) and synthesis passed and all three faults were caught. The
-sign-off ended SIGNOFF FAIL because the long channel's lane made 2 errors at slow_cold, which were
-not on `signoff/pending` then; that row was added after the run, so every item that failed in it now
-stands in the list, and the run was not repeated. The mismatch benches run outside CI for their cost.
+CI (`.ci/run`) runs the tests, synthesises the logic and runs the sign-off with as many jobs as
+memory allows at 2.5 GB each (eight here). The last clean-clone run of `.ci/run` with an empty HOME,
+at commit `9962a5e`, took 3,092 s (52 minutes) on 8 cores with the ten lane runs: the tests (316)
+took 91 s, the sign-off rows 2,533 s and the three faults 376 s. It ended SIGNOFF FAIL for three
+items that the run showed: timing_margin and prbs now pass at every corner, so their pending rows
+had to go, and model_agreement failed at slow and slow_cold, which was not on the list. The list
+was mended after the run, so every item that failed in it now stands in `signoff/pending`, and a
+second clean-clone run on the mended list is recorded under Open items. The mismatch benches run
+outside CI.
+
+Each bench's CPU time at a corner in that run (command benches print their own `cpu_s`, which
+counts every ngspice process they start; the ngspice decks were timed with `/usr/bin/time` around
+`signoff sim` at typical outside CI):
+
+| bench | kind | CPU s a corner |
+|---|---|---|
+| `lane_long` | characterisation, training and transistor lane, long channel | 1,335 to 1,671 |
+| `lane_short` | the same on the short channel | 1,151 to 1,445 |
+| `model` | characterisation and training, long channel | 397 to 527 |
+| `driver_channel` | driver on both channels at every slew code | 210 to 291 |
+| `logic` | RTL on the link model, one run | 114 |
+| `delay_line` | ngspice deck | 248 at typical |
+| `driver` | ngspice deck | 168 at typical |
+| `thr_dac` | ngspice deck | 27 at typical |
+| `zq_cal` | ngspice deck | 22 at typical |
+| `ctle` | ngspice deck | 1.5 at typical |
+
+The characterisation in the `model` bench costs more CPU than the same work in `lane_long`
+(372 to 498 s against 331 to 409), because it runs beside the lanes and shares the memory bandwidth.
 
 ## Repository
 
