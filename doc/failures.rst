@@ -348,7 +348,10 @@ Lane CPU time (open)
    needs fewer devices at each step, not looser numerics. In the clean-clone CI run at ``e047e6b``
    the ten lane runs cost 1,281 to 1,773 CPU s each (3.5 to 5.5 s a bit) and CI took 89 minutes
    with the short channel's lane in it; the mismatch benches would take it over 90, so they are not
-   in CI yet.
+   in CI yet. In the clean-clone CI run at ``9962a5e`` the transistor lane cost 864 to 1,239 CPU s
+   (2.3 to 3.9 s a bit) and a whole lane job 1,151 to 1,671 CPU s, over the 1,500 cap only for the
+   long channel at fast, and CI took 52 minutes. The lane itself is unchanged since ``e047e6b``,
+   so most of the drop is the shorter characterisation and less contention between the jobs.
 
 Characterisation CPU time
    The characterisation at a corner was planned at 3 CPU minutes and took about 25 for the long
@@ -427,7 +430,7 @@ Odd-phase decisions lost at slow
    and none at the five corners on the new one (schematic). No lane has run on the new
    decision path outside CI.
 
-Timing margin at fast (open)
+Timing margin at fast
    The model's margin at fast is 0.137 UI in the clean-clone CI run at ``b2b4350`` and 0.130 UI on
    the 10 ps step limit (the ``lane_long`` bench's characterisation and training at fast, by
    ``signoff sim``), against 0.15. The top eyes are the narrowest there (0.193 UI wide at 1e-12 on
@@ -439,8 +442,11 @@ Timing margin at fast (open)
    0.314 at slow_cold, and its longer search timed out a step at each of the three; fast and
    fast_hot were not run, because an earlier form of the lowest-slew rule stopped them. It was not
    kept.
-   The next attempt is a fine search that scores each window at the thresholds a code or two
-   inside the trained ones, so that the short count's edges sit nearer the 1e-12 contours.
+   The next attempt was to be a fine search that scores each window at the thresholds a code or two
+   inside the trained ones. It was not needed: with the channel characterised at the calibrated
+   trim (design-review R20) the margin at fast was 0.266 UI on the old slew section, and on the
+   final driver it is 0.226 to 0.266 UI at the five corners (clean-clone CI at ``9962a5e``). Most
+   of the miss came from characterising the channel with rx_term at code 4, 82.9 Ω at fast.
 
 Odd-phase top decisions lost at slow_cold (open)
    On the 10 ps step limit, training at slow_cold picked slew code 1 and delay code 58, a UI later
@@ -456,14 +462,17 @@ Odd-phase top decisions lost at slow_cold (open)
    from its saved clk), inside the 560 ps that the ``rx_decision`` bench drives, and that bench gave
    no error in 60 symbols at slow_cold after the run (``signoff sim``, schematic), so its stimulus
    does not reproduce the fault: the next step is a replay of the receiver from the lane's saved
-   pad waveforms with the slicers' outputs and clkb saved. Not mended in this work; the ``prbs`` row
-   stands in pending with these figures.
+   pad waveforms with the slicers' outputs and clkb saved. In the clean-clone CI run at ``9962a5e``
+   training picked slew 0 and delay 26 at slow_cold and the lane made no error, so the ``prbs`` row
+   is met at every corner, but the cause has not been replayed or mended (*pending*,
+   ``slow_cold_decisions``).
 
 Model heights above the lane's middle eye at slow and slow_cold (open)
    With the new slew section the model's eye heights on the long channel's lane symbols, read at the
    lane's own clk and clkb edges, are 17.6% above the lane's at typical, 26.4% at slow and 50.9% at
    slow_cold, against 20 (clean-clone CI at ``611bf29``, schematic lane, model on that run's
-   characterisation). The middle eye sets each figure: at slow_cold the lane reads 60.5 mV at the
+   characterisation). The run at ``9962a5e``, with the shorter line sweep, gave 17.6%, 39.6% and
+   50.9%, so the row is *pending*. The middle eye sets each figure: at slow_cold the lane reads 60.5 mV at the
    clock edges (84.4 mV at its best phase) where the model reads 91.3 mV (100.7 mV). Its lowest +1
    samples are +1 symbols that follow a -3 to +3 pair (24.6 and 31.6 mV against about 70 mV for the
    others), and its highest -1 sample is the first counted symbol. The model builds every transition
