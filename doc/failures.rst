@@ -350,8 +350,9 @@ Lane CPU time (open)
    with the short channel's lane in it; the mismatch benches would take it over 90, so they are not
    in CI yet. In the clean-clone CI run at ``9962a5e`` the transistor lane cost 864 to 1,239 CPU s
    (2.3 to 3.9 s a bit) and a whole lane job 1,151 to 1,671 CPU s, over the 1,500 cap only for the
-   long channel at fast, and CI took 52 minutes. The lane itself is unchanged since ``e047e6b``,
-   so most of the drop is the shorter characterisation and less contention between the jobs.
+   long channel at fast, and CI took 52 minutes. Since ``e047e6b`` the lane's deck changed in the
+   driver's slew section and the runs in the characterisation, and the drop in the lane's own CPU
+   has not been traced to either.
 
 Characterisation CPU time
    The characterisation at a corner was planned at 3 CPU minutes and took about 25 for the long
