@@ -482,8 +482,27 @@ Model heights above the lane's middle eye at slow and slow_cold (open)
    each symbol's centre after the latency, the lane's samples differ from the model's by 6.0 to 9.6 mV
    rms for each level, and a fit of that difference on the symbol and its five predecessors leaves
    6.5 mV rms, so most of it is not linear ISI that the model has with other weights. Before this
-   driver, at best phase, the figure was 12.4% at slow_cold. The next step is to characterise the
-   MSB-only and LSB-only steps and build each transition from the two. Not mended in this work.
+   driver, at best phase, the figure was 12.4% at slow_cold.
+
+   A study of that run's saved waveforms at slow_cold, typical and fast (scripts outside the
+   project, four short ngspice runs on copies of the channel deck) found two causes of about the
+   same size. First, the lane drives its neighbouring lane with a PRBS, but ``model_eyes`` builds
+   the model's waveform without that aggressor. With it, at the lane's own lead of 8.41 UI at the
+   TX pads and its pad level of 72.2 mV a symbol unit, the model's middle eye at slow_cold falls
+   from 91.8 to 76.5 mV. Second, an MSB-only or LSB-only transition is not a scaled full step.
+   The four levels are equally spaced to 0.2% and the 50% delays agree within 4 ps, but near the
+   top of the TX edge the LSB-only step departs from a sixth of the full step by up to 4.5 mV a
+   unit, and this reaches the slicer about one symbol later. Built from an MSB-only and an
+   LSB-only step, the model's middle eye reads 79.8 mV, and with both corrections 64.5 mV against
+   the lane's 60.5 mV (6.5%); at typical 77.2 against 75.0 mV and at fast 81.9 against 79.6 mV.
+   The lane's own RX-pad waveform passed through the model's CTLE matches the lane's slicer input
+   to 1.6 mV rms, so the CTLE, rx_term and slicer kickback are not the cause. A plane-step fit
+   that used the +1 to +3 step while the MSB is high fitted worse (17.5%), so the mechanism is not
+   pinned down. The characterisation drives the predrivers from sources while the lane drives them
+   from the serializer, which may skew the planes, but the lane does not save the serializer's
+   outputs. The fixes are the aggressor in the model's reading, which costs nothing, and the two
+   plane steps in the channel deck, about 12 CPU s a step, or about 100 s a corner for an LSB-only
+   step at every slew code. Neither is in this work, and slow and fast_hot were not studied.
 
 Model figures on the unrounded characterisation (open)
    The model and lane benches pick the boost and the lowest slew code and print the margin on the
