@@ -1095,14 +1095,30 @@ def coupled_response(time, aggressor, victim, before, after, count):
     return (resample(time, victim, origin, count) - base) / (high - low), origin
 
 
+NEIGHBOUR_BEFORE = (0.3 * STEP_AT, 0.9 * STEP_AT)  # aggressor settled at -3
+
+
 def measure_neighbour(data):
     time = data["time"]
     victim = data["v(padp_rx)"] - data["v(padn_rx)"]
     neighbour = data["v(ap_tx)"] - data["v(an_tx)"]
     end = time[-1]
-    response, _ = coupled_response(time, neighbour, victim, (0.3 * STEP_AT, 0.9 * STEP_AT),
-                                   (end - 0.4e-9, end), XTALK_SAMPLES)
+    response, _ = coupled_response(time, neighbour, victim, NEIGHBOUR_BEFORE, (end - 0.4e-9, end),
+                                   XTALK_SAMPLES)
     return response
+
+
+def neighbour_drive(data):
+    """The aggressor's TX-pad level a symbol unit in the neighbour step run, and how long its
+    pad crossing follows the start of its sources' edge."""
+    time = data["time"]
+    neighbour = data["v(ap_tx)"] - data["v(an_tx)"]
+    low = settled(time, neighbour, *NEIGHBOUR_BEFORE)
+    high = settled(time, neighbour, time[-1] - 0.4e-9, time[-1])
+    if not high - low > 1e-3:
+        raise CharacteriseError(f"aggressor step of {high - low:.4g} V at its TX pads is too small")
+    origin = crossing(time, neighbour, 0.5 * (low + high), after=NEIGHBOUR_BEFORE[1], direction=1)
+    return (high - low) / 6, origin - STEP_AT
 
 
 def measure_strobe_step(data):

@@ -52,6 +52,13 @@ class Stimulus:
     prbs: int = None  # how many of the symbols are PRBS; held levels follow them
 
 
+@dataclass
+class Aggressor:
+    symbols: np.ndarray
+    unit_v: float  # TX-pad volts a symbol unit
+    lead_s: float  # ahead of the victim's symbol of the same index, at the TX pads
+
+
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
@@ -321,6 +328,58 @@ def pad_overshoot(data, stim, timing):
     return overshoot_pct(time, pads, low_start, low_start + hold * UI, low_start + 2 * hold * UI, UI)
 
 
+def pad_latency(data, sent, first_launch):
+    """Latency of symbol 0 at the TX pads, where the edges between opposite symbols cross zero.
+
+    The characterised steps start at that crossing, the middle of the edge."""
+    time = data["time"]
+    pads = data["v(padp_tx)"] - data["v(padn_tx)"]
+
+    # The correlation peak is flat over the settled part of each symbol, so it only picks
+    # out which crossing belongs to which edge.
+    rough = eye.find_latency(time, pads, sent, UI, first_launch, n_skip=STARTUP_SYMBOLS,
+                             latency_range=(0, 48 * UI))
+    found = np.sort(np.concatenate([characterise.crossings(time, pads, 0.0, direction)
+                                    for direction in (1, -1)]))
+    index = np.flatnonzero(sent[1:] == -sent[:-1]) + 1
+    expected = first_launch + rough + UI * index[index >= STARTUP_SYMBOLS]
+    if len(found) < 8 or len(expected) < 8:
+        raise LaneError("too few edges between opposite symbols at the TX pads")
+    after = np.clip(np.searchsorted(found, expected), 1, len(found) - 1)
+    nearest = np.where(expected - found[after - 1] < found[after] - expected,
+                       found[after - 1], found[after])
+    offsets = nearest - expected
+    offsets = offsets[np.abs(offsets) < 0.5 * UI]
+    if len(offsets) < 8:
+        raise LaneError("the TX pads do not cross zero at the edges between opposite symbols")
+    return float(rough + np.mean(offsets))
+
+
+def lane_aggressor(data, stim, timing, neighbour_run):
+    """The bench's aggressor as the model takes it, with its TX-pad level and pad delay from
+    the characterisation's neighbour step, which drives it from the same sources."""
+    run = rawfile.read_raw(neighbour_run, ["v(ap_tx)", "v(an_tx)"])
+    unit, delay = characterise.neighbour_drive(run)
+
+    # write_deck starts the aggressor's sources at first launch, while the victim's symbol 0
+    # reaches its pads only after the serializer.
+    victim = pad_latency(data, stim.symbols[:stim.prbs], timing.first_launch)
+    return Aggressor(stim.aggressor, unit, victim - delay)
+
+
+def check_aggressor(aggressor, count):
+    if aggressor is None:
+        raise LaneError("no aggressor given for the model's slicer input")
+    symbols = np.asarray(aggressor.symbols)
+    if symbols.ndim != 1 or len(symbols) < count:
+        raise LaneError(f"the aggressor holds {symbols.size} symbols, under the victim's {count}")
+    if not np.all(np.isin(symbols, link.SYMBOLS)):
+        raise LaneError("the aggressor's symbols are not all -3, -1, +1 or +3")
+    if not np.all(np.isfinite([aggressor.unit_v, aggressor.lead_s])) or not aggressor.unit_v > 0:
+        raise LaneError(f"the aggressor's level {aggressor.unit_v} V or lead {aggressor.lead_s} s "
+                        "is garbled")
+
+
 def describe(codes):
     return (f"slew {codes.slew}, boost {codes.boost}, trim {codes.trim}, "
             f"delay {codes.delay}, thresholds {list(codes.thresholds)}")
@@ -377,13 +436,15 @@ def clock_edges(data, vdd):
     return edges
 
 
-def model_eyes(model, codes, sent, thresholds, instants, lane_origin):
-    """The model's eyes on the lane's own symbols, noise-free, read by the same eye code at the
-    best phase and at the lane's sampling instants.
+def model_eyes(model, codes, sent, thresholds, instants, lane_origin, aggressor):
+    """The model's eyes on the lane's own symbols and aggressor, noise-free, read by the same
+    eye code at the best phase and at the lane's sampling instants.
 
     lane_origin is where the lane's symbol 0 starts at the slicer (first launch plus latency)."""
+    check_aggressor(aggressor, len(sent))
     times = np.arange(0.0, (len(sent) + 56) * UI, 2e-12)
-    wave = model.slicer_input(sent, times, codes, strobe=True)
+    wave = model.slicer_input(sent, times, codes, neighbours=[aggressor.symbols], strobe=True,
+                              lead_s=aggressor.lead_s, neighbour_unit_v=aggressor.unit_v)
     best = eye.pam4_eyes(times, wave, sent, UI, 0.0, n_skip=STARTUP_SYMBOLS,
                          latency_range=(0, 48 * UI), thresholds=thresholds[:3])
 
@@ -407,7 +468,7 @@ def height_error_pct(model, lane):
     return 100 * max(deviation)
 
 
-def eye_figures(data, sent, timing, model, codes, vdd):
+def eye_figures(data, sent, timing, model, codes, vdd, aggressor):
     """Eyes at the slicer input: widths at the trained thresholds, heights at the clk and clkb
     edges and at the best phase, and the model's heights at the same instants."""
     time = data["time"]
@@ -424,7 +485,7 @@ def eye_figures(data, sent, timing, model, codes, vdd):
                                clock_edges(data, vdd), n_skip=STARTUP_SYMBOLS)
 
     predicted, predicted_sampled = model_eyes(model, codes, sent, thresholds, sampled["instants"],
-                                              timing.first_launch + eyes["latency"])
+                                              timing.first_launch + eyes["latency"], aggressor)
 
     figures = {
         "eye_height_mv": sampled["height_mv"],
@@ -454,7 +515,8 @@ def main(argv=None):
                         help="after the PRBS hold -3 and then +3 and print overshoot_pct at the receiver pads")
     parser.add_argument("--plot", help="write the slicer-input eye diagram to this PNG")
     parser.add_argument("--raw", help="measure this raw file of an earlier run instead of simulating; "
-                        "its folder must hold that run's char.json and training.json")
+                        "its folder must hold that run's char.json, training.json and "
+                        "the characterisation's neighbour step")
     args = parser.parse_args(argv)
 
     timing = Timing()
@@ -496,7 +558,8 @@ def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vd
     sent = stim.symbols[:stim.prbs]
     time = data["time"]
     slicer = data["v(slicep)"] - data["v(slicen)"]
-    eye_results, eyes, sampled = eye_figures(data, sent, timing, model, codes, vdd)
+    aggressor = lane_aggressor(data, stim, timing, workdir / f"{args.channel}_neighbour.raw")
+    eye_results, eyes, sampled = eye_figures(data, sent, timing, model, codes, vdd, aggressor)
 
     # The demux lags the slicer input by up to three words, and the last words sent are
     # followed by held levels that are no data.
@@ -530,6 +593,8 @@ def measure(data, stim, timing, model, codes, figures, args, workdir, corner, vd
     figures["peak_rss_mb"] = peak
     bench.report(figures)
     print(f"codes: {describe(codes)}", file=sys.stderr)
+    print(f"aggressor: leads by {aggressor.lead_s / UI:.3f} UI at the TX pads, "
+          f"{1e3 * aggressor.unit_v:.2f} mV a symbol unit", file=sys.stderr)
     print(f"model assumptions: {model.assumptions(codes)}", file=sys.stderr)
     return 0
 

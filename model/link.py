@@ -414,16 +414,22 @@ class LinkModel:
         position = (np.asarray(times, dtype=float) / self.dt) % len(strobe)
         return np.interp(position, np.arange(len(strobe)), strobe, period=len(strobe))
 
-    def slicer_input(self, symbols, times, codes, neighbours=(), strobe=False):
+    def slicer_input(self, symbols, times, codes, neighbours=(), strobe=False, lead_s=0.0,
+                     neighbour_unit_v=None):
         """Noise-free slicer input for symbol k launched at k UI. The line holds the first
-        symbol before t = 0 and the last after the end, and each neighbour likewise."""
+        symbol before t = 0 and the last after the end, and each neighbour likewise.
+
+        A neighbour's symbol k crosses at its TX pads at k UI - lead_s, at neighbour_unit_v
+        volts a symbol unit there, or at the victim's own levels when that is not given."""
         response = self._response(codes.slew, codes.boost, codes.trim)
         levels = self.levels_v(codes)
         times = np.asarray(times, dtype=float)
         wave = _superpose(_levels_of(symbols, levels), times, response.step, response.pulse,
                           self.ui, self.dt)
+        if neighbour_unit_v is not None:
+            levels = neighbour_unit_v * np.asarray(SYMBOLS, dtype=float)
         for aggressor in neighbours:
-            wave += _superpose(_levels_of(aggressor, levels), times, response.neighbour_step,
+            wave += _superpose(_levels_of(aggressor, levels), times + lead_s, response.neighbour_step,
                                response.neighbour, self.ui, self.dt)
         if strobe:
             wave += self.strobe_xtalk(codes, times)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import lane, pam4, rawfile  # noqa: E402
+from model import characterise, eye, lane, link, pam4, rawfile  # noqa: E402
 
 WORD = lane.WORD
 STEP = 10e-12
@@ -247,11 +247,13 @@ class StubModel:
     def threshold_v(self, code):
         return (-0.4 / 3, 0.0, 0.4 / 3)[code]
 
-    def slicer_input(self, symbols, times, codes, strobe=False):
+    def slicer_input(self, symbols, times, codes, neighbours=(), strobe=False, lead_s=0.0,
+                     neighbour_unit_v=None):
         return cosine_pam4(symbols, times, self.delay)
 
 
 LANE_DELAY = 3.1e-9
+QUIET = lane.Aggressor(lane.make_stimulus(20).aggressor, 0.07, 8 * lane.UI)
 
 
 def lane_run(clk_phase=0.1, clkb_phase=-0.2):
@@ -276,7 +278,7 @@ def lane_run(clk_phase=0.1, clkb_phase=-0.2):
 @pytest.mark.parametrize("clk_phase, clkb_phase", [(0.1, -0.2), (-0.2, 0.1)])
 def test_eye_figures_at_the_clock_edges(clk_phase, clkb_phase):
     data, sent, timing = lane_run(clk_phase, clkb_phase)
-    figures, eyes, sampled = lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+    figures, eyes, sampled = lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8, QUIET)
 
     assert eyes["latency"] == pytest.approx(LANE_DELAY, abs=1e-12)
     assert sampled["phases_ui"]["clk"] == pytest.approx(clk_phase, abs=0.002)
@@ -299,7 +301,7 @@ def test_model_latency_is_taken_out():
     # The model's waveform 10 ps later than its symbols suggest is found by its own latency,
     # so it is read at the same place within each symbol as the lane.
     data, sent, timing = lane_run()
-    figures, _, _ = lane.eye_figures(data, sent, timing, StubModel(2.3e-9 + 10e-12), Codes(), 1.8)
+    figures, _, _ = lane.eye_figures(data, sent, timing, StubModel(2.3e-9 + 10e-12), Codes(), 1.8, QUIET)
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.3)
 
 
@@ -308,11 +310,11 @@ def test_model_read_10_ps_late():
     # clkb at -0.18 UI (91.8 mV), so each eye of the model reads 91.8 mV against the lane's
     # 82.4 mV at clkb, 11.4% high.
     data, sent, timing = lane_run()
-    _, eyes, sampled = lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+    _, eyes, sampled = lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8, QUIET)
     origin = timing.first_launch + eyes["latency"]
     thresholds = [-0.4 / 3, 0.0, 0.4 / 3]
     _, model = lane.model_eyes(StubModel(2.3e-9), Codes(), sent, thresholds, sampled["instants"],
-                               origin - 10e-12)
+                               origin - 10e-12, QUIET)
     assert model["phases_ui"]["clk"] == pytest.approx(0.12, abs=0.002)
     assert model["phases_ui"]["clkb"] == pytest.approx(-0.18, abs=0.002)
     for name in ("bottom", "middle", "top"):
@@ -338,14 +340,14 @@ def test_idle_clkb_fails():
     data, sent, timing = lane_run()
     data["v(clkb)"] = np.full_like(data["time"], 1.8)
     with pytest.raises(lane.LaneError, match="clkb did not toggle"):
-        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8, QUIET)
 
 
 def test_clk_stopping_in_the_window_fails():
     data, sent, timing = lane_run()
     data["v(clk)"] = np.where(data["time"] < 60e-9, data["v(clk)"], 0.0)
     with pytest.raises(ValueError, match="clk has no edge"):
-        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8, QUIET)
 
 
 def test_garbled_clock_vector_fails():
@@ -353,18 +355,144 @@ def test_garbled_clock_vector_fails():
     data["v(clk)"] = data["v(clk)"].copy()
     data["v(clk)"][5000] = np.nan
     with pytest.raises(lane.LaneError, match="clk vector is garbled"):
-        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8, QUIET)
     data["v(clk)"] = data["v(clk)"][:-10]
     with pytest.raises(lane.LaneError, match="clk vector is garbled"):
-        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8, QUIET)
 
 
 def test_missing_clock_vector_fails():
     data, sent, timing = lane_run()
     del data["v(clkb)"]
     with pytest.raises(rawfile.RawFileError, match="clkb"):
-        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8)
+        lane.eye_figures(data, sent, timing, StubModel(2.3e-9), Codes(), 1.8, QUIET)
 
 
 def test_clkb_is_saved():
     assert "v(clk)" in lane.SAVED and "v(clkb)" in lane.SAVED
+
+
+# AGGRESSOR
+
+def crosstalk_model(coupling=0.1):
+    """A one-pole channel settled within a fifth of a UI, whose neighbour couples coupling
+    times the channel's own step, so each aggressor symbol shifts the victim once it arrives."""
+    char = link.synthetic_characterisation(tau_s=10e-12, length_s=4e-9, channels=("long",))
+    response = char["channels"]["long"]["trims"]["4"]
+    response["xtalk"]["neighbour"] = (coupling * np.asarray(response["slew"][0]["step"])).tolist()
+    return link.LinkModel(char, "long", noise=False)
+
+
+CROSSTALK = crosstalk_model()
+VICTIM = lane.make_stimulus(20).symbols
+THRESHOLDS = [-0.12, 0.0, 0.12]
+LEAD = 3.02 * lane.UI
+
+
+def opposing(sign=1):
+    """-3 beside every victim symbol above zero and +3 beside every one below, three symbols
+    ahead of the victim's."""
+    return np.concatenate([np.full(3, 3), -3 * sign * np.sign(VICTIM), np.full(5, 3)])
+
+
+def model_heights(aggressor):
+    index = np.arange(lane.STARTUP_SYMBOLS, len(VICTIM))
+    instants = {"clk": (index[::2], (index[::2] + 0.5) * lane.UI),
+                "clkb": (index[1::2], (index[1::2] + 0.5) * lane.UI)}
+    best, _ = lane.model_eyes(CROSSTALK, link.Codes(), VICTIM, THRESHOLDS, instants, 0.0, aggressor)
+    return {name: best["eyes"][name]["height_mv"] for name, _, _ in eye.EYES}
+
+
+def test_aggressor_known_answer():
+    # Alone, levels of ±60 and ±180 mV give 120 mV eyes. The aggressor at 70 mV a unit and
+    # a coupling of 0.1 moves each victim symbol 21 mV against its sign, which closes the
+    # middle eye by 42 mV and leaves the outer two as they were.
+    times = np.arange(0.0, (len(VICTIM) + 56) * lane.UI, 2e-12)
+    alone = eye.pam4_eyes(times, CROSSTALK.slicer_input(VICTIM, times, link.Codes()), VICTIM,
+                          lane.UI, 0.0, n_skip=lane.STARTUP_SYMBOLS, latency_range=(0, 48 * lane.UI))
+    heights = model_heights(lane.Aggressor(opposing(), 0.07, LEAD))
+    for name, expected in (("bottom", 0.0), ("middle", -42.0), ("top", 0.0)):
+        assert alone["eyes"][name]["height_mv"] == pytest.approx(120.0, abs=0.1)
+        assert heights[name] - alone["eyes"][name]["height_mv"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("error_ui", [-1, 1])
+def test_aggressor_a_ui_off_reads_otherwise(error_ui):
+    # The outer eyes close as well once the aggressor no longer opposes its own victim
+    # symbol.
+    heights = model_heights(lane.Aggressor(opposing(), 0.07, LEAD + error_ui * lane.UI))
+    assert heights["middle"] == pytest.approx(78.0, abs=0.1)
+    assert min(heights["bottom"], heights["top"]) < 100.0
+
+
+def test_aggressor_of_swapped_sign_opens_the_middle_eye():
+    heights = model_heights(lane.Aggressor(opposing(-1), 0.07, LEAD))
+    assert heights == pytest.approx({"bottom": 120.0, "middle": 162.0, "top": 120.0}, abs=0.1)
+
+
+@pytest.mark.parametrize("aggressor, message", [
+    (None, "no aggressor"),
+    (lane.Aggressor(opposing()[:100], 0.07, LEAD), "under the victim"),
+    (lane.Aggressor(np.where(opposing() == 3, 2, -3), 0.07, LEAD), "not all"),
+    (lane.Aggressor(opposing(), np.nan, LEAD), "garbled"),
+    (lane.Aggressor(opposing(), 0.0, LEAD), "garbled"),
+    (lane.Aggressor(opposing(), 0.07, np.inf), "garbled"),
+])
+def test_missing_or_garbled_aggressor_fails(aggressor, message):
+    with pytest.raises(lane.LaneError, match=message):
+        model_heights(aggressor)
+
+
+def linear_edges(symbols, start, edge, time, unit=0.07):
+    """Each symbol from start + k UI, reached over a linear edge of the given length."""
+    steps = np.diff(np.concatenate([[0], symbols])) * unit
+    launches = start + lane.UI * np.arange(len(symbols))
+    wave = np.zeros_like(time)
+    for step, launch in zip(steps, launches):
+        if step:
+            wave += step * np.clip((time - launch) / edge, 0, 1)
+    return wave
+
+
+def test_pad_latency_at_the_middle_of_the_edge():
+    timing = lane.Timing()
+    time = np.arange(0.0, timing.first_launch + (len(VICTIM) + 12) * lane.UI, 2e-12)
+    pads = linear_edges(VICTIM, timing.first_launch + 4.23e-9, 80e-12, time)
+    data = rawfile.RawData({"time": time, "v(padp_tx)": 0.9 + pads / 2, "v(padn_tx)": 0.9 - pads / 2})
+    assert lane.pad_latency(data, VICTIM, timing.first_launch) == pytest.approx(4.27e-9, abs=0.5e-12)
+
+
+def test_idle_pads_fail():
+    time = np.arange(0.0, 100e-9, 2e-12)
+    data = rawfile.RawData({"time": time, "v(padp_tx)": np.full_like(time, 0.95),
+                            "v(padn_tx)": np.full_like(time, 0.85)})
+    with pytest.raises(lane.LaneError, match="too few edges"):
+        lane.pad_latency(data, VICTIM, lane.Timing().first_launch)
+
+
+def neighbour_run(unit=0.0722, delay=7e-12):
+    """The characterisation's neighbour step at the aggressor's TX pads: -3 to +3 from
+    STEP_AT plus delay over 50 ps."""
+    time = np.arange(0.0, characterise.STEP_AT + characterise.XTALK_WINDOW, 2e-12)
+    rise = np.clip((time - characterise.STEP_AT - delay) / 50e-12, 0, 1)
+    pads = unit * (6 * rise - 3)
+    return rawfile.RawData({"time": time, "v(ap_tx)": 0.9 + pads / 2, "v(an_tx)": 0.9 - pads / 2})
+
+
+def test_neighbour_drive_known_answer():
+    unit, delay = characterise.neighbour_drive(neighbour_run())
+    assert unit == pytest.approx(0.0722, rel=1e-6)
+    assert delay == pytest.approx(32e-12, abs=0.1e-12)
+
+
+def test_lane_aggressor_leads_by_the_victim_latency_less_the_pad_delay(monkeypatch):
+    stim = lane.make_stimulus(20)
+    timing = lane.Timing()
+    time = np.arange(0.0, timing.first_launch + (len(stim.symbols) + 12) * lane.UI, 2e-12)
+    pads = linear_edges(stim.symbols, timing.first_launch + 4.23e-9, 80e-12, time)
+    data = rawfile.RawData({"time": time, "v(padp_tx)": 0.9 + pads / 2, "v(padn_tx)": 0.9 - pads / 2})
+    monkeypatch.setattr(rawfile, "read_raw", lambda path, names=(): neighbour_run())
+    aggressor = lane.lane_aggressor(data, stim, timing, "long_neighbour.raw")
+    assert aggressor.lead_s == pytest.approx(4.27e-9 - 32e-12, abs=0.5e-12)
+    assert aggressor.unit_v == pytest.approx(0.0722, rel=1e-6)
+    assert list(aggressor.symbols) == list(stim.aggressor)

@@ -253,6 +253,14 @@ trained codes. It reads each eye's width at the slicers' trained thresholds, com
 on the lane's own symbols with the lane's (`model_error_pct`), and compares the model's clk edge with
 the lane's (`clock_phase_error_ps`).
 
+The model's eyes carry the lane's aggressor as well. Its sources start at the first launch while the
+victim's symbol 0 reaches the TX pads only after the serializer, so the aggressor leads by the
+victim's TX-pad latency less the aggressor's own pad delay (7.9 to 8.5 UI over the corners). The
+victim's latency is read where its TX pads cross zero between opposite symbols. The aggressor's pad
+delay and its TX-pad level (72.25 mV a symbol unit on the long channel, 69.02 mV on the short) are
+read from the characterisation's neighbour step, which drives the same sources, because the
+neighbour response is normalised per volt at the aggressor's TX pads.
+
 The termination deck runs first, with rx_term at every trim code and the pads at mid-supply, as on
 the zq_cal bench (the channel run puts them 12 mV higher at typical). `calibrated_trim()` repeats
 training's termination step on that table against zq_cal's balance of 102.5 Ω, and every receiver
