@@ -555,8 +555,10 @@ reviewer with no part in them, who worked numbers through them.
      - ``tests/test_lane.py``: a model waveform on another latency reads 0.02%, and with the
        model's instants put 10 ps late the model reads 91.8 mV against the lane's 82.4 mV (11.4%),
        as the shifted raised-cosine eye gives. ``lane_long`` ``model_error_pct`` at every corner:
-       3.7 to 17.6% at typical and the ff corners, 39.6% at slow and 50.9% at slow_cold in the
-       clean-clone CI run at ``9962a5e``, where the model misses the lane's middle eye (*pending*,
+       3.7 to 13.0% at typical and the ff corners, 31.9% at slow and 27.4% at slow_cold in the
+       clean-clone CI run at ``a1eb679``, with the lane's aggressor in the model's reading (17.6,
+       39.6 and 50.9% at typical, slow and slow_cold without it at ``9962a5e``). The model still
+       misses the lane's middle eye at slow and slow_cold (*pending*,
        ``savrel:spec:model_agreement``).
    * - C9
      - The CI budget held only with every cap met and nothing added: ten lane jobs of 2,000 to

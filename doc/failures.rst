@@ -502,7 +502,18 @@ Model heights above the lane's middle eye at slow and slow_cold (open)
    from the serializer, which may skew the planes, but the lane does not save the serializer's
    outputs. The fixes are the aggressor in the model's reading, which costs nothing, and the two
    plane steps in the channel deck, about 12 CPU s a step, or about 100 s a corner for an LSB-only
-   step at every slew code. Neither is in this work, and slow and fast_hot were not studied.
+   step at every slew code. Slow and fast_hot were not studied.
+
+   The model's reading now carries the lane's aggressor. It leads the victim by the victim's
+   TX-pad latency, read where the TX pads cross zero between opposite symbols, less the
+   aggressor's own pad delay from the characterisation's neighbour step (7.9 to 8.5 UI over the
+   corners), at the aggressor's TX-pad level of 72.25 mV a symbol unit on the long channel and
+   69.02 mV on the short. In the clean-clone CI run at ``a1eb679`` the figure is 13.0% at typical,
+   31.9% at slow, 3.7% at fast, 27.4% at slow_cold and 5.9% at fast_hot, so ``model_agreement``
+   still misses at slow and slow_cold (*pending*). The plane steps are not in this work. The same
+   study showed that the link model's statistical eye and byte stream scale the neighbour's
+   response by the victim's RX-pad levels (about 62.6 mV a unit) instead of the aggressor's
+   TX-pad level, about 13% too little crosstalk (*pending*, ``model_neighbour_level``).
 
 Model figures on the unrounded characterisation (open)
    The model and lane benches pick the boost and the lowest slew code and print the margin on the

@@ -48,7 +48,7 @@ stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
 
 The `model`, `lane_long` and `lane_short` benches characterise the blocks at their corner, train the
 byte logic on the link model, and (for the lanes) run the transistor lane on lane 0's trained codes.
-The tables are the last clean-clone run of `.ci/run` (commit `9962a5e`). Training is the RTL on the
+The tables are the last clean-clone run of `.ci/run` (commit `a1eb679`). Training is the RTL on the
 model, the margin is the model's estimate at 1e-12, and the lanes' figures are from the schematic,
 read at the slicers' trained thresholds (160 PRBS symbols sent, 136 compared). Each eye's height is
 read at the lane's own clk and clkb rising edges, each symbol at the edge of the clock whose slicers
@@ -61,21 +61,21 @@ Long channel (`model`, `lane_long`):
 
 | corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | CPU s: characterisation, lane, whole job |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 8,862, 0x2 | 0, 2, 4, 47, 15/31/50/15/31/50 | 0.238 | 0 | 75.0 (72.9) | 0.490 | 17.6 | 0.9 | 10.18 | 368, 1,020, 1,411 |
-| slow | 8,857, 0x2 | 0, 2, 7, 22, 16/31/47/17/32/49 | 0.252 | 0 | 68.0 (84.1) | 0.473 | 39.6 | -2.4 | 9.36 | 362, 947, 1,335 |
-| fast | 9,511, 0x2 | 0, 3, 1, 65, 12/31/52/13/32/53 | 0.226 | 0 | 79.6 (81.2) | 0.508 | 3.7 | -3.8 | 10.98 | 409, 1,239, 1,671 |
-| slow_cold | 8,920, 0x2 | 0, 2, 6, 26, 14/31/51/14/32/52 | 0.265 | 0 | 60.5 (84.4) | 0.482 | 50.9 | 5.1 | 9.15 | 373, 1,086, 1,482 |
-| fast_hot | 9,448, 0x2 | 0, 3, 2, 37, 15/31/48/16/32/49 | 0.266 | 0 | 74.5 (74.1) | 0.489 | 10.6 | -1.9 | 11.21 | 331, 985, 1,343 |
+| typical | 8,862, 0x2 | 0, 2, 4, 47, 15/31/50/15/31/50 | 0.238 | 0 | 75.0 (72.9) | 0.490 | 13.0 | 0.9 | 10.18 | 362, 1,043, 1,435 |
+| slow | 8,857, 0x2 | 0, 2, 7, 22, 16/31/47/17/32/49 | 0.252 | 0 | 68.0 (84.1) | 0.473 | 31.9 | -2.4 | 9.36 | 363, 967, 1,358 |
+| fast | 9,511, 0x2 | 0, 3, 1, 65, 12/31/52/13/32/53 | 0.226 | 0 | 79.6 (81.2) | 0.508 | 3.7 | -3.8 | 10.98 | 426, 1,247, 1,698 |
+| slow_cold | 8,920, 0x2 | 0, 2, 6, 26, 14/31/51/14/32/52 | 0.265 | 0 | 60.5 (84.4) | 0.482 | 27.4 | 5.1 | 9.15 | 398, 1,129, 1,554 |
+| fast_hot | 9,448, 0x2 | 0, 3, 2, 37, 15/31/48/16/32/49 | 0.266 | 0 | 74.5 (74.1) | 0.489 | 5.9 | -1.9 | 11.21 | 307, 1,019, 1,362 |
 
 Short channel (`lane_short`; the `model` bench runs the long channel only, so no margin is given):
 
 | corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | overshoot (%) | CPU s: characterisation, lane, whole job |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 9,368, 0x2 | 0, 1, 4, 50, 12/32/52/12/32/52 | 0 | 104.7 (114.0) | 0.660 | 3.1 | 1.3 | 10.18 | 4.98 | 270, 945, 1,244 |
-| slow | 8,903, 0x2 | 0, 1, 7, 24, 14/32/50/14/32/50 | 0 | 82.6 (107.1) | 0.624 | 24.4 | 0.7 | 9.37 | 5.17 | 260, 864, 1,151 |
-| fast | 9,557, 0x2 | 0, 1, 1, 66, 11/31/52/12/32/52 | 0 | 99.6 (109.3) | 0.726 | 2.5 | 1.9 | 10.98 | 3.89 | 280, 1,135, 1,445 |
-| slow_cold | 8,874, 0x2 | 0, 1, 6, 28, 10/32/53/10/32/54 | 0 | 90.6 (112.1) | 0.623 | 9.5 | -1.7 | 9.16 | 5.63 | 306, 943, 1,282 |
-| fast_hot | 9,448, 0x2 | 1, 2, 2, 37, 12/32/51/13/32/51 | 0 | 92.8 (105.6) | 0.729 | 5.5 | 2.2 | 11.22 | 3.71 | 282, 906, 1,223 |
+| typical | 9,368, 0x2 | 0, 1, 4, 50, 12/32/52/12/32/52 | 0 | 104.7 (114.0) | 0.660 | 4.1 | 1.3 | 10.18 | 4.98 | 240, 972, 1,238 |
+| slow | 8,903, 0x2 | 0, 1, 7, 24, 14/32/50/14/32/50 | 0 | 82.6 (107.1) | 0.624 | 22.2 | 0.7 | 9.37 | 5.17 | 256, 896, 1,181 |
+| fast | 9,557, 0x2 | 0, 1, 1, 66, 11/31/52/12/32/52 | 0 | 99.6 (109.3) | 0.726 | 2.2 | 1.9 | 10.98 | 3.89 | 264, 1,112, 1,407 |
+| slow_cold | 8,874, 0x2 | 0, 1, 6, 28, 10/32/53/10/32/54 | 0 | 90.6 (112.1) | 0.623 | 8.5 | -1.7 | 9.16 | 5.63 | 287, 999, 1,320 |
+| fast_hot | 9,448, 0x2 | 1, 2, 2, 37, 12/32/51/13/32/51 | 0 | 92.8 (105.6) | 0.729 | 3.6 | 2.2 | 11.22 | 3.71 | 247, 987, 1,267 |
 
 Thresholds are even then odd, bottom, middle and top. STATUS 0x2 is done with no time-out. Training
 ends at every corner on both channels, and the termination step settles on the code that the
@@ -83,10 +83,11 @@ ends at every corner on both channels, and the termination step settles on the c
 channel's eyes are 0.62 to 0.73 UI wide and 83 to 105 mV tall at the clock edges, and it overshoots
 its settled -3 to +3 step by 3.7 to 5.6% at the receiver pads (-3 and +3 each held for 12 UI after
 the PRBS). The long channel's eyes are 0.47 to 0.51 UI wide and 61 to 80 mV tall, and the model's
-margin is 0.226 to 0.266 UI. The model puts the clk edge within 5.1 ps of the lane's. Its heights
-are within 3.7 to 17.6% of the lane's at typical and the ff corners but 39.6% and 50.9% above them
-at slow and slow_cold, where the lane's middle eye is smaller than the model gives (see the failure
-notes; `model_agreement` is pending).
+margin is 0.226 to 0.266 UI. The model puts the clk edge within 5.1 ps of the lane's. Its heights,
+read with the lane's own aggressor, are within 3.7 to 13.0% of the lane's at typical and the ff
+corners but 31.9% and 27.4% above them at slow and slow_cold, where the lane's middle eye is smaller
+than the model gives (see the failure notes; `model_agreement` is pending). Without the aggressor in
+the model's reading the run at `9962a5e` gave 17.6, 39.6 and 50.9% at typical, slow and slow_cold.
 
 The CTLE boost is picked on the model, on each channel (boost 2 or 3 on the long channel, 1 on the
 short channel and 2 at fast_hot). An earlier pick by eye height chose boost 5 at the ff corners,
@@ -94,9 +95,11 @@ where it over-equalised and closed the model's eyes to about 0.04 UI. The slew s
 lowest code that the characterisation allows on each channel (code 0 at every corner here; see
 design-review R6).
 
-A whole lane job (characterisation, training and the transistor lane) costs 1,151 to 1,671 CPU s
-and 2.23 GB. Only the long channel's job at fast is over the 1,500 s cap, and one channel's
-characterisation at 260 to 409 CPU s is over its 300 s cap at most corners (both pending).
+A whole lane job (characterisation, training and the transistor lane) costs 1,181 to 1,698 CPU s
+and 2.23 GB. The long channel's jobs at fast and slow_cold are over the 1,500 s cap (1,151 to
+1,671 s and only fast over it in the run at `9962a5e`, so the same jobs move by about 5% with the
+load beside them). One channel's characterisation takes 240 to 426 CPU s against its 300 s cap
+(both pending).
 
 ### Slew control
 
@@ -108,7 +111,7 @@ admittance at the four levels, the near-end reflection and the settling into its
 `driver_channel` bench runs a PAM4 pattern through each channel at every code and reads the
 round-trip echo (near-end reflection times the loaded channel's reflection), the transmit-pad eyes
 and the short channel's receiver-pad overshoot. Typical corner, clean-clone CI at `9962a5e`,
-schematic:
+schematic (the run at `a1eb679` gave the same figures):
 
 | code | least output conductance (mS) at 10 MHz, 500 MHz, 1, 2, 3 GHz | worst near-end reflection | settling to 5% on the fixture (ps) | worst round-trip echo, short / long | short channel: RX-pad overshoot (%), TX-pad eye against code 0 | long channel: TX-pad eye against code 0 |
 |---|---|---|---|---|---|---|
@@ -303,33 +306,33 @@ logic bench, and `make signoff` the whole sign-off. `make slicer-trim` and `make
 mismatch benches and `make crossed` the block benches at the crossed corners, all outside CI.
 CI (`.ci/run`) runs the tests, synthesises the logic and runs the sign-off with as many jobs as
 memory allows at 2.5 GB each (eight here). The last clean-clone run of `.ci/run` with an empty HOME,
-at commit `9962a5e`, took 3,092 s (52 minutes) on 8 cores with the ten lane runs: the tests (316)
-took 91 s, the sign-off rows 2,533 s and the three faults 376 s. It ended SIGNOFF FAIL for three
-items that the run showed: timing_margin and prbs now pass at every corner, so their pending rows
-had to go, and model_agreement failed at slow and slow_cold, which was not on the list. The list
-was mended after the run, so every item that failed in it now stands in `signoff/pending`, and a
-second clean-clone run on the mended list is recorded under Open items. The mismatch benches run
-outside CI.
+at commit `a1eb679`, took 3,239 s (54 minutes) on 8 cores with the ten lane runs and exited 0: the
+tests (330) took 80 s, the sign-off rows 2,587 s and the three faults 476 s, all three caught. It
+ended SIGNOFF OPEN, with every item that failed on `signoff/pending`. The run before it, at
+`9962a5e` (3,092 s), ended SIGNOFF FAIL because timing_margin and prbs had nothing left failing
+under their pending rows and model_agreement was not on the list yet, and the list was mended
+from it. The mismatch benches run outside CI.
 
-Each bench's CPU time at a corner in that run (command benches print their own `cpu_s`, which
+Each bench's CPU time at a corner in the run at `a1eb679` (command benches print their own `cpu_s`, which
 counts every ngspice process they start; the ngspice decks were timed with `/usr/bin/time` around
 `signoff sim` at typical outside CI):
 
 | bench | kind | CPU s a corner |
 |---|---|---|
-| `lane_long` | characterisation, training and transistor lane, long channel | 1,335 to 1,671 |
-| `lane_short` | the same on the short channel | 1,151 to 1,445 |
-| `model` | characterisation and training, long channel | 397 to 527 |
-| `driver_channel` | driver on both channels at every slew code | 210 to 291 |
-| `logic` | RTL on the link model, one run | 114 |
+| `lane_long` | characterisation, training and transistor lane, long channel | 1,358 to 1,698 |
+| `lane_short` | the same on the short channel | 1,181 to 1,407 |
+| `model` | characterisation and training, long channel | 416 to 572 |
+| `driver_channel` | driver on both channels at every slew code | 250 to 344 |
+| `logic` | RTL on the link model, one run | 111 |
 | `delay_line` | ngspice deck | 248 at typical |
 | `driver` | ngspice deck | 168 at typical |
 | `thr_dac` | ngspice deck | 27 at typical |
 | `zq_cal` | ngspice deck | 22 at typical |
 | `ctle` | ngspice deck | 1.5 at typical |
 
-The characterisation in the `model` bench costs more CPU than the same work in `lane_long`
-(372 to 498 s against 331 to 409), because it runs beside the lanes and shares the memory bandwidth.
+The same characterisation costs more CPU in the `model` bench than in `lane_long` (379 to 535 s
+against 307 to 426). Both run at the same time as the other lanes, and the difference has not been
+traced.
 
 ## Repository
 
