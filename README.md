@@ -143,8 +143,9 @@ to 0.86 of code 0's at the top codes (goal 0.8, pending at fast and slow_cold).
 
 Training picks the slew code whose strobe window is widest, keeping the lowest code on a tie. It
 picks code 0 on the long channel at every corner. On the short channel it picks code 0 at four
-corners and code 1 at fast_hot: there the code-0 ringing does not narrow the window by a delay
-step, so the codes tie. The short channel's overshoot at its trained code (3.7 to 5.6%) meets its
+corners and code 1 at fast_hot. At those four corners the window edges that the search found were
+the same delay codes for every slew code (training traces of the run at `a1eb679`), because the
+model's code-0 ringing does not narrow the window by a delay step, so the lowest code stands. The short channel's overshoot at its trained code (3.7 to 5.6%) meets its
 10% row. Training does not score the overshoot itself, so it uses the slew control only where the
 ringing costs timing.
 
