@@ -312,7 +312,9 @@ tests (330) took 80 s, the sign-off rows 2,587 s and the three faults 476 s, all
 ended SIGNOFF OPEN, with every item that failed on `signoff/pending`. The run before it, at
 `9962a5e` (3,092 s), ended SIGNOFF FAIL because timing_margin and prbs had nothing left failing
 under their pending rows and model_agreement was not on the list yet, and the list was mended
-from it. The mismatch benches run outside CI.
+from it. A last clean-clone run at `5ff17ee`, which changed only docs and pending texts, took
+3,131 s (52 minutes), exited 0 and ended SIGNOFF OPEN as well (tests 330, rows 2,528 s, faults
+409 s, all three caught). The mismatch benches run outside CI.
 
 Each bench's CPU time at a corner in the run at `a1eb679` (command benches print their own `cpu_s`, which
 counts every ngspice process they start; the ngspice decks were timed with `/usr/bin/time` around
