@@ -37,8 +37,8 @@ STEP_HOLD_SYMBOLS = 12  # the +3 hold, long enough for the long channel's echoes
 START = 0.2e-9
 PAD_LATENCY = (0.0, 4 * UI)
 RX_LATENCY = (0.0, 16 * UI)
-# The eyes skip the lead and the next 8 symbols, two round trips of the long channel. With 2 symbols skipped,
-# the lead's tail took the long channel's pad eye at code 7 from 53.6 to 29.6 mV.
+# The eyes skip the lead-in symbols and the next 8, two round trips of the long channel. With 2 symbols
+# skipped, the lead-in's tail took the long channel's pad eye at code 7 from 53.6 to 29.6 mV.
 SKIP = LEAD_SYMBOLS + 8
 SETTLE_BAND = 0.05
 # Twice the characterisation's step limit, to keep the bench within its CPU budget. On the long channel at
