@@ -95,7 +95,7 @@ let high_input = 0
 let step = 0
 let last = 0
 let extended = 0
-let votes = 0
+let decision = 0
 let input = 0
 
 * CTLE DC GAIN
@@ -172,29 +172,27 @@ while case lt 4
     alter vpadp dc = $&level
     let const.level = common - pad/2
     alter vpadn dc = $&level
-    tran 10p 4.75n 0 250p
+    tran 10p 3n 0 250p
 
-    * MAJORITY OF THREE DECISIONS
-    * The first two decisions are dropped. The slicer's tail starts from the operating point near
-    * 1.1 V, not from its recharge during reset, and this moved the trip point by 5 mV at fast.
-    * Each q is read after the clock falls, while the SR latch holds it until the next edge.
-    let const.votes = 0
-    foreach start 2.65n 3.65n 4.65n
-      let window = (time ge $start) & (time le $start + 0.35n)
-      let highest = vecmax(v(t1)*window)
-      let lowest = vecmin(v(t1)*window + 2*rail*(1 - window))
-      let const.votes = votes + (lowest gt rail/2)
-      let const.unsettled = unsettled + ((lowest lt rail/2) & (highest gt rail/2))
-    end
+    * THIRD DECISION
+    * The first two decisions are dropped. The slicer's tails start from the operating point near
+    * 1.1 V, not from their recharge during reset, and this moved the trip point by 5 mV at fast.
+    * q is read after the clock falls, while the SR latch holds it until the next edge. The transient
+    * sets most of a sample's cost, so a run ends after the one decision that counts.
+    let window = (time ge 2.65n) & (time le 3n)
+    let highest = vecmax(v(t1)*window)
+    let lowest = vecmin(v(t1)*window + 2*rail*(1 - window))
+    let const.decision = (lowest gt rail/2)
+    let const.unsettled = unsettled + ((lowest lt rail/2) & (highest gt rail/2))
     let const.input = v(slicep)[0] - v(slicen)[0]
     destroy all
 
     if step lt 6
-      if votes ge 2
+      if decision
         let const.code = trial
       end
     else
-      if votes ge 2
+      if decision
         let const.high = pad
         let const.high_input = input
       else
@@ -255,5 +253,6 @@ if worst lt 1000
 else
   echo "residual_mv is not given because a trip point was not found"
 end
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

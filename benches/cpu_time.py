@@ -1,0 +1,36 @@
+"""Prints the CPU seconds of the ngspice process that runs this script through its shell command."""
+import os
+import sys
+
+
+def read_stat(pid, proc="/proc"):
+    with open(f"{proc}/{pid}/stat") as stat:
+        text = stat.read()
+    # The command name is in parentheses and may hold spaces, so split after its closing bracket.
+    name = text[text.index("(") + 1:text.rindex(")")]
+    fields = text[text.rindex(")") + 2:].split()
+    return name, int(fields[1]), int(fields[11]), int(fields[12])
+
+
+def simulator_cpu_s(pid, name="ngspice", proc="/proc", ticks=None):
+    ticks = ticks or os.sysconf("SC_CLK_TCK")
+    while pid > 1:
+        command, parent, user, system = read_stat(pid, proc)
+        if command == name:
+            return (user + system) / ticks
+        pid = parent
+    raise LookupError(f"no {name} process above this one")
+
+
+def main():
+    try:
+        cpu = simulator_cpu_s(os.getppid())
+    except (LookupError, OSError, ValueError) as error:
+        print(f"cpu_s = failed, {error}")
+        return 1
+    print(f"cpu_s = {cpu:.2f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
