@@ -15,16 +15,16 @@ xinv_p5 cb5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xinv_n5 cb5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as inv_n0
 
 * COARSE STRING
-xtop vdd coarse8 sky130_fd_pr__res_generic_po w=1 l=347.3 $ 17.7k, coarse8 at 1.36 V with 25 uA
-xsegment7 coarse8 coarse7 sky130_fd_pr__res_generic_po w=1 l=20.9 $ 1.07k, 26.7 mV a segment reaches 195 mV at slow_cold
-xsegment6 coarse7 coarse6 sky130_fd_pr__res_generic_po w=1 l=20.9 $ as segment7
-xsegment5 coarse6 coarse5 sky130_fd_pr__res_generic_po w=1 l=20.9 $ as segment7
-xsegment4 coarse5 coarse4 sky130_fd_pr__res_generic_po w=1 l=20.9 $ as segment7
-xsegment3 coarse4 coarse3 sky130_fd_pr__res_generic_po w=1 l=20.9 $ as segment7
-xsegment2 coarse3 coarse2 sky130_fd_pr__res_generic_po w=1 l=20.9 $ as segment7
-xsegment1 coarse2 coarse1 sky130_fd_pr__res_generic_po w=1 l=20.9 $ as segment7
-xsegment0 coarse1 coarse0 sky130_fd_pr__res_generic_po w=1 l=20.9 $ as segment7
-xbottom coarse0 vss sky130_fd_pr__res_generic_po w=1 l=895.7 $ 45.7k, coarse0 at 1.14 V with the middle tap kept at 1.25 V
+xtop vdd coarse8 sky130_fd_pr__res_generic_po w=1 l=347.3 m=3 $ 5.9k, coarse8 at 1.36 V with 75 uA
+xsegment7 coarse8 coarse7 sky130_fd_pr__res_generic_po w=1 l=20.9 m=3 $ 357 ohm, 26.7 mV a segment reaches 195 mV at slow_cold
+xsegment6 coarse7 coarse6 sky130_fd_pr__res_generic_po w=1 l=20.9 m=3 $ as segment7
+xsegment5 coarse6 coarse5 sky130_fd_pr__res_generic_po w=1 l=20.9 m=3 $ as segment7
+xsegment4 coarse5 coarse4 sky130_fd_pr__res_generic_po w=1 l=20.9 m=3 $ as segment7
+xsegment3 coarse4 coarse3 sky130_fd_pr__res_generic_po w=1 l=20.9 m=3 $ as segment7
+xsegment2 coarse3 coarse2 sky130_fd_pr__res_generic_po w=1 l=20.9 m=3 $ as segment7
+xsegment1 coarse2 coarse1 sky130_fd_pr__res_generic_po w=1 l=20.9 m=3 $ as segment7
+xsegment0 coarse1 coarse0 sky130_fd_pr__res_generic_po w=1 l=20.9 m=3 $ as segment7
+xbottom coarse0 vss sky130_fd_pr__res_generic_po w=1 l=895.7 m=3 $ 15.2k, coarse0 at 1.14 V with the middle tap kept at 1.25 V
 
 * SEGMENT DECODER
 * select0 to select7 are low for the selected segment. Each drives one switch at both ends of both fine strings.
@@ -96,14 +96,14 @@ xp_low7 coarse7 select7 p_low vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as
 xp_high7 coarse8 select7 p_high vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as the switches
 
 * POSITIVE FINE STRING
-xp_unit0 p_low p_fine1 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ 13.1k, a string of about 100 segments loads its segment by 1%
-xp_unit1 p_fine1 p_fine2 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xp_unit2 p_fine2 p_fine3 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xp_unit3 p_fine3 p_fine4 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xp_unit4 p_fine4 p_fine5 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xp_unit5 p_fine5 p_fine6 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xp_unit6 p_fine6 p_fine7 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xp_unit7 p_fine7 p_high vss sky130_fd_pr__res_high_po w=0.35 l=10.6 $ 11.5k, shortened to absorb that loading, which adds 0.8 mV to the step onto the next segment
+xp_unit0 p_low p_fine1 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ 4.4k, a string of about 100 segments loads its segment by 1%
+xp_unit1 p_fine1 p_fine2 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xp_unit2 p_fine2 p_fine3 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xp_unit3 p_fine3 p_fine4 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xp_unit4 p_fine4 p_fine5 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xp_unit5 p_fine5 p_fine6 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xp_unit6 p_fine6 p_fine7 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xp_unit7 p_fine7 p_high vss sky130_fd_pr__res_high_po w=0.35 l=10.6 m=3 $ 3.8k, shortened to absorb that loading, which adds 0.8 mV to the step onto the next segment
 xp_tap0_0a p_low c0 p_tap1_0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ no dc current, 8 um as the lowest taps sit at threshold at slow_cold
 xp_tap0_0b p_fine1 cb0 p_tap1_0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the tree
 xp_tap0_1a p_fine2 c0 p_tap1_1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the tree
@@ -140,14 +140,14 @@ xn_low0 coarse0 select7 n_low vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as
 xn_high0 coarse1 select7 n_high vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as the switches
 
 * NEGATIVE FINE STRING
-xn_unit0 n_low n_fine1 vss sky130_fd_pr__res_high_po w=0.35 l=10.6 $ as p_unit7, at this string's untapped end
-xn_unit1 n_fine1 n_fine2 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xn_unit2 n_fine2 n_fine3 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xn_unit3 n_fine3 n_fine4 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xn_unit4 n_fine4 n_fine5 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xn_unit5 n_fine5 n_fine6 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xn_unit6 n_fine6 n_fine7 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
-xn_unit7 n_fine7 n_high vss sky130_fd_pr__res_high_po w=0.35 l=12.2 $ as p_unit0
+xn_unit0 n_low n_fine1 vss sky130_fd_pr__res_high_po w=0.35 l=10.6 m=3 $ as p_unit7, at this string's untapped end
+xn_unit1 n_fine1 n_fine2 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xn_unit2 n_fine2 n_fine3 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xn_unit3 n_fine3 n_fine4 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xn_unit4 n_fine4 n_fine5 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xn_unit5 n_fine5 n_fine6 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xn_unit6 n_fine6 n_fine7 vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
+xn_unit7 n_fine7 n_high vss sky130_fd_pr__res_high_po w=0.35 l=12.2 m=3 $ as p_unit0
 xn_tap0_0a n_fine1 cb0 n_tap1_0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as p_tap0_0a
 xn_tap0_0b n_fine2 c0 n_tap1_0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the tree
 xn_tap0_1a n_fine3 cb0 n_tap1_1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the tree
@@ -164,6 +164,9 @@ xn_tap2_0a n_tap2_0 cb2 refn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2
 xn_tap2_0b n_tap2_1 c2 refn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the tree
 
 * DECOUPLING
-xdecouple_p refp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, the wider range raises kickback at the end codes and this holds it near 0.8 mV
-xdecouple_n refn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as decouple_p
+* The slicer's w=3 l=0.3 reference pair kicks about three times the charge of the w=1.5 l=0.15 pair,
+* so every string resistor is three in parallel (m=3) and the capacitors are three times larger. The
+* settling time holds and the kickback falls by three.
+xdecouple_p refp vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ 1.56 pF, keeps kickback below 1 mV at the end codes
+xdecouple_n refn vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ as decouple_p
 .ends
