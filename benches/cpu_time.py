@@ -6,10 +6,12 @@ import sys
 def read_stat(pid, proc="/proc"):
     with open(f"{proc}/{pid}/stat") as stat:
         text = stat.read()
-    # The command name is in parentheses and may hold spaces, so split after its closing bracket.
-    name = text[text.index("(") + 1:text.rindex(")")]
-    fields = text[text.rindex(")") + 2:].split()
-    return name, int(fields[1]), int(fields[11]), int(fields[12])
+    # The command name is in parentheses and may hold spaces or brackets, so split after the last one.
+    start, end = text.find("("), text.rfind(")")
+    fields = text[end + 1:].split()
+    if start < 0 or end < start or len(fields) < 13:
+        raise ValueError(f"unreadable {proc}/{pid}/stat")
+    return text[start + 1:end], int(fields[1]), int(fields[11]), int(fields[12])
 
 
 def simulator_cpu_s(pid, name="ngspice", proc="/proc", ticks=None):
