@@ -28,9 +28,10 @@ def main():
     try:
         cpu = simulator_cpu_s(os.getppid())
     except (LookupError, OSError, ValueError) as error:
-        print(f"cpu_s = failed, {error}")
+        print(f"\ncpu_s = failed, {error}")
         return 1
-    print(f"cpu_s = {cpu:.2f}", flush=True)
+    # The leading newline ends any progress line that ngspice left open.
+    print(f"\ncpu_s = {cpu:.2f}", flush=True)
     return 0
 
 

@@ -79,4 +79,4 @@ def test_garbled_stat(tmp_path, text):
 def test_main_reports_a_failure(monkeypatch, capsys):
     monkeypatch.setattr(cpu_time, "simulator_cpu_s", lambda pid: (_ for _ in ()).throw(LookupError("none")))
     assert cpu_time.main() == 1
-    assert capsys.readouterr().out.startswith("cpu_s = failed")
+    assert capsys.readouterr().out.strip().startswith("cpu_s = failed")
