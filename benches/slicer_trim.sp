@@ -61,22 +61,21 @@ set num_threads=1
 
 * Gmin stepping fails at ff and -40 C and costs about 2 s an operating point before source stepping
 * finds it, so it is turned off and a point that Newton misses goes straight to source stepping.
-* Device bypass skips the DAC's static switches and saves a fifth of the run.
-option noinit gminsteps=0 bypass=1
+* Device bypass skips the DAC's static switches and saves a fifth of the run, and KLU another tenth.
+option noinit gminsteps=0 bypass=1 klu
 save v(slicep) v(slicen) v(t1)
 
 * SEARCH STATE
-* Case 0 finds the untrimmed offset at code 32. Cases 1 to 3 trim to the bottom, middle and top
-* thresholds and then find the trip point at the code that the search chose.
+* Cases 0 to 2 trim to the bottom, middle and top thresholds and then find the trip point at the
+* code that the search chose.
 setplot const
-let targets = vector(4)
-let targets[0] = 0
-let targets[1] = -0.133
-let targets[2] = 0
-let targets[3] = 0.133
-let trips = vector(4)
-let codes = vector(4)
-let found = vector(4)
+let targets = vector(3)
+let targets[0] = -0.133
+let targets[1] = 0
+let targets[2] = 0.133
+let trips = vector(3)
+let codes = vector(3)
+let found = vector(3)
 let unsettled = 0
 let gain = 0
 let zero = 0
@@ -115,7 +114,7 @@ let const.gain = (high_input - low_input)/0.2
 let const.zero = (high_input + low_input)/2
 destroy all
 
-while case lt 4
+while case lt 3
   let const.target = targets[$&case]
 
   * HOLD THE TARGET
@@ -139,19 +138,12 @@ while case lt 4
 
   * SEARCH
   * Six trial codes MSB first with the input at the target, then five halvings of the input span
-  * at the chosen code. The offset case keeps code 32 and halves a wider span six times.
+  * at the chosen code.
   let const.code = 0
   let const.step = 0
   let const.last = 11
   let const.low = centre - 0.0128/gain
   let const.high = centre + 0.0128/gain
-  if case eq 0
-    let const.code = 32
-    let const.step = 6
-    let const.last = 12
-    let const.low = centre - 0.048/gain
-    let const.high = centre + 0.048/gain
-  end
   let const.low_input = 1
   let const.high_input = 1
   let const.extended = 0
@@ -177,8 +169,9 @@ while case lt 4
     * THIRD DECISION
     * The first two decisions are dropped. The slicer's tails start from the operating point near
     * 1.1 V, not from their recharge during reset, and this moved the trip point by 5 mV at fast.
-    * q is read after the clock falls, while the SR latch holds it until the next edge. The transient
-    * sets most of a sample's cost, so a run ends after the one decision that counts.
+    * Within about 1 mV of the trip point later decisions alternate, so the third is as good as a
+    * majority, and the run ends there because the transient sets most of the cost. q is read after
+    * the clock falls, while the SR latch holds it until the next edge.
     let window = (time ge 2.65n) & (time le 3n)
     let highest = vecmax(v(t1)*window)
     let lowest = vecmin(v(t1)*window + 2*rail*(1 - window))
@@ -225,14 +218,8 @@ end
 if unsettled gt 0
   echo "the slicer output was still moving after the clock fell in $&unsettled reads"
 end
-if found[0]
-  let offset = 1000*trips[0]
-  echo "offset_mv = $&offset"
-else
-  echo "the offset at code 32 lies beyond 148 mV, so offset_mv is not given"
-end
 let worst = 0
-let case = 1
+let case = 0
 foreach name bottom middle top
   if found[$&case]
     let residual = 1000*(trips[$&case] - targets[$&case])

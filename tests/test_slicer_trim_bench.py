@@ -11,7 +11,7 @@ STAND_INS = ROOT / "tests" / "cases" / "slicer_trim_stand_ins.spice"
 
 ROLES = ("bottom", "middle", "top")
 TARGETS = {"bottom": -0.133, "middle": 0.0, "top": 0.133}
-FIGURES = ("offset_mv", "residual_mv", "cpu_s") + tuple(
+FIGURES = ("residual_mv", "cpu_s") + tuple(
     f"{kind}_{role}{unit}" for role in ROLES for kind, unit in (("code", ""), ("residual", "_mv"), ("target", "_mv")))
 NOMINAL = {"vdd": 1.8, "offset": 0.0175, "gain": 1.2, "step": 5e-3, "stuck": 0}
 SPAN = 25.6e-3       # input span of the trip search at the chosen code
@@ -59,12 +59,6 @@ def test_codes_and_residuals(run_deck, offset):
     assert figures["residual_mv"] == pytest.approx(1e3 * worst, abs=1e3 * RESOLUTION + 0.05)
 
 
-@pytest.mark.parametrize("offset", [0.0175, -0.0302])
-def test_offset_at_code_32(run_deck, offset):
-    figures, _ = run_deck(offset=offset)
-    assert figures["offset_mv"] == pytest.approx(1e3 * offset, abs=0.8)
-
-
 def test_the_ctle_gain_is_taken_out(run_deck):
     figures, _ = run_deck(gain=2.4)
     for role, (code, residual) in expected(NOMINAL["offset"], NOMINAL["step"]).items():
@@ -99,5 +93,4 @@ def test_cpu_seconds_are_printed(run_deck):
 def test_a_slicer_that_never_decides_gives_no_residual(run_deck):
     figures, stdout = run_deck(stuck=1)
     assert "residual_mv" not in figures
-    assert "offset_mv" not in figures
     assert "residual_mv is not given" in stdout
