@@ -3,13 +3,13 @@
 * INPUT AND REFERENCE PAIRS
 * The reference pair is crossed onto the drains, so the decision is on (inp - inn) - (refp - refn).
 * Each pair has its own tail. With one shared tail the pair at the higher common mode took the
-* current, and a DAC millivolt was worth 0.76 to 1.17 input millivolts as the two common modes
-* moved 130 mV apart; with two tails it is worth 0.93 to 0.98.
+* current, so at fast a DAC millivolt was worth 0.76 to 1.17 input millivolts as the DAC's common
+* mode moved from 130 mV below the inputs' to 110 mV above. With two tails it is worth 0.93 to 0.98.
 xin_p left inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4.7 mV Vth sigma, 14 mV at w=1.5 l=0.15 set most of the offset
 xin_n right inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as in_p
 xref_n left refn tailref vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal to in_p for a 1:1 threshold
 xref_p right refp tailref vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ref_n
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2 mV in 376 ps at slow, 4 um gains 8 ps for more clock load
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2 mV in 379 ps at slow, 4 um gains 8 ps for more clock load
 xtailref tailref clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as tail
 
 * KICKBACK NEUTRALISATION

@@ -164,9 +164,9 @@ xn_tap2_0a n_tap2_0 cb2 refn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2
 xn_tap2_0b n_tap2_1 c2 refn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the tree
 
 * DECOUPLING
-* The slicer's w=3 l=0.3 reference pair kicks about three times the charge of the w=1.5 l=0.15 pair,
+* The slicer's w=3 l=0.3 reference pair kicks two to three times the charge of the w=1.5 l=0.15 pair,
 * so every string resistor is three in parallel (m=3) and the capacitors are three times larger. The
-* settling time holds and the kickback falls by three.
+* kickback falls by three, and only the tap switches, which did not shrink, slow the settling.
 xdecouple_p refp vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ 1.56 pF, keeps kickback below 1 mV at the end codes
 xdecouple_n refn vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ as decouple_p
 .ends
