@@ -61,8 +61,9 @@ set num_threads=1
 
 * Gmin stepping fails at ff and -40 C and costs about 2 s an operating point before source stepping
 * finds it, so it is turned off and a point that Newton misses goes straight to source stepping.
-* Device bypass skips the DAC's static switches and saves a fifth of the run, and KLU another tenth.
-option noinit gminsteps=0 bypass=1 klu
+* Device bypass skips the DAC's static switches and saves a fifth of the run. KLU is not used:
+* with it source stepping failed at fast in 16 of 20 samples and the fallback doubled their cost.
+option noinit gminsteps=0 bypass=1
 save v(slicep) v(slicen) v(t1)
 
 * SEARCH STATE
