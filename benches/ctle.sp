@@ -25,8 +25,9 @@ vb1 b1 0 0
 vb2 b2 0 0
 
 * SLICER LOAD
-clp outp 0 60f
-cln outn 0 60f
+* Six slicers present 6.4 fF a pin in reset and 11.5 fF in evaluation, plus the 100 um route.
+clp outp 0 100f
+cln outn 0 100f
 
 .csparam vsupply = {vdd}
 
