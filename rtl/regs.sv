@@ -16,6 +16,7 @@ module regs #(parameter int LANES = 8) (
   output logic [2:0]            lowest_slew,
   output logic [2:0]            boost_code,
   output logic [2:0]            trim_code,
+  output logic [3:0]            duty_code,
   output logic [6:0]            delay_code,
   output logic [LANES*36-1:0]   thresholds,
   output logic [LANES*8-1:0]    align,          // lane l: [3:0] slip, [5:4] pairing, [7:6] word delay
@@ -23,23 +24,25 @@ module regs #(parameter int LANES = 8) (
   output logic [15:0]           dwell,
   output logic [31:0]           user_word,
   output logic [LANES-1:0]      lane_enable,
-  output logic [7*16-1:0]       timeouts,
+  output logic [8*16-1:0]       timeouts,
 
   // TRAINING
   input  logic                  busy,
   input  logic                  done,
-  input  logic [6:0]            timed_out,
-  input  logic [2:0]            step,
+  input  logic [7:0]            timed_out,
+  input  logic [3:0]            step,
   input  logic [LANES-1:0]      threshold_fallback,
   input  logic [LANES-1:0]      align_fallback,
   input  logic [31:0]           train_clocks,
-  input  logic [7*16-1:0]       step_clocks,
+  input  logic [8*16-1:0]       step_clocks,
   input  logic                  commit_trim,
+  input  logic                  commit_duty,
   input  logic                  commit_delay,
   input  logic                  commit_slew,
   input  logic [LANES-1:0]      commit_thresholds,
   input  logic [LANES-1:0]      commit_align,
   input  logic [2:0]            train_trim,
+  input  logic [3:0]            train_duty,
   input  logic [2:0]            train_slew,
   input  logic [6:0]            train_delay,
   input  logic [LANES*36-1:0]   train_thresholds,
@@ -52,9 +55,9 @@ module regs #(parameter int LANES = 8) (
   input  logic [LANES*32-1:0]   rx_words
 );
 
-  // steps 7 down to 1
-  localparam logic [7*16-1:0] TIMEOUT_DEFAULTS = {16'd512, 16'd1024, 16'd2048, 16'd5120, 16'd2048,
-                                                  16'd2048, 16'd512};
+  // steps 8 down to 1
+  localparam logic [8*16-1:0] TIMEOUT_DEFAULTS = {16'd512, 16'd1024, 16'd2048, 16'd5120, 16'd2048,
+                                                  16'd2048, 16'd128, 16'd512};
 
   logic [10:0]          channel_long, channel_short;
   logic [31:0]          words;
@@ -76,6 +79,7 @@ module regs #(parameter int LANES = 8) (
       channel_long  <= 11'h400;
       channel_short <= 11'h400;
       trim_code     <= 3'd4;
+      duty_code     <= 4'd8;
       delay_code    <= 7'd64;
       settle        <= 16'd26;
       dwell         <= 16'd16;
@@ -99,10 +103,11 @@ module regs #(parameter int LANES = 8) (
           8'h09: dwell              <= reg_wdata[15:0];
           8'h0A: user_word          <= reg_wdata;
           8'h0C: lane_enable        <= reg_wdata[LANES-1:0];
+          8'h0D: duty_code          <= reg_wdata[3:0];
           default: ;
         endcase
 
-      if (reg_write && reg_addr[7:3] == 5'b0001_0 && reg_addr[2:0] != 3'd7)
+      if (reg_write && reg_addr[7:3] == 5'b0001_0)
         timeouts[16*reg_addr[2:0] +: 16] <= reg_wdata[15:0];
       if (reg_write && reg_addr[7:4] == 4'h2 && reg_addr[3:1] < LANES)
         thresholds[18*reg_addr[3:0] +: 18] <= {reg_wdata[21:16], reg_wdata[13:8], reg_wdata[5:0]};
@@ -111,6 +116,7 @@ module regs #(parameter int LANES = 8) (
 
       // trained codes
       if (commit_trim)  trim_code  <= train_trim;
+      if (commit_duty)  duty_code  <= train_duty;
       if (commit_delay) delay_code <= train_delay;
       if (commit_slew && !channel) channel_long[2:0]  <= train_slew;
       if (commit_slew && channel)  channel_short[2:0] <= train_slew;
@@ -140,7 +146,7 @@ module regs #(parameter int LANES = 8) (
       reg_rdata <= '0;
       casez (reg_addr)
         8'h00: reg_rdata <= {25'd0, pattern, 2'd0, channel, 1'b0};
-        8'h01: reg_rdata <= {17'd0, step, 3'd0, timed_out, done, busy};
+        8'h01: reg_rdata <= {16'd0, step, 2'd0, timed_out, done, busy};
         8'h02: reg_rdata <= {16'd0, 8'(align_fallback), 8'(threshold_fallback)};
         8'h03: reg_rdata <= train_clocks;
         8'h04: reg_rdata <= {21'd0, channel_long};
@@ -152,10 +158,9 @@ module regs #(parameter int LANES = 8) (
         8'h0A: reg_rdata <= user_word;
         8'h0B: reg_rdata <= words;
         8'h0C: reg_rdata <= {24'd0, 8'(lane_enable)};
-        8'b0001_0???:
-          if (reg_addr[2:0] != 3'd7) reg_rdata <= {16'd0, timeouts[16*reg_addr[2:0] +: 16]};
-        8'b0001_1???:
-          if (reg_addr[2:0] != 3'd7) reg_rdata <= {16'd0, step_clocks[16*reg_addr[2:0] +: 16]};
+        8'h0D: reg_rdata <= {28'd0, duty_code};
+        8'b0001_0???: reg_rdata <= {16'd0, timeouts[16*reg_addr[2:0] +: 16]};
+        8'b0001_1???: reg_rdata <= {16'd0, step_clocks[16*reg_addr[2:0] +: 16]};
         8'b0010_????:
           if (reg_addr[3:1] < LANES)
             reg_rdata <= {10'd0, thresholds[18*reg_addr[3:0]+12 +: 6], 2'd0,

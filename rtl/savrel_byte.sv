@@ -11,9 +11,11 @@ module savrel_byte
   output logic [2:0]             slew_code,
   output logic [2:0]             boost_code,
   output logic [2:0]             trim_code,
+  output logic [3:0]             duty_code,
   output logic [6:0]             delay_code,
   output logic [LANES*36-1:0]    thr_code,
   input  logic                   zq_hi,
+  input  logic                   dhi,
   input  logic [7:0]             reg_addr,
   input  logic                   reg_write,
   input  logic [31:0]            reg_wdata,
@@ -32,24 +34,26 @@ module savrel_byte
   // REGISTERS
   logic                  start, channel, clear;
   logic [2:0]            reg_pattern, reg_slew, lowest_slew, reg_trim;
+  logic [3:0]            reg_duty;
   logic [6:0]            reg_delay;
   logic [LANES*36-1:0]   reg_thresholds;
   logic [LANES*8-1:0]    reg_align;
   logic [15:0]           settle, dwell;
   logic [31:0]           user_word;
   logic [LANES-1:0]      lane_enable;
-  logic [7*16-1:0]       timeouts;
+  logic [8*16-1:0]       timeouts;
 
   // TRAINING
   logic                  done;
-  logic [6:0]            timed_out;
-  logic [2:0]            step;
+  logic [7:0]            timed_out;
+  logic [3:0]            step;
   logic [LANES-1:0]      threshold_fallback, align_fallback;
   logic [31:0]           train_clocks;
-  logic [7*16-1:0]       step_clocks;
-  logic                  commit_trim, commit_delay, commit_slew;
+  logic [8*16-1:0]       step_clocks;
+  logic                  commit_trim, commit_duty, commit_delay, commit_slew;
   logic [LANES-1:0]      commit_thresholds, commit_align;
   logic [2:0]            train_pattern, train_trim, train_slew;
+  logic [3:0]            train_duty;
   logic [6:0]            train_delay;
   logic [LANES*36-1:0]   train_thresholds;
   logic [LANES*8-1:0]    train_align;
@@ -77,34 +81,35 @@ module savrel_byte
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .start(start), .channel(channel), .pattern(reg_pattern), .clear(clear),
     .slew_code(reg_slew), .lowest_slew(lowest_slew), .boost_code(boost_code), .trim_code(reg_trim),
-    .delay_code(reg_delay), .thresholds(reg_thresholds), .align(reg_align),
+    .duty_code(reg_duty), .delay_code(reg_delay), .thresholds(reg_thresholds), .align(reg_align),
     .settle(settle), .dwell(dwell), .user_word(user_word), .lane_enable(lane_enable),
     .timeouts(timeouts),
     .busy(train_busy), .done(done), .timed_out(timed_out), .step(step),
     .threshold_fallback(threshold_fallback), .align_fallback(align_fallback),
     .train_clocks(train_clocks), .step_clocks(step_clocks),
-    .commit_trim(commit_trim), .commit_delay(commit_delay), .commit_slew(commit_slew),
-    .commit_thresholds(commit_thresholds), .commit_align(commit_align),
-    .train_trim(train_trim), .train_slew(train_slew), .train_delay(train_delay),
+    .commit_trim(commit_trim), .commit_duty(commit_duty), .commit_delay(commit_delay),
+    .commit_slew(commit_slew), .commit_thresholds(commit_thresholds), .commit_align(commit_align),
+    .train_trim(train_trim), .train_duty(train_duty), .train_slew(train_slew), .train_delay(train_delay),
     .train_thresholds(train_thresholds), .train_align(train_align),
     .count_word(valid && count_enable), .errors(errors), .word_errors(word_errors),
     .rx_words(rx_words)
   );
 
   train_seq #(.LANES(LANES)) sequencer (
-    .clk(clk), .rst_n(rst_core_n), .start(start), .zq_hi(zq_hi), .valid(valid),
-    .reg_trim(reg_trim), .reg_delay(reg_delay), .reg_slew(reg_slew), .lowest_slew(lowest_slew),
+    .clk(clk), .rst_n(rst_core_n), .start(start), .zq_hi(zq_hi), .dhi(dhi), .valid(valid),
+    .reg_trim(reg_trim), .reg_duty(reg_duty), .reg_delay(reg_delay), .reg_slew(reg_slew), .lowest_slew(lowest_slew),
     .reg_thresholds(reg_thresholds), .reg_align(reg_align),
     .settle(settle), .dwell(dwell), .timeouts(timeouts), .lane_enable(lane_enable),
     .errors(errors), .balance(balance), .marker_hits(marker_hits),
     .counter_clear(train_clear), .count_enable(train_count),
-    .pattern(train_pattern), .trim(train_trim), .delay(train_delay), .slew(train_slew),
+    .pattern(train_pattern), .trim(train_trim), .duty(train_duty), .delay(train_delay),
+    .slew(train_slew),
     .thresholds(train_thresholds), .align(train_align),
     .busy(train_busy), .done(done), .timed_out(timed_out), .step(step),
     .threshold_fallback(threshold_fallback), .align_fallback(align_fallback),
     .train_clocks(train_clocks), .step_clocks(step_clocks),
-    .commit_trim(commit_trim), .commit_delay(commit_delay), .commit_slew(commit_slew),
-    .commit_thresholds(commit_thresholds), .commit_align(commit_align)
+    .commit_trim(commit_trim), .commit_duty(commit_duty), .commit_delay(commit_delay),
+    .commit_slew(commit_slew), .commit_thresholds(commit_thresholds), .commit_align(commit_align)
   );
 
   assign train_done = done;
@@ -114,6 +119,7 @@ module savrel_byte
   assign pattern    = train_busy ? train_pattern : reg_pattern;
   assign slew_code  = train_busy ? train_slew : reg_slew;
   assign trim_code  = train_busy ? train_trim : reg_trim;
+  assign duty_code  = train_busy ? train_duty : reg_duty;
   assign delay_code = train_busy ? train_delay : reg_delay;
   assign thr_code   = train_busy ? train_thresholds : reg_thresholds;
   assign align      = train_busy ? train_align : reg_align;

@@ -1,4 +1,4 @@
-// Training sequencer of the byte: termination, strobe phase, thresholds, slew code and word alignment.
+// Training sequencer of the byte: termination, clock duty, strobe phase, thresholds, slew code and word alignment.
 module train_seq
   import savrel_pkg::*;
 #(parameter int LANES = 8) (
@@ -6,10 +6,12 @@ module train_seq
   input  logic                  rst_n,
   input  logic                  start,
   input  logic                  zq_hi,
+  input  logic                  dhi,
   input  logic                  valid,
 
   // REGISTERS
   input  logic [2:0]            reg_trim,
+  input  logic [3:0]            reg_duty,
   input  logic [6:0]            reg_delay,
   input  logic [2:0]            reg_slew,
   input  logic [2:0]            lowest_slew,
@@ -17,7 +19,7 @@ module train_seq
   input  logic [LANES*8-1:0]    reg_align,
   input  logic [15:0]           settle,
   input  logic [15:0]           dwell,
-  input  logic [7*16-1:0]       timeouts,
+  input  logic [8*16-1:0]       timeouts,
   input  logic [LANES-1:0]      lane_enable,
 
   // CHECKERS
@@ -30,6 +32,7 @@ module train_seq
   // WORKING CODES
   output logic [2:0]            pattern,
   output logic [2:0]            trim,
+  output logic [3:0]            duty,
   output logic [6:0]            delay,
   output logic [2:0]            slew,
   output logic [LANES*36-1:0]   thresholds,
@@ -38,13 +41,14 @@ module train_seq
   // RESULTS
   output logic                  busy,
   output logic                  done,
-  output logic [6:0]            timed_out,
-  output logic [2:0]            step,
+  output logic [7:0]            timed_out,
+  output logic [3:0]            step,
   output logic [LANES-1:0]      threshold_fallback,
   output logic [LANES-1:0]      align_fallback,
   output logic [31:0]           train_clocks,
-  output logic [7*16-1:0]       step_clocks,
+  output logic [8*16-1:0]       step_clocks,
   output logic                  commit_trim,
+  output logic                  commit_duty,
   output logic                  commit_delay,
   output logic                  commit_slew,
   output logic [LANES-1:0]      commit_thresholds,
@@ -53,13 +57,18 @@ module train_seq
 
   localparam int SEARCHERS = 2 * LANES;  // one slicer of a kind in each lane and phase
 
-  localparam logic [2:0] STEP_TERM   = 3'd1;
-  localparam logic [2:0] STEP_COARSE = 3'd2;
-  localparam logic [2:0] STEP_START  = 3'd3;
-  localparam logic [2:0] STEP_SLEW   = 3'd4;
-  localparam logic [2:0] STEP_REFINE = 3'd5;
-  localparam logic [2:0] STEP_FINE   = 3'd6;
-  localparam logic [2:0] STEP_ALIGN  = 3'd7;
+  localparam logic [3:0] STEP_TERM   = 4'd1;
+  localparam logic [3:0] STEP_DUTY   = 4'd2;
+  localparam logic [3:0] STEP_COARSE = 4'd3;
+  localparam logic [3:0] STEP_START  = 4'd4;
+  localparam logic [3:0] STEP_SLEW   = 4'd5;
+  localparam logic [3:0] STEP_REFINE = 4'd6;
+  localparam logic [3:0] STEP_FINE   = 4'd7;
+  localparam logic [3:0] STEP_ALIGN  = 4'd8;
+
+  // A duty code reaches dhi within 10 ns (two clocks), and dhi then crosses the two-flop
+  // synchroniser, so six clocks leave two to spare.
+  localparam logic [15:0] DUTY_WAIT = 16'd6;
 
   // A step of 8 codes is as wide as the closed gap between outer-pattern windows at typical,
   // so the scan could hop the gap and join two windows.
@@ -70,6 +79,7 @@ module train_seq
   typedef enum logic [4:0] {
     IDLE, STEP_BEGIN, STEP_END, FINISH, MEASURE,
     TERM_SET, TERM_EVAL,
+    DUTY_SET, DUTY_HOLD, DUTY_EVAL,
     COARSE_SET, COARSE_EVAL, COARSE_END,
     THRESHOLD_PASS, THRESHOLD_SET, THRESHOLD_EVAL,
     WINDOW_SET, EDGE_CENTRE, EDGE_SET, EDGE_EVAL, EDGE_DONE, SLEW_END,
@@ -86,12 +96,13 @@ module train_seq
   logic [31:0] total_count;
   logic [5:0]  scored;
 
-  // SYNCHRONISER
+  // SYNCHRONISERS
   logic zq_1, zq_sync, zq_last;
+  logic dhi_1, dhi_sync;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {zq_1, zq_sync} <= '0;
-    else        {zq_1, zq_sync} <= {zq_hi, zq_1};
+    if (!rst_n) {zq_1, zq_sync, dhi_1, dhi_sync} <= '0;
+    else        {zq_1, zq_sync, dhi_1, dhi_sync} <= {zq_hi, zq_1, dhi, dhi_1};
 
   // THRESHOLD SEARCHERS
   // A slicer whose errors are mostly false ones sits too low, mostly false zeros too high.
@@ -142,8 +153,9 @@ module train_seq
   logic [2:0] slew_try, best_slew;
   logic [6:0] best_centre;
 
-  // TERMINATION AND ALIGNMENT
+  // TERMINATION, DUTY AND ALIGNMENT
   logic [2:0]       term_code;
+  logic [3:0]       duty_found, duty_bit;
   logic [1:0]       pairing_try;
   logic [3:0]       watched;
   logic [2:0]       word_index, target;
@@ -159,7 +171,7 @@ module train_seq
   always_comb begin
     target_fits = 1'b1;
     for (int l = 0; l < LANES; l++)
-      if (lane_enable[l] && 3'(target - marker_phase[3*l +: 3]) > 3'd3) target_fits = 1'b0;
+      if (lane_enable[l] && locked[l] && 3'(target - marker_phase[3*l +: 3]) > 3'd3) target_fits = 1'b0;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -192,18 +204,22 @@ module train_seq
       train_clocks       <= '0;
       step_clocks        <= '0;
       commit_trim        <= 1'b0;
+      commit_duty        <= 1'b0;
       commit_delay       <= 1'b0;
       commit_slew        <= 1'b0;
       commit_thresholds  <= '0;
       commit_align       <= '0;
       pattern            <= PATTERN_PRBS;
       trim               <= 3'd4;
+      duty               <= 4'd8;
       delay              <= 7'd64;
       slew               <= '0;
       thresholds         <= '0;
       align              <= '0;
       zq_last            <= 1'b0;
       term_code          <= '0;
+      duty_found         <= '0;
+      duty_bit           <= '0;
       pass_index         <= '0;
       upper_search       <= 1'b0;
       iteration          <= '0;
@@ -238,6 +254,7 @@ module train_seq
       marker_phase       <= '0;
     end else begin
       commit_trim       <= 1'b0;
+      commit_duty       <= 1'b0;
       commit_delay      <= 1'b0;
       commit_slew       <= 1'b0;
       commit_thresholds <= '0;
@@ -264,6 +281,7 @@ module train_seq
         // STEP CONTROL
         STEP_BEGIN: begin
           trim       <= reg_trim;
+          duty       <= reg_duty;
           delay      <= reg_delay;
           slew       <= reg_slew;
           thresholds <= reg_thresholds;
@@ -273,6 +291,11 @@ module train_seq
               pattern   <= PATTERN_PRBS;
               term_code <= '0;
               state     <= TERM_SET;
+            end
+            STEP_DUTY: begin
+              duty_found <= '0;
+              duty_bit   <= 4'b1000;
+              state      <= DUTY_SET;
             end
             STEP_COARSE: begin
               pattern    <= PATTERN_OUTER;
@@ -316,12 +339,12 @@ module train_seq
         end
 
         STEP_END: begin
-          step_clocks[16*(step-3'd1) +: 16] <= step_count;
+          step_clocks[16*(step-4'd1) +: 16] <= step_count;
           step_count <= '0;
           if (step == STEP_ALIGN) begin
             state <= FINISH;
           end else begin
-            step  <= step + 3'd1;
+            step  <= step + 4'd1;
             state <= STEP_BEGIN;
           end
         end
@@ -365,18 +388,53 @@ module train_seq
           after_measure  <= TERM_EVAL;
         end
 
+        // rx_term falls with the code, so a comparator that stays high over the whole sweep
+        // asks for code 7 and one that stays low for code 0. That end code is committed and
+        // the step's status bit is set as for a time-out.
         TERM_EVAL:
           if (term_code != 3'd0 && zq_sync != zq_last) begin
             trim        <= zq_sync ? term_code - 3'd1 : term_code;
             commit_trim <= 1'b1;
             state       <= STEP_END;
+          end else if (term_code == 3'd7) begin
+            trim         <= zq_sync ? 3'd7 : 3'd0;
+            commit_trim  <= 1'b1;
+            timed_out[0] <= 1'b1;
+            state        <= STEP_END;
           end else begin
             zq_last   <= zq_sync;
             term_code <= term_code + 3'd1;
             state     <= TERM_SET;
           end
 
-        // 2. STROBE COARSE SEARCH
+        // 2. CLOCK DUTY
+        // Binary search for the highest code at which clk's high time is not over half a
+        // period, then one more reading at that code. The search ending at code 0 with dhi
+        // high, or at code 15 with dhi low, sets the step's status bit.
+        DUTY_SET: begin
+          duty       <= duty_found | duty_bit;
+          wait_count <= '0;
+          state      <= DUTY_HOLD;
+        end
+
+        DUTY_HOLD: begin
+          wait_count <= wait_count + 16'd1;
+          if (wait_count + 16'd1 >= DUTY_WAIT) state <= DUTY_EVAL;
+        end
+
+        DUTY_EVAL:
+          if (duty_bit != '0) begin
+            if (!dhi_sync) duty_found <= duty_found | duty_bit;
+            duty_bit <= duty_bit >> 1;
+            state    <= DUTY_SET;
+          end else begin
+            if ((duty_found == 4'd0 && dhi_sync) || (duty_found == 4'd15 && !dhi_sync))
+              timed_out[1] <= 1'b1;
+            commit_duty <= 1'b1;
+            state       <= STEP_END;
+          end
+
+        // 3. STROBE COARSE SEARCH
         COARSE_SET: begin
           delay          <= scan;
           state          <= MEASURE;
@@ -422,7 +480,7 @@ module train_seq
             state <= STEP_BEGIN;
           end
 
-        // 3 AND 5. THRESHOLD START AND REFINE, ONE KIND OF SLICER A PASS
+        // 4 AND 6. THRESHOLD START AND REFINE, ONE KIND OF SLICER A PASS
         THRESHOLD_PASS: begin
           if (step == STEP_START)
             pattern <= pass_index == 2'd0 ? PATTERN_INNER
@@ -489,7 +547,7 @@ module train_seq
           end
         end
 
-        // 4 AND 6. STROBE WINDOW AT ONE SLEW CODE
+        // 5 AND 7. STROBE WINDOW AT ONE SLEW CODE
         WINDOW_SET: begin
           slew           <= slew_try;
           delay          <= centre;
@@ -568,7 +626,7 @@ module train_seq
             state <= STEP_BEGIN;
           end
 
-        // 7. WORD ALIGNMENT ON THE MARKER
+        // 8. WORD ALIGNMENT ON THE MARKER
         ALIGN_SET: begin
           for (int l = 0; l < LANES; l++)
             if (!locked[l]) align[8*l+4 +: 2] <= pairing_try;
@@ -601,13 +659,16 @@ module train_seq
             end
           end
 
+        // A lane without a marker after the last pairing keeps its registers and is named in
+        // FALLBACK, and the lanes that locked are committed without it. Only a byte in which
+        // no lane locked tries again.
         ALIGN_PICK:
-          if ((lane_enable & ~locked) != '0) begin
+          if ((lane_enable & locked) == '0) begin
             state <= STEP_BEGIN;
           end else if (target_fits) begin
             for (int l = 0; l < LANES; l++)
               align[8*l+6 +: 2] <= 2'(target - marker_phase[3*l +: 3]);
-            commit_align <= lane_enable;
+            commit_align <= lane_enable & locked;
             state        <= STEP_END;
           end else if (target == 3'd7) begin
             state <= STEP_BEGIN;
@@ -622,13 +683,15 @@ module train_seq
       // TIME-OUT
       if (busy && state != STEP_END && state != FINISH) begin
         step_count <= step_count + 16'd1;
-        if (step_count >= timeouts[16*(step-3'd1) +: 16]) begin
-          timed_out[step-3'd1] <= 1'b1;
+        if (step_count >= timeouts[16*(step-4'd1) +: 16]) begin
+          timed_out[step-4'd1] <= 1'b1;
           commit_trim          <= 1'b0;
+          commit_duty          <= 1'b0;
           commit_delay         <= 1'b0;
           commit_slew          <= 1'b0;
           commit_thresholds    <= '0;
           commit_align         <= '0;
+          if (step == STEP_ALIGN) locked <= '0;
           state                <= STEP_END;
         end
       end

@@ -23,6 +23,7 @@ CLK_PS = 8000
 GEAR_PS = 4000
 PRECISION_OHM = characterise.PRECISION_OHM
 DEMUX_WORDS = 1
+DHI_SETTLE_PS = 10000       # duty comparator's answer after a code change
 
 
 # SYMBOLS AND PINS
@@ -98,11 +99,13 @@ TRAIN_CLOCKS = 0x03
 CHANNEL_REG = {"long": 0x04, "short": 0x05}
 TRIM = 0x06
 DELAY = 0x07
+DUTY = 0x0D
 USER_WORD = 0x0A
 WORDS = 0x0B
-TIMEOUT = 0x10              # steps 1 to 7 at 0x10 to 0x16
+TIMEOUT = 0x10              # steps 1 to 8 at 0x10 to 0x17
 STEP_CLOCKS = 0x18
 THRESHOLD = 0x20            # + 2 lane + phase
+ALIGN = 0x30                # + lane
 RX_WORD = 0x38
 ERRORS = 0x40               # + 8 lane + slicer
 WORD_ERRORS = 0x46          # + 8 lane
@@ -113,13 +116,13 @@ CLEAR = 1 << 8
 CAPTURE = 1 << 9
 BUSY = 1 << 0
 DONE = 1 << 1
-STEPS = 7
+STEPS = 8
 
 PATTERN = {"prbs": 0, "outer": 1, "inner": 2, "upper": 3, "lower": 4, "user": 5, "marker": 6}
 
 
 def timeouts(status):
-    """Steps (1 to 7) whose time-out bit is set in STATUS."""
+    """Steps (1 to 8) whose time-out bit is set in STATUS."""
     return [step for step in range(1, STEPS + 1) if status >> (step + 1) & 1]
 
 
@@ -135,6 +138,7 @@ class Case:
     odd_lag: bool = False
     strobe_offset_s: float = 0.0
     zq_stuck: int | None = None
+    dhi_stuck: int | None = None
     stuck_lane: int | None = None
     seed: int = 1
 
@@ -176,6 +180,8 @@ class Harness:
         self.lane_cache = None
         self.rx_word = None
         self.zq_hi = None
+        self.dhi = None
+        self.duty_change = (None, 0)
         self.recording = 0
 
     # CLOCKS AND RESET
@@ -187,6 +193,7 @@ class Harness:
         dut.reg_write.value = 0
         dut.reg_wdata.value = 0
         dut.zq_hi.value = 0
+        dut.dhi.value = 0
         dut.rx_data.value = 0
         self.clocks = [Clock(dut.clk, CLK_PS, unit="ps", impl="gpi"),
                        Clock(dut.clk_tx, GEAR_PS, unit="ps", impl="gpi")]
@@ -224,18 +231,19 @@ class Harness:
             "slew": dut.slew_code.value.to_unsigned(),
             "boost": dut.boost_code.value.to_unsigned(),
             "trim": dut.trim_code.value.to_unsigned(),
+            "duty": dut.duty_code.value.to_unsigned(),
             "delay": dut.delay_code.value.to_unsigned(),
             "thresholds": thresholds_of(dut.thr_code.value.to_unsigned()),
         }
 
     def lane_codes(self):
         """Link model codes of every lane, rebuilt only when the RTL changes a code."""
-        key = lane_zero(self.current) + tuple(self.current["thresholds"][1:])
+        key = lane_zero(self.current) + (self.current["duty"],) + tuple(self.current["thresholds"][1:])
         if key != self.lane_key:
             codes = self.current
             self.lane_key = key
             self.lane_cache = [link.Codes(codes["slew"], codes["boost"], codes["trim"],
-                                               codes["delay"], codes["thresholds"][lane])
+                                          codes["delay"], codes["thresholds"][lane], codes["duty"])
                                for lane in range(LANES)]
         return self.lane_cache
 
@@ -271,6 +279,19 @@ class Harness:
                 zq_hi = self.case.zq_stuck
             if zq_hi != self.zq_hi:
                 dut.zq_hi.value = self.zq_hi = zq_hi
+
+            # dhi keeps its old answer until the settle time after a duty code change has passed.
+            now = get_sim_time("ps")
+            if codes["duty"] != self.duty_change[0]:
+                self.duty_change = (codes["duty"], now)
+            if self.case.dhi_stuck is not None:
+                dhi = self.case.dhi_stuck
+            elif now - self.duty_change[1] >= DHI_SETTLE_PS or self.dhi is None:
+                dhi = int(self.model.dhi(codes["duty"]))
+            else:
+                dhi = self.dhi
+            if dhi != self.dhi:
+                dut.dhi.value = self.dhi = dhi
             if self.recording:
                 self.trace.add(self.clock - self.recording, lane_zero(codes))
 
@@ -315,6 +336,7 @@ async def load_codes(harness, codes, lowest_slew=0):
     """Write trained codes back into the registers, as a retraining would start from them."""
     await configure(harness, codes["boost"], lowest_slew, slew=codes["slew"])
     await harness.write(TRIM, codes["trim"])
+    await harness.write(DUTY, codes["duty"])
     await harness.write(DELAY, codes["delay"])
     for lane, thresholds in enumerate(codes["thresholds"]):
         for phase in range(2):
@@ -343,7 +365,7 @@ async def train(harness, bound_clocks, poll=64, margin=128):
         status = await harness.read(STATUS)
         if status & DONE and not status & BUSY:
             break
-        running = status >> 12 & 7
+        running = status >> 12 & 15
         if running != step:
             step, step_start = running, waited
         elif step and waited - step_start > limits[step - 1] + margin:
@@ -450,7 +472,7 @@ def sampling_phase_ui(model, codes):
 
 def model_codes(model, codes, lane=0):
     return link.Codes(codes["slew"], codes["boost"], codes["trim"], codes["delay"],
-                      tuple(codes["thresholds"][lane]))
+                      tuple(codes["thresholds"][lane]), codes.get("duty", link.DUTY_RESET))
 
 
 def load_char(path=None):

@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import sim  # noqa: E402
 from model import link  # noqa: E402
 
-CASES = ("long_channel", "short_channel", "zq_stuck", "strobe_phase", "stuck_lane", "word_alignment")
+CASES = ("long_channel", "short_channel", "zq_stuck", "duty_stuck", "strobe_phase", "stuck_lane",
+         "word_alignment")
 RESET_CASE = "reset"
 RESET_LINE = re.compile(r"^\s*(\d+) passed, (\d+) failed\s*$")
 
@@ -106,13 +107,17 @@ def main(argv=None):
     # Training sweeps the trim and a case can end on any of them, so every trim must be there.
     if char != "synthetic":
         try:
-            channels = link.load_characterisation(char)["channels"]
+            loaded = link.load_characterisation(char)
         except link.CharacterisationError as error:
             print(error, file=sys.stderr)
             return 2
-        partial = [name for name, lane in channels.items() if len(lane["trims"]) != 8]
+        partial = [name for name, lane in loaded["channels"].items() if len(lane["trims"]) != 8]
         if partial:
             print(f"{char}: channels {partial} are not characterised at all eight rx_term trims "
+                  "(make characterise)", file=sys.stderr)
+            return 2
+        if "duty" not in loaded["strobe"]:
+            print(f"{char}: no clock duty at each duty code, which the duty step needs "
                   "(make characterise)", file=sys.stderr)
             return 2
 

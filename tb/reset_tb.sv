@@ -9,9 +9,10 @@ module reset_tb;
   logic                 clk = 1'b0, clk_tx = 1'b0, clk_rx = 1'b0, rst_n = 1'b0;
   logic [LANES*16-1:0]  tx_data, rx_data = '0;
   logic [2:0]           slew_code, boost_code, trim_code;
+  logic [3:0]           duty_code;
   logic [6:0]           delay_code;
   logic [LANES*36-1:0]  thr_code;
-  logic                 zq_hi = 1'b0;
+  logic                 zq_hi = 1'b0, dhi = 1'b0;
   logic [7:0]           reg_addr = '0;
   logic                 reg_write = 1'b0;
   logic [31:0]          reg_wdata = '0, reg_rdata;
@@ -34,6 +35,7 @@ module reset_tb;
     for (int n = 0; n < LANES / 2; n++) rx_data[32*n +: 32] <= $urandom(seed);
 
   always @(posedge clk) zq_hi <= $urandom(seed) % 2;
+  always @(posedge clk) dhi <= $urandom(seed) % 2;
 
   // CHECKS
   task automatic check(input string name, input logic known);
@@ -47,7 +49,7 @@ module reset_tb;
 
   always @(negedge clk) begin
     check("tx_data", !$isunknown(tx_data));
-    check("codes", !$isunknown({slew_code, boost_code, trim_code, delay_code, thr_code}));
+    check("codes", !$isunknown({slew_code, boost_code, trim_code, duty_code, delay_code, thr_code}));
     check("reg_rdata", !$isunknown(reg_rdata));
     check("train", !$isunknown({train_busy, train_done}));
   end
@@ -72,7 +74,7 @@ module reset_tb;
     // short waits and time-outs so that every step runs within the test
     write_register(8'h08, 32'd2);
     write_register(8'h09, 32'd2);
-    for (int step = 0; step < 7; step++) write_register(8'h10 + 8'(step), 32'd60);
+    for (int step = 0; step < 8; step++) write_register(8'h10 + 8'(step), 32'd60);
     write_register(8'h00, 32'h1);
     repeat (600) @(posedge clk);
 

@@ -100,7 +100,7 @@ async def start_from_trained(dut, check, case, skip):
 
 def keep_codes(result):
     """Keep the codes of a training whose delay, threshold and slew searches all succeeded."""
-    searched = result["ended"] and not set(result["timeouts"]) & {2, 3, 4, 5, 6}
+    searched = result["ended"] and not set(result["timeouts"]) & {3, 4, 5, 6, 7}
     if searched and not result["fallback"] & 0xFF:
         trained["long"] = result["codes"]
     return "long" in trained
@@ -123,6 +123,7 @@ async def channel_case(dut, name, case):
     ohm = harness.model.char["term"]["ohm"]
     check("trim next to the precision resistor", codes["trim"] in bench.bracketing_trims(ohm),
           f"trim {codes['trim']}, {ohm[codes['trim']]:.1f} ohm")
+    check_duty_flip(check, harness.model, codes["duty"])
     check("slew at or above the lowest allowed", codes["slew"] >= case.lowest_slew,
           f"slew {codes['slew']}, lowest {case.lowest_slew}")
     check("boost from the channel register", codes["boost"] == case.boost, f"boost {codes['boost']}")
@@ -132,6 +133,14 @@ async def channel_case(dut, name, case):
         keep_codes(result)
     harness.stop()
     check.finish()
+
+
+def check_duty_flip(check, model, duty):
+    """The duty code is the highest at which clk's high time is not over half a period."""
+    flips = [code for code in range(15) if not model.dhi(code) and model.dhi(code + 1)]
+    check("duty code where dhi flips", flips == [duty],
+          f"duty {duty}, dhi flips above {flips}, duty error "
+          f"{1e12 * model.duty_error_s(duty):.2f} ps")
 
 
 # CASES
@@ -148,17 +157,51 @@ async def short_channel(dut):
 
 @cocotb.test()
 async def zq_stuck(dut):
+    """The comparator held high asks for the lowest resistance (code 7), held low for the
+    highest (code 0). The first training runs every step on the end code, the second only the
+    calibration and the duty step."""
     check = Checks(dut, "zq_stuck")
-    harness = await session(dut, long_case(zq_stuck=1))
-    await bench.configure(harness, harness.case.boost, harness.case.lowest_slew)
-    result = await run_training(harness, check)
-    check("calibration time-out bit set", 1 in result["timeouts"], f"time-outs {result['timeouts']}")
-    check("default trim kept", result["codes"]["trim"] == 4, f"trim {result['codes']['trim']}")
-    expect_timeouts(check, "later steps: ", result, expected=(1,))
-    limit = await harness.read(bench.TIMEOUT)
-    check("calibration ends at its time-out", limit <= result["step_clocks"][0] <= limit + 8,
-          f"step 1 took {result['step_clocks'][0]} word clocks against a time-out of {limit}")
-    harness.stop()
+    for level, end_code, skip in ((1, 7, ()), (0, 0, (3, 4, 5, 6, 7, 8))):
+        label = f"zq_hi held {level}: "
+        harness = await session(dut, long_case(zq_stuck=level))
+        await bench.configure(harness, harness.case.boost, harness.case.lowest_slew,
+                              timeouts={step: SKIPPED for step in skip})
+        result = await run_training(harness, check, label)
+        check(f"{label}calibration status bit set", 1 in result["timeouts"],
+              f"time-outs {result['timeouts']}")
+        check(f"{label}end code {end_code} committed", result["codes"]["trim"] == end_code
+              and await harness.read(bench.TRIM) == end_code, f"trim {result['codes']['trim']}")
+        expect_timeouts(check, f"{label}later steps: ", result, expected=(1,) + skip)
+        limit = await harness.read(bench.TIMEOUT)
+        check(f"{label}calibration ends after one sweep", result["step_clocks"][0] < limit,
+              f"step 1 took {result['step_clocks'][0]} word clocks against a time-out of {limit}")
+        harness.stop()
+    check.finish()
+
+
+@cocotb.test()
+async def duty_stuck(dut):
+    """dhi held high asks for a shorter high time at every code, so the search must end at
+    code 0, and held low at code 15, each with the duty step's status bit. Only the duty step
+    runs."""
+    check = Checks(dut, "duty_stuck")
+    for level, end_code in ((1, 0), (0, 15)):
+        label = f"dhi held {level}: "
+        harness, ready = await start_from_trained(dut, check, long_case(dhi_stuck=level),
+                                                  skip=(1, 3, 4, 5, 6, 7, 8))
+        if not ready:
+            harness.stop()
+            break
+        result = await run_training(harness, check, label)
+        check(f"{label}duty status bit set", 2 in result["timeouts"], f"time-outs {result['timeouts']}")
+        expect_timeouts(check, label, result, expected=(1, 2, 3, 4, 5, 6, 7, 8))
+        duty = await harness.read(bench.DUTY)
+        check(f"{label}end code {end_code} committed", result["codes"]["duty"] == end_code == duty,
+              f"duty {result['codes']['duty']}, register {duty}")
+        limit = await harness.read(bench.TIMEOUT + 1)
+        check(f"{label}search ends before its time-out", result["step_clocks"][1] < limit,
+              f"step 2 took {result['step_clocks'][1]} word clocks against a time-out of {limit}")
+        harness.stop()
     check.finish()
 
 
@@ -182,12 +225,12 @@ async def strobe_phase(dut):
     for centre in centres:
         label = f"centre at code {centre}"
         case = long_case(strobe_offset_s=offset_for(centre))
-        harness, ready = await start_from_trained(dut, check, case, skip=(1, 3, 4, 5, 6, 7))
+        harness, ready = await start_from_trained(dut, check, case, skip=(1, 4, 5, 6, 7, 8))
         if not ready:
             harness.stop()
             break
         result = await run_training(harness, check, f"{label}: ")
-        expect_timeouts(check, f"{label}: ", result, expected=(1, 3, 4, 5, 6, 7))
+        expect_timeouts(check, f"{label}: ", result, expected=(1, 4, 5, 6, 7, 8))
         delay = result["codes"]["delay"]
         windows = bench.outer_windows(harness.model, result["codes"])
         inside = [(first, last, closed) for first, last, closed in windows if first + 2 <= delay <= last - 2]
@@ -202,7 +245,7 @@ async def stuck_lane(dut):
     check = Checks(dut, "stuck_lane")
     lane = 5
     harness, ready = await start_from_trained(dut, check, long_case(stuck_lane=lane),
-                                              skip=(1, 3, 4, 5, 6, 7))
+                                              skip=(1, 4, 5, 6, 7, 8))
     if ready:
         errors, words = await bench.count_prbs(harness, PRBS_WORDS)
         stuck = sum(errors[lane])
@@ -212,7 +255,7 @@ async def stuck_lane(dut):
 
         delay = harness.current["delay"]
         result = await run_training(harness, check)
-        check("stuck lane fails the strobe search", 2 in result["timeouts"],
+        check("stuck lane fails the strobe search", 3 in result["timeouts"],
               f"time-outs {result['timeouts']}")
         check("delay kept", result["codes"]["delay"] == delay,
               f"delay {result['codes']['delay']}, was {delay}")
@@ -220,26 +263,62 @@ async def stuck_lane(dut):
     check.finish()
 
 
+ALIGN_SKIP = (1, 3, 4, 5, 6, 7)
+
+
+async def align_case(dut, check, label, first_even, odd_lag, stuck_lane=None):
+    """One alignment with the demux started at first_even and the odd phase a word late if
+    odd_lag; the lanes' alignment registers after it, or None where the session did not start."""
+    case = long_case(first_even=first_even, odd_lag=odd_lag, stuck_lane=stuck_lane,
+                     rx_phase_ps=700 + 900 * first_even + 450 * odd_lag)
+    harness, ready = await start_from_trained(dut, check, case, skip=ALIGN_SKIP)
+    if not ready:
+        harness.stop()
+        return None
+    before = [await harness.read(bench.ALIGN + lane) for lane in range(LANES)]
+    result = await run_training(harness, check, f"{label}: ")
+    expect_timeouts(check, f"{label}: ", result, expected=ALIGN_SKIP)
+    registers = [await harness.read(bench.ALIGN + lane) for lane in range(LANES)]
+    others = [lane for lane in range(LANES) if lane != stuck_lane]
+    named = 0 if stuck_lane is None else 1 << stuck_lane
+    check(f"{label}: FALLBACK names {'no lane' if stuck_lane is None else f'lane {stuck_lane} alone'}",
+          result["fallback"] == named << 8, f"FALLBACK {result['fallback']:#x}")
+    if stuck_lane is not None:
+        check(f"{label}: lane {stuck_lane} keeps its alignment",
+              registers[stuck_lane] == before[stuck_lane],
+              f"{registers[stuck_lane]:#x}, was {before[stuck_lane]:#x}")
+    for word in USER_WORDS:
+        word_errors, captured = await bench.check_user_word(harness, word)
+        wrong = [lane for lane in others if captured[lane] != word or word_errors[lane]]
+        check(f"{label}: user word {word:#010x} on {'every lane' if stuck_lane is None else 'the others'}",
+              not wrong, f"wrong lanes {wrong}, captured {[hex(value) for value in captured]}, "
+              f"word errors {word_errors}")
+    harness.stop()
+    return registers
+
+
 @cocotb.test()
 async def word_alignment(dut):
+    """Every start phase of the demux, then one lane without a marker: the other seven must
+    commit the alignment that they took with every lane there."""
     check = Checks(dut, "word_alignment")
+    aligned = {}
     for first_even in range(4):
         for odd_lag in (False, True):
             label = f"q0 on even symbol {first_even}, odd {'a word late' if odd_lag else 'same word'}"
-            case = long_case(first_even=first_even, odd_lag=odd_lag,
-                             rx_phase_ps=700 + 900 * first_even + 450 * odd_lag)
-            harness, ready = await start_from_trained(dut, check, case, skip=(1, 2, 3, 4, 5, 6))
-            if not ready:
-                harness.stop()
-                break
-            result = await run_training(harness, check, f"{label}: ")
-            expect_timeouts(check, f"{label}: ", result, expected=(1, 2, 3, 4, 5, 6))
-            check(f"{label}: every lane aligned", not result["fallback"], f"FALLBACK {result['fallback']:#x}")
-            for word in USER_WORDS:
-                word_errors, captured = await bench.check_user_word(harness, word)
-                wrong = [lane for lane in range(LANES) if captured[lane] != word or word_errors[lane]]
-                check(f"{label}: user word {word:#010x} on every lane", not wrong,
-                      f"wrong lanes {wrong}, captured {[hex(value) for value in captured]}, "
-                      f"word errors {word_errors}")
-            harness.stop()
+            registers = await align_case(dut, check, label, first_even, odd_lag)
+            if registers is None:
+                check.finish()
+                return
+            aligned[first_even, odd_lag] = registers
+
+    lane = 5
+    label = f"lane {lane} stuck at zero, q0 on even symbol 0, odd a word late"
+    registers = await align_case(dut, check, label, 0, True, stuck_lane=lane)
+    if registers is not None:
+        moved = [other for other in range(LANES)
+                 if other != lane and registers[other] != aligned[0, True][other]]
+        check(f"{label}: the other lanes commit their slip", not moved and any(aligned[0, True]),
+              f"lanes {moved} differ from the run with every lane, "
+              f"{[hex(value) for value in registers]} against {[hex(value) for value in aligned[0, True]]}")
     check.finish()

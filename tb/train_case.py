@@ -23,7 +23,8 @@ async def training(dut):
 
     codes = result["codes"]
     result["lane0"] = {"slew": codes["slew"], "boost": codes["boost"], "trim": codes["trim"],
-                       "delay": codes["delay"], "thresholds": list(codes["thresholds"][0])}
+                       "duty": codes["duty"], "delay": codes["delay"],
+                       "thresholds": list(codes["thresholds"][0])}
     result["idled_trims"] = sorted(harness.stream.idled_trims)
     if harness.model.has_trim(codes["trim"]):
         result["sampling_phase_ui"] = bench.sampling_phase_ui(harness.model, codes)
