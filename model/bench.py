@@ -34,7 +34,8 @@ def lane_codes(training):
     """Trained codes of lane 0 as the lane deck takes them."""
     lane = training["lane0"]
     return link.Codes(slew=int(lane["slew"]), boost=int(lane["boost"]), trim=int(lane["trim"]),
-                      delay=int(lane["delay"]), thresholds=tuple(int(k) for k in lane["thresholds"]))
+                      delay=int(lane["delay"]), thresholds=tuple(int(k) for k in lane["thresholds"]),
+                      duty=int(lane["duty"]))
 
 
 def train_on(char, char_path, channel, workdir):
@@ -98,6 +99,7 @@ def prepare(channel, header, netlist, workdir, vdd):
         "code_slew": codes.slew,
         "code_boost": codes.boost,
         "code_trim": codes.trim,
+        "duty_code": codes.duty,
         "code_delay": codes.delay,
     })
     for slicer, code in enumerate(codes.thresholds):

@@ -605,13 +605,14 @@ def term_deck(bench, common_mode):
     return lines + bench.control(body, klu=False)
 
 
-def calibrated_trim(ohm, precision=PRECISION_OHM, register=RESET_TRIM):
+def calibrated_trim(ohm, precision=PRECISION_OHM):
     """Trim that training's termination step commits for rx_term's resistance at each code.
 
     The step sets codes 0 to 7 in turn and stops at the first code where the comparator, high
     while the termination is above the precision resistor, differs from the code before. It
     keeps whichever of the two codes is not above. Where the comparator never changes, the step
-    runs to its time-out and commits nothing, so the register's trim stays.
+    commits code 7 if it stayed high and code 0 if it stayed low, because rx_term falls with
+    the code.
     """
     try:
         ohm = np.asarray(ohm, dtype=float)
@@ -623,7 +624,7 @@ def calibrated_trim(ohm, precision=PRECISION_OHM, register=RESET_TRIM):
     for code in range(1, 8):
         if above[code] != above[code - 1]:
             return code - 1 if above[code] else code
-    return register
+    return 7 if above[0] else 0
 
 
 def parse_rows(log, key, fields, count):

@@ -28,6 +28,8 @@ LUMP_BELOW_V = 0.5e-3     # cursors smaller than this join one Gaussian
 SLOTS = np.arange(8)
 PARITY = SLOTS % 2
 JITTER_BIN = 0.25e-12
+DUTY_RESET = 8            # duty code after reset, at which strobe.duty_error_s is read
+DUTY_CODES = 16
 
 
 class CharacterisationError(ValueError):
@@ -41,6 +43,7 @@ class Codes:
     trim: int = 4
     delay: int = 0
     thresholds: tuple = (7, 32, 57, 7, 32, 57)
+    duty: int = DUTY_RESET
 
 
 # CHARACTERISATION FILE
@@ -152,19 +155,28 @@ def validate(char, source="characterisation"):
     array(get(char, "term", "ohm"), "term.ohm", 8)
     array(get(char, "strobe", "delay_s"), "strobe.delay_s", 128)
     number("strobe", "duty_error_s")
+    if "duty" in char["strobe"]:
+        codes = array(get(char, "strobe", "duty", "codes"), "strobe.duty.codes")
+        array(get(char, "strobe", "duty", "error_s"), "strobe.duty.error_s", len(codes))
+        if not np.all(codes == np.round(codes)) or not np.all(np.diff(codes) > 0) \
+                or codes[0] != 0 or codes[-1] != DUTY_CODES - 1:
+            fail("strobe.duty.codes must be whole codes rising from 0 to 15")
     return char
 
 
 def synthetic_characterisation(tau_s=50e-12, flight_s=200e-12, levels_v=(-0.18, -0.06, 0.06, 0.18),
                                dac_step_v=5e-3, dac_tau_s=20e-9, delay_base_s=300e-12,
                                delay_step_s=8e-12, strobe_flight_s=200e-12, duty_error_s=0.0,
+                               duty_step_s=1e-12,
                                xtalk=0.0, ctle_noise_v=0.0, slicer_noise_v=0.0, offsets_v=(0,) * 6,
                                kickback_v=0.0, ctle_gain=(1.0,) * 8, ctle_pole_hz=None,
                                length_s=20e-9, dt_s=2e-12, channels=("long", "short"), trims=(4,)):
     """A single-pole channel, a CTLE of flat gain (or one pole), and a linear DAC, in the
     file's layout. The crosstalk responses are xtalk times a one-tau bump of the step. The
-    channel is the same at each of trims, which must hold the calibrated trim (4)."""
+    channel is the same at each of trims, which must hold the calibrated trim (4). The clock's
+    duty error is duty_error_s at the reset code and moves by duty_step_s a duty code."""
     time = dt_s * np.arange(int(round(length_s / dt_s)))
+    duty_codes = (0, 4, DUTY_RESET, 12, DUTY_CODES - 1)
     arrived = np.clip(time - flight_s, 0, None)
     step = np.where(time >= flight_s, 1 - np.exp(-arrived / tau_s), 0.0)
     bump = xtalk * (step - np.interp(time - tau_s, time, step, left=0))
@@ -190,7 +202,10 @@ def synthetic_characterisation(tau_s=50e-12, flight_s=200e-12, levels_v=(-0.18, 
         "slicer": {"offset_v": list(offsets_v), "kickback_v": kickback_v, "noise_v_rms": slicer_noise_v},
         "term": {"ohm": ohm},
         "strobe": {"delay_s": (delay_base_s + delay_step_s * np.arange(128)).tolist(),
-                   "duty_error_s": duty_error_s},
+                   "duty_error_s": duty_error_s,
+                   "duty": {"codes": list(duty_codes),
+                            "error_s": [duty_error_s + duty_step_s * (code - DUTY_RESET)
+                                        for code in duty_codes]}},
         "cpu_s": 0.0,
     }
 
@@ -270,6 +285,25 @@ class LinkModel:
 
     def threshold_v(self, code):
         return float(self.char["dac"]["vth_v"][code])
+
+    def duty_error_s(self, code=DUTY_RESET):
+        """clk's high time less half its period at a duty code, interpolated between the
+        characterised codes. A file without the duty table answers at the reset code only."""
+        code = int(code)
+        if not 0 <= code < DUTY_CODES:
+            raise ValueError(f"duty code {code} is outside 0 to {DUTY_CODES - 1}")
+        table = self.char["strobe"].get("duty")
+        if table is None:
+            if code != DUTY_RESET:
+                raise CharacterisationError(f"the characterisation has no duty table, so no clock "
+                                            f"duty at code {code} (make characterise)")
+            return float(self.char["strobe"]["duty_error_s"])
+        return float(np.interp(code, table["codes"], table["error_s"]))
+
+    def dhi(self, code):
+        """The duty comparator's answer at a duty code: high while clk is high for longer than
+        half its period."""
+        return self.duty_error_s(code) > 0
 
     def sigma_v(self, codes):
         """Random noise at the slicer input. The CTLE's input-referred noise is carried
@@ -499,7 +533,7 @@ class LinkModel:
     def sample_times(self, codes):
         """clk and clkb rising edges at the slicers, the first at the trained delay code."""
         clock = self.clock_time(codes.delay, codes.trim)
-        return clock, clock + self.ui + self.char["strobe"]["duty_error_s"]
+        return clock, clock + self.ui + self.duty_error_s(codes.duty)
 
     def stat_eye(self, codes):
         """BER against phase at each slicer's threshold (noise, no jitter), the eye's
@@ -571,7 +605,7 @@ class LinkModel:
         spacing = np.diff(cursor_set["levels"])[:, None] * cursor_set["main"][None, :]
         inner = spacing.min(axis=0) + cursor_set["lowest"] - cursor_set["highest"]
         # The clkb edge samples the same eye, moved by the duty error.
-        duty = int(round(self.char["strobe"]["duty_error_s"] / self.dt))
+        duty = int(round(self.duty_error_s(codes.duty) / self.dt))
         return self.dt * cursor_set["phases"], np.minimum(inner, np.roll(inner, -duty))
 
     def eye_openings(self, codes):
@@ -748,13 +782,13 @@ class ByteStream:
         if isinstance(codes_per_lane, Codes):
             codes_per_lane = [codes_per_lane] * self.lanes
         codes = list(codes_per_lane)
-        key = tuple((c.slew, c.boost, c.trim, c.delay, tuple(c.thresholds)) for c in codes)
+        key = tuple((c.slew, c.boost, c.trim, c.delay, c.duty, tuple(c.thresholds)) for c in codes)
         if key == self._key:
             return self._cached
         if len(codes) != self.lanes:
             raise ValueError(f"expected codes for {self.lanes} lanes, got {len(codes)}")
-        if len({c.delay for c in codes}) != 1:
-            raise ValueError("the strobe delay code is one for the byte")
+        if len({c.delay for c in codes}) != 1 or len({c.duty for c in codes}) != 1:
+            raise ValueError("the strobe delay and duty codes are one for the byte")
 
         model = self.model
         idle = {c.trim for c in codes if not model.has_trim(c.trim)}
@@ -786,7 +820,7 @@ class ByteStream:
             "idle": idle,
             "stuck_v": None,
             "clock": model.clock_time(codes[0].delay, clock_trim) + self.strobe_offset_s,
-            "duty": model.char["strobe"]["duty_error_s"],
+            "duty": model.duty_error_s(codes[0].duty),
             "groups": groups,
             "target": target,
             "threshold": (target + offset).reshape(self.lanes, 2, 3)[:, PARITY],

@@ -11,8 +11,8 @@ import sim  # noqa: E402
 from model.eye import save_png  # noqa: E402
 
 FIELDS = ["slew", "boost", "trim", "delay"] + [f"threshold{slicer}" for slicer in range(6)]
-STEP_NAMES = ("termination", "strobe coarse", "threshold start", "slew pick", "threshold refine",
-              "strobe fine", "word alignment")
+STEP_NAMES = ("termination", "clock duty", "strobe coarse", "threshold start", "slew pick",
+              "threshold refine", "strobe fine", "word alignment")
 
 
 class TrainingError(RuntimeError):
@@ -117,7 +117,7 @@ def main(argv=None):
     print(f"word_clocks = {result['word_clocks']}")
     print(f"status = {result['status']:#x}")
     print(f"codes: slew {lane['slew']}, boost {lane['boost']}, trim {lane['trim']}, "
-          f"delay {lane['delay']}, thresholds {lane['thresholds']}")
+          f"duty {lane['duty']}, delay {lane['delay']}, thresholds {lane['thresholds']}")
     for step, clocks in zip(STEP_NAMES, result["step_clocks"]):
         print(f"  {step}: {clocks} word clocks")
     if args.plot:

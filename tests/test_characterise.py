@@ -572,9 +572,11 @@ def test_calibrated_trim_stops_at_the_first_change():
     assert ch.calibrated_trim([110, 100, 110, 100, 110, 100, 110, 100]) == 1
 
 
-def test_calibrated_trim_without_a_change_keeps_the_register():
-    assert ch.calibrated_trim([130, 125, 120, 115, 110, 106, 104, 103]) == ch.RESET_TRIM == 4
-    assert ch.calibrated_trim([80, 82, 84, 86, 88, 90, 92, 94], register=2) == 2
+def test_calibrated_trim_without_a_change_commits_the_end_code_it_points_to():
+    assert ch.calibrated_trim([130, 125, 120, 115, 110, 106, 104, 103]) == 7
+    assert ch.calibrated_trim([103, 104, 106, 110, 115, 120, 125, 130]) == 7
+    assert ch.calibrated_trim([94, 92, 90, 88, 86, 84, 82, 80]) == 0
+    assert ch.calibrated_trim([80, 82, 84, 86, 88, 90, 92, 94]) == 0
 
 
 def test_calibrated_trim_of_a_broken_table_fails():
@@ -738,7 +740,7 @@ def stubbed_prepare(monkeypatch, tmp_path):
         trim = state["trained"][state["trainings"]]
         state["trainings"] += 1
         state.setdefault("written", []).append((written["trim"], sorted(int(key) for key in written["trims"])))
-        return {"lane0": {"slew": 0, "boost": boost, "trim": trim, "delay": 10,
+        return {"lane0": {"slew": 0, "boost": boost, "trim": trim, "duty": 6, "delay": 10,
                           "thresholds": [8, 32, 56, 8, 32, 56]},
                 "word_clocks": 9000, "status": 2}
 
@@ -757,6 +759,7 @@ def test_prepare_trains_once_when_the_trims_agree(stubbed_prepare):
     assert model.trim == codes.trim == 4
     assert figures["characterised_trim"] == 4 and figures["recharacterised"] == 0
     assert figures["code_trim"] == 4
+    assert figures["duty_code"] == codes.duty == 6
 
 
 def test_prepare_characterises_again_at_the_trained_trim(stubbed_prepare, tmp_path):

@@ -77,6 +77,10 @@ def single_response(char):
     (lambda c: c["channels"]["long"].pop("trim"), "missing channels.long.trim"),
     (lambda c: c["channels"]["long"]["trims"].update({"8": lane_of(c)}), "trim codes 0 to 7"),
     (lambda c: lane_of(c).pop("strobe_flight_s"), "strobe_flight_s"),
+    (lambda c: c["strobe"]["duty"]["error_s"].pop(), "strobe.duty.error_s"),
+    (lambda c: c["strobe"]["duty"]["codes"].reverse(), "rising from 0 to 15"),
+    (lambda c: c["strobe"]["duty"].update(codes=[0, 4, 8, 12, 14]), "rising from 0 to 15"),
+    (lambda c: c["strobe"]["duty"].update(codes=[0, 4.5, 8, 12, 15]), "rising from 0 to 15"),
 ])
 def test_damaged_file_raises(tmp_path, damage, message):
     char = link.synthetic_characterisation()
@@ -112,6 +116,42 @@ def test_odd_edge_moves_by_duty_error():
     model = model_of(duty_error_s=7e-12)
     clk, clkb = model.sample_times(CENTRED)
     assert clkb - clk == pytest.approx(UI + 7e-12)
+
+
+def test_duty_error_follows_the_duty_code():
+    model = model_of(duty_error_s=-5e-12, duty_step_s=2e-12)
+    assert model.duty_error_s() == pytest.approx(-5e-12)
+    assert model.duty_error_s(0) == pytest.approx(-21e-12)
+    assert model.duty_error_s(15) == pytest.approx(9e-12)
+    table = model.char["strobe"]["duty"]
+    table["error_s"][table["codes"].index(12)] += 4e-12
+    assert model.duty_error_s(10) == pytest.approx(-1e-12 + 2e-12)
+    assert model.duty_error_s(14) == pytest.approx(7e-12 + (9e-12 - 7e-12) * 2 / 3)
+    with pytest.raises(ValueError):
+        model.duty_error_s(16)
+
+
+def test_dhi_is_the_sign_of_the_duty_error():
+    rising = model_of(duty_error_s=-1e-12, duty_step_s=2e-12)
+    assert [rising.dhi(code) for code in (7, 8, 9)] == [False, False, True]
+    falling = model_of(duty_error_s=1e-12, duty_step_s=-2e-12)
+    assert [falling.dhi(code) for code in (7, 8, 9)] == [True, True, False]
+
+
+def test_clkb_edge_moves_with_the_duty_code():
+    model = model_of(duty_error_s=3e-12, duty_step_s=2e-12)
+    for duty, error in ((8, 3e-12), (2, -9e-12), (15, 17e-12)):
+        clk, clkb = model.sample_times(replace(CENTRED, duty=duty))
+        assert clk == pytest.approx(model.sample_times(CENTRED)[0])
+        assert clkb - clk == pytest.approx(UI + error)
+
+
+def test_a_file_without_the_duty_table_answers_at_the_reset_code_only():
+    model = model_of(duty_error_s=4e-12)
+    del model.char["strobe"]["duty"]
+    assert model.duty_error_s(link.DUTY_RESET) == pytest.approx(4e-12)
+    with pytest.raises(link.CharacterisationError, match="no duty table"):
+        model.dhi(7)
 
 
 def test_model_refuses_a_trim_it_has_no_response_for():

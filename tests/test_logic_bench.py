@@ -238,3 +238,13 @@ def test_logic_bench_refuses_a_file_without_every_trim(tmp_path, capsys):
         path.write_text(json.dumps(char))
         assert logic_bench.main(["--build", str(tmp_path / name), "--char", str(path)]) == 2
         assert message in capsys.readouterr().err
+
+
+def test_logic_bench_refuses_a_file_without_the_duty_table(tmp_path, capsys):
+    from model import link
+    char = link.synthetic_characterisation(length_s=5e-9, trims=tuple(range(8)))
+    del char["strobe"]["duty"]
+    path = tmp_path / "char.json"
+    path.write_text(json.dumps(char))
+    assert logic_bench.main(["--build", str(tmp_path / "build"), "--char", str(path)]) == 2
+    assert "duty step" in capsys.readouterr().err
