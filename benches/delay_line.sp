@@ -10,9 +10,13 @@ vsp sp 0 sin(1.25 0.075 1G)
 vsn sn 0 sin(1.25 -0.075 1G)
 rsp sp inp 1.5k
 rsn sn inn 1.5k
-xlim inp inn clk clkb vbn vdd 0 strobe_rx
+xlim inp inn clk clkb corrp corrn vdd 0 strobe_rx
 cwclk clk 0 5f
 cwclkb clkb 0 10f
+
+* DUTY TRIM
+* Held at its power-up code 8.
+xtrim corrp corrn 0 0 0 vdd vbn vdd 0 duty_trim
 
 * DELAY LINE
 xline clk out outb c0 c1 c2 c3 c4 c5 c6 vdd 0 delay_line

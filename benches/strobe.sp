@@ -83,7 +83,8 @@ xchannel ap_tx an_tx padp_tx padn_tx strobep_tx stroben_tx ap_rx an_rx padp_rx p
 + strobep_rx stroben_rx 0 channel_long
 
 * STROBE RECEIVER
-xrxs strobep_rx stroben_rx t0 t1 t2 iref_rxs d0 d1 d2 d3 d4 d5 d6 clk clkb ck2 ck4 vdd 0 rx_strobe
+xrxs strobep_rx stroben_rx t0 t1 t2 iref_rxs d0 d1 d2 d3 d4 d5 d6 clk clkb ck2 ck4 lo lo lo hi dhi vdd 0 rx_strobe
+cwdhi dhi 0 5f
 cwck clk 0 16f
 cwckb clkb 0 16f
 cwck2 ck2 0 8f
