@@ -66,8 +66,8 @@ module train_seq
   localparam logic [3:0] STEP_FINE   = 4'd7;
   localparam logic [3:0] STEP_ALIGN  = 4'd8;
 
-  // A duty code reaches dhi within 10 ns (two clocks), and dhi then crosses the two-flop
-  // synchroniser, so six clocks leave two to spare.
+  // dhi is valid 16 ns (two clocks) after a duty code change and then crosses the two-flop
+  // synchroniser. Six clocks of wait read it 40 ns after the change.
   localparam logic [15:0] DUTY_WAIT = 16'd6;
 
   // A step of 8 codes is as wide as the closed gap between outer-pattern windows at typical,

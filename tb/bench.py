@@ -23,7 +23,7 @@ CLK_PS = 8000
 GEAR_PS = 4000
 PRECISION_OHM = characterise.PRECISION_OHM
 DEMUX_WORDS = 1
-DHI_SETTLE_PS = 10000       # duty comparator's answer after a code change
+DHI_SETTLE_PS = 16000       # duty comparator's answer after a code change, rx_strobe
 
 
 # SYMBOLS AND PINS
