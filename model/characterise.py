@@ -885,6 +885,35 @@ LINE_MARGIN = 0.08e-9
 LINE_CODES = tuple(range(0, 128, 4)) + (1, 2, 3, 125, 126, 127)
 LINE_FIT_LIMIT = 4e-12  # under half the smallest step of the line, 9 ps at typical
 
+# After the full path's two delay codes the line goes back to code 0 and the duty code is read at
+# each end of its range over eight clk periods. The divider pattern repeats every four periods,
+# so the high times are averaged over four, and the two averages must agree within
+# DUTY_SETTLED. The trim takes about 7 ns to settle from one end to the other at typical. To
+# save that wait once, the first code is set at DUTY_FIRST, while the line is still at code 127
+# and after the edge that times it has passed the trim (the first pad edge after
+# FULL_SWITCH + CODE_SETTLE comes by 13.8 ns). The reset code's duty comes from the full path's
+# first window, and the model interpolates between the three codes.
+DUTY_RESET = 8
+DUTY_SWEEP = (0, 15)
+DUTY_FIRST = 15e-9
+DUTY_LINE_SETTLE = 3e-9  # the line's switch back to code 0, with the edges inside it
+DUTY_SETTLE = 7e-9
+DUTY_PERIODS = 4
+DUTY_WINDOW = (2 * DUTY_PERIODS + 0.5) * STROBE_PERIOD
+
+
+def duty_schedule():
+    """(code, time set, time its reading starts) for each code of DUTY_SWEEP, and the run's stop."""
+    schedule = [(DUTY_SWEEP[0], DUTY_FIRST, FULL_STOP + DUTY_LINE_SETTLE)]
+    for code in DUTY_SWEEP[1:]:
+        change = schedule[-1][2] + DUTY_WINDOW
+        schedule.append((code, change, change + DUTY_SETTLE))
+    return schedule, schedule[-1][2] + DUTY_WINDOW
+
+
+DUTY_STOP = duty_schedule()[1]
+DUTY_SETTLED = 1e-12
+
 
 def code_sources(name, width, changes, vdd):
     """Code pins from PWL sources through 200 ohm, each (time, code) applied at once."""
@@ -896,10 +925,12 @@ def code_sources(name, width, changes, vdd):
     return lines
 
 
-def strobe_receiver(delay_nets, trim):
-    """rx_strobe at an rx_term trim with the wire loads of analog/rx.spice on its clocks."""
+def strobe_receiver(delay_nets, trim, duty_nets=None):
+    """rx_strobe at an rx_term trim with the wire loads of analog/rx.spice on its clocks, its
+    duty code at reset unless duty_nets are given."""
+    duty_nets = duty_nets or code_nets(DUTY_RESET, 4)
     return [f"xrxs strobep_rx stroben_rx {code_nets(trim, 3)} iref_rxs {delay_nets} clk clkb ck2 ck4"
-            " vdd 0 rx_strobe",
+            f" {duty_nets} dhi vdd 0 rx_strobe",
             "cwck clk 0 16f",
             "cwckb clkb 0 16f",
             "cwck2 ck2 0 8f",
@@ -907,8 +938,9 @@ def strobe_receiver(delay_nets, trim):
 
 
 def strobe_deck(bench, channel):
-    """Strobe driver, channel and rx_strobe clocking the six slicers, at two delay codes."""
-    toggles = [(0.2e-9 + k * UI, (k + 1) % 2) for k in range(int((FULL_STOP - 0.2e-9) / UI))]
+    """Strobe driver, channel and rx_strobe clocking the six slicers, at two delay codes, then
+    the duty code stepped through DUTY_SWEEP."""
+    toggles = [(0.2e-9 + k * UI, (k + 1) % 2) for k in range(int((DUTY_STOP - 0.2e-9) / UI))]
     lines = bench.head(f"strobe path, {channel} channel",
                        ("tx_output", "rx_front", "rx_strobe"), channel)
     lines += ["", "* STROBE DRIVER"] + bench.strobe_driver("lo lo lo")
@@ -917,14 +949,21 @@ def strobe_deck(bench, channel):
     lines += ["", "* CHANNEL",
               "xchannel ap_tx an_tx padp_tx padn_tx strobep_tx stroben_tx"
               f" ap_rx an_rx padp_rx padn_rx strobep_rx stroben_rx 0 channel_{channel}"]
-    lines += ["", "* DELAY CODE"] + code_sources("d", 7, [(0, FULL_CODES[0]),
-                                                         (FULL_SWITCH, FULL_CODES[1])], bench.vdd)
-    lines += ["", "* STROBE RECEIVER"] + strobe_receiver(" ".join(f"d{k}" for k in range(7)), bench.trim)
+    lines += ["", "* DELAY AND DUTY CODES"]
+    lines += code_sources("d", 7, [(0, FULL_CODES[0]), (FULL_SWITCH, FULL_CODES[1]),
+                                   (FULL_STOP, FULL_CODES[0])], bench.vdd)
+    lines += code_sources("dc", 4, [(0, DUTY_RESET)] + [(change, code) for code, change, _ in duty_schedule()[0]],
+                          bench.vdd)
+    lines += ["", "* STROBE RECEIVER"] + strobe_receiver(" ".join(f"d{k}" for k in range(7)), bench.trim,
+                                                         " ".join(f"dc{k}" for k in range(4)))
     lines += bench.reference("iref_rxs")
     lines += ["", "* DATA RECEIVER AND SLICERS"] + bench.data_receiver()
     lines += bench.slicer_load(clock="clk", clockb="clkb") + pad_nodeset(bench.vdd)
-    body = bench.strobe_alters(toggles)
-    body += [f"tran 1p {FULL_STOP:.9e} 0 {STEP_LIMIT}", "write strobe.raw"]
+    # With rx_strobe's duty trim and sense, source stepping and the transient ramp both fail to
+    # find the operating point at typical and gmin stepping finds it in about 6 s, so this deck
+    # keeps gmin stepping.
+    body = ["option gminsteps=1"] + bench.strobe_alters(toggles)
+    body += [f"tran 1p {DUTY_STOP:.9e} 0 {STEP_LIMIT}", "write strobe.raw"]
     return lines + bench.control(body, saved=STROBE_VECTORS)
 
 
@@ -976,6 +1015,36 @@ def measure_strobe(data, vdd):
     cm = settled(time, 0.5 * (data["v(strobep_rx)"] + data["v(stroben_rx)"]), FULL_SETTLE, FULL_SWITCH)
     return {"delays": delays, "duty_error_s": duty_error, "amplitude_v": amplitude,
             "common_mode_v": cm, "period_s": period}
+
+
+def high_times(time, clock, level, start, stop):
+    """clk's high times of the periods that rise between start and stop and fall by stop plus
+    half a period, and the mean period of their rising edges."""
+    rising = crossings(time, clock, level, +1, start, stop)
+    falling = crossings(time, clock, level, -1, start, stop + 0.5 * STROBE_PERIOD)
+    highs = [falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)]
+    if len(rising) < 2 or len(highs) < len(rising):
+        raise CharacteriseError(f"strobe path: too few clk edges for the duty cycle between "
+                                f"{start:.4g} and {stop:.4g} s")
+    return np.array(highs), float(np.mean(np.diff(rising)))
+
+
+def measure_duty(data, vdd, reset_error):
+    """clk's duty error at each code of DUTY_SWEEP and at the reset code, as a table rising in
+    code. A code whose two high times differ by more than DUTY_SETTLED has not settled and fails."""
+    time = data["time"]
+    errors = {DUTY_RESET: float(reset_error)}
+    for code, _, start in duty_schedule()[0]:
+        halves = [high_times(time, data["v(clk)"], 0.5 * vdd, start + half * DUTY_PERIODS * STROBE_PERIOD,
+                             start + (half + 1) * DUTY_PERIODS * STROBE_PERIOD) for half in (0, 1)]
+        means = [float(np.mean(highs)) for highs, _ in halves]
+        if abs(means[1] - means[0]) > DUTY_SETTLED:
+            raise CharacteriseError(f"strobe path: clk's high time at duty code {code} moves by "
+                                    f"{1e12 * (means[1] - means[0]):.2f} ps over {DUTY_PERIODS} "
+                                    "periods, not settled")
+        errors[code] = means[1] - 0.5 * halves[1][1]
+    codes = sorted(errors)
+    return {"codes": codes, "error_s": [errors[code] for code in codes]}
 
 
 def line_schedule(delay_first, delay_last, codes=LINE_CODES):
@@ -1324,8 +1393,10 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
     channel = channels[0]
     bench.run("strobe", strobe_deck(bench, channel))
     data = rawfile.read_raw(workdir / "strobe.raw", STROBE_VECTORS)
-    check_stop(data, FULL_STOP, "strobe path")
+    check_stop(data, DUTY_STOP, "strobe path")
     strobe = measure_strobe(data, vdd)
+    duty = measure_duty(data, vdd, strobe["duty_error_s"])
+    swept = float(np.mean(np.asarray(data["time"]) > FULL_STOP))
     first, last = (strobe["delays"][code] for code in FULL_CODES)
     schedule, stop = line_schedule(first, last)
     bench.run("line", line_deck(bench, strobe["amplitude_v"], strobe["common_mode_v"], schedule, stop))
@@ -1333,13 +1404,17 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
     check_stop(data, stop, "line sweep")
     line, fit = line_table([code for code, _, _, _ in schedule], measure_line(data, schedule, vdd))
     delay = line + (first - line[FULL_CODES[0]])
-    char["strobe"] = {"delay_s": delay, "duty_error_s": strobe["duty_error_s"], "channel": channel,
-                      "trim": bench.trim}
+    char["strobe"] = {"delay_s": delay, "duty_error_s": strobe["duty_error_s"], "duty": duty,
+                      "channel": channel, "trim": bench.trim}
     figures["delay_code0_ps"] = 1e12 * delay[0]
     figures["delay_range_ps"] = 1e12 * (delay[-1] - delay[0])
     figures["delay_check_ps"] = 1e12 * (last - delay[FULL_CODES[1]])
     figures["delay_fit_ps"] = 1e12 * fit
     figures["strobe_duty_ps"] = 1e12 * strobe["duty_error_s"]
+    for code, error in zip(duty["codes"], duty["error_s"]):
+        figures[f"strobe_duty_code{code}_ps"] = 1e12 * error
+    # The sweep's CPU is estimated as its share of the strobe run's time points.
+    figures["duty_sweep_cpu_s"] = bench.cpu_s["strobe"] * swept
 
     char["cpu_s"] = sum(bench.cpu_s.values())
     figures["cpu_s"] = char["cpu_s"]

@@ -197,7 +197,8 @@ def write_deck(path, header, netlist, channel, stim, timing, codes, vdd, stop):
         "xrx padp_rx padn_rx strobep_rx stroben_rx " + " ".join(code_nets(codes.trim, 3))
         + " " + " ".join(code_nets(codes.boost, 3)) + " iref_rx iref_rxs "
         + " ".join(code_nets(codes.delay, 7)) + " " + " ".join(k)
-        + " slicep slicen clk clkb ck2 ck4 " + " ".join(f"q{n}" for n in range(16))
+        + " slicep slicen clk clkb ck2 ck4 " + " ".join(code_nets(codes.duty, 4)) + " dhi "
+        + " ".join(f"q{n}" for n in range(16))
         + " vrx vrxs 0 rx",
         "",
         ".control",
@@ -381,7 +382,7 @@ def check_aggressor(aggressor, count):
 
 
 def describe(codes):
-    return (f"slew {codes.slew}, boost {codes.boost}, trim {codes.trim}, "
+    return (f"slew {codes.slew}, boost {codes.boost}, trim {codes.trim}, duty {codes.duty}, "
             f"delay {codes.delay}, thresholds {list(codes.thresholds)}")
 
 

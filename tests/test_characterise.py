@@ -498,6 +498,68 @@ def test_strobe_path_without_a_whole_edge_in_its_window_fails():
         ch.measure_strobe(strobe_data(hops), 1.8)
 
 
+def duty_data(error_of, latency=1.0e-9, stuck_from=None):
+    """A 1 GHz clk whose high time follows the duty code of the sweep: half a period plus
+    error_of(code) for each period that rises latency or more after the code is set. A period
+    that rises after stuck_from has a high time of 0.4 ns plus 3 ps for each period before it."""
+    time = 1e-12 * np.arange(int(round(ch.DUTY_STOP / 1e-12)))
+    clock = np.zeros(len(time))
+    changes = [(-latency, ch.DUTY_RESET)] + [(at, code) for code, at, _ in ch.duty_schedule()[0]]
+    for n in range(int(ch.DUTY_STOP / PERIOD) + 1):
+        rise = 0.3e-9 + n * PERIOD
+        code = [code for at, code in changes if at + latency <= rise][-1]
+        high = 0.5 * PERIOD + error_of(code)
+        if stuck_from is not None and rise > stuck_from:
+            high = 0.4e-9 + 3e-12 * n
+        first = int(round(rise / 1e-12))
+        clock[first:first + int(round(high / 1e-12))] = 1.8
+    return RawData({"time": time, "v(clk)": np.convolve(clock, np.ones(5) / 5, mode="same")})
+
+
+def test_duty_sweep_reads_both_ends_and_keeps_the_reset_code():
+    duty = ch.measure_duty(duty_data(lambda code: 3e-12 * (code - 8) - 2e-12), 1.8, -2e-12)
+    assert duty["codes"] == [0, 8, 15]
+    assert duty["error_s"] == pytest.approx([-26e-12, -2e-12, 19e-12], abs=0.5e-12)
+
+
+def test_duty_sweep_keeps_a_falling_sign_and_the_reset_error_given():
+    duty = ch.measure_duty(duty_data(lambda code: -4e-12 * (code - 8)), 1.8, 7e-12)
+    assert duty["error_s"] == pytest.approx([32e-12, 7e-12, -28e-12], abs=0.5e-12)
+
+
+def test_duty_schedule_sets_the_first_code_after_the_timed_edge_and_waits_for_each():
+    schedule, stop = ch.duty_schedule()
+    assert [code for code, _, _ in schedule] == [0, 15]
+    assert ch.FULL_SWITCH + ch.CODE_SETTLE + PERIOD < schedule[0][1] < ch.FULL_STOP
+    assert schedule[0][2] - schedule[0][1] >= ch.DUTY_SETTLE
+    assert schedule[1][2] - schedule[1][1] == pytest.approx(ch.DUTY_SETTLE)
+    assert stop == pytest.approx(schedule[1][2] + 8.5 * PERIOD)
+
+
+def test_duty_sweep_that_has_not_settled_or_stops_fails():
+    second = ch.duty_schedule()[0][1][2]
+    with pytest.raises(ch.CharacteriseError, match="not settled"):
+        ch.measure_duty(duty_data(lambda code: 0.0, stuck_from=second), 1.8, 0.0)
+    data = duty_data(lambda code: 0.0)
+    clock = np.array(data["v(clk)"])
+    clock[data["time"] > second + 2 * PERIOD] = 0.0
+    with pytest.raises(ch.CharacteriseError, match="too few clk edges"):
+        ch.measure_duty(RawData({"time": data["time"], "v(clk)": clock}), 1.8, 0.0)
+
+
+def test_strobe_deck_sweeps_the_duty_code_after_the_full_path():
+    bench = ch.Bench(Path("."), "header.spice", "cells.spice", 1.8, trim=4)
+    deck = "\n".join(ch.strobe_deck(bench, "long"))
+    assert " ck2 ck4 dc0 dc1 dc2 dc3 dhi vdd 0 rx_strobe" in deck
+    assert f"tran 1p {ch.DUTY_STOP:.9e} " in deck
+    # dc3 is high at reset and low from code 0 on, which is set during the full path's code 127
+    dc3 = [line for line in deck.splitlines() if line.startswith("vdc3 ")][0]
+    assert dc3.startswith("vdc3 dc3_src 0 pwl(0.00000e+00 1.8 1.50000e-08 1.8 ")
+    schedule, stop = ch.line_schedule(300e-12, 1300e-12)
+    line = "\n".join(ch.line_deck(bench, 0.1, 1.0, schedule, stop))
+    assert " ck2 ck4 lo lo lo hi dhi vdd 0 rx_strobe" in line
+
+
 def test_line_sweep_with_a_schedule_too_short_fails():
     hops = [0.15e-9] + [0.2e-9] * 10 + [0.25e-9]
     schedule, stop = ch.line_schedule(sum(hops) - 0.5e-9, sum(hops) - 0.5e-9)

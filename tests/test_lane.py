@@ -496,3 +496,17 @@ def test_lane_aggressor_leads_by_the_victim_latency_less_the_pad_delay(monkeypat
     assert aggressor.lead_s == pytest.approx(4.27e-9 - 32e-12, abs=0.5e-12)
     assert aggressor.unit_v == pytest.approx(0.0722, rel=1e-6)
     assert list(aggressor.symbols) == list(stim.aggressor)
+
+
+def test_lane_deck_drives_the_trained_duty_code(tmp_path):
+    from model import link
+    codes = link.Codes(slew=1, boost=2, trim=4, delay=40, thresholds=(8, 32, 56, 8, 32, 56), duty=6)
+    path = tmp_path / "lane.sp"
+    lane.write_deck(path, "header.spice", "cells.spice", "long", lane.make_stimulus(2), lane.Timing(),
+                    codes, 1.8, 10e-9)
+    receiver = [line for line in path.read_text().splitlines() if line.startswith("xrx ")][0]
+    assert " ck2 ck4 lo hi hi lo dhi q0 " in receiver
+    codes.duty = 9
+    lane.write_deck(path, "header.spice", "cells.spice", "long", lane.make_stimulus(2), lane.Timing(),
+                    codes, 1.8, 10e-9)
+    assert " ck2 ck4 hi lo lo hi dhi q0 " in path.read_text()
