@@ -27,7 +27,7 @@ xt2 s2 vbr vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=19
 * The duty trim sinks its currents from corrp and corrn, and they offset each input from its trip point.
 xccp a2p corrp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against about 12 fF of gate
 xccn a2n corrn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as ccp
-xrfp corrp bp vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm, high-pass corner well below 1 GHz, settles in a few ns
+xrfp corrp bp vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm, high-pass corner well below 1 GHz, settles in a few ns; 10 kohm loads bp too much at ss and -40 C
 xrfn corrn bn vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ as rfp
 
 * SELF-BIASED INVERTERS

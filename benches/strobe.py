@@ -11,37 +11,70 @@ from model.characterise import CharacteriseError, crossings  # noqa: E402
 from model.rawfile import RawFileError, read_raw  # noqa: E402
 
 PERIOD = 1e-9
-PERIODS = 3  # the last complete periods of the run
 PERIOD_TOLERANCE = 0.02
-SETTLED = 3e-12  # largest spread of the duty errors over those periods
+CODE_BITS = 4
+FIRST_CODE = 8
+WINDOWS = ((4.9e-9, 2.9e-9), (2.9e-9, 0.9e-9))  # before the end of the chosen code's period
+SETTLED = 1e-12  # largest difference of the two windows' mean duty errors
 
 
 class StrobeError(RuntimeError):
     pass
 
 
-def duty_errors(time, value, level, periods=PERIODS):
-    """High time minus half the period, and the period, over the last complete periods."""
+def codes(data, level):
+    """The duty code at each time point, from the code pins."""
+    value = np.zeros(len(data["time"]), dtype=int)
+    for bit in range(CODE_BITS):
+        pin = data[f"v(dc{bit})"]
+        if not np.all(np.isfinite(pin)):
+            raise StrobeError(f"dc{bit} holds non-finite values")
+        value += (pin > level).astype(int) << bit
+    return value
+
+
+def segments(time, code, decision):
+    """(code, start, end, dhi at the end) for each stretch of one code, in order."""
+    changes = np.flatnonzero(np.diff(code)) + 1
+    starts = np.concatenate(([0], changes))
+    ends = np.concatenate((changes - 1, [len(code) - 1]))
+    return [(int(code[a]), float(time[a]), float(time[b]), int(decision[b])) for a, b in zip(starts, ends)]
+
+
+def search(trials):
+    """The code that an MSB-first search ends at, given (trial code, dhi) pairs, checked in order."""
+    code = 0
+    for step, (trial, high) in enumerate(trials[:CODE_BITS]):
+        expected = code + 2 ** (CODE_BITS - 1 - step) if step else FIRST_CODE
+        if trial != expected:
+            raise StrobeError(f"trial {step + 1} is code {trial}, the search would try {expected}")
+        if not high:
+            code = trial
+    if len(trials) < CODE_BITS:
+        raise StrobeError(f"{len(trials)} trial codes, {CODE_BITS} needed")
+    return code
+
+
+def duty_errors(time, value, level, start, end):
+    """High time less half the period for each clk period that starts within [start, end)."""
     if not np.all(np.isfinite(value)):
         raise StrobeError("the clock holds non-finite values")
     rising = crossings(time, value, level, +1)
     falling = crossings(time, value, level, -1)
-    if len(rising) < periods + 1:
-        raise StrobeError(f"{len(rising)} rising edges, {periods + 1} needed")
-    errors, lengths = [], []
-    for start, end in zip(rising[-periods - 1:-1], rising[-periods:]):
-        fall = falling[(falling > start) & (falling < end)]
+    errors = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        if not start <= first < end:
+            continue
+        fall = falling[(falling > first) & (falling < second)]
         if len(fall) != 1:
-            raise StrobeError(f"{len(fall)} falling edges in the period from {start:.4g} s")
-        length = end - start
+            raise StrobeError(f"{len(fall)} falling edges in the period from {first:.4g} s")
+        length = second - first
         if abs(length - PERIOD) > PERIOD_TOLERANCE * PERIOD:
-            raise StrobeError(f"period of {length:.4g} s from {start:.4g} s, the strobe's is {PERIOD:.4g} s")
-        errors.append(fall[0] - start - 0.5 * length)
-        lengths.append(length)
-    errors = np.array(errors)
-    if np.ptp(errors) > SETTLED:
-        raise StrobeError(f"duty error moves by {np.ptp(errors):.3g} s over the last {periods} periods")
-    return errors, float(np.mean(lengths))
+            raise StrobeError(f"period of {length:.4g} s from {first:.4g} s, the strobe's is {PERIOD:.4g} s")
+        errors.append(fall[0] - first - 0.5 * length)
+    if not errors:
+        raise StrobeError(f"no complete clk period starts between {start:.4g} and {end:.4g} s")
+    return np.array(errors)
 
 
 def worst(errors):
@@ -50,52 +83,69 @@ def worst(errors):
     return float(errors[np.argmax(np.abs(errors))])
 
 
-def phase_errors(time, clock, clockb, level, periods=PERIODS):
-    """clkb rising edge after each clk rising edge, less half the period, over the last periods."""
-    if not np.all(np.isfinite(clockb)):
-        raise StrobeError("clkb holds non-finite values")
-    rising = crossings(time, clock, level, +1)
-    other = crossings(time, clockb, level, +1)
-    if len(rising) < periods + 1:
-        raise StrobeError(f"{len(rising)} rising clk edges, {periods + 1} needed")
-    errors = []
-    for start, end in zip(rising[-periods - 1:-1], rising[-periods:]):
-        edge = other[(other > start) & (other < end)]
-        if len(edge) != 1:
-            raise StrobeError(f"{len(edge)} clkb rising edges in the period from {start:.4g} s")
-        errors.append(edge[0] - start - 0.5 * (end - start))
-    return np.array(errors)
-
-
 def measure(data):
     time = data["time"]
     middle = 0.5 * float(np.mean(data["v(vdd)"]))
-    stages = {
-        "tx_pad": (data["v(strobep_tx)"] - data["v(stroben_tx)"], 0.0),
-        "rx_pad": (data["v(strobep_rx)"] - data["v(stroben_rx)"], 0.0),
-        "ctle": (data["v(xrxs.sp)"] - data["v(xrxs.sn)"], 0.0),
-        "limiter": (data["v(xrxs.sclk)"], middle),
-        "clk": (data["v(clk)"], middle),
-    }
-    signed, periods = {}, {}
-    for name, (value, level) in stages.items():
-        errors, periods[name] = duty_errors(time, value, level)
-        signed[name] = worst(errors)
+    decision = data["v(dhi)"] > middle
+    parts = segments(time, codes(data, middle), decision)
+    trials = [(code, high) for code, _, _, high in parts]
+    chosen = search(trials)
+    if len(parts) != CODE_BITS + (chosen == 0):
+        raise StrobeError(f"{len(parts)} code periods in the run, {CODE_BITS + (chosen == 0)} expected")
+    seen = {}
+    for code, high in trials:
+        seen[code] = high
+    if chosen == 2 ** CODE_BITS - 1 and not seen[chosen]:
+        raise StrobeError(f"the search ends at code {chosen} and dhi still asks for a longer high time")
+    if chosen == 0 and seen[0]:
+        raise StrobeError("the search ends at code 0 and dhi still asks for a shorter high time")
 
-    figures = {"duty_error_ps": abs(signed["clk"]) * 1e12,
-               "period_ps": periods["clk"] * 1e12,
-               "limiter_duty_error_ps": abs(signed["limiter"]) * 1e12,
-               "limiter_period_ps": periods["limiter"] * 1e12}
-    figures.update({f"{name}_duty_ps": value * 1e12 for name, value in signed.items()})
-    figures["clkb_phase_error_ps"] = worst(phase_errors(time, data["v(clk)"], data["v(clkb)"],
-                                                        middle)) * 1e12
+    _, _, end, _ = [part for part in parts if part[0] == chosen][-1]
+    windows = [duty_errors(time, data["v(clk)"], middle, end - before, end - after) for before, after in WINDOWS]
+    drift = float(np.mean(windows[1]) - np.mean(windows[0]))
+    if abs(drift) > SETTLED:
+        raise StrobeError(f"duty error moves by {drift:.3g} s between the two windows at code {chosen}")
+    errors = np.concatenate(windows)
+    limiter = duty_errors(time, data["v(xrxs.sclk)"], middle, end - WINDOWS[0][0], end - WINDOWS[-1][1])
+
+    figures = {"duty_error_ps": abs(worst(errors)) * 1e12,
+               "clk_duty_ps": worst(errors) * 1e12,
+               "duty_drift_ps": drift * 1e12,
+               "limiter_duty_ps": worst(limiter) * 1e12,
+               "duty_code": chosen,
+               "decision_at_code": int(seen[chosen])}
+    if chosen + 1 in seen:
+        figures["decision_above_code"] = int(seen[chosen + 1])
+    if chosen - 1 in seen:
+        figures["decision_below_code"] = int(seen[chosen - 1])
     return figures
 
 
+def simulator_cpu(pid=None, proc=Path("/proc")):
+    """CPU seconds of the nearest ngspice process above this one."""
+    pid = os.getppid() if pid is None else pid
+    tick = os.sysconf("SC_CLK_TCK")
+    while pid > 1:
+        if (proc / str(pid) / "comm").read_text().strip() == "ngspice":
+            # The command name can hold spaces, so the fields are counted after its closing bracket.
+            fields = (proc / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / tick
+        pid = int((proc / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()[1])
+    raise StrobeError("no ngspice process above this one")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="duty error of the strobe bench's clocks")
+    parser = argparse.ArgumentParser(description="duty error of the strobe bench's clock at the searched code")
     parser.add_argument("raw", nargs="?", help="the bench's raw file (default $SIGNOFF_DIR/strobe.raw)")
+    parser.add_argument("--cpu", action="store_true", help="print the calling ngspice's CPU time and stop")
     args = parser.parse_args(argv)
+    if args.cpu:
+        try:
+            print(f"cpu_s = {simulator_cpu():.2f}")
+        except (StrobeError, OSError, ValueError) as error:
+            print(f"strobe: {error}", file=sys.stderr)
+            return 1
+        return 0
     if args.raw:
         path = Path(args.raw)
     elif os.environ.get("SIGNOFF_DIR"):
@@ -105,11 +155,11 @@ def main(argv=None):
         return 1
     try:
         figures = measure(read_raw(path))
-    except (StrobeError, CharacteriseError, RawFileError) as error:
+    except (StrobeError, CharacteriseError, RawFileError, KeyError) as error:
         print(f"strobe: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -1,7 +1,6 @@
 Savrel strobe bench: long strobe line from the TX strobe driver to the slicer clock, with mismatch
 
 .include $ROOT/analog/tx_output.spice
-.include $ROOT/analog/rx_front.spice
 .include $ROOT/analog/rx_strobe.spice
 .include $ROOT/channel/long.spice
 
@@ -18,9 +17,6 @@ ciref_txs iref_txs 0 50f
 iiref_rxs vdd iref_rxs 100u
 riref_rxs iref_rxs 0 200k
 ciref_rxs iref_rxs 0 50f
-iiref_rx vdd iref_rx 100u
-riref_rx iref_rx 0 200k
-ciref_rx iref_rx 0 50f
 
 * CODES
 * Set for the corner in the control section.
@@ -37,6 +33,10 @@ vd3 d3 0 0
 vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 0
+vdc0 dc0 0 0
+vdc1 dc1 0 0
+vdc2 dc2 0 0
+vdc3 dc3 0 {vdd}
 
 * BENCH CLOCK
 vckp ckp_src 0 pulse(0.75 1.05 0 40p 40p 460p 1n)
@@ -45,20 +45,13 @@ rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 
 * TX CLOCK SPINE
-* The data planes' final stages and the first divider load the spine as in the lane. Their data
-* inputs are held, because only their clock pins matter here.
+* The data planes' two final stages and the first divider are replaced by their clock-pin loads
+* (about 12 fF a side together), because only the strobe's own final stage is in this path.
 xclkbuf ckp ckn ck1g ck1gb vdd 0 tx_clkbuf
-xdiv500 ck1g ck1gb lo ck500 ck500b vdd 0 div2
-xmfinal lo lo ck1g ck1gb mp mn vdd 0 ser_final
-xlfinal lo lo ck1g ck1gb lp ln vdd 0 ser_final
+cpins ck1g 0 12f
+cpinsb ck1gb 0 12f
 cw1g ck1g 0 15f
 cw1gb ck1gb 0 15f
-cw500 ck500 0 10f
-cw500b ck500b 0 10f
-cwmp mp 0 8f
-cwmn mn 0 8f
-cwlp lp 0 8f
-cwln ln 0 8f
 
 * TX STROBE
 xsfinal vdd 0 ck1g ck1gb sp sn vdd 0 ser_final
@@ -68,10 +61,12 @@ xstrobe sp sn sp sn sp sn s0 s1 s2 iref_txs strobep_tx stroben_tx vdd 0 tx_outpu
 
 * IDLE PAIRS
 * The data pair's TX end is held at mid-supply through 20 kohm a side, as its driver's common-mode
-* loop would hold it. The neighbouring lane is terminated in 50 ohm a side at both ends.
+* loop would hold it, and its RX end has its own termination. The neighbouring lane is terminated in
+* 50 ohm a side at both ends.
 vmid mid 0 {0.5*vdd}
 xholdp padp_tx mid 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
 xholdn padn_tx mid 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
+xtermd padp_rx padn_rx t0 t1 t2 0 rx_term
 vagcm agcm 0 0.9
 ragpn ap_tx agcm 50
 ragnn an_tx agcm 50
@@ -83,31 +78,22 @@ xchannel ap_tx an_tx padp_tx padn_tx strobep_tx stroben_tx ap_rx an_rx padp_rx p
 + strobep_rx stroben_rx 0 channel_long
 
 * STROBE RECEIVER
-xrxs strobep_rx stroben_rx t0 t1 t2 iref_rxs d0 d1 d2 d3 d4 d5 d6 clk clkb ck2 ck4 lo lo lo hi dhi vdd 0 rx_strobe
-cwdhi dhi 0 5f
+xrxs strobep_rx stroben_rx t0 t1 t2 iref_rxs d0 d1 d2 d3 d4 d5 d6 clk clkb ck2 ck4 dc0 dc1 dc2 dc3 dhi
++ vdd 0 rx_strobe
 cwck clk 0 16f
 cwckb clkb 0 16f
 cwck2 ck2 0 8f
 cwck4 ck4 0 8f
+cwdhi dhi 0 5f
 
-* SLICER CLOCK LOAD
-* The six slicers sit on the data receiver as in the lane. Their references are tied to the data
-* inputs in place of the threshold DACs, because only the slicers' clock pins matter here.
-xfront padp_rx padn_rx t0 t1 t2 lo lo hi iref_rx slicep slicen vdd 0 rx_front
-cwslp slicep 0 20f
-cwsln slicen 0 20f
-xslice0 slicep slicen slicep slicen clk q0 qb0 vdd 0 slicer
-xslice1 slicep slicen slicep slicen clk q1 qb1 vdd 0 slicer
-xslice2 slicep slicen slicep slicen clk q2 qb2 vdd 0 slicer
-xslice3 slicep slicen slicep slicen clkb q3 qb3 vdd 0 slicer
-xslice4 slicep slicen slicep slicen clkb q4 qb4 vdd 0 slicer
-xslice5 slicep slicen slicep slicen clkb q5 qb5 vdd 0 slicer
-cwq0 q0 0 5f
-cwq1 q1 0 5f
-cwq2 q2 0 5f
-cwq3 q3 0 5f
-cwq4 q4 0 5f
-cwq5 q5 0 5f
+* CLOCK LOADS
+* The six slicers are replaced by their clock pins (three of about 16 fF on each clock), and the
+* four demultiplexers by theirs (about 4 fF each on ck2 and ck4, two more on clk).
+cslk clk 0 56f
+cslkb clkb 0 48f
+cdck2 ck2 0 16f
+cdck4 ck4 0 16f
+cdhi dhi 0 2f $ input of the logic's synchroniser
 
 .nodeset v(strobep_tx)={0.5*vdd} v(stroben_tx)={0.5*vdd} v(strobep_rx)={0.5*vdd}
 + v(stroben_rx)={0.5*vdd} v(padp_tx)={0.5*vdd} v(padn_tx)={0.5*vdd} v(padp_rx)={0.5*vdd}
@@ -126,13 +112,14 @@ optran 0 0 0 100n 10u 0
 * CORNER CODES
 * The slew, trim and delay codes that training picked at each corner in the clean-clone CI run at
 * b2b4350 (Savrel, Results, Training and the lane on trained codes). The corner is told apart by its
-* supply and temperature. The slow corners run longer, because their clk settles about 3 ns later.
+* supply and temperature. The slow corners get 2 ns more before the first decision, because their
+* clk settles later.
 let slew = 0
 let trim = 4
 let delay = 92
-let stop = 14n
+let first = 10n
 if supply < 1.75
-  let stop = 18n
+  let first = 12n
   if $temp > 0
     let trim = 7
     let delay = 22
@@ -166,9 +153,63 @@ echo "delay_code = $&delay"
 echo "trim_code = $&trim"
 echo "slew_code = $&slew"
 
-save v(vdd) v(strobep_tx) v(stroben_tx) v(strobep_rx) v(stroben_rx) v(xrxs.sp) v(xrxs.sn) v(xrxs.sclk) v(clk) v(clkb)
-tran 2p $&stop 0 10p
+* FIRST DECISION
+* The duty code starts at 8. The run stops once, finds the last ck4 fall, and the first decision is
+* read 0.9 ns after the next one, when the holding latch has it.
+save v(vdd) v(clk) v(clkb) v(ck4) v(dhi) v(dc0) v(dc1) v(dc2) v(dc3) v(xrxs.sclk)
+let vmid = supply/2
+stop when time > $&first
+tran 2p 60n 0 10p
+meas tran lastfall when v(ck4)=$&vmid fall=LAST
+let stopat = lastfall + 4.9n
+delete all
+stop when time > $&stopat
+resume
+
+* SEARCH
+* Four trial codes MSB first, as training runs it. A trial is kept while dhi is low, that is while
+* clk's high time is still short. Each trial holds for two ck4 periods, so the window that decides
+* starts 5.1 ns after the code change, and the clock at the code reaches the slicers within the first
+* 2.5 ns of those.
+let code = 0
+let trial = 8
+let step = 0
+while step < 4
+  if step > 0
+    let trial = code + 2^(3 - step)
+    let bit = 0
+    while bit < 4
+      let level = (floor(trial / 2^bit) - 2*floor(trial / 2^(bit + 1))) * supply
+      alter vdc$&bit dc = $&level
+      let bit = bit + 1
+    end
+    let stopat = stopat + 8n
+    delete all
+    stop when time > $&stopat
+    resume
+  end
+  let last = length(time) - 1
+  if v(dhi)[$&last] < vmid
+    let code = trial
+  end
+  let step = step + 1
+end
+
+* CODE 0
+* Code 0 is no trial, so it gets a period of its own where the search ends there.
+if code = 0
+  let bit = 0
+  while bit < 4
+    alter vdc$&bit dc = 0
+    let bit = bit + 1
+  end
+  let stopat = stopat + 8n
+  delete all
+  stop when time > $&stopat
+  resume
+end
+echo "search_code = $&code"
 write strobe.raw
-rusage all
+shell python3 $ROOT/benches/strobe.py --cpu
 .endc
 .end
