@@ -19,20 +19,16 @@ xcb b vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as ca
 * The pair compares clk with its own complement, not with clkb, so the delay line's own error
 * between clk and clkb stays out of the decision. Two inverters make clkp and a pass gate and one
 * inverter make clkx, so the two cross near mid-supply on both edges. A crossing far from mid-supply
-* pulls s down on one edge only and costs the side that turns on about 20 mV.
-* The trip still moves from -1.5 ps (typical, slow_cold) to +13 ps (slow) with ideal clocks.
+* pulls s down on one edge only and costs the side that turns on about 20 mV. Keepers across clkp
+* and clkx were left out, because with them the strobe deck's transient operating point fails.
 xs1n cm clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1p cm clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5x the nfet, equal edges
 xs2n clkp cm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one steering gate
 xs2p clkp cm vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.088 as=1.088 pd=8.08 ps=8.08 $ as s1p
-xtgn ct vdd clk vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ always on, sized so that clkp and clkx cross where the trip is nearest 0 ps at typical
-xtgp ct vss clk vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as tgn
+xtgn ct vdd clk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, sized so that the trip is nearest 0 ps at typical behind the delay line's output stage
+xtgp ct vss clk vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as tgn
 xs3n clkx ct vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as s2n
 xs3p clkx ct vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.088 as=1.088 pd=8.08 ps=8.08 $ as s1p
-xkn1 clkx clkp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, pulls the pair into line
-xkp1 clkx clkp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as kn1
-xkn2 clkp clkx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as kn1
-xkp2 clkp clkx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as kn1
 
 * CLKB LOAD
 * clkb carries gates that match the splitter's on clk, so the two slicer clocks stay evenly loaded.

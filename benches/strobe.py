@@ -24,9 +24,9 @@ class StrobeError(RuntimeError):
 
 def codes(data, level):
     """The duty code at each time point, from the code pins."""
-    value = np.zeros(len(data["time"]), dtype=int)
+    value = 0
     for bit in range(CODE_BITS):
-        pin = data[f"v(dc{bit})"]
+        pin = np.asarray(data[f"v(dc{bit})"])
         if not np.all(np.isfinite(pin)):
             raise StrobeError(f"dc{bit} holds non-finite values")
         value += (pin > level).astype(int) << bit

@@ -102,7 +102,7 @@ cdhi dhi 0 2f $ input of the logic's synchroniser
 .control
 set num_threads=1
 set filetype=binary
-option klu
+option klu rshunt=1e12
 
 * OPERATING POINT
 * With mismatch, gmin and source stepping fail at some corners after minutes of trying, so the
