@@ -155,22 +155,22 @@ echo "slew_code = $&slew"
 
 * FIRST DECISION
 * The duty code starts at 8. The run stops once, finds the last ck4 fall, and the first decision is
-* read 0.9 ns after the next one, when the holding latch has it.
+* read 0.9 ns after the second one after it, when the holding latch has it.
 save v(vdd) v(clk) v(clkb) v(ck4) v(dhi) v(dc0) v(dc1) v(dc2) v(dc3) v(xrxs.sclk)
 let vmid = supply/2
 stop when time > $&first
-tran 2p 60n 0 10p
+tran 2p 80n 0 10p
 meas tran lastfall when v(ck4)=$&vmid fall=LAST
-let stopat = lastfall + 4.9n
+let stopat = lastfall + 8.9n
 delete all
 stop when time > $&stopat
 resume
 
 * SEARCH
 * Four trial codes MSB first, as training runs it. A trial is kept while dhi is low, that is while
-* clk's high time is still short. Each trial holds for two ck4 periods, so the window that decides
-* starts 5.1 ns after the code change, and the clock at the code reaches the slicers within the first
-* 2.5 ns of those.
+* clk's high time is still short. Each trial holds for three ck4 periods, so the window that decides
+* starts 9.1 ns after the code change. A code change reaches the slicers 2 to 3.5 ns later, through
+* the delay line, and strobe_rx's AC coupling takes about 4 ns more to settle the duty to 1 ps.
 let code = 0
 let trial = 8
 let step = 0
@@ -183,7 +183,7 @@ while step < 4
       alter vdc$&bit dc = $&level
       let bit = bit + 1
     end
-    let stopat = stopat + 8n
+    let stopat = stopat + 12n
     delete all
     stop when time > $&stopat
     resume
@@ -203,7 +203,7 @@ if code = 0
     alter vdc$&bit dc = 0
     let bit = bit + 1
   end
-  let stopat = stopat + 8n
+  let stopat = stopat + 12n
   delete all
   stop when time > $&stopat
   resume
