@@ -12,7 +12,7 @@ xwina a ck4 ua vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xwinb b ck4 ub vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as wina
 xdumpa vdd ck4b ua vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as wina, takes the current outside the window
 xdumpb vdd ck4b ub vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as wina
-xca a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, about 0.45 V for the 1 ns a side in a window
+xca a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, falls about 0.3 V in a window
 xcb b vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as ca
 
 * CLK SPLITTER
@@ -65,9 +65,9 @@ xrb2 rb ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58
 xct x k4n xt vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, three in series
 xct2 xt ck2 xu vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as ct
 xct3 xu cklo vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as ct
-xina da a x vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ offset near 3 mV
+xina da a x vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long and wide for offset
 xinb db b x vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ina
-xlna oa ob da vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regenerates within 150 ps at typical
+xlna oa ob da vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regenerates well inside the clk low half
 xlnb ob oa db vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as lna
 xlpa oa ob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as lna
 xlpb ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as lna

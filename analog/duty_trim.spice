@@ -25,6 +25,7 @@ xhp2 corrp db2 s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 xi3 s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=3 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 units
 xhn3 corrn dc3 s3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xhp3 corrp db3 s3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
 * COMMON-MODE RETURN
 * The sinks take 15 units from the two nodes together, and a common-mode shift moves the clock's duty
 * as much as the difference does. A PMOS mirror of the same 15 units returns half of it to each node.

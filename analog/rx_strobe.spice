@@ -20,8 +20,9 @@ xdiv2 clk clkb vss ck2 ck2b vdd vss div2
 xdiv4 ck2 ck2b vss ck4 ck4b vdd vss div2
 
 * DUTY COMPARATOR
-* dhi is valid 16 ns after a code change: the trim settles in about 6 ns, the line adds up to 3 ns,
-* and a decision takes a whole ck4 period.
+* dhi is valid 16 ns after a code change. The change reaches clk 2 to 3.5 ns later through the delay
+* line, the duty settles to 1 ps in about 4 ns more, and the next whole window and its decision take
+* up to 7 ns.
 xsense clk clkb ck2 ck4 ck4b vbn dhi vdd vss duty_sense
 
 * WIRE LOADS
