@@ -102,12 +102,13 @@ cdhi dhi 0 2f $ input of the logic's synchroniser
 .control
 set num_threads=1
 set filetype=binary
-option klu rshunt=1e12
+option klu
 
 * OPERATING POINT
 * With mismatch, gmin and source stepping fail at some corners after minutes of trying, so the
-* operating point comes from ngspice's transient ramp alone.
-optran 0 0 0 100n 10u 0
+* operating point comes from ngspice's transient ramp alone. Its 100 ns step failed in 6 of 10
+* samples at slow_cold and 7 of 10 at fast with the duty blocks in place, and 50 ns failed in 2 and 0.
+optran 0 0 0 50n 10u 0
 
 * CORNER CODES
 * The slew, trim and delay codes that training picked at each corner in the clean-clone CI run at
