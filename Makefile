@@ -81,16 +81,14 @@ clean:
 crossed:
 	signoff run crossed/savrel.toml --only spec -j 2 -v
 
-# The strobe path with mismatch, 10 samples a corner, outside CI
-.PHONY: strobe
+# The mismatch benches alone, with the samples that CI runs
+.PHONY: strobe slicer-trim
 strobe:
 	for corner in typical slow fast slow_cold fast_hot; do \
-	  signoff sim offline/savrel.toml strobe --corner $$corner --samples 10 -j 2 || exit 1; \
+	  signoff sim signoff/savrel.toml strobe --corner $$corner --samples 10 -j 4 || exit 1; \
 	done
 
-# The slicers' trim with mismatch, 20 samples a corner, outside CI
-.PHONY: slicer-trim
 slicer-trim:
 	for corner in typical slow fast slow_cold fast_hot; do \
-	  signoff sim offline/savrel.toml slicer_trim --corner $$corner --samples 20 -j 2 || exit 1; \
+	  signoff sim signoff/savrel.toml slicer_trim --corner $$corner --samples 20 -j 4 || exit 1; \
 	done
