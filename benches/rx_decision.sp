@@ -138,10 +138,58 @@ cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
 
+* SMALL OVERDRIVE CASE
+* A second decision path sees 20 mV around the middle threshold, four symbols of +1 and two of -1
+* in turn. Each phase then has a +1 after a -1 every 3 ns, on alternate ck2 edges, and both bits
+* change on one middle decision. Its clocks have the slow_cold lane's clk high time (519 to 531 ps
+* at delay code 58) with clkb its complement, as the delay line's splitter gives them.
+vclk_small clk_small_src 0 PULSE(0 {vdd} 0.44n 150p 150p 381p 1n)
+vclkb_small clkb_small_src 0 PULSE({vdd} 0 0.44n 150p 150p 381p 1n)
+rclk_small clk_small_src clk_small 100
+rclkb_small clkb_small_src clkb_small 100
+cwclk_small clk_small 0 36f
+cwclkb_small clkb_small 0 36f
+xdiv_ck2_small clk_small clkb_small rst ck2_small ck2b_small vdd 0 div2
+xdiv_ck4_small ck2_small ck2b_small rst ck4_small ck4b_small vdd 0 div2
+cwck2_small ck2_small 0 18f
+cwck2b_small ck2b_small 0 5f
+cwck4_small ck4_small 0 18f
+cwck4b_small ck4b_small 0 5f
+vsmall_p small_p_src 0 PULSE(1.24 1.26 1.25n 60p 60p 1.94n 3n)
+vsmall_n small_n_src 0 PULSE(1.26 1.24 1.25n 60p 60p 1.94n 3n)
+rsmall_p small_p_src inp_small 1.5k
+rsmall_n small_n_src inn_small 1.5k
+cload_small_p inp_small 0 20f
+cload_small_n inn_small 0 20f
+xsmall inp_small inn_small clk_small clkb_small ck2_small ck4_small
++ k0c0 k0c1 k0c2 k0c3 k0c4 k0c5
++ k1c0 k1c1 k1c2 k1c3 k1c4 k1c5
++ k2c0 k2c1 k2c2 k2c3 k2c4 k2c5
++ k3c0 k3c1 k3c2 k3c3 k3c4 k3c5
++ k4c0 k4c1 k4c2 k4c3 k4c4 k4c5
++ k5c0 k5c1 k5c2 k5c3 k5c4 k5c5
++ sq0 sq1 sq2 sq3 sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11 sq12 sq13 sq14 sq15 vdd 0 rx_decision
+csq0 sq0 0 5f
+csq1 sq1 0 5f
+csq2 sq2 0 5f
+csq3 sq3 0 5f
+csq4 sq4 0 5f
+csq5 sq5 0 5f
+csq6 sq6 0 5f
+csq7 sq7 0 5f
+csq8 sq8 0 5f
+csq9 sq9 0 5f
+csq10 sq10 0 5f
+csq11 sq11 0 5f
+csq12 sq12 0 5f
+csq13 sq13 0 5f
+csq14 sq14 0 5f
+csq15 sq15 0 5f
+
 .control
 set num_threads=1
 option klu
-save v(vdd) v(ck4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(vdd) v(ck4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ck4_small) v(clkb_small) v(xsmall.xdemux_odd_lsb.dd) v(xsmall.xdemux_odd_lsb.ck2_l) v(sq0) v(sq1) v(sq2) v(sq3) v(sq4) v(sq5) v(sq6) v(sq7) v(sq8) v(sq9) v(sq10) v(sq11) v(sq12) v(sq13) v(sq14) v(sq15)
 tran 2p 42.0n 0 5p
 let half = 0.5*v(vdd)[0]
 
@@ -227,5 +275,110 @@ echo "symbols = $&best_compared"
 echo "errors = $&best"
 echo "even_errors = $&even_errors"
 echo "odd_errors = $&odd_errors"
+
+* SMALL OVERDRIVE WORDS
+meas tran small_first_edge WHEN v(ck4_small)=$&half RISE=1 TD=5n
+let nwords = floor((42.0n - small_first_edge - 2.1n)/4n) + 1
+set small_read = ( )
+let word = 0
+while word lt nwords
+  let t_read = small_first_edge + 2n + 4n*word
+  let lane = 0
+  while lane lt 4
+    let index = lane
+    meas tran even_msb FIND v(sq{$&index}) AT=$&t_read
+    let index = lane + 4
+    meas tran even_lsb FIND v(sq{$&index}) AT=$&t_read
+    let index = lane + 8
+    meas tran odd_msb FIND v(sq{$&index}) AT=$&t_read
+    let index = lane + 12
+    meas tran odd_lsb FIND v(sq{$&index}) AT=$&t_read
+    let even_symbol = 2*(even_msb gt half) + (even_lsb gt half)
+    let odd_symbol = 2*(odd_msb gt half) + (odd_lsb gt half)
+    set small_read = ( $small_read $&even_symbol $&odd_symbol )
+    let lane = lane + 1
+  end
+  let word = word + 1
+end
+compose small_decoded values $small_read
+
+* SMALL OVERDRIVE COMPARE
+compose small_sent values 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1 2 2 2 2 1 1
+let nsent = length(small_sent)
+let ndecoded = length(small_decoded)
+let best = 1000
+let best_shift = -100
+let best_compared = 0
+let shift = -8
+while shift le 8
+  let errors = 0
+  let compared = 0
+  let i = 0
+  while i lt ndecoded
+    let j = i + shift
+    if (j ge 0) & (j lt nsent)
+      let got = small_decoded[$&i]
+      let want = small_sent[$&j]
+      let errors = errors + (got ne want)
+      let compared = compared + 1
+    end
+    let i = i + 1
+  end
+  if (errors lt best) & (compared ge 48)
+    let best = errors
+    let best_shift = shift
+    let best_compared = compared
+  end
+  let shift = shift + 1
+end
+
+* ODD +1 AFTER -1
+let rise_symbols = 0
+let rise_passed = 0
+let i = 1
+while i lt ndecoded
+  let j = i + best_shift
+  if (j ge 2) & (j lt nsent)
+    let got = small_decoded[$&i]
+    let want = small_sent[$&j]
+    let k = j - 2
+    let before = small_sent[$&k]
+    if (want eq 2) & (before eq 1)
+      let rise_symbols = rise_symbols + 1
+      let rise_passed = rise_passed + (got eq want)
+    end
+  end
+  let i = i + 2
+end
+
+* ODD LSB LEAD OVER ITS CAPTURE EDGE
+* The lead of every odd lsb change is taken from the demux latch output to its ck2 edge inside
+* the demux, the first edge 300 ps or more after the clkb edge that decided it, so a late lsb
+* gives a negative lead.
+let lead_least = 1
+let leads = 0
+let edge = 9
+while edge le 36
+  meas tran decide_time WHEN v(clkb_small)=$&half RISE=$&edge
+  let capture_from = decide_time + 300p
+  meas tran lsb_change WHEN v(xsmall.xdemux_odd_lsb.dd)=$&half CROSS=1 TD=$&decide_time
+  meas tran capture_time WHEN v(xsmall.xdemux_odd_lsb.ck2_l)=$&half CROSS=1 TD=$&capture_from
+  if (lsb_change gt decide_time) & (lsb_change lt (decide_time + 1n))
+    let lead = capture_time - lsb_change
+    if lead lt lead_least
+      let lead_least = lead
+    end
+    let leads = leads + 1
+  end
+  let edge = edge + 1
+end
+let lead_ps = 1e12*lead_least
+echo "small_symbols = $&best_compared"
+echo "small_errors = $&best"
+echo "odd_rise_symbols = $&rise_symbols"
+echo "odd_rise_passed = $&rise_passed"
+echo "odd_lsb_leads = $&leads"
+echo "odd_lsb_lead_ps = $&lead_ps"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end
