@@ -24,12 +24,22 @@ xkeep_nc pass_x ck1p keep_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xkeep_nd keep_b dd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
 
 * CK2 BUFFER
-* The buffer moves the sampling edges two inverters later, which the odd phase needs for setup at
-* slow. The even phase leaves the latch after clk falls, well clear of the earlier ck2 edge.
+* Six inverters move the sampling edges about 130 ps later at slow_cold. The odd phase needs that
+* for setup there, because a falling bit after a small middle decision reaches the rising stage's
+* series pfets late. The even phase leaves the latch after clk falls, well clear of the earlier
+* ck2 edge.
 xck2_buf1_p ck2_b ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one load on the divider
 xck2_buf1_n ck2_b ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as ck2_buf1_p
-xck2_buf2_p ck2_l ck2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives twelve clocked gates
-xck2_buf2_n ck2_l ck2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as ck2_buf2_p
+xck2_delay1_p ck2_d1 ck2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the nfet, equal edges
+xck2_delay1_n ck2_d1 ck2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one gate load
+xck2_delay2_p ck2_d2 ck2_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the nfet, equal edges
+xck2_delay2_n ck2_d2 ck2_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one gate load
+xck2_delay3_p ck2_d3 ck2_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the nfet, equal edges
+xck2_delay3_n ck2_d3 ck2_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one gate load
+xck2_delay4_p ck2_d4 ck2_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the nfet, equal edges
+xck2_delay4_n ck2_d4 ck2_d3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one gate load
+xck2_buf2_p ck2_l ck2_d4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives twelve clocked gates
+xck2_buf2_n ck2_l ck2_d4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as ck2_buf2_p
 
 * SPLIT ON BOTH CK2 EDGES
 xfirst_p1 first_a dd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc, 1.7x the nfets for equal edges
