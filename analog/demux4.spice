@@ -26,8 +26,8 @@ xkeep_nd keep_b dd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * CK2 BUFFER
 * Four inverters beyond the two that buffer ck2 move the sampling edges about 130 ps later at
 * slow_cold. The odd phase needs that for setup there, because a falling bit after a small middle
-* decision reaches the rising stage's series pfets late. The even phase leaves the latch after clk falls, well clear of the earlier
-* ck2 edge.
+* decision reaches the rising stage's series pfets late. The even phase leaves the latch after clk
+* falls, well clear of the earlier ck2 edge.
 xck2_buf1_p ck2_b ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one load on the divider
 xck2_buf1_n ck2_b ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as ck2_buf1_p
 xck2_delay1_p ck2_d1 ck2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the nfet, equal edges
