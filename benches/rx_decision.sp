@@ -379,6 +379,6 @@ echo "odd_rise_symbols = $&rise_symbols"
 echo "odd_rise_passed = $&rise_passed"
 echo "odd_lsb_leads = $&leads"
 echo "odd_lsb_lead_ps = $&lead_ps"
-shell python3 $ROOT/benches/ngspice_cpu.py
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end
