@@ -477,11 +477,11 @@ def strobe_step_deck(bench, channel):
 
 # CTLE
 
-PAIR_DEVICES = ("xin_p", "xin_n", "xref_n", "xref_p", "xtail")
+PAIR_DEVICES = ("xin_p", "xin_n", "xref_n", "xref_p", "xtail", "xtailref")
 
 
 def slicer_pair(netlist):
-    """The input pair, reference pair and tail of the slicer as the cell netlist holds them."""
+    """The input and reference pairs and their tails as the slicer netlist holds them."""
     found = {}
     inside = False
     for line in Path(netlist).read_text().splitlines():
@@ -528,7 +528,7 @@ def ctle_deck(bench, common_mode):
               "cwsln slicen 0 20f"] + bench.reference("iref_rx")
     lines += bench.slicer_load(clockb="hi")
     lines += ["", "* SLICER INPUT STAGE",
-              "* The slicer's pairs and tail at the start of evaluation, drains held near vdd,",
+              "* The slicer's pairs and tails at the start of evaluation, drains held near vdd,",
               "* inputs on noiseless resistors at the CTLE's output level.",
               ".subckt slicer_pair inp inn refp refn clk left right vss"]
     lines += slicer_pair(bench.netlist) + [".ends",
