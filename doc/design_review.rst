@@ -433,39 +433,77 @@ and ran a held-out channel through training and the lane. Each finding came with
      - The long channel's lane made 2 errors of 136 at slow_cold, both an odd-phase +1 after a -1
        read as +3: a new MSB captured with an old LSB, so the LSB path misses setup there.
      - high
-     - Not mended yet: a replay of the lane's receiver from its pad waveforms, then a shorter LSB
-       path and wider pull-ups, and an rx_decision case with the lane's clk low time.
-     - ``lane_long`` at slow_cold made no error in the clean-clone CI run at ``9962a5e``, where
-       training picked slew 0 and delay 26, but the cause stands (*pending*,
-       ``slow_cold_decisions``).
+     - The slow_cold lane's receiver was replayed from the pad and strobe waveforms of the
+       clean-clone CI run at ``5ff17ee``, at delay codes 26 and 58, and its decision path from the
+       replay's slicer input and clocks. At delay 58 on the trained thresholds the old circuit read
+       an odd +1 after a -1 as +3, as the erring run did. The falling LSB reached demux4's
+       rising-edge stage, whose first node rises through two series PMOS, 20 to 99 ps ahead of
+       ck2, where that stage needs 84 to 106 ps at ss and -40 °C. Taking the inverted middle
+       decision from the slicer's qb was tried and dropped, because it made the opposite step
+       (+1 to -1) late. ck2 now reaches the demux stages through four more inverters (about
+       130 ps later at slow_cold), and the decoder's LSB pull-ups are 3 µm.
+     - Replay at delay 58: no error, least odd LSB lead 237 ps (81 ps before). ``rx_decision``
+       small-overdrive case (±20 mV around the middle threshold, clk high 531 ps as in the replay,
+       the odd +1 after -1 on both ck2 edges): 0 errors in 60 or 66 symbols at the five corners
+       and the six crossings, against 5 errors of 60 at slow_cold before; stretch row
+       ``small_overdrive_errors``. ``prbs`` at slow_cold in CI.
    * - R22
      - slicer_trim misses at fast (24.7 mV against 12), with an offset sigma of 35 to 41 mV that the
        latch and reset PMOS dominate and a DAC centre that does not follow the CTLE's output.
      - high
-     - Not mended yet.
-     - *pending* (``savrel:spec:slicer_residual``).
+     - The estimate was wrong. Mismatch on one device group at a time at fast (20 samples, the
+       other devices on the kit's models with mismatch off) gave 31.0 mV rms from the input and
+       reference pairs, 14.6 mV from the latch NMOS and at most 1.4 mV from any other group,
+       against 37.8 mV with every device. The pairs are now w 3 l 0.3, each with its own tail, and
+       thr_dac's string is three resistors in parallel with 1.56 pF of decoupling to hold its
+       ripple against the larger reference pair. A DAC centre that follows the CTLE was dropped,
+       because a tap on the slicer inputs would load the CTLE with a few kΩ. The two tails keep
+       a DAC millivolt worth 0.92 (fast) to 1.07 (slow) input millivolts, against 0.89 to 1.15.
+     - ``slicer_residual`` in CI, 20 samples at each corner: 6.93 mV at worst with codes 9 to 57
+       (``signoff sim`` at ``0d0c1fb``, schematic), 5.7 to 10.4 CPU s a sample. ``dac_settle``
+       and ``dac_kickback`` are met (0.59 to 0.90 mV). The slicer's own kickback doubled, to 7.3
+       to 9.6 mV against its 5 mV budget (*pending*, ``slicer_kickback``).
    * - R23
      - The strobe's duty error reaches 27.5 ps at typical against 10, and nothing corrects it.
      - high
-     - Not mended yet: a duty-cycle correction at the slicer clock.
-     - *pending* (``savrel:spec:strobe_duty``).
+     - A duty trim that training sets (C6): duty_trim steers a binary current (about 0.4 µA a
+       unit) between strobe_rx's AC-coupled inverter inputs, code 8 at power-up. duty_sense
+       integrates a local copy of clk over two strobe periods into 200 fF and decides in a
+       StrongARM. dhi is valid 16 ns after a code change. Training step 2 searches the code on dhi
+       through a synchroniser, reading it 40 ns after each change, and the model answers dhi from
+       clk's characterised duty at codes 0, 8 and 15. A skewed-inverter trim ahead of the delay
+       line was dropped, because its code 8 gave +27 ps at typical and +109 ps at the R24 crossing.
+     - ``strobe_duty`` in CI with 10 samples at each corner. In work-tree runs at ``f25d114``
+       (schematic) it holds at typical (9 of 10 samples at 0.44 to 7.17 ps) and fast_hot, and
+       misses at slow, slow_cold and fast by up to 22.1 ps, because the comparator's own trip moves
+       from -17 to +29 ps over the corners and mismatch (*pending*,
+       ``savrel:spec:strobe_duty``). The logic bench's duty_stuck case checks both end codes and
+       the status bit.
    * - R24
      - strobe_rx gives no clock at ss, 1.71 V, -40 °C with res and cap low.
      - high at that crossing
-     - Not mended yet (see X1).
-     - *pending* (``crossed_strobe_rx``).
+     - The gain-stage tails mirror a res_high_po replica, so the swing follows the ratio of two
+       resistors, and the self-biased and squaring inverters are 2/4 µm with keepers of l 0.5.
+     - ``delay_line`` at that crossing (``signoff sim crossed/savrel.toml``): steps of 12.3 to
+       16.1 ps and a range of 1,630 ps, every row met, where there was no clock before.
    * - R25
      - One lane without a marker leaves the whole byte unaligned, because each retry of the
        alignment step clears every lock and FALLBACK then names all eight lanes.
      - medium
-     - Not mended yet.
-     - *pending* (``byte_alignment_fallback``).
+     - After the last pairing the lanes that locked are committed and FALLBACK names only those
+       without a marker. The step retries only when no lane locked.
+     - Logic bench ``word_alignment``, which ends with lane 5 stuck at zero and the odd phase a
+       word late: FALLBACK reads 0x2000, and the other seven lanes commit the same alignment as
+       with every lane present. The RTL before the fix gave 0xff00 in that case.
    * - R26
      - A termination calibration whose comparator never flips keeps the register's trim (about
        119 Ω at slow) where the answer is an end code.
      - medium
-     - Not mended yet.
-     - *pending* (``zq_end_code``).
+     - A sweep with no flip commits code 7 if the comparator stayed high and code 0 if it stayed
+       low, and still sets the status bit. The characterisation's calibration does the same.
+     - Logic bench ``zq_stuck``: held high commits code 7, held low code 0, each with the status
+       bit, after one sweep (233 of 512 word clocks). Before the fix the trim stayed at 4 and the
+       step ran to its time-out.
    * - R27
      - The lane read each eye's height at the phase of its largest opening. On the model's
        noise-free waveform of the typical lane's symbols the heights at the trained clk phase were
@@ -487,10 +525,13 @@ and ran a held-out channel through training and the lane. Each finding came with
        615 to 1,054 CPU s and ten lane runs of about 1,500 CPU s beside about 10,000 CPU s of
        mismatch samples.
      - high
-     - The characterisation and the lane job are cut first (C9), and the clean-clone CI run at
-       ``9962a5e`` took 52 minutes with the ten lane runs. Moving the two mismatch benches into CI
-       is not done yet.
-     - *pending* (``savrel:spec:slicer_residual``, ``savrel:spec:strobe_duty``, ``ci_time``).
+     - The characterisation and the lane job are cut first (C9). ``slicer_trim`` and ``strobe``
+       are now benches of ``signoff/savrel.toml``, and the outside configuration is gone. A
+       slicer_trim sample ends at its third decision and costs 5.7 to 10.4 CPU s. A strobe sample
+       keeps the TX strobe driver, the long channel and rx_strobe, with the slicers and data
+       front as their pin loads, and searches in one run with stop and resume, but costs 81 to
+       182 CPU s against 60 (*pending*, ``strobe_cpu``).
+     - The clean-clone CI wall time and each bench's ``cpu_s`` in the README.
 
 Review of the changes for the trained slice
 -------------------------------------------
@@ -527,9 +568,11 @@ reviewer with no part in them, who worked numbers through them.
      - A continuous duty loop through strobe_rx, the delay line and the splitter would settle in 30
        to 60 ns, which every strobe sample and lane run would pay.
      - high
-     - Not built yet: the correction is to settle within 30 ns from the deck's operating point, or
-       to be a trim that training sets.
-     - *pending* (``savrel:spec:strobe_duty``).
+     - A trim that training sets, so the lane run pays nothing. The training step costs 41 word
+       clocks, and the characterisation reads clk's duty at codes 0 and 15 in its strobe run
+       (about 45 to 63 CPU s more a channel).
+     - ``lane_long`` at typical ran with the trained duty code 7 and made no error (work tree at
+       ``bc9f958``). ``strobe_duty`` and ``strobe_cpu`` stay *pending*.
    * - C7
      - A calibration that times out commits a trim at which the model holds no channel, and
        scaling by the resistance ratio is what R20 removed.

@@ -185,7 +185,7 @@ The threshold searches use this sign.
 Training
 --------
 
-Training starts with the start bit of CONTROL. It runs seven steps in order, because each step
+Training starts with the start bit of CONTROL. It runs eight steps in order, because each step
 needs the codes of the steps before it. Every code or pattern change is followed by the settle wait
 (SETTLE, 26 word clocks by default) before the counters are cleared, and errors are then counted
 over DWELL valid words (16 by default). A search can move a threshold by 32 codes at once, which
@@ -194,27 +194,35 @@ the first counted symbol, so the wait is sized for both. The strobe delay code i
 every lane of LANE_ENABLE passes. Thresholds are searched for each lane and slicer on its own.
 
 1. Termination calibration steps the trim from 0 to 7 and stops at the first change of ``zq_hi``.
-   It keeps the code on the side where the termination is not above the precision resistor.
-2. Strobe coarse search on the outer pattern with the middle slicers, whose ±3 eye is open
+   It keeps the code on the side where the termination is not above the precision resistor. A
+   sweep with no change commits the end code that ``zq_hi`` points to (7 if it stayed high, 0 if
+   it stayed low) and sets the step's bit in STATUS.
+2. Duty search on ``dhi``, the duty comparator at the slicer clock, through a two-flop
+   synchroniser. Four halvings of the 16 codes and one reading at the result keep the highest
+   code with ``dhi`` low. ``dhi`` is valid 16 ns after a code change, and the step reads it about
+   40 ns after each change. A search that ends at code 0 with ``dhi`` high, or at 15 with it low,
+   commits the end code and sets its bit in STATUS.
+3. Strobe coarse search on the outer pattern with the middle slicers, whose ±3 eye is open
    whatever their offset. The delay is stepped by 4 codes over the range, because 8 codes
    are as wide as the closed gap between two windows at typical. Only windows closed on
    both sides count, and the centre of the widest is kept. Its failing codes bound the later
    strobe searches.
-3. Threshold start on the restricted patterns: middle on inner, top on upper, bottom on lower, one
+4. Threshold start on the restricted patterns: middle on inner, top on upper, bottom on lower, one
    pass each. Each slicer finds its lower edge (the first code that is not too low) and its upper
    edge (the first code that is too high) by two binary searches over the 64 codes, and takes the
    middle of the window. These patterns carry an ISI bias, so they only give a start.
-4. Slew pick on full PAM4 PRBS, from the channel's lowest allowed code up to 7. At each code the
+5. Slew pick on full PAM4 PRBS, from the channel's lowest allowed code up to 7. At each code the
    edges of the strobe window are found by binary search between the coarse centre and the coarse
    failing codes, and the widest window is kept (the lowest code on a tie). The window is judged on
    the middle slicers alone, because the top and bottom slicers still carry the start bias.
-5. Threshold refine on full PRBS, one pass each for the middle, top and bottom slicers, each slicer
+6. Threshold refine on full PRBS, one pass each for the middle, top and bottom slicers, each slicer
    scored only on its own symbols by the checker's charging.
-6. Strobe fine search on full PRBS with every slicer scored, around the centre from step 4.
-7. Word alignment on the marker pattern. For each pairing in turn, every lane looks for the marker
+7. Strobe fine search on full PRBS with every slicer scored, around the centre from step 5.
+8. Word alignment on the marker pattern. For each pairing in turn, every lane looks for the marker
    at all 16 slips at once over nine words. Each lane keeps the first slip and pairing that show
    it and the word at which it arrived, and the word delays are then set so that every lane sees
-   the marker in the same core clock.
+   the marker in the same core clock. After the last pairing the lanes that found the marker are
+   committed, and only the others are named in FALLBACK.
 
 A step that finds nothing starts again, until its time-out ends it. A step that times out commits
 nothing, so its codes stay at the register values, and it sets its bit in STATUS. Training then goes
@@ -237,36 +245,40 @@ and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took 
      - up to 8 codes, settle only
      - 232
      - 512
-   * - 2 strobe coarse
+   * - 2 duty search
+     - 5 readings
+     - 41
+     - 128
+   * - 3 strobe coarse
      - 32
      - 1,472
      - 2,048
-   * - 3 threshold start
+   * - 4 threshold start
      - 3 passes of 12
      - 1,656
      - 2,048
-   * - 4 slew pick
+   * - 5 slew pick
      - 8 codes of 9 to 13
      - 3,300 to 4,800
      - 5,120
-   * - 5 threshold refine
+   * - 6 threshold refine
      - 3 passes of 12
      - 1,656
      - 2,048
-   * - 6 strobe fine
+   * - 7 strobe fine
      - 9 to 13
      - 414 to 598
      - 1,024
-   * - 7 word alignment
+   * - 8 word alignment
      - 3 pairings of 9 words
      - 95
      - 512
    * - total
      -
-     - 8,800 to 10,500
-     - 13,312
+     - 8,850 to 10,550
+     - 13,440
 
-The time-outs add up to 13,312 word clocks, so even a training in which every step times out ends
+The time-outs add up to 13,440 word clocks, so even a training in which every step times out ends
 well within the 20,000 allowed. Retraining from stored codes is not built yet.
 
 Word alignment
@@ -315,7 +327,7 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
      - STATUS
      - ro
      - 0
-     - [0] busy, [1] done, [2] to [8] time-out of steps 1 to 7, [14:12] step running (1 to 7)
+     - [0] busy, [1] done, [2] to [9] time-out or end-code search of steps 1 to 8, [15:12] step running (1 to 8)
    * - 0x02
      - FALLBACK
      - ro
@@ -371,16 +383,21 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
      - rw
      - 0xFF
      - [7:0] lanes that take part in training
-   * - 0x10 to 0x16
-     - TIMEOUT1 to TIMEOUT7
+   * - 0x0D
+     - DUTY
      - rw
-     - 512, 2048, 2048, 5120, 2048, 1024, 512
-     - [15:0] time-out of steps 1 to 7 in word clocks
-   * - 0x18 to 0x1E
-     - STEP_CLOCKS1 to 7
+     - 8
+     - [3:0] strobe duty code (trained), higher lengthens clk's high time
+   * - 0x10 to 0x17
+     - TIMEOUT1 to TIMEOUT8
+     - rw
+     - 512, 128, 2048, 2048, 5120, 2048, 1024, 512
+     - [15:0] time-out of steps 1 to 8 in word clocks
+   * - 0x18 to 0x1F
+     - STEP_CLOCKS1 to 8
      - ro
      - 0
-     - [15:0] word clocks spent in steps 1 to 7 of the last training
+     - [15:0] word clocks spent in steps 1 to 8 of the last training
    * - 0x20 + 2l + p
      - THRESHOLD
      - rw

@@ -212,7 +212,7 @@ and rx_term with zq_cal's code (97.8 to 99.4 Ω).
 | logic bench | 0 failures in 7 cases, 114 CPU s (CI at `9962a5e`) | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
 | reset test | 14,592 checks passed, 0 failed | `make reset-test` |
 | synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
-| training budget | 8,800 to 10,500 word clocks by design, time-outs 13,312 in all | `doc/logic.rst` |
+| training budget | 8,850 to 10,550 word clocks by design, time-outs 13,440 in all | `doc/logic.rst` |
 
 Three planted faults run in the sign-off, each a patch applied to a copy, and the clean-clone CI run
 at `9962a5e` caught all three. The time-out counter that never expires
