@@ -247,12 +247,42 @@ strobe_rx stalls at ss, cold, low resistors (open)
    slow_cold from -4 to -19 ps, so that change waits for the strobe duty work.
 
 Strobe duty error with mismatch (open)
-   The strobe bench (long strobe line from the TX strobe driver to the slicer clock, outside CI) gave
-   1.6 to 27.5 ps over 10 mismatch samples at typical, 6 of them over 10 ps, and 9.5 to 28.4 ps at
-   the other corners. The TX strobe driver adds about 9 ps, the CTLE's offset about 14 ps (the case of
+   The strobe bench (long strobe line from the TX strobe driver to the slicer clock) gave 1.6 to
+   27.5 ps over 10 mismatch samples at typical, 6 of them over 10 ps, and 9.5 to 28.4 ps at the
+   other corners. The TX strobe driver adds about 9 ps, the CTLE's offset about 14 ps (the case of
    R4), and the delay line up to 25 ps at slow, while strobe_rx passes only about 0.45 of its input's
    error because its AC coupling sits after the saturating gain stages. No change to one stage clears
-   all of it, so a duty-cycle correction loop at the slicer clock is the fix.
+   all of it, so a trained duty trim (duty_trim) and a duty comparator (duty_sense) were added. With
+   the search the bench gives 0.44 to 7.17 ps in 9 of 10 samples at typical, but up to 17.0 ps at
+   slow, 22.1 ps at slow_cold and 17.7 ps at fast (``signoff sim`` at ``f25d114``, schematic),
+   because the comparator's own trip behind the delay line's output edges moves from -17 to +29 ps
+   over the corners and mismatch. A comparator that senses clk at half the supply with symmetric
+   edges and a larger integrated signal is the next step.
+
+Duty trim ahead of the delay line moved with the corner
+   Switched legs that skew an inverter's rise against its fall at the delay line's input gave
+   +27 ps at code 8 at typical and +109 ps at ss, 1.71 V, -40 °C, because the slow edge there
+   magnifies the P/N balance and the restoring inverter's trip point. The trim now steers a
+   differential current between strobe_rx's AC-coupled inverter inputs, where code 8 injects almost
+   nothing. Single-sided current sinks there first moved both inputs' common mode, which shifted
+   the duty as much as a difference does (+30 ps at code 8), so a PMOS mirror returns half the total
+   current to each node.
+
+Duty comparator faults on the nominal bench
+   The first duty_sense designs failed on ideal clocks. The reset was too weak to return the
+   integrating capacitors to vdd, and a StrongARM precharge that ended after the reset kicked the
+   losing side by 20 mV and held the last decision. Tail switching at the source moved charge onto
+   the clk side (24 mV), steering with clkb put the delay line's clk and clkb split into the
+   decision (a trip at +15 to +20 ps), and a single-inverter complement crosses high on one edge and
+   low on the other (19 ps). The integrator is now switched at the pair's drains over exactly two
+   periods from a local clk and its complement, and decides once in the first clk-low half after
+   ck4 falls.
+
+Strobe trials read before the code reached the slicers
+   With two ck4 periods a trial the duty windows opened before a new code had passed the delay line
+   at slow (3.5 ns), so 4 of 10 typical samples failed the settle check. A trial now holds three ck4
+   periods. That cost and the gmin-stepping operating point that the duty blocks need keep a strobe
+   sample at 81 to 182 CPU s against its 60 s budget (*pending*, ``strobe_cpu``).
 
 Receiver thresholds
 -------------------
@@ -274,15 +304,40 @@ Threshold range short of the outer levels
    to 7.0 mV.
 
 Slicer slow to resolve at ss, cold, low resistors (open)
-   At the same crossing the slicer took 487 ps to resolve 2 mV against its 400 ps budget, while the
-   locked slow_cold corner meets it (``make crossed``, slicer bench, schematic). Not mended yet.
+   At the same crossing the slicer took 487 ps to resolve 2 mV against its 400 ps budget
+   (``make crossed``, slicer bench, schematic). With the larger pairs below it takes 456 ps at the
+   locked slow_cold corner (482.6 ps before). Tails of w = 4 µm gave 433 ps, and pairs of
+   w = 4 µm, l = 0.3 µm 405 ps with 10.8 mV of kickback.
 
-Slicer offset beyond the DAC's reach at fast (open)
-   With mismatch the slicer's offset has a sigma of 35 to 41 mV (input and reference pairs of
-   w = 1.5 µm, l = 0.15 µm), and at fast the trim reaches only -45 to +60 mV because the reference
-   pair sits at the DAC's 1.31 V and the input pair at the CTLE's 1.44 V. Two of 20 samples ran to
-   DAC code 0 or 63 and left 14.7 and 24.7 mV (``slicer_trim``, outside CI). Larger pairs, or a DAC
-   common mode that tracks the CTLE output, are the fix.
+Slicer offset beyond the DAC's reach at fast
+   With mismatch the slicer's offset had a sigma of 35 to 41 mV, and at fast the trim reached only
+   -45 to +60 mV. Two of 20 samples ran to DAC code 0 or 63 and left 14.7 and 24.7 mV
+   (``slicer_trim``). Mismatch on one device group at a time showed that the input and reference
+   pairs (w = 1.5 µm, l = 0.15 µm, 14 mV of Vth sigma each in the kit's model) set most of it,
+   with the latch NMOS next, and the latch and reset PMOS almost none. A tail shared by both pairs
+   also let the DAC's weight at the input move with the gap between the DAC's and the CTLE's common
+   modes. Pairs of w = 3 µm, l = 0.3 µm with a tail each give an offset sigma of 12 to 14 mV, and
+   the worst residual is 6.93 mV at the five corners with 20 samples each.
+
+Threshold DAC ripple from the larger reference pair
+   The w = 3 µm reference pair kicked refp - refn by 1.4 to 2.5 mV against 1 mV. Twice the
+   decoupling alone gave 1.35 mV at fast and no settling figure at slow_cold within the bench's
+   window, and dummies on the reference side gave 1.59 mV. Every string resistor is now three in
+   parallel with 1.56 pF of decoupling, which gives 0.59 to 0.90 mV and settles in 20.5 to 67.5 ns,
+   at three times the string current (six DACs draw about 0.35 to 0.6 mA in place of 0.12 to 0.2).
+
+Slicer kickback doubled (open)
+   Four times the pair area doubles the input-dependent channel charge, so three slicers now kick
+   the CTLE's output by 7.3 to 9.6 mV against the 5 mV budget (slicer bench, schematic). The charge
+   dummies were retuned to their least kickback (w = 1 µm, l = 0.3 µm), and offset and kickback
+   trade at about the square root of the pair area, so no pair size meets both budgets.
+
+Slicer trim sample too dear for CI
+   Each decision of the trim search cost an operating point and a 4.75 ns transient. A run now
+   ends at its third decision, because near the trip point the decisions alternate within about
+   1 mV and one read is as good as a majority of three, and the untrimmed offset search is gone.
+   KLU broke source stepping at fast in 16 of 20 samples and was taken out again. A sample costs
+   5.7 to 10.4 CPU s, from 27 to 44.
 
 Logic and model
 ---------------
@@ -303,6 +358,27 @@ Delay-line bench ended before the slow_cold edge
    With strobe_rx's feedback resistors matched, the limiter's second edge leaves as late as 1.34 ns
    at slow_cold, and the bench ended each code's run 1.35 ns after the last delay, so the output edge
    fell past the end and the rows failed there. Each run now lasts 1.8 ns past the last delay.
+
+Alignment fallback named the whole byte
+   Each retry of the alignment step cleared every lock, so one lane without a marker kept the step
+   retrying until its time-out and nothing was committed, and FALLBACK named all eight lanes
+   (0xff00). The lanes that locked are now committed after the last pairing and only the others are
+   named (0x2000 with lane 5 stuck at zero).
+
+Termination calibration kept the middle code
+   A sweep in which ``zq_hi`` never changed ran to its time-out and left the trim at 4 (about 119 Ω
+   at slow) where code 7 was right. The step now commits the end code that the comparator points to
+   and sets its status bit.
+
+Strobe operating point with the duty blocks
+   With gmin stepping off, source stepping and the transient ramp both failed at typical in the
+   characterisation's strobe run, with a singular matrix in strobe_rx once duty_trim and duty_sense
+   were in. The run keeps gmin stepping, where true gmin finds the point in about 6 s.
+
+Duty read before the trim settled
+   In the characterisation's strobe run a 5 ns wait after the step from code 0 to 15 left the two
+   four-period averages of clk's duty 1.2 ps apart. The wait is 7 ns, and the run fails when the
+   two averages differ by more than 1 ps.
 
 Lane
 ----
@@ -449,7 +525,7 @@ Timing margin at fast
    final driver it is 0.226 to 0.266 UI at the five corners (clean-clone CI at ``9962a5e``). Most
    of the miss came from characterising the channel with rx_term at code 4, 82.9 Ω at fast.
 
-Odd-phase top decisions lost at slow_cold (open)
+Odd-phase top decisions lost at slow_cold
    On the 10 ps step limit, training at slow_cold picked slew code 1 and delay code 58, a UI later
    than the 26 of the run before, and the long channel's lane gave 2 symbol errors of 136 (clean-clone
    CI at ``e047e6b``, schematic). Both are odd-phase symbols of +1 read as +3, each after a -1 on
@@ -464,9 +540,22 @@ Odd-phase top decisions lost at slow_cold (open)
    no error in 60 symbols at slow_cold after the run (``signoff sim``, schematic), so its stimulus
    does not reproduce the fault: the next step is a replay of the receiver from the lane's saved
    pad waveforms with the slicers' outputs and clkb saved. In the clean-clone CI run at ``9962a5e``
-   training picked slew 0 and delay 26 at slow_cold and the lane made no error, so the ``prbs`` row
-   is met at every corner, but the cause has not been replayed or mended (*pending*,
-   ``slow_cold_decisions``).
+   training picked slew 0 and delay 26 at slow_cold and the lane made no error.
+
+   The receiver was then replayed at slow_cold from the saved pad and strobe waveforms of the
+   clean-clone CI run at ``5ff17ee``, and its decision path from the replay's slicer input and
+   clocks. At delay 58 on the trained thresholds an odd +1 after a -1 was read as +3. On that step
+   the slicer's qb falls first and q rises 108 ps later through the SR latch's keeper, and the LSB
+   passes three more stages, so it reaches demux4 about 100 ps after the MSB. A falling bit must
+   raise the first node of demux4's rising-edge stage through two series PMOS, which needs 84 to
+   106 ps of lead at ss and -40 °C, and the LSB came 20 to 99 ps ahead. Only the divider phase that
+   puts the odd +1 on rising ck2 edges shows it. Taking the inverted middle decision from the
+   slicer's qb sped this step by 250 ps but made the opposite step (+1 to -1) late, because qb
+   rises through the keeper, and wider demux devices loaded the latch more than they cut the setup.
+   ck2 now reaches the demux stages through four more inverters (about 130 ps later at slow_cold),
+   and the decoder's LSB pull-ups are 3 µm. The replay at delay 58 then makes no error with a
+   least lead of 237 ps, and the ``rx_decision`` small-overdrive case makes none at the five corners
+   and six crossings (5 of 60 at slow_cold before).
 
 Model heights above the lane's middle eye at slow and slow_cold (open)
    With the new slew section the model's eye heights on the long channel's lane symbols, read at the
