@@ -937,7 +937,7 @@ def strobe_receiver(delay_nets, trim, duty_nets=None):
             "cwck4 ck4 0 8f"]
 
 
-def strobe_deck(bench, channel):
+def strobe_deck(bench, channel, shunt=False):
     """Strobe driver, channel and rx_strobe clocking the six slicers, at two delay codes, then
     the duty code stepped through DUTY_SWEEP."""
     toggles = [(0.2e-9 + k * UI, (k + 1) % 2) for k in range(int((DUTY_STOP - 0.2e-9) / UI))]
@@ -962,7 +962,7 @@ def strobe_deck(bench, channel):
     # With rx_strobe's duty trim and sense, source stepping and the transient ramp both fail to
     # find the operating point at typical and gmin stepping finds it in about 6 s, so this deck
     # keeps gmin stepping.
-    body = ["option gminsteps=1"] + bench.strobe_alters(toggles)
+    body = ["option gminsteps=1"] + (["option rshunt=1e12"] if shunt else []) + bench.strobe_alters(toggles)
     body += [f"tran 1p {DUTY_STOP:.9e} 0 {STEP_LIMIT}", "write strobe.raw"]
     return lines + bench.control(body, saved=STROBE_VECTORS)
 
@@ -1391,7 +1391,15 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
 
     # STROBE PATH
     channel = channels[0]
-    bench.run("strobe", strobe_deck(bench, channel))
+    try:
+        bench.run("strobe", strobe_deck(bench, channel))
+    except CharacteriseError as error:
+        # At fast on the short channel's trim every operating-point method failed, and a 1e12 ohm
+        # shunt on every node found the point, so a failed operating point is tried once more so.
+        if "timestep too small" not in str(error) and "could not be simulated" not in str(error):
+            raise
+        bench.run("strobe_shunt", strobe_deck(bench, channel, shunt=True))
+        bench.cpu_s["strobe"] += bench.cpu_s.pop("strobe_shunt")
     data = rawfile.read_raw(workdir / "strobe.raw", STROBE_VECTORS)
     check_stop(data, DUTY_STOP, "strobe path")
     strobe = measure_strobe(data, vdd)
