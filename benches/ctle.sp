@@ -25,7 +25,8 @@ vb1 b1 0 0
 vb2 b2 0 0
 
 * SLICER LOAD
-* Six slicers present 6.4 fF a pin in reset and 11.5 fF in evaluation, plus the 100 um route.
+* Six slicers present up to about 8 fF a pin in evaluation, plus the 100 um route, so 100 fF is a
+* little above their sum.
 clp outp 0 100f
 cln outn 0 100f
 
