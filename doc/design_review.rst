@@ -454,15 +454,20 @@ and ran a held-out channel through training and the lane. Each finding came with
      - The estimate was wrong. Mismatch on one device group at a time at fast (20 samples, the
        other devices on the kit's models with mismatch off) gave 31.0 mV rms from the input and
        reference pairs, 14.6 mV from the latch NMOS and at most 1.4 mV from any other group,
-       against 37.8 mV with every device. The pairs are now w 3 l 0.3, each with its own tail, and
-       thr_dac's string is three resistors in parallel with 1.56 pF of decoupling to hold its
-       ripple against the larger reference pair. A DAC centre that follows the CTLE was dropped,
-       because a tap on the slicer inputs would load the CTLE with a few kΩ. The two tails keep
-       a DAC millivolt worth 0.92 (fast) to 1.07 (slow) input millivolts, against 0.89 to 1.15.
-     - ``slicer_residual`` in CI, 20 samples at each corner: 6.93 mV at worst with codes 9 to 57
-       (``signoff sim`` at ``0d0c1fb``, schematic), 5.7 to 10.4 CPU s a sample. ``dac_settle``
-       and ``dac_kickback`` are met (0.59 to 0.90 mV). The slicer's own kickback doubled, to 7.3
-       to 9.6 mV against its 5 mV budget (*pending*, ``slicer_kickback``).
+       against 37.8 mV with every device. Pairs of w 3 l 0.3, each with its own tail, gave an
+       offset sigma of 12 to 14 mV but doubled the slicer's kickback (7.3 mV at slow), and the
+       model's kickback of 6.0 mV took timing_margin at slow to 0.139 UI in the clean-clone CI
+       at ``2b0044a``. The pairs are now w 2.5 l 0.25 with a tail each and dummies scaled to their
+       gate area. thr_dac's string is three resistors in parallel with 1.56 pF of decoupling to
+       hold its ripple against the larger reference pair. A DAC centre that follows the CTLE was
+       dropped, because a tap on the slicer inputs would load the CTLE with a few kΩ. The two
+       tails keep a DAC millivolt worth 0.92 (fast) to 1.07 (slow) input millivolts, against 0.89
+       to 1.15 (measured with the w 3 pairs).
+     - ``slicer_residual`` in CI, 20 samples at each corner. With the w 2.5 pairs: 6.84 mV at
+       worst at fast (``signoff sim``, schematic), and the model's margin at slow 0.210 UI
+       (``model`` bench, work tree). With the w 3 pairs: 6.93 mV at worst over the five corners.
+       ``dac_settle`` and ``dac_kickback`` are met. The slicer's own kickback is 6.03 mV at slow
+       against its 5 mV budget (*pending*, ``slicer_kickback``).
    * - R23
      - The strobe's duty error reaches 27.5 ps at typical against 10, and nothing corrects it.
      - high

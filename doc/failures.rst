@@ -316,8 +316,10 @@ Slicer offset beyond the DAC's reach at fast
    pairs (w = 1.5 µm, l = 0.15 µm, 14 mV of Vth sigma each in the kit's model) set most of it,
    with the latch NMOS next, and the latch and reset PMOS almost none. A tail shared by both pairs
    also let the DAC's weight at the input move with the gap between the DAC's and the CTLE's common
-   modes. Pairs of w = 3 µm, l = 0.3 µm with a tail each give an offset sigma of 12 to 14 mV, and
-   the worst residual is 6.93 mV at the five corners with 20 samples each.
+   modes. Pairs of w = 3 µm, l = 0.3 µm with a tail each gave an offset sigma of 12 to 14 mV and a
+   worst residual of 6.93 mV at the five corners with 20 samples each, but see the kickback note
+   below. The pairs are now w = 2.5 µm, l = 0.25 µm with a tail each, and the worst residual at
+   fast is 6.84 mV.
 
 Threshold DAC ripple from the larger reference pair
    The w = 3 µm reference pair kicked refp - refn by 1.4 to 2.5 mV against 1 mV. Twice the
@@ -327,10 +329,14 @@ Threshold DAC ripple from the larger reference pair
    at three times the string current (six DACs draw about 0.35 to 0.6 mA in place of 0.12 to 0.2).
 
 Slicer kickback doubled (open)
-   Four times the pair area doubles the input-dependent channel charge, so three slicers now kick
-   the CTLE's output by 7.3 to 9.6 mV against the 5 mV budget (slicer bench, schematic). The charge
-   dummies were retuned to their least kickback (w = 1 µm, l = 0.3 µm), and offset and kickback
-   trade at about the square root of the pair area, so no pair size meets both budgets.
+   Four times the pair area doubled the input-dependent channel charge, so three slicers with the
+   w = 3 µm, l = 0.3 µm pairs kicked the CTLE's output by 7.3 to 9.6 mV against the 5 mV budget
+   (slicer bench, schematic). The characterisation read 6.0 mV of kickback at slow, and the
+   model's timing margin there fell to 0.139 UI against 0.15 (clean-clone CI at ``2b0044a``),
+   while the lanes made no error. Offset and kickback trade at about the square root of the pair
+   area. Pairs of w = 2.5 µm, l = 0.25 µm with dummies scaled to their gate area kick by 6.03 mV
+   at slow, the characterisation reads 3.5 mV, and the model's margin at slow is 0.210 UI. The
+   kickback is still over its budget.
 
 Slicer trim sample too dear for CI
    Each decision of the trim search cost an operating point and a 4.75 ns transient. A run now
