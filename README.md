@@ -13,7 +13,7 @@ Two MSB bridge units and one LSB unit on shared pads make the four levels. The r
 for each half-rate phase of the forwarded strobe.
 
 The slice trains itself. The byte logic (SystemVerilog, 125 MHz on 32-bit words) calibrates the
-termination, finds the strobe delay, starts and refines the six thresholds of each lane and picks the
+termination, trims the strobe's duty cycle, finds the strobe delay, starts and refines the six thresholds of each lane and picks the
 slew code, each step with a time-out. Its codes are found on a bit-by-bit link model whose parameters
 come from block simulations at the corner, and the transistor lane then runs on them.
 
@@ -28,13 +28,14 @@ come from block simulations at the corner, and the transistor lane then runs on 
                                                                          │ strobe line      │ data line
                                                                    ┌─────┴────── coupled channel ─┴──────┐
    rx_term ─► ctle ─► strobe_rx ─► delay_line ─► clk/clkb ─► div2 ─► div2                          rx_term
+                          ▲ duty_trim                   └► duty_sense ─► dhi (to the logic)
                                          │                                                           │
                                          └──────────────► 6 slicers (thr_dac each) ◄─── ctle ◄───────┘
                                                                │
                                                   therm_dec ─► demux4 x4 ─► 16 bits @ 250 MHz
 
  byte logic (rtl/): prbs_gen, tx_gear ─► serializer inputs     demux outputs ─► rx_gear (FIFO) ─► prbs_chk
-                    regs, train_seq ─► slew, boost, trim, delay and threshold codes
+                    regs, train_seq ─► slew, boost, trim, duty, delay and threshold codes
 ```
 
 ## Results
@@ -48,7 +49,7 @@ stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
 
 The `model`, `lane_long` and `lane_short` benches characterise the blocks at their corner, train the
 byte logic on the link model, and (for the lanes) run the transistor lane on lane 0's trained codes.
-The tables are the last clean-clone run of `.ci/run` (commit `a1eb679`). Training is the RTL on the
+The tables are the last clean-clone run of `.ci/run` (commit `69b3623`). Training is the RTL on the
 model, the margin is the model's estimate at 1e-12, and the lanes' figures are from the schematic,
 read at the slicers' trained thresholds (160 PRBS symbols sent, 136 compared). Each eye's height is
 read at the lane's own clk and clkb rising edges, each symbol at the edge of the clock whose slicers
@@ -59,47 +60,43 @@ instants.
 
 Long channel (`model`, `lane_long`):
 
-| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | model margin (UI) | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | CPU s: characterisation, lane, whole job |
+| corner | training (word clocks, status) | codes: slew, boost, trim, duty, delay, thresholds | model margin (UI) | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | CPU s: characterisation, lane, whole job |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 8,862, 0x2 | 0, 2, 4, 47, 15/31/50/15/31/50 | 0.238 | 0 | 75.0 (72.9) | 0.490 | 13.0 | 0.9 | 10.18 | 362, 1,043, 1,435 |
-| slow | 8,857, 0x2 | 0, 2, 7, 22, 16/31/47/17/32/49 | 0.252 | 0 | 68.0 (84.1) | 0.473 | 31.9 | -2.4 | 9.36 | 363, 967, 1,358 |
-| fast | 9,511, 0x2 | 0, 3, 1, 65, 12/31/52/13/32/53 | 0.226 | 0 | 79.6 (81.2) | 0.508 | 3.7 | -3.8 | 10.98 | 426, 1,247, 1,698 |
-| slow_cold | 8,920, 0x2 | 0, 2, 6, 26, 14/31/51/14/32/52 | 0.265 | 0 | 60.5 (84.4) | 0.482 | 27.4 | 5.1 | 9.15 | 398, 1,129, 1,554 |
-| fast_hot | 9,448, 0x2 | 0, 3, 2, 37, 15/31/48/16/32/49 | 0.266 | 0 | 74.5 (74.1) | 0.489 | 5.9 | -1.9 | 11.21 | 307, 1,019, 1,362 |
+| typical | 9,226, 0x2 | 1, 3, 4, 7, 46, 13/31/52/13/31/51 | 0.258 | 0 | 74.2 (87.2) | 0.505 | 9.6 | 2.1 | 11.09 | 348, 764, 1,137 |
+| slow | 8,945, 0x2 | 4, 2, 7, 2, 22, 15/31/50/16/32/50 | 0.210 | 0 | 75.1 (74.8) | 0.476 | 14.8 | 1.1 | 9.79 | 336, 688, 1,049 |
+| fast | 9,553, 0x2 | 0, 3, 1, 9, 65, 15/31/50/15/32/51 | 0.199 | 0 | 84.5 (83.3) | 0.492 | 3.0 | -5.2 | 11.58 | 436, 904, 1,365 |
+| slow_cold | 8,916, 0x2 | 1, 2, 6, 4, 23, 14/31/51/15/31/51 | 0.201 | 0 | 72.0 (82.9) | 0.480 | 21.8 | 5.2 | 9.49 | 402, 814, 1,241 |
+| fast_hot | 9,352, 0x2 | 0, 4, 2, 3, 37, 17/31/47/17/32/47 | 0.271 | 0 | 59.3 (76.6) | 0.535 | 2.7 | 0.5 | 11.85 | 305, 752, 1,080 |
 
 Short channel (`lane_short`; the `model` bench runs the long channel only, so no margin is given):
 
-| corner | training (word clocks, status) | codes: slew, boost, trim, delay, thresholds | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | overshoot (%) | CPU s: characterisation, lane, whole job |
+| corner | training (word clocks, status) | codes: slew, boost, trim, duty, delay, thresholds | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | overshoot (%) | CPU s: characterisation, lane, whole job |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 9,368, 0x2 | 0, 1, 4, 50, 12/32/52/12/32/52 | 0 | 104.7 (114.0) | 0.660 | 4.1 | 1.3 | 10.18 | 4.98 | 240, 972, 1,238 |
-| slow | 8,903, 0x2 | 0, 1, 7, 24, 14/32/50/14/32/50 | 0 | 82.6 (107.1) | 0.624 | 22.2 | 0.7 | 9.37 | 5.17 | 256, 896, 1,181 |
-| fast | 9,557, 0x2 | 0, 1, 1, 66, 11/31/52/12/32/52 | 0 | 99.6 (109.3) | 0.726 | 2.2 | 1.9 | 10.98 | 3.89 | 264, 1,112, 1,407 |
-| slow_cold | 8,874, 0x2 | 0, 1, 6, 28, 10/32/53/10/32/54 | 0 | 90.6 (112.1) | 0.623 | 8.5 | -1.7 | 9.16 | 5.63 | 287, 999, 1,320 |
-| fast_hot | 9,448, 0x2 | 1, 2, 2, 37, 12/32/51/13/32/51 | 0 | 92.8 (105.6) | 0.729 | 3.6 | 2.2 | 11.22 | 3.71 | 247, 987, 1,267 |
+| typical | 9,272, 0x2 | 0, 1, 4, 7, 49, 13/32/51/12/31/51 | 0 | 109.0 (111.8) | 0.643 | 2.6 | 3.6 | 10.64 | 4.98 | 215, 700, 938 |
+| slow | 8,945, 0x2 | 7, 1, 7, 2, 23, 11/31/51/13/32/52 | 0 | 105.8 (118.3) | 0.619 | 2.7 | 5.0 | 9.84 | 0.57 | 221, 647, 890 |
+| fast | 9,599, 0x2 | 1, 2, 1, 10, 64, 12/31/52/12/32/52 | 0 | 114.9 (112.7) | 0.737 | 1.7 | 2.2 | 11.59 | 3.69 | 257, 820, 1,100 |
+| slow_cold | 8,916, 0x2 | 5, 1, 6, 5, 57, 12/32/53/12/32/51 | 0 | 119.9 (126.9) | 0.620 | 8.1 | 12.9 | 9.70 | 0.69 | 244, 678, 944 |
+| fast_hot | 9,582, 0x2 | 7, 2, 2, 3, 38, 15/32/48/15/32/49 | 0 | 97.1 (96.9) | 0.714 | 4.2 | 3.5 | 11.97 | 0.61 | 210, 701, 934 |
 
 Thresholds are even then odd, bottom, middle and top. STATUS 0x2 is done with no time-out. Training
-ends at every corner on both channels, and the termination step settles on the code that the
-`zq_cal` bench gives at each corner. Both channels run without error at all five corners. The short
-channel's eyes are 0.62 to 0.73 UI wide and 83 to 105 mV tall at the clock edges, and it overshoots
-its settled -3 to +3 step by 3.7 to 5.6% at the receiver pads (-3 and +3 each held for 12 UI after
-the PRBS). The long channel's eyes are 0.47 to 0.51 UI wide and 61 to 80 mV tall, and the model's
-margin is 0.226 to 0.266 UI. The model puts the clk edge within 5.1 ps of the lane's. Its heights,
-read with the lane's own aggressor, are within 3.7 to 13.0% of the lane's at typical and the ff
-corners but 31.9% and 27.4% above them at slow and slow_cold, where the lane's middle eye is smaller
-than the model gives (see the failure notes; `model_agreement` is pending). Without the aggressor in
-the model's reading the run at `9962a5e` gave 17.6, 39.6 and 50.9% at typical, slow and slow_cold.
+ends at every corner on both channels, and the duty step picks codes 2 to 10 (8 is the power-up
+code). Both channels run without error at all five corners. The short channel's eyes are 0.62 to
+0.74 UI wide and 97 to 120 mV tall at the clock edges, and it overshoots its settled -3 to +3 step
+by 0.57 to 4.98% at the receiver pads (-3 and +3 each held for 12 UI after the PRBS). Training now
+picks slew codes 5 to 7 on the short channel at slow, slow_cold and fast_hot. The long channel's
+eyes are 0.48 to 0.54 UI wide and 59 to 85 mV tall, and the model's margin is 0.199 to 0.271 UI
+(timing_margin met at every corner). The model puts the clk edge within 5.2 ps of
+the lane's. Its heights are within 2.7 to 14.8% of the lane's, but 21.8% above them at slow_cold,
+where the lane's middle eye is smaller than the model gives (see the failure notes;
+`model_agreement` is pending).
 
-The CTLE boost is picked on the model, on each channel (boost 2 or 3 on the long channel, 1 on the
-short channel and 2 at fast_hot). An earlier pick by eye height chose boost 5 at the ff corners,
-where it over-equalised and closed the model's eyes to about 0.04 UI. The slew search starts at the
-lowest code that the characterisation allows on each channel (code 0 at every corner here; see
-design-review R6).
+The CTLE boost is picked on the model, on each channel. The slew search starts at the lowest code
+that the characterisation allows on each channel (code 0 at every corner here; see design-review
+R6).
 
-A whole lane job (characterisation, training and the transistor lane) costs 1,181 to 1,698 CPU s
-and 2.23 GB. The long channel's jobs at fast and slow_cold are over the 1,500 s cap (1,151 to
-1,671 s and only fast over it in the run at `9962a5e`, so the same jobs move by about 5% with the
-load beside them). One channel's characterisation takes 240 to 426 CPU s against its 300 s cap
-(both pending).
+A whole lane job (characterisation, training and the transistor lane) costs 890 to 1,365 CPU s and
+2.33 GB, under the 1,500 s cap. One channel's characterisation takes 215 to 257 CPU s on the short
+channel and 305 to 436 s on the long channel against its 300 s cap (pending).
 
 ### Slew control
 
@@ -126,13 +123,13 @@ schematic (the run at `a1eb679` gave the same figures):
 
 Over the corners (same run):
 
-| corner | short channel RX-pad overshoot at code 0 (%) | least overshoot of codes 1 to 7 (%, code) | short TX-pad eye against code 0, codes 1 to 7 | long TX-pad eye against code 0, least (code) | slew code trained, long / short |
+| corner | short channel RX-pad overshoot at code 0 (%) | least overshoot of codes 1 to 7 (%, code) | short TX-pad eye against code 0, codes 1 to 7 | long TX-pad eye against code 0, least (code) | slew code trained, long / short (CI at `69b3623`) |
 |---|---|---|---|---|---|
-| typical | 4.28 | 0.06 (6) | 1.000 to 1.082 | 0.823 (7) | 0 / 0 |
-| slow | 2.07 | 0.03 (4) | 0.844 to 0.967 | 0.859 (6) | 0 / 0 |
-| fast | 9.44 | 1.04 (7) | 0.969 to 1.128 | 0.768 (7) | 0 / 0 |
-| slow_cold | 2.76 | 0.05 (5) | 0.848 to 0.964 | 0.779 (7) | 0 / 0 |
-| fast_hot | 6.67 | 0.05 (7) | 0.987 to 1.103 | 0.824 (7) | 0 / 1 |
+| typical | 4.28 | 0.06 (6) | 1.000 to 1.082 | 0.823 (7) | 1 / 0 |
+| slow | 2.07 | 0.03 (4) | 0.844 to 0.967 | 0.859 (6) | 4 / 7 |
+| fast | 9.44 | 1.04 (7) | 0.969 to 1.128 | 0.768 (7) | 0 / 1 |
+| slow_cold | 2.76 | 0.05 (5) | 0.848 to 0.964 | 0.779 (7) | 1 / 5 |
+| fast_hot | 6.67 | 0.05 (7) | 0.987 to 1.103 | 0.824 (7) | 0 / 7 |
 
 Every code above 0 lowers the short channel's receiver-pad overshoot, to 0.03 to 1.04% at the best
 code from 2.1 to 9.4% at code 0, while its transmit-pad eye stays within 0.84 to 1.13 of code 0's.
@@ -141,13 +138,14 @@ slow tail of Gm2's late current that takes 1.0 to 1.8 ns to fall under 5%. On th
 same late current is lost from the early-sampled main cursor, and the transmit-pad eye falls to 0.77
 to 0.86 of code 0's at the top codes (goal 0.8, pending at fast and slow_cold).
 
-Training picks the slew code whose strobe window is widest, keeping the lowest code on a tie. It
-picks code 0 on the long channel at every corner. On the short channel it picks code 0 at four
-corners and code 1 at fast_hot. At those four corners the window edges that the search found were
-the same delay codes for every slew code (training traces of the run at `a1eb679`), because the
-model's code-0 ringing does not narrow the window by a delay step, so the lowest code stands. The short channel's overshoot at its trained code (3.7 to 5.6%) meets its
-10% row. Training does not score the overshoot itself, so it uses the slew control only where the
-ringing costs timing.
+Training picks the slew code whose strobe window is widest, keeping the lowest code on a tie. In
+the clean-clone CI run at `a1eb679` it picked code 0 on the long channel at every corner and on the
+short channel at four corners, where the window edges were the same delay codes for every slew
+code. In the run at `69b3623`, with the duty step and the new slicers, it picks codes 1 to 4 on the
+long channel at typical, slow and slow_cold and codes 1 to 7 on the short channel at four corners,
+and the short channel's overshoot at its trained code (0.57 to 4.98%) meets its 10% row. Training
+does not score the overshoot itself, so it uses the slew control only where the ringing costs
+timing.
 
 ### Blocks
 
@@ -167,49 +165,72 @@ its five corners.
 | threshold DAC one-code settle to a quarter step | 23.5 ns at typical, 18.5 to 38.5 ns over the corners | `thr_dac`, schematic |
 | threshold DAC range | -212.8 to +206.9 mV at typical, -201.7 to +196.2 mV at slow_cold, 6.1 to 7.0 mV a step | `thr_dac`, schematic |
 | threshold DAC ripple from its clocked slicer | 0.56 to 0.81 mV peak to peak | `thr_dac`, schematic |
-| decision path, PRBS through slicers, therm_dec and demux4 | no error at the five corners | `rx_decision` by `signoff sim` at each corner, schematic (no row reads it, so CI does not run it) |
+| decision path, PRBS through slicers, therm_dec and demux4 | no error at the five corners | `rx_decision`, schematic |
+| decision path at ±20 mV around the middle threshold, clk high 531 ps (design review R21) | no error in 60 or 66 symbols at the five corners and the six crossings, least odd LSB lead over its ck2 edge 204 to 341 ps | `rx_decision` by `signoff sim` on the decision path of `eafc973`, schematic (5 errors of 60 at slow_cold before the fix); rows small_overdrive_errors in CI |
 | channel loss at 1 GHz, short / long | 3.00 / 7.00 dB | `tests/test_channel.py` (channel model, ngspice AC) |
 | CTLE peaking at 1 GHz over DC, boost code 7 | 8.0 to 10.4 dB (row ctle_boost_range, at least 7) | `ctle`, schematic |
 
 ### Mismatch benches
 
-Both run outside CI (`make slicer-trim`, `make strobe`, configuration `offline/savrel.toml`) because
-their samples cost more than CI can carry while a lane run costs 3.5 to 5.5 CPU seconds a bit, and both
-rows stand in `signoff/pending`. Both are schematic runs with the kit's mismatch, by `signoff sim`.
+Both benches run in CI with the kit's mismatch and fixed seeds, 20 slicer_trim samples and 10 strobe
+samples at each corner (`make slicer-trim` and `make strobe` run them alone). Figures from the
+clean-clone CI run at `69b3623`, schematic.
 
 | bench | result | CPU a sample |
 |---|---|---|
-| `slicer_trim`, 20 samples a corner, run in the work tree while the driver, rx_term and decision-path cells were being changed | worst residual 6.80, 8.40, 7.60 and 6.00 mV at typical, slow, slow_cold and fast_hot; 24.68 mV at fast, where 2 samples run out of DAC range (slicer offset sigma 35 to 41 mV) | 27 to 44 s |
-| `strobe`, 10 samples at typical, 2 at the other corners | duty error 1.6 to 27.5 ps at typical (6 of 10 over 10 ps), 9.5 to 28.4 ps elsewhere, on the trained codes of the CI run at `9f7531a` (the deck now holds those of `b2b4350`) | 97 to 172 s |
+| `slicer_trim` (trim search of one slicer's DAC code at the bottom, middle and top thresholds) | worst residual 6.81, 6.91, 6.84, 7.70 and 6.79 mV at typical, slow, fast, slow_cold and fast_hot (row slicer_residual, at most 12, met) | 6 to 13 s |
+| `strobe` (duty-code search with the duty comparator, then clk's duty at the chosen code) | see below; the row strobe_duty is pending | 72 to 155 s |
+
+The slicer's input and reference pairs are w 2.5 µm, l 0.25 µm with a tail each, after a
+mismatch run on one device group at a time showed that the pairs set most of the offset (31.0 of
+37.8 mV rms at fast with the first w 1.5 µm, l 0.15 µm pairs) and the latch and reset PMOS almost
+none. Larger pairs (w 3 µm, l 0.3 µm) held the residual as well, but doubled the slicer's
+kickback, and the model's timing margin at slow fell to 0.139 UI in the run at `2b0044a`.
+
+The strobe's duty is trimmed by training. duty_trim steers a binary current between strobe_rx's
+AC-coupled inverter inputs, and duty_sense integrates a local copy of clk over two strobe periods
+and decides in a StrongARM, so dhi is valid 16 ns after a code change. The bench searches the code
+as training does and reads clk's duty at the chosen code over two windows. In the run at
+`2b0044a` it gave 0.34 to 7.17 ps at typical (9 samples, one search ended at code 0 with dhi
+still high) and 0.79 to 9.71 ps at fast_hot (8 samples), but up to 21.0 ps at slow, 17.9 ps at
+fast and 26.9 ps at slow_cold, and some samples at slow_cold, fast and fast_hot found no
+operating point. The comparator's own trip behind the delay line's output edges moves from -17
+to +29 ps over the corners and mismatch, which sets the residual.
 
 ### Crossed corners
 
-The block benches ran once at six crossings of supply, temperature, process and res/cap that the
-locked corners leave out (`make crossed`, configuration `crossed/savrel.toml`, schematic). The
-first run was at `ef4f7ef`, before the driver, rx_term and decision-path changes, and rx_decision
-did not finish there. The `rx_decision` and `zq_cal` benches were run again on the new circuits at
-`10c7792`, and the `driver` bench at every crossing on the final slew section at `05bfc82` (each
-by `signoff sim`). The slicer_trim and strobe benches were not run at the crossings.
+The block benches ran at six crossings of supply, temperature, process and res/cap that the locked
+corners leave out (configuration `crossed/savrel.toml`, schematic, by `signoff sim` outside CI).
+The driver, serializer, CTLE and zq_cal benches ran on their present circuits at `05bfc82` and
+`10c7792`. The delay_line, slicer, thr_dac, slicer_trim (10 samples) and strobe (4 samples) benches
+ran again on the circuits of `69b3623`, beside that commit's CI run. The rx_decision bench with its
+small-overdrive case ran at every crossing on the decision path of `eafc973` with the first slicer,
+and at two crossings with the w 3 µm pairs. Not run: strobe at fast_rc_high_hot, and rx_decision
+with the w 2.5 µm pairs.
 
 | crossing | process, supply, temperature, res/cap | what missed |
 |---|---|---|
-| slow_cold_high_supply | ss, 1.89 V, -40 °C, high | CMFB phase margin 44.4 degrees against the 45-degree goal (36.3 before the 16 µm CMFB pair) |
-| fast_hot_low_supply | ff, 1.71 V, 125 °C, low | nothing (the delay line's own duty figure reads 16.6 ps, which no row holds) |
-| slow_rc_low_cold | ss, 1.71 V, -40 °C, low | strobe_rx gives no clock, so every delay_line row fails; the slicer resolves 2 mV in 487 ps against the 400 ps budget; the driver's common mode, 0.815 V before, is 0.834 V on the final driver (met), and its CMFB phase margin 51.1 degrees |
-| slow_rc_low_hot | ss, 1.71 V, 125 °C, low | nothing on the final driver (CMFB phase margin 47.5 degrees, 44.7 before) |
-| fast_rc_high_cold | ff, 1.89 V, -40 °C, high | nothing on the final driver (CMFB phase margin 50.4 degrees, 43.5 before) |
-| fast_rc_high_hot | ff, 1.89 V, 125 °C, high | nothing on the final driver (common mode 0.957 to 0.962 V, 1.005 to 1.015 V on the first driver) |
+| slow_cold_high_supply | ss, 1.89 V, -40 °C, high | CMFB phase margin 44.4 degrees against the 45-degree goal; slicer kickback 7.99 mV; one strobe sample of four found no operating point |
+| fast_hot_low_supply | ff, 1.71 V, 125 °C, low | slicer kickback 5.81 mV |
+| slow_rc_low_cold | ss, 1.71 V, -40 °C, low | slicer resolves 2 mV in 493 ps against 400; slicer kickback 7.92 mV; one strobe sample of four found no operating point |
+| slow_rc_low_hot | ss, 1.71 V, 125 °C, low | slicer kickback 6.03 mV; strobe duty 4.5 to 18.0 ps, 2 of 4 samples over 10 |
+| fast_rc_high_cold | ff, 1.89 V, -40 °C, high | slicer kickback 8.21 mV; strobe duty 3.7 to 13.3 ps, 2 of 4 samples over 10 |
+| fast_rc_high_hot | ff, 1.89 V, 125 °C, high | slicer kickback 6.00 mV |
 
-Everything else met its row or budget: swing (375 to 421 mVppd on the final driver), RLM (0.979
-or more), skew (-2.0 to 4.9 ps), the top Gm2 share (0.19 to 0.21), the CTLE's peaking (7.8 dB or
-more), the DAC's settling and ripple, the serializer, the decision path (no error at any crossing)
-and rx_term with zq_cal's code (97.8 to 99.4 Ω).
+strobe_rx now gives a clock at slow_rc_low_cold (design review R24), and every delay_line row is
+met at the six crossings (steps of 10.9 to 17.6 ps, ranges of 1,259 to 1,677 ps). The slicer's
+residual after trim is 5.9 to 7.6 mV at the six crossings, and the strobe duty at
+fast_hot_low_supply is 0.7 to 5.7 ps. The DAC settles in 20.5 to 46.5 ns with 0.48 to 0.71 mV of
+ripple. Everything else met its row or budget: swing (375 to 421 mVppd), RLM (0.979 or more),
+skew (-2.0 to 4.9 ps), the top Gm2 share (0.19 to 0.21), the CTLE's peaking (7.8 dB or more), the
+serializer, the decision path (no error at any crossing) and rx_term with zq_cal's code (97.8 to
+99.4 Ω).
 
 ### Logic
 
 | figure | value | run |
 |---|---|---|
-| logic bench | 0 failures in 7 cases, 114 CPU s (CI at `9962a5e`) | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
+| logic bench | 0 failures in 8 cases, 69 CPU s (`signoff sim` at `69b3623`) | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
 | reset test | 14,592 checks passed, 0 failed | `make reset-test` |
 | synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
 | training budget | 8,850 to 10,550 word clocks by design, time-outs 13,440 in all | `doc/logic.rst` |
@@ -246,8 +267,9 @@ which is rounded, so the redrawn long-channel figures differ slightly from the b
 The `model` bench characterises the blocks at its corner (`model/characterise.py`): the driver into
 the channel and the receiver front end at each slew code, crosstalk from the strobe and the
 neighbouring pair, the CTLE's transfer and noise at each boost, the DAC's transfer and step response,
-the slicers' offsets, kickback and noise, rx_term at each trim code, and the absolute delay from the
-strobe's RX pads to the slicer clock at each of the 128 delay codes. The link model (`model/link.py`)
+the slicers' offsets, kickback and noise, rx_term at each trim code, the absolute delay from the
+strobe's RX pads to the slicer clock at each of the 128 delay codes, and clk's duty at duty codes
+0, 8 and 15, from which the model answers the duty comparator and moves its clkb edge. The link model (`model/link.py`)
 builds each lane's slicer input from those responses, picks the CTLE boost for the channel (the boost whose narrowest eye is widest at one threshold and
 at the thresholds a DAC code either side, because training places a threshold to about a code), and
 drives the RTL through cocotb on Icarus (`model/train.py`), where the logic trains every lane. The
@@ -283,8 +305,7 @@ of the CTLE and the slicer, the slicers' kickback, and the strobe and one neighb
 aggressors. A transient run proves no low error rate, and every rate from the model is an estimate.
 
 `model/data/char_typical.json` is generated by `make characterise` (the `characterise` bench at
-typical, both channels at all eight trims, 1,571 CPU s, made with the characterisation of
-`168efd9`) and feeds the logic bench. That bench needs the channels at all eight trims, because its cases can end on any of
+typical, both channels at all eight trims, 1,389 CPU s, on the circuits of `69b3623`) and feeds the logic bench. That bench needs the channels at all eight trims, because its cases can end on any of
 them, so the `characterise` bench runs with `--all-trims` and eight ngspice processes at once
 (`--jobs 8`). The logic bench refuses a file that lacks a trim. Every corner run of the `model`, `lane_long` and `lane_short` benches characterises
 the current design afresh.
@@ -304,38 +325,33 @@ make test      # the project's tests
 
 `make lane CORNER=slow` runs another corner, `make lane-short` the short channel's lane, `make model` the model bench alone, `make logic` the
 logic bench, and `make signoff` the whole sign-off. `make slicer-trim` and `make strobe` run the two
-mismatch benches and `make crossed` the block benches at the crossed corners, all outside CI.
+mismatch benches alone, and `make crossed` the block benches at the crossed corners outside CI.
 CI (`.ci/run`) runs the tests, synthesises the logic and runs the sign-off with as many jobs as
-memory allows at 2.5 GB each (eight here). The last clean-clone run of `.ci/run` with an empty HOME,
-at commit `a1eb679`, took 3,239 s (54 minutes) on 8 cores with the ten lane runs and exited 0: the
-tests (330) took 80 s, the sign-off rows 2,587 s and the three faults 476 s, all three caught. It
-ended SIGNOFF OPEN, with every item that failed on `signoff/pending`. The run before it, at
-`9962a5e` (3,092 s), ended SIGNOFF FAIL because timing_margin and prbs had nothing left failing
-under their pending rows and model_agreement was not on the list yet, and the list was mended
-from it. A last clean-clone run at `5ff17ee`, which changed only docs and pending texts, took
-3,131 s (52 minutes), exited 0 and ended SIGNOFF OPEN as well (tests 330, rows 2,528 s, faults
-409 s, all three caught). The mismatch benches run outside CI.
+memory allows at 2.5 GB each (eight here), the mismatch benches included. The last clean-clone run of `.ci/run` with an empty
+HOME, at commit `69b3623`, took 3,924 s (65 minutes) on 8 cores with the ten lane runs and both
+mismatch benches, while the crossed-corner benches ran beside it at two jobs: the tests took about
+70 s, the sign-off rows 3,532 s and the three faults 248 s, all three caught. It ended SIGNOFF FAIL
+on one row alone, model_agreement at slow_cold (21.8% against 20), whose pending row had been taken
+out after the run before it gave 15.8% there. The row is back on `signoff/pending`, and with it
+every item that failed in that run is listed. The run before, at `2b0044a` (the same circuits with
+slicer pairs of w 3 µm, l 0.3 µm), took 3,126 s (52 minutes) without anything beside it and failed
+on timing_margin at slow (0.139 UI) and on the short channel's lane at fast, whose characterisation
+found no operating point. Both were mended before `69b3623`. No clean-clone run was made after
+the pending list was mended, because the run takes over an hour.
 
-Each bench's CPU time at a corner in the run at `a1eb679` (command benches print their own `cpu_s`, which
-counts every ngspice process they start; the ngspice decks were timed with `/usr/bin/time` around
-`signoff sim` at typical outside CI):
+Each bench's CPU time at a corner in the run at `69b3623` (command benches print their own `cpu_s`,
+which counts every ngspice process they start; the mismatch decks print their ngspice's own):
 
 | bench | kind | CPU s a corner |
 |---|---|---|
-| `lane_long` | characterisation, training and transistor lane, long channel | 1,358 to 1,698 |
-| `lane_short` | the same on the short channel | 1,181 to 1,407 |
-| `model` | characterisation and training, long channel | 416 to 572 |
-| `driver_channel` | driver on both channels at every slew code | 250 to 344 |
-| `logic` | RTL on the link model, one run | 111 |
-| `delay_line` | ngspice deck | 248 at typical |
-| `driver` | ngspice deck | 168 at typical |
-| `thr_dac` | ngspice deck | 27 at typical |
-| `zq_cal` | ngspice deck | 22 at typical |
-| `ctle` | ngspice deck | 1.5 at typical |
-
-The same characterisation costs more CPU in the `model` bench than in `lane_long` (379 to 535 s
-against 307 to 426). Both run at the same time as the other lanes, and the difference has not been
-traced.
+| `lane_long` | characterisation, training and transistor lane, long channel | 1,049 to 1,365 |
+| `lane_short` | the same on the short channel | 890 to 1,100 |
+| `model` | characterisation and training, long channel | 304 to 402 |
+| `strobe` | duty-code search and duty, one mismatch sample | 72 to 155 a sample at `2b0044a`, up to 196 at `69b3623` with other runs beside it |
+| `slicer_trim` | trim search at three thresholds, one mismatch sample | 6 to 13 a sample, 20 samples |
+| `driver_channel` | driver on both channels at every slew code | 130 to 174 (run at `2b0044a`) |
+| `logic` | RTL on the link model, one run | 69 to 78 |
+| `rx_decision` | ngspice deck with the small-overdrive case | 300 to 385 (work tree) |
 
 ## Repository
 
@@ -348,7 +364,7 @@ traced.
 | tb/ | the cocotb logic bench and the reset test |
 | model/ | characterisation, link model, training runner, model and lane benches, measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
-| crossed/, offline/ | configurations run outside CI: the crossed corners and the mismatch benches |
+| crossed/ | the configuration of the crossed corners, run outside CI |
 | doc/ | logic, design review, failure notes, plots |
 | tests/ | pytest tests, and faults/ with the planted faults |
 
