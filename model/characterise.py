@@ -1395,7 +1395,7 @@ def characterise(workdir, header, netlist, channels, vdd, corner="typical", proc
         bench.run("strobe", strobe_deck(bench, channel))
     except CharacteriseError as error:
         # At fast on the short channel's trim every operating-point method failed, and a 1e12 ohm
-        # shunt on every node found the point, so a failed operating point is tried once more so.
+        # shunt on every node found the point, so the run is repeated once with that shunt.
         if "timestep too small" not in str(error) and "could not be simulated" not in str(error):
             raise
         bench.run("strobe_shunt", strobe_deck(bench, channel, shunt=True))
