@@ -198,7 +198,7 @@ Xcfnc padn cm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 Xcfu vdd cm vss sky130_fd_pr__res_high_po w=0.35 l=59.33 $ sensed level a quarter of the way to vdd so the NMOS pair has headroom
 Xcrt vdd cref vss sky130_fd_pr__res_high_po w=0.35 l=14.61
 Xcrb cref vss vss sky130_fd_pr__res_high_po w=0.35 l=24.2 $ pads about 10 mV below vdd/2 at balance, which centres the loop error from slow_cold to fast_hot
-Xcbrk cm cmg sky130_fd_pr__res_generic_po w=1 l=1 $ the driver bench opens this resistor to measure the loop gain
+Rcbrk cm cmg sky130_fd_pr__res_generic_m1 w=1 l=0.5 $ a metal link, the only res_generic_m1 of the slice, which the driver bench opens with altermod to measure the loop gain
 Xca cmx cmg ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um, so its gate loads the sense node lightly and the sense pole stays well above the fixture crossover at ss and -40 C
 Xcb cmd cref ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77.38 ps=77.38 $ loop diode, one fifth of each CMFB share
