@@ -205,5 +205,5 @@ Xcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77
 Xcx cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.4 ad=11.14 as=11.14 pd=77.38 ps=77.38 $ matches the drain voltages of the pair, whose offset otherwise moves the pads about 15 mV at slow_cold
 Xct ct vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 $ six bias cells, range for the top current at slow_cold and fast
 Xcrc cmd crx sky130_fd_pr__res_generic_po w=1 l=5.1
-Xccc crx vdd sky130_fd_pr__cap_mim_m3_1 w=109.54 l=109.54 $ 24 pF with 250 ohm, lag-lead that cuts the loop gain for the light fixture load
+Xccc crx vdd sky130_fd_pr__cap_mim_m3_1 w=27.39 l=27.39 m=16 $ 24 pF with 250 ohm, lag-lead that cuts the loop gain for the light fixture load, drawn as a 4 x 4 array
 .ends
