@@ -4,7 +4,7 @@ CORNER ?= typical
 
 LANE_RAW := build/signoff/savrel.sim.lane_long/spec/lane_long/typical/lane.raw
 
-.PHONY: all lane lane-short model eye bathtub trace characterise driver delay_line channel plots test signoff clean
+.PHONY: all lane lane-short model eye bathtub trace characterise driver delay_line channel plots test signoff clean layout bridge
 
 all: test lane
 
@@ -38,6 +38,15 @@ characterise:
 
 driver:
 	signoff sim $(CONFIG) driver --corner $(CORNER)
+
+# The drawn driver: Magic runs the layout script with the kit's rc file and writes build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_driver.tcl < /dev/null
+
+bridge: layout
+	signoff sim signoff/tx_driver.toml bridge --corner $(CORNER)
 
 delay_line:
 	signoff sim $(CONFIG) delay_line --corner $(CORNER)

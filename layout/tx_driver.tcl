@@ -327,6 +327,22 @@ proc column {name x y groups} {
                     set d [resistor $generator $inst [expr {$x + 1.6}] $cursor {*}$params]
                     lappend pins [concat $t [dict get $d top]] [concat $b [dict get $d bottom]]
                 }
+                resrow {
+                    lassign $rest generator params count t b
+                    set heads {}
+                    for {set i 0} {$i < $count} {incr i} {
+                        set d [resistor $generator ${inst}_$i [expr {$x + 1.6 + 2.0 * $i}] $cursor {*}$params]
+                        lappend heads $d
+                    }
+                    foreach side {top bottom} net [list $t $b] {
+                        lassign [dict get [lindex $heads 0] $side] layer px y1 y2
+                        lassign [dict get [lindex $heads end] $side] layer px2
+                        rect metal1 [expr {$x + 1.6}] $y1 $px2 $y2
+                        lappend pins [list $net metal1 $px2 $y1 $y2]
+                    }
+                    set d [dict create box [list [expr {$x + 1.6}] [lindex [dict get [lindex $heads 0] box] 1] \
+                        [lindex [dict get [lindex $heads end] box] 2] [lindex [dict get [lindex $heads 0] box] 3]]]
+                }
                 mim {
                     lassign $rest w l t b
                     set d [mim $inst [expr {$x + 1.4}] $cursor $w $l]
@@ -334,7 +350,6 @@ proc column {name x y groups} {
                 }
                 array {
                     lassign $rest w l nx ny t b
-                    puts "STEP array"
     set d [mim_array $inst [expr {$x + 1.4}] [expr {$cursor + 2.0}] $w $l $nx $ny]
                     lappend pins [concat $t [dict get $d top]] [concat $b [dict get $d bottom]]
                 }
@@ -372,10 +387,9 @@ proc column {name x y groups} {
         }
     }
 
-    puts "STEP tracks $name"
     # tracks, in order of first use
     set tx [expr {$right + 2.0}]
-    puts [format "COLUMN %s %.1f to %.1f" $name $x $tx]
+    puts [format "COLUMN %s %.1f to %.1f height %.1f" $name $x $tx $cursor]
     set order {}
     foreach pin $pins {
         set net [lindex $pin 0]
@@ -387,7 +401,7 @@ proc column {name x y groups} {
     foreach net $order {
         set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.4}]
         dict set xs $net [list $tx [expr {$tx + $width}]]
-        set tx [expr {$tx + $width + 0.8}]
+        set tx [expr {$tx + $width + 0.6}]
     }
     set spans {}
     foreach pin $pins {
@@ -419,24 +433,51 @@ proc column {name x y groups} {
 }
 
 # BUSES
-# A net used by more than one column runs on a met4 bus above the columns, and each of its tracks
-# rises to it.
-proc buses {y nets} {
-    global tracks widths
+# A net used by more than one column runs on a met4 bus in the band between the two tiers of columns,
+# and each of its tracks rises or falls to it. Two risers that would touch stop the script.
+proc bus_width {net} {
+    global widths
+    return [expr {[dict exists $widths $net] ? max([dict get $widths $net], 0.6) : 0.6}]
+}
+
+proc bus_gap {net} {
+    return [expr {$net in {padp padn ap an vss vdd} ? 1.5 : 0.6}]
+}
+
+proc band_height {nets} {
+    set h 0
     foreach net $nets {
-        set width [expr {[dict exists $widths $net] ? max([dict get $widths $net], 0.8) : 0.8}]
+        set h [expr {$h + [bus_width $net] + [bus_gap $net]}]
+    }
+    return $h
+}
+
+proc buses {y nets} {
+    global tracks busy
+    set risers {}
+    foreach net $nets {
+        set width [bus_width $net]
         set x1 1e9
         set x2 -1e9
         foreach t $tracks($net) {
             lassign $t t1 t2 s1 s2
-            rect metal3 [expr {$t1 - 0.1}] $s2 [expr {$t2 + 0.1}] [expr {$y + $width}]
+            set r1 [expr {min($s1, $y)}]
+            set r2 [expr {max($s2, $y + $width)}]
+            foreach other $risers {
+                lassign $other o1 o2 p1 p2 onet
+                if {$onet ne $net && $t1 - 0.4 < $o2 && $t2 + 0.4 > $o1 && $r1 - 0.4 < $p2 && $r2 + 0.4 > $p1} {
+                    error "riser of $net at $t1 meets riser of $onet"
+                }
+            }
+            lappend risers [list $t1 $t2 $r1 $r2 $net]
+            rect metal3 [expr {$t1 - 0.1}] $r1 [expr {$t2 + 0.1}] $r2
             via via3 $t1 $y $t2 [expr {$y + $width}] hv
             set x1 [expr {min($x1, $t1)}]
             set x2 [expr {max($x2, $t2)}]
         }
         rect metal4 [expr {$x1 - 0.2}] $y [expr {$x2 + 0.2}] [expr {$y + $width}]
-        dict set ::busy $net [list $x1 $y $x2 [expr {$y + $width}]]
-        set y [expr {$y + $width + 0.8}]
+        dict set busy $net [list $x1 $y $x2 [expr {$y + $width}]]
+        set y [expr {$y + $width + [bus_gap $net]}]
     }
     return $y
 }
@@ -453,76 +494,11 @@ array set tracks {}
 set busy {}
 set widths {padp 1.0 padn 1.0 vdd 1.0 vss 1.0 tm0 0.6 tm1 0.6 tl 0.6 bm0 0.6 bm1 0.6 bl 0.6}
 
-# BRIDGE UNITS
-# The two MSB units sit either side of the LSB unit, so the three tails share one centroid.
+# COLUMNS IN A ROW
+# Each column keeps its pad and Gm2 gate devices at the top, next to the bus band. The Gm2 gate delay
+# and the lift come first, the bridge units and their slices next, and the CMFB at the far end.
 set x 0
 set top 0
-foreach unit {m0 l m1} {
-    set gp [dict get {m0 m0p m1 m1p l lp} $unit]
-    set gn [dict get {m0 m0n m1 m1n l ln} $unit]
-    set t [dict get {m0 tm0 m1 tm1 l tl} $unit]
-    set b [dict get {m0 bm0 m1 bm1 l bl} $unit]
-    lassign [column $unit $x 0 [list \
-        [list p vss [list \
-            [list nfet xtb$unit 11.5 1 14 vbn vss $b] \
-            [list nfet xg1np$unit 6 0.15 4 $gn $b padp] \
-            [list nfet xg1nn$unit 6 0.15 4 $gp $b padn]]] \
-        [list n $t [list \
-            [list pfet xg1pp$unit 8 0.15 8 $gn $t padp] \
-            [list pfet xg1pn$unit 8 0.15 8 $gp $t padn]]] \
-        [list n vdd [list \
-            [list pfet xtf$unit 12 1 12 vbp vdd $t] \
-            [list pfet xtc$unit 12 0.4 16 cmd vdd $t]]]]] x height
-    set top [expr {max($top, $height)}]
-
-    # gm2 slices of this unit, weights 1, 2 and 4
-    foreach bit {0 1 2} {
-        set m [expr {1 << $bit}]
-        set s $unit$bit
-        set wx [expr {$unit eq "l" ? 1.2 : 0.42}]
-        set wu [expr {$unit eq "l" ? 5.4 : 2.52}]
-        set resistors {}
-        for {set i 0} {$i < $m} {incr i} {
-            lappend resistors [list res xrg${s}_$i sky130_fd_pr__res_high_po_0p35 {l 2.88} ep$s en$s]
-        }
-        lassign [column $s $x 0 [list \
-            [list p vss [concat [list \
-                [list nfet xtsp$s 2.5 1 $m vbn vss dp$s] \
-                [list nfet xtsn$s 2.5 1 $m vbn vss dn$s] \
-                [list nfet xtxp$s $wx 1 $m vbn vss xp$s] \
-                [list nfet xtxn$s $wx 1 $m vbn vss xn$s] \
-                [list nfet xsw1p$s 3 0.15 $m sb$bit $b dp$s] \
-                [list nfet xsw1n$s 3 0.15 $m sb$bit $b dn$s] \
-                [list nfet xsw2p$s 3 0.15 $m s$bit ep$s dp$s] \
-                [list nfet xsw2n$s 3 0.15 $m s$bit en$s dn$s] \
-                [list nfet xsw3p$s 1 0.15 $m s$bit ep$s xp$s] \
-                [list nfet xsw3n$s 1 0.15 $m s$bit en$s xn$s] \
-                [list nfet xg2p$s 4 0.15 $m an ep$s padp] \
-                [list nfet xg2n$s 4 0.15 $m ap en$s padn]] $resistors]] \
-            [list n vdd [list \
-                [list pfet xtu$s $wu 1 $m vbp vdd u$s] \
-                [list pfet xsw4$s 6 0.15 $m sb$bit $t u$s]]]]] x height
-        set top [expr {max($top, $height)}]
-    }
-}
-
-# CODE COMPLEMENTS AND GM2 GATE LIFT
-lassign [column codes $x 0 [list \
-    [list p vss [list \
-        [list nfet xninv0 0.5 0.15 1 s0 vss sb0] \
-        [list nfet xninv1 0.5 0.15 1 s1 vss sb1] \
-        [list nfet xninv2 0.5 0.15 1 s2 vss sb2] \
-        [list res xlsp sky130_fd_pr__res_high_po_1p41 {l 4.0} padp ap] \
-        [list res xlsn sky130_fd_pr__res_high_po_1p41 {l 4.0} padn an]]] \
-    [list n vdd [list \
-        [list pfet xpinv0 1 0.15 1 s0 vdd sb0] \
-        [list pfet xpinv1 1 0.15 1 s1 vdd sb1] \
-        [list pfet xpinv2 1 0.15 1 s2 vdd sb2] \
-        [list pfet xlip 12 1 16 vbp vdd ap] \
-        [list pfet xlin 12 1 16 vbp vdd an]]]]] x height
-set top [expr {max($top, $height)}]
-
-# GM2 GATE DELAY
 foreach side {p n} {
     set g [dict get {p ap n an} $side]
     set devices {}
@@ -535,43 +511,116 @@ foreach side {p n} {
     set top [expr {max($top, $height)}]
 }
 
-# COMMON-MODE FEEDBACK
+lassign [column codes $x 0 [list \
+    [list n vdd [list \
+        [list pfet xpinv0 1 0.15 1 s0 vdd sb0] \
+        [list pfet xpinv1 1 0.15 1 s1 vdd sb1] \
+        [list pfet xpinv2 1 0.15 1 s2 vdd sb2] \
+        [list pfet xlip 12 1 16 vbp vdd ap] \
+        [list pfet xlin 12 1 16 vbp vdd an]]] \
+    [list p vss [list \
+        [list nfet xninv0 0.5 0.15 1 s0 vss sb0] \
+        [list nfet xninv1 0.5 0.15 1 s1 vss sb1] \
+        [list nfet xninv2 0.5 0.15 1 s2 vss sb2] \
+        [list res xlsp sky130_fd_pr__res_high_po_1p41 {l 4.0} padp ap] \
+        [list res xlsn sky130_fd_pr__res_high_po_1p41 {l 4.0} padn an]]]]] x height
+set top [expr {max($top, $height)}]
+
+# The two MSB units sit either side of the LSB unit, so the three tails share one centroid.
+foreach unit {m0 l m1} {
+    set gp [dict get {m0 m0p m1 m1p l lp} $unit]
+    set gn [dict get {m0 m0n m1 m1n l ln} $unit]
+    set t [dict get {m0 tm0 m1 tm1 l tl} $unit]
+    set b [dict get {m0 bm0 m1 bm1 l bl} $unit]
+    lassign [column $unit $x 0 [list \
+        [list n vdd [list \
+            [list pfet xtf$unit 12 1 12 vbp vdd $t] \
+            [list pfet xtc$unit 12 0.4 16 cmd vdd $t]]] \
+        [list p vss [list \
+            [list nfet xtb$unit 11.5 1 14 vbn vss $b] \
+            [list nfet xg1np$unit 6 0.15 4 $gn $b padp] \
+            [list nfet xg1nn$unit 6 0.15 4 $gp $b padn]]] \
+        [list n $t [list \
+            [list pfet xg1pp$unit 8 0.15 8 $gn $t padp] \
+            [list pfet xg1pn$unit 8 0.15 8 $gp $t padn]]]]] x height
+    set top [expr {max($top, $height)}]
+
+    # gm2 slices of this unit, weights 1, 2 and 4
+    foreach bit {0 1 2} {
+        set m [expr {1 << $bit}]
+        set s $unit$bit
+        set wx [expr {$unit eq "l" ? 1.2 : 0.42}]
+        set wu [expr {$unit eq "l" ? 5.4 : 2.52}]
+        set resistors [list [list resrow xrg$s sky130_fd_pr__res_high_po_0p35 {l 2.88} $m ep$s en$s]]
+        lassign [column $s $x 0 [list \
+            [list n vdd [list \
+                [list pfet xtu$s $wu 1 $m vbp vdd u$s] \
+                [list pfet xsw4$s 6 0.15 $m sb$bit $t u$s]]] \
+            [list p vss [concat [list \
+                [list nfet xtsp$s 2.5 1 $m vbn vss dp$s] \
+                [list nfet xtsn$s 2.5 1 $m vbn vss dn$s] \
+                [list nfet xtxp$s $wx 1 $m vbn vss xp$s] \
+                [list nfet xtxn$s $wx 1 $m vbn vss xn$s] \
+                [list nfet xsw1p$s 3 0.15 $m sb$bit $b dp$s] \
+                [list nfet xsw1n$s 3 0.15 $m sb$bit $b dn$s] \
+                [list nfet xsw2p$s 3 0.15 $m s$bit ep$s dp$s] \
+                [list nfet xsw2n$s 3 0.15 $m s$bit en$s dn$s] \
+                [list nfet xsw3p$s 1 0.15 $m s$bit ep$s xp$s] \
+                [list nfet xsw3n$s 1 0.15 $m s$bit en$s xn$s]] $resistors [list \
+                [list nfet xg2p$s 4 0.15 $m an ep$s padp] \
+                [list nfet xg2n$s 4 0.15 $m ap en$s padn]]]]]] x height
+        set top [expr {max($top, $height)}]
+    }
+}
+
+# CMFB
+foreach side {p n} {
+    lassign [column sense$side $x 0 [list \
+        [list p vss [list \
+            [list res xcf$side sky130_fd_pr__res_high_po_0p35 {l 39.23} pad$side cm]]] \
+        [list none {} [list \
+            [list mim xcf${side}c 7.07 7.07 pad$side cm]]]]] x height
+    set top [expr {max($top, $height)}]
+}
 lassign [column cmfb $x 0 [list \
+    [list n vdd [list \
+        [list pfet xcd 4.8 0.4 8 cmd vdd cmd] \
+        [list pfet xcx 4.8 0.4 8 cmx vdd cmx]]] \
     [list p vss [list \
         [list nfet xct 6 1 8 vbn vss ct] \
         [list nfet xca 4 0.5 4 cmg ct cmx] \
         [list nfet xcb 4 0.5 4 cref ct cmd] \
         [list res xcrc sky130_fd_pr__res_generic_po {w 1 l 5.1} cmd crx] \
-        [list link rcbrk 1 0.5 cm cmg] \
-        [list res xcrt sky130_fd_pr__res_high_po_0p35 {l 14.61} vdd cref] \
-        [list res xcrb sky130_fd_pr__res_high_po_0p35 {l 24.2} cref vss]]] \
-    [list n vdd [list \
-        [list pfet xcd 4.8 0.4 8 cmd vdd cmd] \
-        [list pfet xcx 4.8 0.4 8 cmx vdd cmx]]] \
-    [list none {} [list \
-        [list mim xcfpc 7.07 7.07 padp cm] \
-        [list mim xcfnc 7.07 7.07 padn cm]]]]] x height
+        [list link rcbrk 1 0.5 cm cmg]]]]] x height
 set top [expr {max($top, $height)}]
-lassign [column sense $x 0 [list \
+lassign [column reference $x 0 [list \
     [list p vss [list \
-        [list res xcfp sky130_fd_pr__res_high_po_0p35 {l 39.23} padp cm] \
-        [list res xcfn sky130_fd_pr__res_high_po_0p35 {l 39.23} padn cm]]]]] x height
+        [list res xcrt sky130_fd_pr__res_high_po_0p35 {l 14.61} vdd cref] \
+        [list res xcrb sky130_fd_pr__res_high_po_0p35 {l 24.2} cref vss]]]]] x height
 set top [expr {max($top, $height)}]
 lassign [column level $x 0 [list \
     [list p vss [list \
         [list res xcfu sky130_fd_pr__res_high_po_0p35 {l 59.33} vdd cm]]]]] x height
 set top [expr {max($top, $height)}]
 lassign [column lag $x 0 [list [list none {} [list \
-    [list array xccc 27.39 27.39 4 4 crx vdd]]]]] x height
+    [list array xccc 27.39 27.39 8 2 crx vdd]]]]] x height
 set top [expr {max($top, $height)}]
 
-# BUSES AND PORTS
+# BUS BAND
+# The pads and the Gm2 gates lie between supply buses, so that padp, padn, ap and an couple to no
+# signal of the other phase.
 set ports {m0p m0n m1p m1n lp ln s0 s1 s2 padp padn vbn vbp vdd vss}
-set inner {sb0 sb1 sb2 ap an tm0 tm1 tl bm0 bm1 bl cm cmd crx}
-puts "STEP buses"
-buses [expr {$top + 3.0}] [concat $ports $inner]
-puts "STEP labels"
+set inner {sb0 sb1 sb2 ap an tm0 tm1 tl bm0 bm1 bl cm cmd crx cref}
+set order {vdd padp vss padn vbn ap vbp an cmd cm crx cref s0 s1 s2 sb0 sb1 sb2 m0p m0n m1p m1n lp ln tm0 tm1 tl bm0 bm1 bl}
+set band [expr {$top + 3.0}]
+
+# BUSES AND PORTS
+buses $band $order
 foreach net $ports {
+    lassign [dict get $busy $net] x1 y1 x2 y2
+    label_at $net metal4 [expr {$x1 + 0.5}] [expr {($y1 + $y2) / 2.0}]
+}
+foreach net $inner {
     lassign [dict get $busy $net] x1 y1 x2 y2
     label_at $net metal4 [expr {$x1 + 0.5}] [expr {($y1 + $y2) / 2.0}]
 }
@@ -580,13 +629,8 @@ foreach net [array names tracks] {
     lassign [lindex $tracks($net) 0] t1 t2 s1 s2
     label_at $net metal3 [expr {($t1 + $t2) / 2.0}] [expr {($s1 + $s2) / 2.0}]
 }
-foreach net $inner {
-    lassign [dict get $busy $net] x1 y1 x2 y2
-    label_at $net metal4 [expr {$x1 + 0.5}] [expr {($y1 + $y2) / 2.0}]
-}
 
 # OUTPUT
-puts "STEP output"
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "tx_driver: %.1f x %.1f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
