@@ -14,7 +14,8 @@ VDD = 1.8
 CODES = range(8)
 EQUAL = (-0.3, -0.1, 0.1, 0.3)
 OFFSET = 0.05        # V added to every level, so the middle of the outer levels is not 0
-TOL = 1e-3           # the deck's limit on a level's move and on its visits' spread, of the outer swing
+TOL = 1e-3           # the deck's limit on the spread of a level's visits, of the outer swing
+DRIFT_TOL = 2e-3     # and on a level's move over the last half of its symbol
 
 # One level of each table moved so that one term of the ratio sets it, each to its own answer:
 # 3 ES1 = 0.80, 2 - 3 ES1 = 0.84, 3 ES2 = 0.88 and 2 - 3 ES2 = 0.92 (ES1 = 0.08 / 0.3 and so on).
@@ -39,7 +40,7 @@ def table(**rows):
 
 def stand_in_parameters(levels, changes):
     values = {"vdd": VDD, "vcm": 0.9, "tau": 1e-9, "tmem": 1e-6, "gmem": 0, "abort_code": -1, "abort_at": 1,
-              "ripple": 0, "period": 40e-9}
+              "ripple": 0, "period": 80e-9}
     for code, row in levels.items():
         values.update({f"lev{code}{symbol}": level for symbol, level in enumerate(row)})
     values.update(changes)
@@ -224,12 +225,13 @@ def test_level_still_moving_at_its_end_stops_the_deck(run_deck):
     failed(run_deck, table(), "levels not settled at code 0", ripple=2e-3)
     (move, spread), = level_shares(stdout)
     assert move == pytest.approx(4e-3 / 0.6, rel=1e-3)
+    assert move > DRIFT_TOL
     assert spread < TOL
 
 
 @pytest.mark.parametrize("code, start, message", [
-    (7, 390e-9, "level of symbol 3 ending at 4e-07 s not read at code 7"),
-    (3, -1, "level of symbol 3 ending at 4e-08 s not read at code 3"),
+    (7, 780e-9, "level of symbol 3 ending at 8e-07 s not read at code 7"),
+    (3, -1, "level of symbol 3 ending at 8e-08 s not read at code 3"),
 ], ids=["during the last symbol", "before the first"])
 def test_transient_that_ends_early_stops_the_deck(run_deck, code, start, message):
     # ngspice ends a transient whose source turns to nan and still exits with 0
@@ -239,7 +241,7 @@ def test_transient_that_ends_early_stops_the_deck(run_deck, code, start, message
 
 def test_level_out_of_range_stops_the_deck(run_deck):
     rows = {"code4": shifted((-0.3, -0.1, 0.1, 50))}
-    finished = failed(run_deck, table(**rows), "level of symbol 3 ending at 4e-08 s not read at code 4")
+    finished = failed(run_deck, table(**rows), "level of symbol 3 ending at 8e-08 s not read at code 4")
     assert sorted(finished) == [0, 1, 2, 3]
 
 
