@@ -25,21 +25,7 @@ def read_raw(path, names=()):
     gives its last transient plot. Every name in names must be present.
     """
     path = Path(path)
-    if not path.is_file():
-        raise RawFileError(f"{path}: raw file not found")
-    buffer = path.read_bytes()
-
-    plots = []
-    position = 0
-    while position < len(buffer):
-        header, position = _read_header(buffer, position, path)
-        vectors, position = _read_values(buffer, position, header, path)
-        plots.append(vectors)
-        while position < len(buffer) and buffer[position:position + 1].isspace():
-            position += 1
-    if not plots:
-        raise RawFileError(f"{path}: empty raw file")
-
+    plots = _read_plots(path)
     transient = [plot for plot in plots if "time" in plot]
     if not transient:
         raise RawFileError(f"{path}: no transient plot")
@@ -55,6 +41,45 @@ def read_raw(path, names=()):
     if missing:
         raise RawFileError(f"{path}: no vector {missing}, have {sorted(data)}")
     return data
+
+
+def read_operating_point(path, names=()):
+    """Read the last operating-point plot of an ngspice raw file as {name: value}.
+
+    Every name in names must be present, and every value must be finite.
+    """
+    path = Path(path)
+    plots = [plot for plot in _read_plots(path) if "time" not in plot and "frequency" not in plot]
+    if not plots:
+        raise RawFileError(f"{path}: no operating-point plot")
+    data = RawData(plots[-1], str(path))
+    if any(len(vector) != 1 for vector in data.values()):
+        raise RawFileError(f"{path}: the last operating-point plot holds more than one point")
+    missing = [name for name in names if name.lower() not in data]
+    if missing:
+        raise RawFileError(f"{path}: no vector {missing}")
+    bad = sorted(name for name, vector in data.items() if not np.isfinite(vector[0]))
+    if bad:
+        raise RawFileError(f"{path}: non-finite values in {bad[:5]}")
+    return RawData({name: float(vector[0]) for name, vector in data.items()}, str(path))
+
+
+def _read_plots(path):
+    if not path.is_file():
+        raise RawFileError(f"{path}: raw file not found")
+    buffer = path.read_bytes()
+
+    plots = []
+    position = 0
+    while position < len(buffer):
+        header, position = _read_header(buffer, position, path)
+        vectors, position = _read_values(buffer, position, header, path)
+        plots.append(vectors)
+        while position < len(buffer) and buffer[position:position + 1].isspace():
+            position += 1
+    if not plots:
+        raise RawFileError(f"{path}: empty raw file")
+    return plots
 
 
 # HEADER
