@@ -65,33 +65,68 @@ icmp3 0 p3 pwl(0 0 34n 0 34.1n 20u)
 icmn3 0 n3 pwl(0 0 34n 0 34.1n 20u)
 
 * CMFB LOOP PROBES
-* Each copy's CMFB gate resistor is opened for the ac runs and this copy of it, in series with a Tian probe,
-* takes its place, so the operating point stays where it was.
-xbreak1 x1.xdriver.cm tian1 sky130_fd_pr__res_generic_po w=1 l=1
+* The CMFB link from cm to cmg is the slice's only res_generic_m1, so one altermod opens it in all three
+* copies for the ac runs. Each rbreak is then set to its own copy's link resistance and, in series with a
+* Tian probe, takes the link's place, so the operating point stays where it was.
+rbreak1 x1.xdriver.cm tian1 1e12
 vtian1 tian1 x1.xdriver.cmg dc 0 ac 0
 itian1 0 x1.xdriver.cmg dc 0 ac 0
-xbreak2 x2.xdriver.cm tian2 sky130_fd_pr__res_generic_po w=1 l=1
+rbreak2 x2.xdriver.cm tian2 1e12
 vtian2 tian2 x2.xdriver.cmg dc 0 ac 0
 itian2 0 x2.xdriver.cmg dc 0 ac 0
-xbreak3 x3.xdriver.cm tian3 sky130_fd_pr__res_generic_po w=1 l=1
+rbreak3 x3.xdriver.cm tian3 1e12
 vtian3 tian3 x3.xdriver.cmg dc 0 ac 0
 itian3 0 x3.xdriver.cmg dc 0 ac 0
 
+* The Gm2 share is read by benches/gm2_share.py from every device current at the code sweep's operating
+* points, because an extracted netlist renames the devices.
+.option savecurrents
+
 .control
 set num_threads=1
+save all
+
+* LINK RESISTANCE
+* 1 uA into each cmg returns to cm through the link alone, because the CMFB pair's gate draws no dc current.
+foreach load 1 2 3
+  alter itian$load dc = 1u
+end
 op
 let vddv = v(vdd)
 set vddv = "$&vddv"
-let rbreak = @r.xbreak1.rsky130_fd_pr__res_generic_po[resistance]
-set rbreak = "$&rbreak"
+set links = ( )
+foreach load 1 2 3
+  let link = (v(x{$load}.xdriver.cmg) - v(x{$load}.xdriver.cm)) / 1u
+  if ( link > 0 ) & ( link < 1meg )
+    set links = ( $links "$&link" )
+  else
+    echo "no CMFB link from cm to cmg in copy $load: $&link ohm"
+    quit 1
+  end
+  alter itian$load dc = 0
+end
 destroy all
+
+* GM2 SHARE OPERATING POINTS
+* Symbol -3 at each slew code, one raw file a code with every device current in it. remzerovec drops the
+* terminal currents that BSIM4 leaves empty, which write would refuse.
+foreach code 0 1 2 3 4 5 6 7
+  let sv0 = ($code - 2 * floor($code / 2)) * $vddv
+  let sv1 = (floor($code / 2) - 2 * floor($code / 4)) * $vddv
+  let sv2 = floor($code / 4) * $vddv
+  alter vs0 dc = $&sv0
+  alter vs1 dc = $&sv1
+  alter vs2 dc = $&sv2
+  op
+  remzerovec
+  write gm2_code{$code}.raw
+  destroy all
+end
+
+* Only the vectors below are kept from here on, since savecurrents would keep every device current.
+delete all
 save p1 n1 p2 n2 p3 n3 tian1 tian2 tian3 x1.xdriver.cmg x2.xdriver.cmg x3.xdriver.cmg vtian1#branch vtian2#branch vtian3#branch
 let pi = 3.14159265
-set nfet = ".msky130_fd_pr__nfet_01v8[id]"
-set res = "rsky130_fd_pr__res_generic_po"
-foreach load 1 2 3
-  alter r.xbreak{$load}.$res resistance = 1e12
-end
 
 foreach code 0 1 2 3 4 5 6 7
   let sv0 = ($code - 2 * floor($code / 2)) * $vddv
@@ -101,7 +136,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vs1 dc = $&sv1
   alter vs2 dc = $&sv2
 
-* SETTLED LEVELS AND GM2 SHARE OF THE BOTTOM TAILS
+* SETTLED LEVELS
   set levels = ( )
   set commons = ( )
   foreach symbol 0 1 2 3
@@ -114,25 +149,6 @@ foreach code 0 1 2 3 4 5 6 7
     alter vlp dc = $&lsb
     alter vln dc = $&lsbb
     op
-    if $symbol = 0
-      let gm2 = 0
-      let tail = 0
-      foreach unit m0 m1 l
-        foreach bit 0 1 2
-          foreach side p n
-            let gm2 = gm2 + abs(@m.x1.xdriver.xsw2$side$unit$bit$nfet) + abs(@m.x1.xdriver.xsw3$side$unit$bit$nfet)
-            let tail = tail + @m.x1.xdriver.xts$side$unit$bit$nfet + @m.x1.xdriver.xtx$side$unit$bit$nfet
-          end
-        end
-        let tail = tail + @m.x1.xdriver.xtb$unit$nfet
-      end
-      let share = gm2 / tail
-      echo "code $code"
-      echo "gm2_share = $&share"
-      if $code = 7
-        set share_last = "$&share"
-      end
-    end
     foreach load 1 2 3
       let level = v(p$load) - v(n$load)
       let common = (v(p$load) + v(n$load)) / 2
@@ -301,14 +317,15 @@ end
 * SLEW CODE EFFECT
 let ratio = $edge_last / $edge_first
 echo "edge_ratio = $&ratio"
-echo "gm2_share_top = $share_last"
 
 * CMFB LOOP GAIN
 * Tian's two ac runs at each copy's probe give the loop gain t = (tv ti - 1) / (tv + ti + 2), with tv the
 * voltage return ratio of the first run and ti the current return ratio of the second.
+let rsheet = @sky130_fd_pr__res_generic_m1[rsh]
+set rsheet = "$&rsheet"
+altermod sky130_fd_pr__res_generic_m1 rsh = 1e12
 foreach load 1 2 3
-  alter r.x{$load}.xdriver.xcbrk.$res resistance = 1e12
-  alter r.xbreak{$load}.$res resistance = $rbreak
+  alter rbreak$load resistance = $links[$load]
 end
 foreach code 0 7
   let sv0 = ($code - 2 * floor($code / 2)) * $vddv
@@ -355,9 +372,10 @@ foreach code 0 7
   end
   destroy all
 end
+* altermod puts rsh back to six digits, which moves the link by well under a micro-ohm.
+altermod sky130_fd_pr__res_generic_m1 rsh = $rsheet
 foreach load 1 2 3
-  alter r.x{$load}.xdriver.xcbrk.$res resistance = $rbreak
-  alter r.xbreak{$load}.$res resistance = 1e12
+  alter rbreak$load resistance = 1e12
   alter vtian$load ac = 0
   alter itian$load ac = 0
 end

@@ -3,6 +3,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "driver.sp"
 STAND_INS = ROOT / "tests" / "cases" / "driver_stand_ins.spice"
+POST = ROOT / "benches" / "gm2_share.py"
 
 FIGURES = ("cmfb_pm_deg", "cmfb_crossover_mhz", "cmfb_gain_10khz_db", "swing_mvppd", "rlm")
 FAILED = "cmfb loop gain has no unity crossing or starts with the wrong sign"
@@ -68,21 +70,27 @@ def read_loops(text):
 
 @pytest.fixture(scope="module")
 def run_deck(tmp_path_factory):
+    """Runs the deck on stand-in cells and then its post script, as signoff does."""
     assert shutil.which("ngspice"), "ngspice is needed to run the driver deck"
     text = DECK.read_text().replace("{vdd}", f"{VDD}").replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
-    stand_ins = STAND_INS.read_text()
     runs = {}
 
-    def run(values):
-        key = tuple(sorted(values.items()))
+    def run(values, cells=None):
+        cells = STAND_INS.read_text() if cells is None else cells
+        key = (tuple(sorted(values.items())), cells)
         if key not in runs:
             folder = tmp_path_factory.mktemp("driver")
             parameters = ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
-            (folder / "driver.cir").write_text("\n".join([title, parameters, stand_ins, body]))
+            (folder / "driver.cir").write_text("\n".join([title, parameters, cells, body]))
             result = subprocess.run(["ngspice", "-b", "driver.cir"], cwd=folder,
                                     capture_output=True, text=True, timeout=120)
-            runs[key] = result.returncode, result.stdout + result.stderr
+            returncode, log = result.returncode, result.stdout + result.stderr
+            if returncode == 0:
+                post = subprocess.run([sys.executable, str(POST), str(folder), "--netlist", str(folder / "driver.cir")],
+                                      cwd=ROOT, capture_output=True, text=True, timeout=60)
+                returncode, log = post.returncode, log + post.stdout + post.stderr
+            runs[key] = returncode, log
         return runs[key]
 
     return run
@@ -190,6 +198,15 @@ def test_loop_without_a_falling_crossing_stops_the_deck(run_deck, changes):
     returncode, log = run_deck({**OUTPUT_POLE, **changes})
     assert returncode == 1, log
     assert FAILED in log
+    assert "cmfb_pm_deg" not in log
+
+
+def test_deck_without_the_link_stops(run_deck):
+    cells = STAND_INS.read_text().replace("Rcbrk cm cmg sky130_fd_pr__res_generic_m1 w=1 l=1\n", "")
+    assert cells != STAND_INS.read_text()
+    returncode, log = run_deck(OUTPUT_POLE, cells)
+    assert returncode == 1, log
+    assert "no CMFB link from cm to cmg in copy 1" in log
     assert "cmfb_pm_deg" not in log
 
 
@@ -360,8 +377,8 @@ def test_step_with_a_slow_tail_stops_the_deck(run_deck):
     assert "settle_ps" not in log
 
 
-def measured_log(run_deck, values):
-    returncode, log = run_deck(values)
+def measured_log(run_deck, values, cells=None):
+    returncode, log = run_deck(values, cells)
     assert returncode == 0, log
     return log
 
@@ -377,6 +394,38 @@ def measured_log(run_deck, values):
 def test_garbled_admittance_fails(text):
     with pytest.raises(ValueError):
         read_figures(text)
+
+
+# COMMON-MODE STEP
+
+def test_common_mode_step_runs_on_the_closed_loop(run_deck):
+    # 20 uA into each pad against both pads' rout and the loop's gm: 7.92 mV; with the link still
+    # open after the loop-gain runs, the pads would climb towards 0.8 V
+    log = measured_log(run_deck, OUTPUT_POLE)
+    before = [float(value) for value in re.findall(r"(?m)^cmpre\s+=\s+(\S+)", log)]
+    after = [float(value) for value in re.findall(r"(?m)^cmend\s+=\s+(\S+)", log)]
+    assert len(before) == len(after) == 3, log
+    shift = 40e-6 / (2 / OUTPUT_POLE["rout"] + OUTPUT_POLE["gm"])
+    for start, end in zip(before, after):
+        assert end - start == pytest.approx(shift, rel=1e-3)
+
+
+# GM2 SHARE
+
+def gm2_shares(log):
+    shares = {int(code): float(value) for code, value in re.findall(r"(?m)^code (\d+)\ngm2_share = (\S+)$", log)}
+    top = [float(value) for value in re.findall(r"(?m)^gm2_share_top = (\S+)$", log)]
+    assert len(top) == 1, log
+    return shares, top[0]
+
+
+def test_gm2_share_of_known_tails(run_deck):
+    # c of the 12.5 uA cells pass through switches, beside the fixed tail's ten: c / (c + 10)
+    shares, top = gm2_shares(measured_log(run_deck, OUTPUT_POLE))
+    assert sorted(shares) == list(CODES)
+    for code in CODES:
+        assert shares[code] == pytest.approx(code / (code + 10), rel=1e-5, abs=1e-6), code
+    assert top == pytest.approx(7 / 17, rel=1e-5)
 
 
 # CHANNEL BENCH

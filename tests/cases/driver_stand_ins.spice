@@ -1,12 +1,10 @@
 * KIT DEVICES
-* Only the inner element names matter here, because the deck reads and alters them by name.
+* The deck opens the CMFB link through its model, so the link keeps the kit's model name.
 .model stand_in_nmos nmos level=1 vto=0.5 kp=100u
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1
 msky130_fd_pr__nfet_01v8 d g s b stand_in_nmos w={w * 1u} l={l * 1u}
 .ends
-.subckt sky130_fd_pr__res_generic_po r0 r1 w=1 l=1
-rsky130_fd_pr__res_generic_po r0 r1 {rsquare * l / w}
-.ends
+.model sky130_fd_pr__res_generic_m1 r rsh={rsquare}
 
 * PREDRIVER
 .subckt predriver inp inn outp outn vbn vdd vss
@@ -17,6 +15,7 @@ eoutn outn vss inn vss 1
 * BIAS
 .subckt tx_bias iref vbn vbp vdd vss
 rref iref vss 5k
+rvbt vdd vbn 8k
 rvbn vbn vss 10k
 rvbp vbp vdd 10k
 .ends
@@ -53,84 +52,22 @@ bcmn padn vss i = {gm / 2} * (1 + ({code_gain} - 1) * v(s2,vss) / v(vdd,vss)) * 
 rsp padp cm {rsense}
 rsn padn cm {rsense}
 csense cm vss {csense}
-Xcbrk cm cmg sky130_fd_pr__res_generic_po w=1 l=1
+Rcbrk cm cmg sky130_fd_pr__res_generic_m1 w=1 l=1
 cgate cmg vss {cgate}
 
-* TAIL DEVICES
-* The deck sums the drain currents of these by name for the Gm2 share, so they only need to conduct.
-Xtspm00 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pm00 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpm00 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pm00 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnm00 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nm00 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnm00 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nm00 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtspm01 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pm01 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpm01 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pm01 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnm01 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nm01 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnm01 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nm01 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtspm02 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pm02 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpm02 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pm02 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnm02 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nm02 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnm02 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nm02 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtbm0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtspm10 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pm10 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpm10 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pm10 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnm10 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nm10 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnm10 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nm10 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtspm11 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pm11 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpm11 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pm11 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnm11 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nm11 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnm11 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nm11 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtspm12 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pm12 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpm12 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pm12 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnm12 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nm12 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnm12 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nm12 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtbm1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtspl0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pl0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpl0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pl0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnl0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nl0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnl0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nl0 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtspl1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pl1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpl1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pl1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnl1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nl1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnl1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nl1 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtspl2 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2pl2 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxpl2 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3pl2 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtsnl2 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw2nl2 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtxnl2 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xsw3nl2 vdd vdd vss vss sky130_fd_pr__nfet_01v8
-Xtbl vdd vdd vss vss sky130_fd_pr__nfet_01v8
+* GM2 SWITCHES AND BOTTOM TAILS
+* At vbn = 1 V each tail cell sinks 12.5 uA, and a switch whose code bit is set passes its tail's whole
+* current, so the Gm2 share at code c is c / (c + 10). The CMFB tail and the capacitor switch must be
+* left out of the sums.
+Xtb vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xts0 d0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+Xsw0 vdd s0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=1
+Xts1 d1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2
+Xsw1 vdd s1 d1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2
+Xts2 d2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4
+Xsw2 vdd s2 d2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4
+Xct ct vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1
+rct vdd ct 1k
+Xswg kg s0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+rkg vdd kg 10k
 .ends
