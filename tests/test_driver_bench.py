@@ -10,6 +10,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from extracted_netlist import LABELS, emulated_extraction
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "driver.sp"
 STAND_INS = ROOT / "tests" / "cases" / "driver_stand_ins.spice"
@@ -426,6 +428,28 @@ def test_gm2_share_of_known_tails(run_deck):
     for code in CODES:
         assert shares[code] == pytest.approx(code / (code + 10), rel=1e-5, abs=1e-6), code
     assert top == pytest.approx(7 / 17, rel=1e-5)
+
+
+# EXTRACTED NETLIST
+
+def printed(log):
+    return [(name, float(value)) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)]
+
+
+def test_extracted_stand_ins_give_the_same_figures(run_deck):
+    # renamed devices, split multipliers, exchanged drains and sources and a_<n># nets, with the
+    # extracted cell ahead of the schematic's as signoff writes them
+    text = STAND_INS.read_text()
+    wiring = (("d0", "vss", 1e-15), ("d2", "vss", 2e-15), ("kg", "vss", 1e-15))
+    extracted, renamed = emulated_extraction(text, labels=(*LABELS, "mid"), wiring=wiring)
+    assert "Rcbrk" in renamed.values() and "a_1#" in extracted
+    schematic = printed(measured_log(run_deck, OUTPUT_POLE))
+    drawn = printed(measured_log(run_deck, OUTPUT_POLE, extracted + text))
+    assert [name for name, _ in drawn] == [name for name, _ in schematic]
+    assert {name for name, _ in drawn} >= {*FIGURES, "gm2_share", "gm2_share_top", "vcm_v", "skew_ps"}
+    # code 0's share is the off switches' leakage (about 5 pA), which moves when the devices are split
+    for (name, value), (_, expected) in zip(drawn, schematic):
+        assert value == pytest.approx(expected, rel=1e-6, abs=1e-6 if name == "gm2_share" else 1e-12), name
 
 
 # CHANNEL BENCH
