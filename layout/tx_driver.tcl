@@ -14,7 +14,9 @@ proc label_at {net layer x y} {
 # Reads a generated cell's rectangles, in microns of the parent once placed at (x, y).
 proc cell_rects {inst x y} {
     set cell [instance list celldef $inst]
-    writeall force $cell
+    if {![file exists $cell.mag]} {
+        writeall force $cell
+    }
     set text [read [set f [open $cell.mag]]]
     close $f
     set unit [expr {[regexp {magscale 1 2} $text] ? 200.0 : 100.0}]
@@ -301,6 +303,17 @@ proc tap_strip {well x y1 y2 {strap 1}} {
     }
 }
 
+proc tap_bar {well x1 x2 y {strap 1}} {
+    set diffusion [expr {$well eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$well eq "n" ? "nsc" : "psc"}]
+    rect $diffusion [expr {$x1 - 0.13}] [expr {$y - 0.13}] [expr {$x2 + 0.13}] [expr {$y + 0.3}]
+    rect $contact $x1 $y $x2 [expr {$y + 0.17}]
+    rect locali [expr {$x1 - 0.08}] $y [expr {$x2 + 0.08}] [expr {$y + 0.17}]
+    if {$strap} {
+        rect viali [expr {$x1 + 0.1}] $y [expr {$x2 - 0.1}] [expr {$y + 0.17}]
+    }
+}
+
 # COLUMNS
 # A column stacks its devices upwards from (x, y) in groups, each group on a p-tap strip (well p, body
 # vss) or in an n-well with its own n-tap strip tied to the group's body net. Every net of the column
@@ -324,14 +337,14 @@ proc column {name x y groups} {
                 }
                 res {
                     lassign $rest generator params t b
-                    set d [resistor $generator $inst [expr {$x + 1.6}] $cursor {*}$params]
+                    set d [resistor $generator $inst [expr {$x + 1.6}] [expr {$cursor + 0.6}] {*}$params]
                     lappend pins [concat $t [dict get $d top]] [concat $b [dict get $d bottom]]
                 }
                 resrow {
                     lassign $rest generator params count t b
                     set heads {}
                     for {set i 0} {$i < $count} {incr i} {
-                        set d [resistor $generator ${inst}_$i [expr {$x + 1.6 + 2.0 * $i}] $cursor {*}$params]
+                        set d [resistor $generator ${inst}_$i [expr {$x + 1.6 + 2.0 * $i}] [expr {$cursor + 0.6}] {*}$params]
                         lappend heads $d
                     }
                     foreach side {top bottom} net [list $t $b] {
@@ -373,12 +386,17 @@ proc column {name x y groups} {
             rect nwell $x [expr {$y0 + 0.3}] [expr {$right + 1.5}] $y1
             tap_strip n [expr {$x + 0.5}] [expr {$y0 + 0.8}] [expr {$y1 - 0.44}]
             tap_strip n [expr {$right + 0.8}] [expr {$y0 + 0.8}] [expr {$y1 - 0.44}] 0
+            tap_bar n [expr {$x + 0.5}] [expr {$right + 0.97}] [expr {$y1 - 0.655}]
+            tap_bar n [expr {$x + 0.5}] [expr {$right + 0.97}] [expr {$y0 + 0.8}] 0
             lappend pins [list $body metal1 [expr {$right + 1.0}] [expr {$y1 - 0.7}] [expr {$y1 - 0.44}]]
             rect metal1 [expr {$x + 0.47}] [expr {$y1 - 0.7}] [expr {$right + 1.0}] [expr {$y1 - 0.44}]
             set cursor [expr {$y1 + 1.5}]
         } elseif {$well eq "p"} {
+            set y1 [expr {$cursor + 0.6}]
             tap_strip p [expr {$x + 0.3}] [expr {$y0 + 0.3}] [expr {$y1 - 0.3}]
             tap_strip p [expr {$right + 0.8}] [expr {$y0 + 0.3}] [expr {$y1 - 0.3}] 0
+            tap_bar p [expr {$x + 0.3}] [expr {$right + 0.97}] [expr {$y0 + 0.385}]
+            tap_bar p [expr {$x + 0.3}] [expr {$right + 0.97}] [expr {$y1 - 0.47}] 0
             lappend pins [list vss metal1 [expr {$right + 1.0}] [expr {$y0 + 0.34}] [expr {$y0 + 0.6}]]
             rect metal1 [expr {$x + 0.27}] [expr {$y0 + 0.34}] [expr {$right + 1.0}] [expr {$y0 + 0.6}]
             set cursor [expr {$y1 + 0.3}]
