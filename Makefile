@@ -4,20 +4,20 @@ CORNER ?= typical
 
 LANE_RAW := build/signoff/savrel.sim.lane_long/spec/lane_long/typical/lane.raw
 
-.PHONY: all lane lane-short model eye bathtub trace characterise driver delay_line channel plots test signoff clean layout bridge
+.PHONY: all lane lane-short model eye bathtub trace characterise driver delay_line channel plots test signoff clean layout layout-gds layout-plot bridge
 
 all: test lane
 
-lane:
+lane: layout
 	signoff sim $(CONFIG) lane_long --corner $(CORNER)
 
-lane-short:
+lane-short: layout
 	signoff sim $(CONFIG) lane_short --corner $(CORNER)
 
 eye: lane
 	SIGNOFF_CORNER=typical $(PYTHON) model/lane.py --raw $(LANE_RAW) --plot doc/plots/eye_long_typical.png
 
-model:
+model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The bathtub and the training trace come from one model bench run at typical.
@@ -31,19 +31,27 @@ bathtub trace: model
 # the channels at all eight rx_term trims and runs eight ngspice processes at once.
 CHAR_DIR := build/signoff/savrel.sim.characterise/spec/characterise/typical
 
-characterise:
+characterise: layout
 	signoff sim $(CONFIG) characterise --corner typical
 	mkdir -p model/data
 	cp $(CHAR_DIR)/char.json model/data/char_typical.json
 
-driver:
+driver: layout
 	signoff sim $(CONFIG) driver --corner $(CORNER)
 
-# The drawn driver: Magic runs the layout script with the kit's rc file and writes build/layout.
+# The drawn driver: Magic runs the layout script with the kit's rc file and writes build/layout. The
+# benches simulate Magic's extraction with each transistor's fingers merged into one instance.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+layout-gds:
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_driver.tcl < /dev/null
+
+layout: layout-gds
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
+	$(PYTHON) layout/merge_fingers.py build/layout/tx_driver_magic.spice analog/tx_driver.spice build/layout/tx_driver.spice
+
+layout-plot: layout-gds
+	$(PYTHON_EXE) layout/plot.py build/layout/tx_driver.gds doc/plots/layout_tx_driver.png --width 1400
 
 bridge: layout
 	signoff sim signoff/tx_driver.toml bridge --corner $(CORNER)
@@ -87,7 +95,7 @@ clean:
 
 # Block benches at the crossed corners, outside CI
 .PHONY: crossed
-crossed:
+crossed: layout
 	signoff run crossed/savrel.toml --only spec -j 2 -v
 
 # The mismatch benches alone, with the samples that CI runs

@@ -322,9 +322,12 @@ Findings while closing the corners
        which gave 46.6 to 53.5 degrees. Measured in AC, the same circuit had only 27 to 36 degrees
        on the fixture at slew code 0.
      - medium
-     - The driver bench measures the CMFB loop gain in AC by Tian's injection at a break resistor
-       in the loop (Xcbrk), on the fixture and both channels' common-mode loads, at codes 0 and 7.
-       The compensation became 24 pF with 250 Ω.
+     - The driver bench measures the CMFB loop gain in AC by Tian's injection at the metal link
+       from cm to cmg (Rcbrk, the slice's only res_generic_m1), which the extracted layout keeps as
+       a device. One altermod opens the link in all three copies, and the bench's own resistor takes
+       its place at the resistance that a 1 µA injection reads across it. The loop is measured on the
+       fixture and both channels' common-mode loads, at codes 0 and 7. The compensation became 24 pF
+       with 250 Ω.
      - ``driver`` bench: 46.0 to 51.1 degrees at typical, slow and fast, 42.5 at slow_cold on the
        fixture and 44.5 at fast_hot on the long load, both at code 0, against the 45-degree goal
        (schematic, *pending*). ``tests/test_driver_bench.py`` checks the loop-gain reading on

@@ -160,6 +160,50 @@ CMFB margin short at slow_cold and fast_hot
    16 µm pair), 47.5° at ss, 1.71 V, 125 °C with res and cap low, 50.4° at ff, 1.89 V, -40 °C with
    res and cap high, 49.3° at ff, 1.71 V, 125 °C and 54.3° at ff, 1.89 V, 125 °C.
 
+Driver layout
+-------------
+
+Layout script ran for over ten minutes
+   Magic kept its interactive DRC on while the script painted, and checked the growing cell after every
+   rectangle. The script turns DRC off while it draws. Magic's ``port make`` also waited on standard
+   input under ``-dnull``, so the ports are plain labels on metal.
+
+Fingers read at half their size
+   Magic writes a generated cell without ``magscale 1 2`` when every coordinate is even, so its units
+   are then 10 nm and not 5 nm. The script read every cell at 5 nm, placed its bars on the wrong strips
+   and shorted vbn to vss. It now reads the scale of each cell.
+
+Source bar above the fingers
+   On a long-channel device the generator puts every gate contact above the fingers. The script placed
+   the source bar below the lowest gate bar, which was then above the fingers, and the drain stubs
+   crossed it. Both bars now clear the fingers as well as the gate bars.
+
+Slice nodes shorted to vdd
+   The n-well's body strap was drawn against the top device's drain bar, and its via stack touched the
+   drain's extension on the next track. The strap now sits 0.9 um above the group.
+
+Nineteen nets open in the GDS
+   The 0.3 um tracks took via3 cuts of 0.3 um, under the 0.32 um minimum. Magic's extraction of its own
+   cells joined them, but no cut reached the GDS, so the GDS that signoff reads lost the ports and the
+   MIM capacitors. Tracks are 0.4 um wide.
+
+MIM array over the next columns
+   The generator's 4 x 4 array lies mostly outside its fixed bounding box, and placing that box put the
+   array over the CMFB columns. Every generated cell is now placed by its drawn bounding box.
+
+Tap contacts and latch-up distance
+   Tap contacts painted without their own diffusion and local interconnect broke licon.7 and li.5.
+   With taps on one side only, the 36 um tail arrays broke LU.2 and LU.3 (15 um to a tap). Each group
+   now has a full tap ring, with the tails folded to 14 fingers, and high-resistance poly keeps 0.48 um
+   from the ring's diffusion (poly.9).
+
+Pad wiring of 500 fF
+   The first floorplan put the bus band above the 4 x 4 lag capacitor, 175 um up, and every pad track
+   rose about 130 um to it. The pad devices now sit at the top of each column, the lag capacitor is an
+   8 x 2 array, the long resistors have columns of their own and the band lies above columns of about
+   100 um. The extracted wiring is 304 fF on padp and 291 fF on padn, and 276 and 274 fF on the Gm2
+   gates ap and an.
+
 RX front end
 ------------
 
