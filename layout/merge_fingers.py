@@ -3,7 +3,9 @@
 The subcircuit takes the schematic's name and port order. Magic writes every finger of a transistor as
 its own instance. Fingers on the same four nets with the same model, width and length are one device
 with m, and their junction areas and perimeters add up, so the merged instance carries the mean of
-each. Everything else is copied as it is, with '#' dropped from Magic's names of unlabelled nets.
+each. Everything else is copied as it is, with '#' dropped from Magic's names of unlabelled nets, but
+for capacitors on a net that no device or port touches (Magic gives a metal resistor's body a net of its
+own), which would leave that net with no dc path.
 """
 
 import argparse
@@ -94,13 +96,30 @@ def merge(text, name=None, ports=None):
         for junction in JUNCTIONS:
             group[junction] += junctions[junction]
 
+    wired = set(ports or [])
+    for key in groups:
+        wired.update(key[3:])
+    for line in others:
+        words = line.split("$")[0].split()
+        if words and words[0][0].upper() not in "C*":
+            wired.update(word for word in words[1:-1] if "=" not in word)
+    kept = []
+    floating = 0
+    for line in others:
+        words = line.split("$")[0].split()
+        if words and words[0][0].upper() == "C" and not set(words[1:3]) <= wired:
+            floating += 1
+            continue
+        kept.append(line)
+    others = kept
+
     merged = []
     for (model, w, l, drain, gate, source, body_net), group in groups.items():
         count = group["count"]
         sizes = " ".join(f"{key}={group[key] / count:.9g}" for key in JUNCTIONS)
         merged.append(f"{group['name']} {drain} {gate} {source} {body_net} {model} {sizes} w={w} l={l} m={count}")
     fingers = sum(group["count"] for group in groups.values())
-    return "\n".join(head + merged + others + tail) + "\n", fingers, len(groups)
+    return "\n".join(head + merged + others + tail) + "\n", fingers, len(groups), floating
 
 
 def main(argv=None):
@@ -115,12 +134,13 @@ def main(argv=None):
         schematic = handle.read()
     try:
         name, ports = schematic_ports(schematic)
-        merged, fingers, devices = merge(text, name, ports)
+        merged, fingers, devices, floating = merge(text, name, ports)
     except ValueError as error:
         sys.exit(f"{args.extracted}: {error}")
     with open(args.merged, "w") as handle:
         handle.write(merged)
-    print(f"{args.merged}: {fingers} fingers merged into {devices} transistors")
+    print(f"{args.merged}: {fingers} fingers merged into {devices} transistors; "
+          f"{floating} capacitors on floating nets dropped")
 
 
 if __name__ == "__main__":

@@ -22,8 +22,8 @@ def devices(text):
 
 
 def test_fingers_on_the_same_nets_merge_with_their_junctions_averaged():
-    text, fingers, merged = merge(MAGIC, "cell", PORTS)
-    assert (fingers, merged) == (5, 3)
+    text, fingers, merged, floating = merge(MAGIC, "cell", PORTS)
+    assert (fingers, merged, floating) == (5, 3, 1)
     nets, params = devices(text)["X0"]
     assert nets == ["out", "in", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
     assert params["m"] == "3"
@@ -50,7 +50,14 @@ def test_the_rest_is_copied_and_the_ports_follow_the_schematic():
     assert found["X5"][0] == ["out", "a_12_34", "vss", "sky130_fd_pr__res_high_po_0p35"]
     assert found["C1"][0] == ["a_12_34", "in", "0.25f"]
     assert "#" not in text
-    assert len([name for name in found if name.startswith("C")]) == 2
+    assert sorted(name for name in found if name.startswith("C")) == ["C0", "C1"]
+
+
+def test_capacitors_on_a_floating_net_are_dropped():
+    # C2 hangs on the body of the metal link, which only capacitors touch
+    found = devices(merge(MAGIC, "cell", PORTS)[0])
+    assert "C2" not in found
+    assert found["R0"][0] == ["in", "vss", "sky130_fd_pr__res_generic_m1"]
 
 
 def test_schematic_ports_are_read():
