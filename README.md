@@ -147,6 +147,54 @@ and the short channel's overshoot at its trained code (0.57 to 4.98%) meets its 
 does not score the overshoot itself, so it uses the slew control only where the ringing costs
 timing.
 
+### Drawn driver
+
+![tx_driver layout](doc/plots/layout_tx_driver.png)
+
+tx_driver is drawn by `layout/tx_driver.tcl`, which places the PDK's generated devices in Magic and
+wires them (`make layout`). The block is one row of columns under a met4 bus band: the Gm2 gate
+delay switches and capacitors, the code inverters with the Gm2 gate lift, the three bridge units
+each followed by its Gm2 slices of weights 1, 2 and 4, and then the CMFB sense resistors and
+capacitors, amplifier, reference and level resistors and the 24 pF lag capacitor (an 8 x 2 MIM
+array). In a column the transistors stack in groups, each inside a full tap ring, with the Gm1 PMOS
+in an n-well tied to its unit's top-tail node. Every net of a column has a met3 track beside it,
+and the nets that columns share run on met4 buses.
+
+The two MSB units sit either side of the LSB unit. Each unit's tail and Gm1 pair is its own finger
+array in a column drawn the same way as the other units', so the three units share their edge
+effects. No dummy fingers are drawn and the units are not interdigitated with each other. The pad
+and Gm2 gate devices sit at the top of each column next to the band, the pad and Gm2 gate buses lie
+between supply buses, and the two CMFB sense resistors are drawn alike in neighbouring columns.
+
+| figure | value |
+|---|---|
+| size | 798 x 142 µm (0.113 mm²), of which the lag capacitor takes 246 x 64 µm |
+| wiring capacitance on padp / padn (the pads add 200 fF each) | 306 / 292 fF |
+| wiring capacitance on the Gm2 gates ap / an | 277 / 275 fF |
+| wiring capacitance on the gate inputs, CMFB sense node cm | 29 to 32 fF, 100 fF |
+| all wiring capacitance | 6,622 fF |
+
+Those are from Magic's extraction of capacitance only. The first floorplan gave 500 fF on each pad
+(see the failure notes). The `tx_driver` configuration passes drc (Magic's full rules and the PDK's
+KLayout deck), lvs (193 devices and 15 ports, netgen) and pex, and its fault, both CMFB sense
+resistors drawn to padp, fails lvs. The benches simulate the project's own extraction,
+`build/layout/tx_driver.spice`: Magic's flat netlist of the GDS with each transistor's fingers merged
+into one instance with m (`layout/merge_fingers.py`). Magic's netlist as it is has 576 finger
+instances where the merged one has 166, and a lane run on it held 3.03 GB against 2.37 GB.
+
+The `bridge` bench drives tx_driver alone through 756 Ω from edges of 210 and 40 ps (the typical
+predriver's), into 100 Ω and 200 fF a pad, and reads the settled PAM4 levels at every slew code.
+Level mismatch ratio, worst code (code 7 at every corner), `signoff sim` on the extracted driver
+and on the schematic at `fed4d6c`:
+
+| corner | extracted | schematic |
+|---|---|---|
+| typical | 0.9956 | 0.9949 |
+| slow | 0.9925 | 0.9929 |
+| fast | 0.9765 | 0.9753 |
+| slow_cold | 0.9886 | 0.9882 |
+| fast_hot | 0.9915 | 0.9919 |
+
 ### Blocks
 
 Unless a row names another run, the figures are from the clean-clone CI run at `b2b4350`, over
