@@ -9,7 +9,9 @@ vs1 s1 0 0
 vs2 s2 0 0
 
 * PREDRIVER OUTPUTS
-* At typical the predriver of analog/predriver.spice, driving one bridge unit's gates, gives 0.377 and 1.254 V, 756 ohm a side, and rises in 145 ps and falls in 69 ps (20 to 80%); its sources here ramp in 210 ps up and 40 ps down behind 756 ohm, which rise in 143 ps and fall in 112 ps at the gates.
+* At typical the predriver, driving one bridge unit's gates, gives 0.377 and 1.254 V and 756 ohm a side,
+* and rises in 145 ps and falls in 69 ps (20 to 80%). These sources ramp in 210 ps up and 40 ps down
+* behind 756 ohm, which gives 143 ps up and 112 ps down at the gates.
 .param vlo=0.377 vhi=1.254 rpre=756
 * Symbols 3 0 1 2 3 1 0 2 1 3, 80 ns each from 0, so each level is reached from two or three others (level 3
 * from the operating point too). The symbols list in the control section is the same.
