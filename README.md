@@ -361,8 +361,9 @@ the current design afresh.
 ## Set-up
 
 The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice 45,
-Icarus Verilog 13, Yosys with read_slang, Python 3.11 with the packages in `requirements.txt`
-(numpy, scipy, matplotlib, pillow, pytest, cocotb), and the sky130A PDK under `$PDK_ROOT`. `signoff`
+Icarus Verilog 13, Yosys with read_slang, Magic 8.3, Python 3.11 with the packages in
+`requirements.txt` (numpy, scipy, matplotlib, pillow, pytest, cocotb), and the sky130A PDK under
+`$PDK_ROOT`. `make layout-plot` also needs the klayout module of the Python in `$PYTHON_EXE`. `signoff`
 judges every bench and prints one verdict on its last line. Only `SIGNOFF PASS` is signed off. While
 rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
@@ -371,10 +372,12 @@ make lane      # characterisation, training on the model and the transistor lane
 make test      # the project's tests
 ```
 
-`make lane CORNER=slow` runs another corner, `make lane-short` the short channel's lane, `make model` the model bench alone, `make logic` the
+`make layout` draws tx_driver and extracts it into `build/layout`, and every target that simulates
+the driver builds it first. `make bridge` runs the drawn driver's own bench. `make lane CORNER=slow` runs another corner, `make lane-short` the short channel's lane, `make model` the model bench alone, `make logic` the
 logic bench, and `make signoff` the whole sign-off. `make slicer-trim` and `make strobe` run the two
 mismatch benches alone, and `make crossed` the block benches at the crossed corners outside CI.
-CI (`.ci/run`) runs the tests, synthesises the logic and runs the sign-off with as many jobs as
+CI (`.ci/run`) runs the tests, synthesises the logic, draws the driver and runs the sign-off of both
+configurations, `signoff/savrel.toml` and `signoff/tx_driver.toml`, with as many jobs as
 memory allows at 2.5 GB each (eight here), the mismatch benches included. The last clean-clone run of `.ci/run` with an empty
 HOME, at commit `69b3623`, took 3,924 s (65 minutes) on 8 cores with the ten lane runs and both
 mismatch benches, while the crossed-corner benches ran beside it at two jobs: the tests took about
@@ -413,6 +416,7 @@ which counts every ngspice process they start; the mismatch decks print their ng
 | model/ | characterisation, link model, training runner, model and lane benches, measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
 | crossed/ | the configuration of the crossed corners, run outside CI |
+| layout/ | the Magic script of the drawn driver, its extraction, the finger merge and the layout plot |
 | doc/ | logic, design review, failure notes, plots |
 | tests/ | pytest tests, and faults/ with the planted faults |
 
