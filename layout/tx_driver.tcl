@@ -220,17 +220,21 @@ proc resistor {generator inst x y args} {
     return [dict create top [dict get $pins top] bottom [dict get $pins bottom] box $fb]
 }
 
+proc layer_rects {shape layer} {
+    set found {}
+    foreach r [dict get $shape rects] {
+        if {[lindex $r 0] eq $layer} { lappend found [lrange $r 1 end] }
+    }
+    return $found
+}
+
 # A MIM capacitor. The generator brings its bottom plate up to a met4 strip on the right. The top plate
 # leaves on met4 above that strip.
 proc mim {inst x y w l} {
     set shape [place sky130_fd_pr__cap_mim_m3_1 $inst $x $y w $w l $l]
     set fb [dict get $shape fbox]
-    set m4 {}
-    foreach r [dict get $shape rects] {
-        set layer [lindex $r 0]
-        if {$layer eq "mimcapcontact"} { set cc [lrange $r 1 end] }
-        if {$layer eq "metal4"} { lappend m4 [lrange $r 1 end] }
-    }
+    set cc [lindex [layer_rects $shape mimcapcontact] 0]
+    set m4 [layer_rects $shape metal4]
     set sx1 [tcl::mathfunc::max {*}[lmap r $m4 {lindex $r 0}]]
     set sx2 [tcl::mathfunc::max {*}[lmap r $m4 {lindex $r 2}]]
     set sy2 [tcl::mathfunc::max {*}[lmap r $m4 {lindex $r 3}]]
@@ -253,13 +257,8 @@ proc mim {inst x y w l} {
 # plates below it.
 proc mim_array {inst x y w l nx ny} {
     set shape [place sky130_fd_pr__cap_mim_m3_1 $inst $x $y w $w l $l nx $nx ny $ny]
-    set m4 {}
-    set v3 {}
-    foreach r [dict get $shape rects] {
-        set layer [lindex $r 0]
-        if {$layer eq "metal4"} { lappend m4 [lrange $r 1 end] }
-        if {$layer eq "via3"} { lappend v3 [lrange $r 1 end] }
-    }
+    set m4 [layer_rects $shape metal4]
+    set v3 [layer_rects $shape via3]
     set ytop [tcl::mathfunc::max {*}[lmap r $m4 {lindex $r 3}]]
     set ybot [tcl::mathfunc::min {*}[lmap r $m4 {lindex $r 1}]]
     set xmax [tcl::mathfunc::max {*}[lmap r $m4 {lindex $r 2}]]

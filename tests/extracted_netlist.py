@@ -1,5 +1,7 @@
 import re
 
+from benches.gm2_share import logical_lines as _joined
+
 # The inner nets that the tx_driver layout labels
 LABELS = ("cm", "cmg", "cmd", "cmx", "ct", "cref", "crx", "ap", "an", "sb0", "sb1", "sb2",
           "tm0", "tm1", "tl", "bm0", "bm1", "bl")
@@ -66,17 +68,4 @@ def _other_end(word):
     key, value = word.split("=", 1)
     swapped = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key.lower(), key)
     return f"{swapped}={value}"
-
-
-def _joined(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.sub(r"\s(\$(\s|$)|;).*", "", raw).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
