@@ -90,7 +90,6 @@ proc device_shape {inst x y} {
 
 # DEVICES
 proc place {generator inst x y args} {
-    puts "PLACE $inst"
     box values [iu $x] [iu $y] [iu $x] [iu $y]
     magic::gencell sky130::$generator $inst {*}$args
     select cell $inst
@@ -110,24 +109,6 @@ proc via {layer x1 y1 x2 y2 {dir hv}} {
         rect $metal [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
     }
     rect $layer $x1 $y1 $x2 $y2
-}
-
-proc drc_report {} {
-    drc on
-    select top cell
-    drc catchup
-    drc check
-    set total 0
-    foreach {why boxes} [drc listall why] {
-        set n [llength $boxes]
-        incr total $n
-        set first [lindex $boxes 0]
-        set um {}
-        foreach v $first { lappend um [expr {$v / 200.0}] }
-        puts "DRC $n: $why at $um"
-    }
-    puts "DRC total $total"
-    return $total
 }
 
 # A transistor with its gate fingers joined by met1 bars above and below the fingers and a link on the
@@ -653,7 +634,4 @@ lassign [box values] bx1 by1 bx2 by2
 puts [format "tx_driver: %.1f x %.1f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
 save tx_driver
 gds write tx_driver.gds
-if {[info exists env(LAYOUT_DRC)]} {
-    drc_report
-}
 quit -noprompt
