@@ -204,6 +204,18 @@ Pad wiring of 500 fF
    100 um. The extracted wiring is 304 fF on padp and 291 fF on padn, and 276 and 274 fF on the Gm2
    gates ap and an.
 
+Lane over its memory on Magic's netlist
+   Magic writes each finger as its own transistor, 576 of them where the schematic has 192 lines with
+   m. A long-channel lane at typical on that netlist held 3.03 GB against the 2.5 GB that a CI job may
+   take, with 864 CPU s in its transistor run. The benches now simulate Magic's netlist with each
+   transistor's fingers merged into one instance with m and their junctions averaged, which held
+   2.33 GB and took 632 s.
+
+Singular matrix on the metal link
+   Magic's extraction from the GDS gives the body of the metal link (Rcbrk) a net of its own, which
+   only wiring capacitors touch. The short channel's lane stopped on a singular matrix at that net.
+   Capacitors on a net that no device or port touches are now dropped (three of them, 0.07 fF).
+
 RX front end
 ------------
 
