@@ -580,14 +580,16 @@ foreach side {p n} {
             [list mim xcf${side}c 7.07 7.07 pad$side cm]]]]] x height
     set top [expr {max($top, $height)}]
 }
+# The CMFB fingers keep 7 um or more, the model bin of the top tails and of the schematic's devices.
+# Narrower fingers fall in another bin and moved the common mode 20 mV down.
 lassign [column cmfb $x 0 [list \
     [list n vdd [list \
-        [list pfet xcd 4.8 0.4 8 cmd vdd cmd] \
-        [list pfet xcx 4.8 0.4 8 cmx vdd cmx]]] \
+        [list pfet xcd 9.6 0.4 4 cmd vdd cmd] \
+        [list pfet xcx 9.6 0.4 4 cmx vdd cmx]]] \
     [list p vss [list \
-        [list nfet xct 6 1 8 vbn vss ct] \
-        [list nfet xca 4 0.5 4 cmg ct cmx] \
-        [list nfet xcb 4 0.5 4 cref ct cmd] \
+        [list nfet xct 8 1 6 vbn vss ct] \
+        [list nfet xca 8 0.5 2 cmg ct cmx] \
+        [list nfet xcb 8 0.5 2 cref ct cmd] \
         [list res xcrc sky130_fd_pr__res_generic_po {w 1 l 5.1} cmd crx] \
         [list link rcbrk 1 0.5 cm cmg]]]]] x height
 set top [expr {max($top, $height)}]
