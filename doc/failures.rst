@@ -204,6 +204,15 @@ Pad wiring of 500 fF
    100 um. The extracted wiring is 304 fF on padp and 291 fF on padn, and 276 and 274 fF on the Gm2
    gates ap and an.
 
+Common mode 0.811 V at slow_cold on the drawn driver
+   The first drawing folded the CMFB diodes into 4.8 um fingers, the CMFB pair into 4 um fingers and
+   the CMFB tail into 6 um fingers, where the schematic's devices are 8 um or wider. The PDK's models
+   are binned by finger width, with one bin from 7 um up, so the diodes no longer matched the 12 um
+   fingers of the top tails, and the clean-clone CI run at 7b0db14 gave a common mode of 0.811 to
+   0.943 V against 0.825 to 0.975, and a model margin of 0.084 UI at slow_cold and 0.116 UI at slow.
+   Those devices now have fingers of 8 to 9.6 um. The driver bench gives 0.835 V at slow_cold and
+   0.898 V at typical (0.896 V on the schematic), and the model bench 0.175 and 0.164 UI.
+
 Lane over its memory on Magic's netlist
    Magic writes each finger as its own transistor, 576 of them where the schematic has 192 lines with
    m. A long-channel lane at typical on that netlist held 3.03 GB against the 2.5 GB that a CI job may
