@@ -40,10 +40,12 @@ come from block simulations at the corner, and the transistor lane then runs on 
 
 ## Results
 
-Every figure names the run that made it and says where it comes from. Nothing is drawn or extracted
-yet, so the transistor figures are from the schematic (transistor netlists with junction areas and
-estimated wire loads) in ngspice 45, and the model's figures are estimates from the link model at the
-stated jitter and noise. The typical corner is tt, 1.8 V and 27 °C.
+Every figure names the run that made it and says where it comes from: the model (estimates from the
+link model at the stated jitter and noise), the schematic (transistor netlists with junction areas
+and estimated wire loads, in ngspice 45) or the extracted layout. tx_driver is drawn, and every bench
+that holds it simulates its extracted layout (capacitance only) with the other blocks as
+schematics. Figures from runs made before the driver was drawn are marked schematic. The typical
+corner is tt, 1.8 V and 27 °C.
 
 ### Training and the lane on trained codes
 
