@@ -623,4 +623,6 @@ reviewer with no part in them, who worked numbers through them.
      - ``cpu_s`` printed by every command bench, tabled in the README. Clean-clone CI at
        ``9962a5e``: lane jobs 1,151 to 1,671 CPU s (only ``lane_long`` at fast over 1,500),
        characterisation 260 to 409 CPU s for one channel, transistor lane 864 to 1,239 CPU s, and
-       CI 3,092 s (52 minutes) on 8 cores.
+       CI 3,092 s (52 minutes) on 8 cores. With the drawn driver (its fingers merged into one
+       instance each) and both configurations, clean-clone CI at ``3e62080``: lane jobs 809 to
+       1,244 CPU s and 2.33 GB, characterisation 190 to 382 CPU s, CI 3,438 s (57 minutes).

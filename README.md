@@ -51,9 +51,10 @@ corner is tt, 1.8 V and 27 °C.
 
 The `model`, `lane_long` and `lane_short` benches characterise the blocks at their corner, train the
 byte logic on the link model, and (for the lanes) run the transistor lane on lane 0's trained codes.
-The tables are the last clean-clone run of `.ci/run` (commit `69b3623`). Training is the RTL on the
-model, the margin is the model's estimate at 1e-12, and the lanes' figures are from the schematic,
-read at the slicers' trained thresholds (160 PRBS symbols sent, 136 compared). Each eye's height is
+The tables are the last clean-clone run of `.ci/run` (commit `3e62080`). Training is the RTL on the
+model, the margin is the model's estimate at 1e-12, and the lanes' figures are from the transistor
+lane with the extracted driver and the other blocks as schematics, read at the slicers' trained
+thresholds (160 PRBS symbols sent, 136 compared). Each eye's height is
 read at the lane's own clk and clkb rising edges, each symbol at the edge of the clock whose slicers
 decide it, and the best-phase height follows in brackets. The best phase is one phase for both
 clocks' symbols, so where the two clocks sample at different places in the symbol it can read below
@@ -64,41 +65,60 @@ Long channel (`model`, `lane_long`):
 
 | corner | training (word clocks, status) | codes: slew, boost, trim, duty, delay, thresholds | model margin (UI) | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | CPU s: characterisation, lane, whole job |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 9,226, 0x2 | 1, 3, 4, 7, 46, 13/31/52/13/31/51 | 0.258 | 0 | 74.2 (87.2) | 0.505 | 9.6 | 2.1 | 11.09 | 348, 764, 1,137 |
-| slow | 8,945, 0x2 | 4, 2, 7, 2, 22, 15/31/50/16/32/50 | 0.210 | 0 | 75.1 (74.8) | 0.476 | 14.8 | 1.1 | 9.79 | 336, 688, 1,049 |
-| fast | 9,553, 0x2 | 0, 3, 1, 9, 65, 15/31/50/15/32/51 | 0.199 | 0 | 84.5 (83.3) | 0.492 | 3.0 | -5.2 | 11.58 | 436, 904, 1,365 |
-| slow_cold | 8,916, 0x2 | 1, 2, 6, 4, 23, 14/31/51/15/31/51 | 0.201 | 0 | 72.0 (82.9) | 0.480 | 21.8 | 5.2 | 9.49 | 402, 814, 1,241 |
-| fast_hot | 9,352, 0x2 | 0, 4, 2, 3, 37, 17/31/47/17/32/47 | 0.271 | 0 | 59.3 (76.6) | 0.535 | 2.7 | 0.5 | 11.85 | 305, 752, 1,080 |
+| typical | 9,364, 0x2 | 0, 3, 4, 6, 46, 14/32/51/13/31/51 | 0.190 | 0 | 75.8 (80.9) | 0.451 | 6.7 | 8.3 | 10.65 | 299, 724, 1,042 |
+| slow | 8,991, 0x2 | 1, 2, 7, 2, 22, 14/32/49/15/32/49 | 0.164 | 0 | 74.9 (75.7) | 0.410 | 29.6 | 7.4 | 9.76 | 301, 648, 969 |
+| fast | 9,461, 0x2 | 0, 3, 1, 9, 64, 15/30/50/15/31/50 | 0.222 | 0 | 75.8 (76.4) | 0.485 | 15.2 | -0.3 | 11.60 | 382, 843, 1,244 |
+| slow_cold | 9,238, 0x2 | 7, 2, 6, 5, 88, 15/31/49/16/32/49 | 0.175 | 0 | 69.4 (69.8) | 0.375 | 21.4 | 37.5 | 9.88 | 304, 679, 1,003 |
+| fast_hot | 9,306, 0x2 | 0, 4, 2, 4, 35, 17/31/46/17/32/47 | 0.270 | 0 | 58.4 (69.2) | 0.484 | 3.1 | 2.7 | 11.85 | 252, 727, 998 |
 
 Short channel (`lane_short`; the `model` bench runs the long channel only, so no margin is given):
 
 | corner | training (word clocks, status) | codes: slew, boost, trim, duty, delay, thresholds | lane errors of 136 | eye height at the clock edges (best phase), mV | eye width (UI) | model error (%) | clock phase error (ps) | energy (pJ/bit) | overshoot (%) | CPU s: characterisation, lane, whole job |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 9,272, 0x2 | 0, 1, 4, 7, 49, 13/32/51/12/31/51 | 0 | 109.0 (111.8) | 0.643 | 2.6 | 3.6 | 10.64 | 4.98 | 215, 700, 938 |
-| slow | 8,945, 0x2 | 7, 1, 7, 2, 23, 11/31/51/13/32/52 | 0 | 105.8 (118.3) | 0.619 | 2.7 | 5.0 | 9.84 | 0.57 | 221, 647, 890 |
-| fast | 9,599, 0x2 | 1, 2, 1, 10, 64, 12/31/52/12/32/52 | 0 | 114.9 (112.7) | 0.737 | 1.7 | 2.2 | 11.59 | 3.69 | 257, 820, 1,100 |
-| slow_cold | 8,916, 0x2 | 5, 1, 6, 5, 57, 12/32/53/12/32/51 | 0 | 119.9 (126.9) | 0.620 | 8.1 | 12.9 | 9.70 | 0.69 | 244, 678, 944 |
-| fast_hot | 9,582, 0x2 | 7, 2, 2, 3, 38, 15/32/48/15/32/49 | 0 | 97.1 (96.9) | 0.714 | 4.2 | 3.5 | 11.97 | 0.61 | 210, 701, 934 |
+| typical | 9,272, 0x2 | 3, 1, 4, 7, 50, 14/31/51/13/31/51 | 0 | 112.5 (112.2) | 0.547 | 9.2 | 6.3 | 10.71 | 1.87 | 205, 675, 901 |
+| slow | 9,589, 0x2 | 6, 1, 7, 3, 89, 12/31/51/13/32/51 | 0 | 104.1 (104.7) | 0.543 | 10.8 | 18.0 | 10.19 | 0.68 | 214, 575, 809 |
+| fast | 9,599, 0x2 | 1, 2, 1, 10, 65, 12/31/52/12/32/53 | 0 | 92.7 (112.9) | 0.659 | 2.2 | 1.3 | 11.62 | 3.19 | 240, 796, 1,057 |
+| slow_cold | 9,284, 0x2 | 6, 1, 6, 5, 57, 12/31/52/12/31/51 | 0 | 106.8 (107.7) | 0.525 | 18.4 | 13.7 | 9.73 | 0.64 | 220, 606, 846 |
+| fast_hot | 9,628, 0x2 | 4, 2, 2, 3, 38, 14/31/49/14/32/49 | 0 | 92.1 (96.6) | 0.647 | 3.3 | 3.6 | 11.93 | 1.04 | 190, 644, 854 |
 
 Thresholds are even then odd, bottom, middle and top. STATUS 0x2 is done with no time-out. Training
 ends at every corner on both channels, and the duty step picks codes 2 to 10 (8 is the power-up
-code). Both channels run without error at all five corners. The short channel's eyes are 0.62 to
-0.74 UI wide and 97 to 120 mV tall at the clock edges, and it overshoots its settled -3 to +3 step
-by 0.57 to 4.98% at the receiver pads (-3 and +3 each held for 12 UI after the PRBS). Training now
-picks slew codes 5 to 7 on the short channel at slow, slow_cold and fast_hot. The long channel's
-eyes are 0.48 to 0.54 UI wide and 59 to 85 mV tall, and the model's margin is 0.199 to 0.271 UI
-(timing_margin met at every corner). The model puts the clk edge within 5.2 ps of
-the lane's. Its heights are within 2.7 to 14.8% of the lane's, but 21.8% above them at slow_cold,
-where the lane's middle eye is smaller than the model gives (see the failure notes;
-`model_agreement` is pending).
+code). Both channels run without error at all five corners. The short channel's eyes are 0.53 to
+0.66 UI wide and 92 to 113 mV tall at the clock edges, and it overshoots its settled -3 to +3 step
+by 0.64 to 3.19% at the receiver pads (-3 and +3 each held for 12 UI after the PRBS). The long
+channel's eyes are 0.38 to 0.49 UI wide and 58 to 76 mV tall, and the model's margin is 0.164 to
+0.270 UI (timing_margin met at every corner). The model puts the clk edge within 8.3 ps of the
+lane's at four corners and 37.5 ps at slow_cold. Its heights are within 3.1 to 15.2% of the lane's,
+but 29.6% above them at slow and 21.4% at slow_cold (`model_agreement` is pending).
+
+Against the schematic lanes of the run at `69b3623` every eye is narrower. The pads carry 292 to
+306 fF of drawn wiring beside their 200 fF, and the Gm2 gates 275 fF, which slow the driver's edges.
+
+| figure | long channel, schematic to extracted | short channel, schematic to extracted |
+|---|---|---|
+| eye width (UI) | 0.476 to 0.535, now 0.375 to 0.485 (-1 to -22%) | 0.619 to 0.737, now 0.525 to 0.659 (-9 to -15%) |
+| eye height at the clock edges (mV) | 59.3 to 84.5, now 58.4 to 75.8 (-10 to +2%) | 97.1 to 119.9, now 92.1 to 112.5 (-19 to +3%) |
+| model error (%) | 2.7 to 21.8, now 3.1 to 29.6 | 1.7 to 8.1, now 2.2 to 18.4 |
+| slew codes trained (typical, slow, fast, slow_cold, fast_hot) | 1, 4, 0, 1, 0, now 0, 1, 0, 7, 0 | 0, 7, 1, 5, 7, now 3, 6, 1, 6, 4 |
+
+The largest moves are where training chose another slew or delay code as well: the long channel at
+slow_cold (slew 7 and delay 88 in place of 1 and 23, 0.480 to 0.375 UI) and the short channel at
+typical (slew 3 in place of 0, 0.643 to 0.547 UI, with its overshoot down from 4.98 to 1.87%). At
+the same codes the width still falls, by 11% on the short channel at fast (0.737 to 0.659 UI), whose
+height falls 19% (114.9 to 92.7 mV) as the trained delay moves the clock off the eye's best phase
+(112.9 mV there). The model's error grows at slow (14.8 to 29.6%) and fast (3.0 to 15.2%) on the
+long channel and at slow_cold (8.1 to 18.4%) on the short one, because the model takes the extracted
+driver's steps from the characterisation but reads the lane's eyes higher than they are (pending,
+`model_agreement`). The clock phase error at slow_cold rose from 5.2 to 37.5 ps (row
+clock_phase_prediction, 50 ps, met).
 
 The CTLE boost is picked on the model, on each channel. The slew search starts at the lowest code
 that the characterisation allows on each channel (code 0 at every corner here; see design-review
 R6).
 
-A whole lane job (characterisation, training and the transistor lane) costs 890 to 1,365 CPU s and
-2.33 GB, under the 1,500 s cap. One channel's characterisation takes 215 to 257 CPU s on the short
-channel and 305 to 436 s on the long channel against its 300 s cap (pending).
+A whole lane job (characterisation, training and the transistor lane) costs 809 to 1,244 CPU s and
+2.33 GB, under the 1,500 s cap. One channel's characterisation takes 190 to 240 CPU s on the short
+channel and 252 to 382 s on the long channel against its 300 s cap (pending).
 
 ### Slew control
 
@@ -139,6 +159,13 @@ On the fixture the codes up to 4 settle faster (326 to 86 ps at typical), and co
 slow tail of Gm2's late current that takes 1.0 to 1.8 ns to fall under 5%. On the long channel the
 same late current is lost from the early-sampled main cursor, and the transmit-pad eye falls to 0.77
 to 0.86 of code 0's at the top codes (goal 0.8, pending at fast and slow_cold).
+
+On the extracted driver (clean-clone CI at `3e62080`) the short channel's least overshoot over code
+0's is 0.006 to 0.021 of it, its transmit-pad eye stays within 0.935 to 1.114 of code 0's, and the
+long channel's transmit-pad eye is 0.768 of code 0's at code 7 at fast, the only one of 40 values
+under the 0.8 goal (pending). The Gm2 share at code 7 is 0.189 to 0.212, read by
+`benches/gm2_share.py` from the operating points that the driver deck writes, which finds the Gm2
+switches and bottom tails by their connections in the netlist that the run used.
 
 Training picks the slew code whose strobe window is widest, keeping the lowest code on a tie. In
 the clean-clone CI run at `a1eb679` it picked code 0 on the long channel at every corner and on the
@@ -204,10 +231,10 @@ its five corners.
 
 | figure | value | run |
 |---|---|---|
-| outer swing into 100 Ω, 8 slew codes, 3 loads | 388.9 to 415.7 mVppd over the corners | `driver`, schematic, five corners, clean-clone CI at `9962a5e` |
-| output common mode | 0.834 to 0.966 V over the corners | `driver`, schematic, CI at `9962a5e` |
-| level mismatch ratio | 0.976 or more at every corner and code | `driver`, schematic, CI at `9962a5e` |
-| CMFB phase margin, loop gain by Tian's injection | 47.7 degrees or more over the corners and loads (goal 45) | `driver`, schematic, CI at `9962a5e` |
+| outer swing into 100 Ω, 8 slew codes, 3 loads | 387.7 to 414.3 mVppd over the corners (388.9 to 415.7 on the schematic at `9962a5e`) | `driver`, extracted driver, five corners, clean-clone CI at `3e62080` |
+| output common mode | 0.835 to 0.968 V over the corners (0.834 to 0.966 on the schematic) | `driver`, extracted, CI at `3e62080` |
+| level mismatch ratio | 0.9766 or more at every corner and code (0.976 on the schematic) | `driver`, extracted, CI at `3e62080` |
+| CMFB phase margin, loop gain by Tian's injection | 46.6 degrees or more over the corners and loads, goal 45 (47.7 on the schematic) | `driver`, extracted, CI at `3e62080` |
 | rx_term with zq_cal's code | 97.9 to 99.3 Ω (codes 4, 7, 1, 6, 2 at typical, slow, fast, slow_cold, fast_hot) | `zq_cal`, schematic |
 | zq_cal decision error | 0.04 to 0.14% without mismatch; -1.41 to +0.67% over 10 mismatch samples at typical | `zq_cal`, schematic (the mismatch samples by `signoff sim`, outside CI) |
 | strobe delay step | 5.8 ps smallest (fast), 17.1 ps largest (slow) | `delay_line`, schematic |
@@ -280,7 +307,7 @@ serializer, the decision path (no error at any crossing) and rx_term with zq_cal
 
 | figure | value | run |
 |---|---|---|
-| logic bench | 0 failures in 8 cases, 69 CPU s (`signoff sim` at `69b3623`) | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
+| logic bench | 0 failures in 8 cases, 73 CPU s (clean-clone CI at `3e62080`) | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
 | reset test | 14,592 checks passed, 0 failed | `make reset-test` |
 | synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
 | training budget | 8,850 to 10,550 word clocks by design, time-outs 13,440 in all | `doc/logic.rst` |
@@ -355,7 +382,7 @@ of the CTLE and the slicer, the slicers' kickback, and the strobe and one neighb
 aggressors. A transient run proves no low error rate, and every rate from the model is an estimate.
 
 `model/data/char_typical.json` is generated by `make characterise` (the `characterise` bench at
-typical, both channels at all eight trims, 1,389 CPU s, on the circuits of `69b3623`) and feeds the logic bench. That bench needs the channels at all eight trims, because its cases can end on any of
+typical, both channels at all eight trims, on the drawn driver of `a765b80`, whose CMFB fingers were changed after it) and feeds the logic bench. That bench needs the channels at all eight trims, because its cases can end on any of
 them, so the `characterise` bench runs with `--all-trims` and eight ngspice processes at once
 (`--jobs 8`). The logic bench refuses a file that lacks a trim. Every corner run of the `model`, `lane_long` and `lane_short` benches characterises
 the current design afresh.
@@ -381,29 +408,28 @@ mismatch benches alone, and `make crossed` the block benches at the crossed corn
 CI (`.ci/run`) runs the tests, synthesises the logic, draws the driver and runs the sign-off of both
 configurations, `signoff/savrel.toml` and `signoff/tx_driver.toml`, with as many jobs as
 memory allows at 2.5 GB each (eight here), the mismatch benches included. The last clean-clone run of `.ci/run` with an empty
-HOME, at commit `69b3623`, took 3,924 s (65 minutes) on 8 cores with the ten lane runs and both
-mismatch benches, while the crossed-corner benches ran beside it at two jobs: the tests took about
-70 s, the sign-off rows 3,532 s and the three faults 248 s, all three caught. It ended SIGNOFF FAIL
-on one row alone, model_agreement at slow_cold (21.8% against 20), whose pending row had been taken
-out after the run before it gave 15.8% there. The row is back on `signoff/pending`, and with it
-every item that failed in that run is listed. The run before, at `2b0044a` (the same circuits with
-slicer pairs of w 3 µm, l 0.3 µm), took 3,126 s (52 minutes) without anything beside it and failed
-on timing_margin at slow (0.139 UI) and on the short channel's lane at fast, whose characterisation
-found no operating point. Both were mended before `69b3623`. No clean-clone run was made after
-the pending list was mended, because the run takes over an hour.
+HOME, at commit `3e62080`, took 3,438 s (57 minutes) on 8 cores with the ten lane runs, both
+mismatch benches, the layout and both configurations. The tests (441) took 62 s, the rows of
+`signoff/savrel.toml` 2,865 s and its three faults 392 s, all three caught, and it ended SIGNOFF OPEN
+with every item that failed on `signoff/pending`. `signoff/tx_driver.toml` ended SIGNOFF PASS (drc,
+lvs, pex, the bridge row at five corners in 27 s, and its fault caught). The run before, at
+`7b0db14`, took 3,322 s and failed on common_mode (0.811 V at slow_cold) and timing_margin (0.084 UI
+at slow_cold, 0.116 at slow), because the first drawing put the CMFB devices in another model bin
+(see the failure notes), and on the fault gm2_straight, which still patched the schematic alone.
+Since `3e62080` only the README, the failure notes and the pending texts changed.
 
-Each bench's CPU time at a corner in the run at `69b3623` (command benches print their own `cpu_s`,
+Each bench's CPU time at a corner in the run at `3e62080` (command benches print their own `cpu_s`,
 which counts every ngspice process they start; the mismatch decks print their ngspice's own):
 
 | bench | kind | CPU s a corner |
 |---|---|---|
-| `lane_long` | characterisation, training and transistor lane, long channel | 1,049 to 1,365 |
-| `lane_short` | the same on the short channel | 890 to 1,100 |
-| `model` | characterisation and training, long channel | 304 to 402 |
-| `strobe` | duty-code search and duty, one mismatch sample | 72 to 155 a sample at `2b0044a`, up to 196 at `69b3623` with other runs beside it |
-| `slicer_trim` | trim search at three thresholds, one mismatch sample | 6 to 13 a sample, 20 samples |
-| `driver_channel` | driver on both channels at every slew code | 130 to 174 (run at `2b0044a`) |
-| `logic` | RTL on the link model, one run | 69 to 78 |
+| `lane_long` | characterisation, training and transistor lane, long channel | 969 to 1,244 |
+| `lane_short` | the same on the short channel | 809 to 1,057 |
+| `model` | characterisation and training, long channel | 306 to 415 |
+| `strobe` | duty-code search and duty, one mismatch sample | 11 to 159 a sample |
+| `slicer_trim` | trim search at three thresholds, one mismatch sample | 6 to 10 a sample, 20 samples |
+| `driver_channel` | driver on both channels at every slew code | 136 to 176 |
+| `logic` | RTL on the link model, one run | 73 |
 | `rx_decision` | ngspice deck with the small-overdrive case | 300 to 385 (work tree) |
 
 ## Repository
