@@ -1,18 +1,12 @@
-"""Turns Magic's flat extraction of a cell into the netlist that the benches simulate.
-
-The subcircuit takes the schematic's name and port order. Magic writes every finger of a transistor as
-its own instance. Fingers on the same four nets with the same model, width and length are one device
-with m, and their junction areas and perimeters add up, so the merged instance carries the mean of
-each. Everything else is copied as it is, with '#' dropped from Magic's names of unlabelled nets, but
-for capacitors on a net that no device or port touches (Magic gives a metal resistor's body a net of its
-own), which would leave that net with no dc path.
-"""
-
 import argparse
 import re
 import sys
 from collections import OrderedDict
 
+# Magic writes every finger of a transistor as its own instance. Fingers on the same four nets with
+# the same model, width and length are one device with m, whose junction areas and perimeters are
+# the mean of the fingers'. A capacitor on a net that no device or port touches is dropped, because
+# Magic gives the metal link's body a net of its own and that net would have no dc path.
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 

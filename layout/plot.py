@@ -1,5 +1,3 @@
-"""Draws a small PNG of the tx_driver layout from its GDS with KLayout's own renderer."""
-
 import argparse
 import sys
 
