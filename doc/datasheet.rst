@@ -1,0 +1,215 @@
+Savrel PAM4 data slice
+======================
+
+Savrel is the controller-side data slice of a DRAM interface on the SKY130 PDK. Each lane carries
+2 GBd PAM4, 4 Gb/s a pin, from a 1.8 V ±5% supply over -40 to 125 °C. A byte is eight data slices
+and one forwarded strobe, and the same slice serves a short point-to-point route and a long route
+with a connector stub. Every analog block is hand-written SPICE on the kit's devices, the byte logic
+is synthesisable SystemVerilog, and a bit-by-bit link model fed by block simulations at each corner
+lets the logic train itself before the transistor lane runs on the trained codes.
+
+The transmitter is an unterminated current-steering H-bridge. A cross-coupled transconductor (Gm2)
+on the pads, below the input transconductor (Gm1), sets the slew. The slew code moves up to 18% of
+each bridge unit's tail current into Gm2 and switches capacitance onto Gm2's gates, so the late
+current of Gm2 damps the ringing of the unterminated line while the predriver sees a small load.
+Two MSB units and one LSB unit on shared pads make the four levels, and a common-mode loop with RC
+compensation and a split PMOS tail holds the pads near 0.9 V. The receiver terminates in a trimmed
+100 Ω, equalises in one source-degenerated CTLE stage with a 3-bit boost, and decides in six
+StrongARM slicers, three for each half-rate phase of the forwarded strobe, each with its own 6-bit
+threshold DAC. A thermometer decoder and TSPC demultiplexers bring each phase down to 250 MHz.
+
+The strobe is sent by a copy of the data driver. At the receiver it passes a CTLE like the data's,
+a limiting buffer with a trimmed duty correction, and a 7-bit switched-load delay line. The byte
+logic runs at 125 MHz on 32-bit words. It calibrates the termination against a precision resistor,
+trims the strobe's duty, searches the strobe delay, places the six thresholds of every lane and
+picks the slew code for the channel, each step with a time-out. The codes are kept in a register
+set for each channel, and a retraining resumes from the stored set.
+
+Channels are the project's own coupled RLGC ladders with skin and dielectric loss, 3.0 dB (short)
+and 7.0 dB (long) at 1 GHz, with 200 fF of pad and ESD capacitance at each end. No compliance with a
+standard is claimed.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Parameter
+     - Value
+     - Note
+   * - Supply
+     - 1.71 to 1.89 V
+     - one supply for the data transmitter, strobe transmitter, data receiver and strobe receiver
+   * - Junction temperature
+     - -40 to 125 °C
+     -
+   * - Symbol rate
+     - 2 GBd PAM4
+     - 4 Gb/s a pin, eight data pins and one strobe a byte
+   * - Reference clock
+     - 1 GHz differential
+     - through 50 Ω with real edges, divided to 500, 250 and 125 MHz in the slice
+   * - Reference current
+     - 100 µA
+     - into each of iref and irefs, from a source of 200 kΩ
+   * - Precision resistor
+     - 2.87 kΩ on zq
+     - zq_cal balances a replica leg at a seventh of it, the replica of a 102.5 Ω termination
+   * - Channels
+     - 3.0 and 7.0 dB at 1 GHz
+     - 60 mm point to point, and 150 mm with a connector and a 12 mm stub
+
+The corners are the five that the sign-off runs: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
+125 °C), fast (ff, 1.89 V, -40 °C), slow_cold (ss, 1.71 V, -40 °C) and fast_hot (ff, 1.89 V,
+125 °C).
+
+Ports
+-----
+
+The transmitter (``tx``) and the receiver (``rx``) are the two analog top levels of a lane. The
+byte logic (``savrel_byte``) drives their codes and data for eight lanes.
+
+.. list-table:: Transmitter ``tx``
+   :header-rows: 1
+   :widths: 24 8 68
+
+   * - Port
+     - Dir
+     - Function
+   * - ``ckp``, ``ckn``
+     - in
+     - 1 GHz differential reference clock
+   * - ``rst``
+     - in
+     - divider reset, which fixes the phase of the 500, 250 and 125 MHz clocks
+   * - ``dm0`` to ``dm7``, ``dl0`` to ``dl7``
+     - in
+     - MSB and LSB of the eight symbols of a 250 MHz word, taken on ``ck250``
+   * - ``s0``, ``s1``, ``s2``
+     - in
+     - slew code of the selected channel
+   * - ``iref``, ``irefs``
+     - in
+     - reference currents of the data and the strobe driver
+   * - ``padp``, ``padn``
+     - out
+     - data pads
+   * - ``strobep``, ``stroben``
+     - out
+     - forwarded 1 GHz strobe pads
+   * - ``ck250``
+     - out
+     - 250 MHz word clock to the logic
+   * - ``vdd``, ``vdds``, ``vss``
+     - supply
+     - data transmitter, strobe transmitter, ground
+
+.. list-table:: Receiver ``rx``
+   :header-rows: 1
+   :widths: 24 8 68
+
+   * - Port
+     - Dir
+     - Function
+   * - ``padp``, ``padn``
+     - in
+     - data pads, terminated in the trimmed 100 Ω
+   * - ``strobep``, ``stroben``
+     - in
+     - strobe pads
+   * - ``t0`` to ``t2``
+     - in
+     - termination trim
+   * - ``b0`` to ``b2``
+     - in
+     - CTLE boost of the selected channel
+   * - ``d0`` to ``d6``
+     - in
+     - strobe delay code
+   * - ``k0c0`` to ``k5c5``
+     - in
+     - threshold codes of slicers 0 to 5 (bottom, middle and top of the even phase, then of the odd)
+   * - ``dc0`` to ``dc3``
+     - in
+     - strobe duty code
+   * - ``iref``, ``irefs``
+     - in
+     - reference currents of the data and the strobe receiver
+   * - ``q0`` to ``q15``
+     - out
+     - demultiplexed decisions, 16 bits at 250 MHz
+   * - ``clk``, ``clkb``, ``ck2``, ``ck4``
+     - out
+     - slicer clocks and the divided clocks (``ck4`` is the 250 MHz word clock)
+   * - ``dhi``
+     - out
+     - duty comparator, high while clk's high time is too long
+   * - ``slicep``, ``slicen``
+     - out
+     - CTLE output, for test
+   * - ``vdd``, ``vdds``, ``vss``
+     - supply
+     - data receiver, strobe receiver, ground
+
+The byte logic's ports are listed in the logic notes (*Logic*, section Ports). Its clocks are the
+125 MHz core clock, the 250 MHz TX gear clock aligned with it, and the 250 MHz RX word clock of the
+demultiplexer at any phase.
+
+Registers
+---------
+
+REGISTERS_TABLE
+
+Results
+-------
+
+RESULTS
+
+Energy
+------
+
+ENERGY
+
+Drawn driver
+------------
+
+DRIVER
+
+Logic
+-----
+
+LOGIC
+
+Not met
+-------
+
+NOT_MET
+
+Plots
+-----
+
+.. figure:: plots/channel_loss.png
+
+   Insertion loss of the two channels (channel model, ngspice AC).
+
+.. figure:: plots/eye_long_typical.png
+
+   Slicer-input eye, long channel, typical corner (transistor lane, PLOT_RUN).
+
+.. figure:: plots/eye_short_typical.png
+
+   Slicer-input eye, short channel, typical corner (transistor lane, PLOT_RUN).
+
+.. figure:: plots/bathtub_long_typical.png
+
+   Bathtub of the trained codes, long channel, typical corner (model, PLOT_RUN).
+
+.. figure:: plots/training_long_typical.png
+
+   Codes of lane 0 during training, long channel, typical corner (RTL on the model, PLOT_RUN).
+
+.. figure:: plots/layout_tx_driver.png
+
+   The drawn tx_driver, 798 x 142 µm.
