@@ -75,11 +75,11 @@ Ports
    * - ``delay_code``
      - out
      - 7
-     - strobe delay, shared by the byte
+     - strobe delay of the selected channel, shared by the byte
    * - ``thr_code``
      - out
      - 36 a lane
-     - lane l, slicer s: bits (6l+s)*6 to (6l+s)*6+5
+     - thresholds of the selected channel, lane l, slicer s: bits (6l+s)*6 to (6l+s)*6+5
    * - ``zq_hi``
      - in
      - 1
@@ -182,10 +182,27 @@ Besides the error count, each slicer has a signed balance of false ones minus fa
 slicer whose errors are mostly false ones sits too low, and one with mostly false zeros too high.
 The threshold searches use this sign.
 
+Channel sets
+------------
+
+The slice serves a long and a short channel, one at a time. The logic keeps a set of codes for
+each channel: the slew code, the lowest allowed slew code, the CTLE boost, the strobe delay and the
+six thresholds of every lane. CONTROL bit 1 selects the set that drives ``slew_code``,
+``boost_code``, ``delay_code`` and ``thr_code``, so a switch between two trained channels is one
+register write. Training commits into the selected set. The channel bit is held while training
+runs, so that every commit of one training lands in the same set.
+
+DELAY and the THRESHOLD registers read and write the set of the selected channel. CHANNEL_LONG and
+CHANNEL_SHORT have an address each.
+
+The termination trim and the duty code are shared. The trim is calibrated against the precision
+resistor and the duty code against the strobe's own duty, and neither depends on the channel.
+Word alignment is shared as well, and a resume after a switch aligns the words again.
+
 Training
 --------
 
-Training starts with the start bit of CONTROL. It runs eight steps in order, because each step
+A full training starts with the start bit of CONTROL. It runs eight steps in order, because each step
 needs the codes of the steps before it. Every code or pattern change is followed by the settle wait
 (SETTLE, 26 word clocks by default) before the counters are cleared, and errors are then counted
 over DWELL valid words (16 by default). A search can move a threshold by 32 codes at once, which
@@ -279,7 +296,91 @@ and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took 
      - 13,440
 
 The time-outs add up to 13,440 word clocks, so even a training in which every step times out ends
-well within the 20,000 allowed. Retraining from stored codes is not built yet.
+well within the 20,000 allowed.
+
+Resume
+------
+
+A resume starts when CONTROL bits 0 and 2 are written together. It is meant for a retraining
+after a change of channel, rank or temperature. It takes the codes of the selected set as its
+start and searches only near them, with the same time-outs as the full training.
+
+1. Termination runs as in the full training. It is short and follows temperature.
+2. The duty search runs as in the full training, for the same reasons.
+3. A check of the stored codes takes the place of the coarse search. The stored codes must give
+   no error over one dwell on full PRBS with every slicer of every enabled lane. The middle
+   slicers must then fail at 20 delay codes below and above the stored delay, and these two codes
+   bound the strobe search of step 7.
+4. The threshold start is skipped.
+5. The stored slew code is kept, because the check has just passed it.
+6. Each slicer searches its lower edge over the 16 codes below its stored threshold and its upper
+   edge over the 16 codes above, four halvings each. The end codes of these ranges are never
+   measured, so an edge found next to one of them does not count as closed (codes 0 and 63 excepted,
+   as in the full search).
+7. The strobe fine search runs as in the full training, between the two failing codes of the check.
+8. Word alignment runs as in the full training.
+
+The spans come from the windows at typical. A UI there is about 44 delay codes, the window of the
+middle slicers on full PRBS is 23 to 27 codes wide, and the widest half eye of a slicer is about 8
+threshold codes. A delay span of 20 codes therefore lands near the middle of the closed gap.
+
+The resume falls back to the full training when the check fails, when the stored slew code is
+below the lowest allowed, or when step 6 or 7 finds no closed window on an enabled lane. It then sets
+STATUS bit 10 and runs the full training from step 3, which starts again with its whole time-out.
+Codes that the resume committed before it fell back only serve as the start of the full steps,
+because those search their whole ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 18 18
+
+   * - Step
+     - Points
+     - Word clocks
+     - Time-out
+   * - 1 termination
+     - up to 8 codes, settle only
+     - 232
+     - 512
+   * - 2 duty search
+     - 5 readings
+     - 41
+     - 128
+   * - 3 check
+     - 3
+     - 138
+     - 2,048
+   * - 4 threshold start
+     - skipped
+     - 1
+     - 2,048
+   * - 5 slew code
+     - stored code
+     - 1
+     - 5,120
+   * - 6 threshold refine
+     - 3 passes of 8
+     - 1,104
+     - 2,048
+   * - 7 strobe fine
+     - 9 to 11
+     - 414 to 506
+     - 1,024
+   * - 8 word alignment
+     - 3 pairings of 9 words
+     - 95
+     - 512
+   * - total
+     -
+     - 2,030 to 2,120
+     -
+
+A resume thus takes about a fifth of the word clocks of a full training. In the logic bench on the
+typical model it took 2,021 word clocks, against 9,226 for the full training before it. A step that
+times out during a resume ends as in the full training, without a fallback. In the worst case,
+steps 3 and 6 of the resume run to their time-outs and step 7 falls back just before its own. That
+costs 640 word clocks for steps 1 and 2, 5,120 for the resume's own steps and 12,800 for steps 3 to
+8 of the full training, 18,560 in all, so a resume also ends within the 20,000 allowed.
 
 Word alignment
 --------------
@@ -320,14 +421,15 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
      - CONTROL
      - rw
      - 0
-     - [0] start training (write 1, reads 0), [1] channel (0 long, 1 short), [6:4] TX pattern while
-       idle, [8] clear the counters (write 1, reads 0), [9] capture every lane's word into RX_WORD
+     - [0] start training (write 1, reads 0), [1] channel (0 long, 1 short, held while training
+       runs), [2] resume from the stored codes, with [0] (reads 0), [6:4] TX pattern while idle, [8] clear the counters (write 1, reads 0), [9] capture every lane's word into RX_WORD
        (write 1, reads 0)
    * - 0x01
      - STATUS
      - ro
      - 0
-     - [0] busy, [1] done, [2] to [9] time-out or end-code search of steps 1 to 8, [15:12] step running (1 to 8)
+     - [0] busy, [1] done, [2] to [9] time-out or end-code search of steps 1 to 8, [10] resume fell
+       back to the full training, [15:12] step running (1 to 8)
    * - 0x02
      - FALLBACK
      - ro
@@ -357,7 +459,7 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
      - DELAY
      - rw
      - 64
-     - [6:0] strobe delay code (trained)
+     - [6:0] strobe delay code of the selected channel (trained)
    * - 0x08
      - SETTLE
      - rw
@@ -402,7 +504,8 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
      - THRESHOLD
      - rw
      - 0x392007
-     - lane l, phase p (0 even, 1 odd): [5:0] bottom, [13:8] middle, [21:16] top (trained)
+     - lane l, phase p (0 even, 1 odd) of the selected channel: [5:0] bottom, [13:8] middle,
+       [21:16] top (trained)
    * - 0x30 + l
      - ALIGN
      - rw
@@ -429,14 +532,14 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
 Checks
 ------
 
-* ``make reset-test`` runs ``tb/reset_tb.sv`` in Icarus. It holds reset, runs a training with short
-  time-outs, random register traffic and a second reset with random demux data and ``zq_hi``, and
+* ``make reset-test`` runs ``tb/reset_tb.sv`` in Icarus. It holds reset, runs a training and a resume
+  with short time-outs, random register traffic and a second reset with random demux data and ``zq_hi``, and
   checks every output for x or z on every ``clk`` and ``clk_tx`` falling edge from the first
   assertion of reset. Its last line is ``N passed, N failed``, and it exits non-zero through
   ``$fatal`` on any failure.
 * ``make synth`` synthesises ``savrel_byte`` with Yosys (``read_slang``) into ``build/synth/`` and
-  fails on any latch or on an error of ``check``. Eight lanes give about 51,000 generic cells and
-  9,000 flops in about 160 s and 2.6 GB.
+  fails on any latch or on an error of ``check``. Eight lanes give about 57,000 generic cells and
+  9,300 flops in about 90 s and 2.6 GB.
 * The logic bench (``tb/``, ``make logic``, sign-off bench ``logic``) runs the RTL in Icarus under
   cocotb, with the link model of the committed typical characterisation between ``tx_data`` and
   ``rx_data`` for all eight lanes and a stand-in for zq_cal that compares rx_term's characterised
@@ -445,10 +548,21 @@ Checks
   each followed by full PAM4 PRBS checked on every lane, a calibration that cannot succeed
   (``zq_hi`` stuck), the initial strobe phase swept over a full UI with windows near each end of the
   delay range, a lane stuck at zero, word alignment from every RX divider start phase with user
-  words checked across the byte, and the reset test above. It prints ``failures`` and ``cases``,
-  and a failed case stays in as a listed miss.
-* ``model/train.py`` runs one training on the model of a given characterisation. The ``model`` and
-  ``lane_long`` benches use it at their corner.
+  words checked across the byte, and the reset test above. Three cases cover the channel sets:
+
+  * both channels trained in turn, then long and short selected again, each with the codes that its
+    own training committed and PRBS checked on its own model,
+  * a resume after the strobe has drifted by 45 ps, which must keep to the stored codes, move the
+    delay against the drift and take fewer word clocks than the full training before it,
+  * resumes from stale codes (the middle thresholds 12 codes off, then the strobe moved by half a
+    UI), each of which must fall back, set STATUS bit 10 and end with PRBS free of errors.
+
+  It prints ``failures``, ``cases``, and ``full_word_clocks`` and ``resume_word_clocks`` of the
+  resume case, and a failed case stays in as a listed miss.
+* ``model/train.py`` runs one training on the model of a given characterisation, and with
+  ``--resume`` a resume after it on the same model. The ``model`` and lane benches run both at
+  their corner and print ``resume_word_clocks`` and ``resume_fallback`` beside
+  ``training_word_clocks``.
 
 Icarus 13 needs a few workarounds, which the RTL follows:
 

@@ -44,7 +44,7 @@ def train_on(char, char_path, channel, workdir):
     model = link.LinkModel(char, channel)
     lowest = model.lowest_slew(OVERSHOOT_TARGET_PCT)
     boost = model.best_boost(lowest)
-    training = train.train(char_path, channel, workdir, boost, lowest)
+    training = train.train(char_path, channel, workdir, boost, lowest, resume=True)
     return model, lowest, training
 
 
@@ -94,6 +94,7 @@ def prepare(channel, header, netlist, workdir, vdd):
         "characterise_cpu_s": char["cpu_s"],
         "training_word_clocks": training["word_clocks"],
         "training_status": training["status"],
+        **resume_figures(training),
         "lowest_slew": lowest,
         "model_pad_overshoot_pct": model.pad_overshoot_pct(codes.slew),
         "code_slew": codes.slew,
@@ -106,6 +107,14 @@ def prepare(channel, header, netlist, workdir, vdd):
         figures[f"code_threshold{slicer}"] = code
     figures["model_python_cpu_s"] = time.process_time() - started
     return model, codes, training, figures
+
+
+def resume_figures(training):
+    """Word clocks and fallback bit of the resume that followed the training."""
+    resumed = training.get("resume")
+    if not isinstance(resumed, dict) or "word_clocks" not in resumed or "fell_back" not in resumed:
+        raise BenchError("the training result holds no resume after the training")
+    return {"resume_word_clocks": resumed["word_clocks"], "resume_fallback": int(resumed["fell_back"])}
 
 
 def model_figures(model, codes):
@@ -141,7 +150,7 @@ def main(argv=None):
         training = json.loads((args.source / "training.json").read_text())
         model = link.LinkModel(link.load_characterisation(args.source / "char.json"), args.channel)
         codes = lane_codes(training)
-        figures = {"training_word_clocks": training["word_clocks"]}
+        figures = {"training_word_clocks": training["word_clocks"], **resume_figures(training)}
     else:
         header, netlist, workdir, vdd = corner_environment()
         model, codes, training, figures = prepare(args.channel, header, netlist, workdir, vdd)

@@ -19,11 +19,13 @@ class TrainingError(RuntimeError):
     pass
 
 
-def train(char_path, channel, workdir, boost, lowest_slew, seed=1):
+def train(char_path, channel, workdir, boost, lowest_slew, seed=1, resume=False):
     """One training through the RTL on the link model of char_path, as lane 0 ends it.
 
     The result (also workdir/training.json) holds the trained codes of lane 0, the word clocks
-    from start to done, the status bits and a trace of the codes against word clocks.
+    from start to done, the status bits and a trace of the codes against word clocks. With
+    resume, a resume from the stored codes follows on the same model, and its word clocks and
+    status are kept under "resume".
     """
     char_path = Path(char_path).resolve()
     if not char_path.is_file():
@@ -37,7 +39,7 @@ def train(char_path, channel, workdir, boost, lowest_slew, seed=1):
         runner = sim.build(build_dir)
         env = sim.environment(SAVREL_CHAR=char_path, SAVREL_CHANNEL=channel, SAVREL_BOOST=boost,
                               SAVREL_LOWEST_SLEW=lowest_slew, SAVREL_SEED=seed,
-                              SAVREL_RESULT=result_path)
+                              SAVREL_RESUME=int(resume), SAVREL_RESULT=result_path)
         outcome = sim.run(runner, build_dir, "train_case", env)
     except sim.SimulationError as error:
         raise TrainingError(str(error)) from None
@@ -48,6 +50,9 @@ def train(char_path, channel, workdir, boost, lowest_slew, seed=1):
     if not result.get("ended") or not all(outcome.values()):
         raise TrainingError(f"training did not end: status {result.get('status', 0):#x} after "
                             f"{result.get('waited_clocks')} clocks")
+    if resume and not result.get("resume", {}).get("ended"):
+        raise TrainingError(f"the resume after the training did not end: "
+                            f"{result.get('resume', 'no result')}")
     result["channel"] = channel
     result["characterisation"] = str(char_path)
     result_path.write_text(json.dumps(result, indent=1))
@@ -109,10 +114,13 @@ def main(argv=None):
     parser.add_argument("--boost", type=int, required=True)
     parser.add_argument("--lowest-slew", type=int, default=0)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--resume", action="store_true",
+                        help="resume from the stored codes after the training")
     parser.add_argument("--plot", type=Path)
     args = parser.parse_args(argv)
 
-    result = train(args.char, args.channel, args.workdir, args.boost, args.lowest_slew, args.seed)
+    result = train(args.char, args.channel, args.workdir, args.boost, args.lowest_slew, args.seed,
+                   args.resume)
     lane = result["lane0"]
     print(f"word_clocks = {result['word_clocks']}")
     print(f"status = {result['status']:#x}")
@@ -120,6 +128,10 @@ def main(argv=None):
           f"duty {lane['duty']}, delay {lane['delay']}, thresholds {lane['thresholds']}")
     for step, clocks in zip(STEP_NAMES, result["step_clocks"]):
         print(f"  {step}: {clocks} word clocks")
+    if args.resume:
+        resumed = result["resume"]
+        print(f"resume_word_clocks = {resumed['word_clocks']}")
+        print(f"resume_status = {resumed['status']:#x}")
     if args.plot:
         plot_trace(args.plot, result, f"training on the {args.channel} channel, "
                    f"{Path(args.char).name}")

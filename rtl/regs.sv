@@ -9,6 +9,7 @@ module regs #(parameter int LANES = 8) (
 
   // CONTROL AND CODES
   output logic                  start,
+  output logic                  resume,         // with start: begin from the stored codes
   output logic                  channel,        // 0 long, 1 short
   output logic [2:0]            pattern,
   output logic                  clear,
@@ -30,6 +31,7 @@ module regs #(parameter int LANES = 8) (
   input  logic                  busy,
   input  logic                  done,
   input  logic [7:0]            timed_out,
+  input  logic                  resume_fallback,
   input  logic [3:0]            step,
   input  logic [LANES-1:0]      threshold_fallback,
   input  logic [LANES-1:0]      align_fallback,
@@ -59,20 +61,29 @@ module regs #(parameter int LANES = 8) (
   localparam logic [8*16-1:0] TIMEOUT_DEFAULTS = {16'd512, 16'd1024, 16'd2048, 16'd5120, 16'd2048,
                                                   16'd2048, 16'd128, 16'd512};
 
+  // CHANNEL SETS
   logic [10:0]          channel_long, channel_short;
+  logic [6:0]           delay_long, delay_short;
+  logic [LANES*36-1:0]  thresholds_long, thresholds_short;
+
   logic [31:0]          words;
   logic [LANES*32-1:0]  captured;
   logic                 write_control;
+  logic [17:0]          threshold_write;
 
-  assign write_control = reg_write && reg_addr == 8'h00;
-  assign slew_code     = channel ? channel_short[2:0] : channel_long[2:0];
-  assign lowest_slew   = channel ? channel_short[6:4] : channel_long[6:4];
-  assign boost_code    = channel ? channel_short[10:8] : channel_long[10:8];
+  assign write_control   = reg_write && reg_addr == 8'h00;
+  assign threshold_write = {reg_wdata[21:16], reg_wdata[13:8], reg_wdata[5:0]};
+  assign slew_code       = channel ? channel_short[2:0] : channel_long[2:0];
+  assign lowest_slew     = channel ? channel_short[6:4] : channel_long[6:4];
+  assign boost_code      = channel ? channel_short[10:8] : channel_long[10:8];
+  assign delay_code      = channel ? delay_short : delay_long;
+  assign thresholds      = channel ? thresholds_short : thresholds_long;
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start         <= 1'b0;
+      resume        <= 1'b0;
       clear         <= 1'b0;
       channel       <= 1'b0;
       pattern       <= 3'd0;
@@ -80,25 +91,34 @@ module regs #(parameter int LANES = 8) (
       channel_short <= 11'h400;
       trim_code     <= 3'd4;
       duty_code     <= 4'd8;
-      delay_code    <= 7'd64;
+      delay_long    <= 7'd64;
+      delay_short   <= 7'd64;
       settle        <= 16'd26;
       dwell         <= 16'd16;
       user_word     <= '0;
       lane_enable   <= '1;
       timeouts      <= TIMEOUT_DEFAULTS;
-      for (int n = 0; n < LANES * 2; n++) thresholds[18*n +: 18] <= {6'd57, 6'd32, 6'd7};
+      for (int n = 0; n < LANES * 2; n++) begin
+        thresholds_long[18*n +: 18]  <= {6'd57, 6'd32, 6'd7};
+        thresholds_short[18*n +: 18] <= {6'd57, 6'd32, 6'd7};
+      end
       align         <= '0;
     end else begin
-      start <= write_control && reg_wdata[0] && !busy;
-      clear <= write_control && reg_wdata[8];
+      start  <= write_control && reg_wdata[0] && !busy;
+      resume <= write_control && reg_wdata[0] && reg_wdata[2] && !busy;
+      clear  <= write_control && reg_wdata[8];
+
+      // The channel is held while training runs, so that its commits land in one set.
+      if (write_control && !busy) channel <= reg_wdata[1];
 
       if (reg_write)
         case (reg_addr)
-          8'h00: {pattern, channel} <= {reg_wdata[6:4], reg_wdata[1]};
+          8'h00: pattern            <= reg_wdata[6:4];
           8'h04: channel_long       <= {reg_wdata[10:8], 1'b0, reg_wdata[6:4], 1'b0, reg_wdata[2:0]};
           8'h05: channel_short      <= {reg_wdata[10:8], 1'b0, reg_wdata[6:4], 1'b0, reg_wdata[2:0]};
           8'h06: trim_code          <= reg_wdata[2:0];
-          8'h07: delay_code         <= reg_wdata[6:0];
+          8'h07: if (channel) delay_short <= reg_wdata[6:0];
+                 else         delay_long  <= reg_wdata[6:0];
           8'h08: settle             <= reg_wdata[15:0];
           8'h09: dwell              <= reg_wdata[15:0];
           8'h0A: user_word          <= reg_wdata;
@@ -109,21 +129,25 @@ module regs #(parameter int LANES = 8) (
 
       if (reg_write && reg_addr[7:3] == 5'b0001_0)
         timeouts[16*reg_addr[2:0] +: 16] <= reg_wdata[15:0];
-      if (reg_write && reg_addr[7:4] == 4'h2 && reg_addr[3:1] < LANES)
-        thresholds[18*reg_addr[3:0] +: 18] <= {reg_wdata[21:16], reg_wdata[13:8], reg_wdata[5:0]};
+      if (reg_write && reg_addr[7:4] == 4'h2 && reg_addr[3:1] < LANES) begin
+        if (channel) thresholds_short[18*reg_addr[3:0] +: 18] <= threshold_write;
+        else         thresholds_long[18*reg_addr[3:0] +: 18]  <= threshold_write;
+      end
       if (reg_write && reg_addr[7:3] == 5'b0011_0 && reg_addr[2:0] < LANES)
         align[8*reg_addr[2:0] +: 8] <= {reg_wdata[9:8], reg_wdata[5:0]};
 
       // trained codes
       if (commit_trim)  trim_code  <= train_trim;
       if (commit_duty)  duty_code  <= train_duty;
-      if (commit_delay) delay_code <= train_delay;
-      if (commit_slew && !channel) channel_long[2:0]  <= train_slew;
-      if (commit_slew && channel)  channel_short[2:0] <= train_slew;
+      if (commit_delay && !channel) delay_long  <= train_delay;
+      if (commit_delay && channel)  delay_short <= train_delay;
+      if (commit_slew && !channel)  channel_long[2:0]  <= train_slew;
+      if (commit_slew && channel)   channel_short[2:0] <= train_slew;
       if (commit_thresholds != '0 || commit_align != '0)
         for (int l = 0; l < LANES; l++) begin
-          if (commit_thresholds[l]) thresholds[36*l +: 36] <= train_thresholds[36*l +: 36];
-          if (commit_align[l])      align[8*l +: 8]        <= train_align[8*l +: 8];
+          if (commit_thresholds[l] && !channel) thresholds_long[36*l +: 36]  <= train_thresholds[36*l +: 36];
+          if (commit_thresholds[l] && channel)  thresholds_short[36*l +: 36] <= train_thresholds[36*l +: 36];
+          if (commit_align[l])                  align[8*l +: 8]              <= train_align[8*l +: 8];
         end
     end
 
@@ -146,7 +170,7 @@ module regs #(parameter int LANES = 8) (
       reg_rdata <= '0;
       casez (reg_addr)
         8'h00: reg_rdata <= {25'd0, pattern, 2'd0, channel, 1'b0};
-        8'h01: reg_rdata <= {16'd0, step, 2'd0, timed_out, done, busy};
+        8'h01: reg_rdata <= {16'd0, step, 1'b0, resume_fallback, timed_out, done, busy};
         8'h02: reg_rdata <= {16'd0, 8'(align_fallback), 8'(threshold_fallback)};
         8'h03: reg_rdata <= train_clocks;
         8'h04: reg_rdata <= {21'd0, channel_long};

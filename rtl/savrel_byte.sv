@@ -32,7 +32,7 @@ module savrel_byte
   reset_sync rx_reset   (.clk(clk_rx), .rst_n(rst_n), .rst_sync_n(rst_rx_n));
 
   // REGISTERS
-  logic                  start, channel, clear;
+  logic                  start, resume, channel, clear;
   logic [2:0]            reg_pattern, reg_slew, lowest_slew, reg_trim;
   logic [3:0]            reg_duty;
   logic [6:0]            reg_delay;
@@ -46,6 +46,7 @@ module savrel_byte
   // TRAINING
   logic                  done;
   logic [7:0]            timed_out;
+  logic                  resume_fallback;
   logic [3:0]            step;
   logic [LANES-1:0]      threshold_fallback, align_fallback;
   logic [31:0]           train_clocks;
@@ -79,13 +80,13 @@ module savrel_byte
   regs #(.LANES(LANES)) registers (
     .clk(clk), .rst_n(rst_core_n),
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .start(start), .channel(channel), .pattern(reg_pattern), .clear(clear),
+    .start(start), .resume(resume), .channel(channel), .pattern(reg_pattern), .clear(clear),
     .slew_code(reg_slew), .lowest_slew(lowest_slew), .boost_code(boost_code), .trim_code(reg_trim),
     .duty_code(reg_duty), .delay_code(reg_delay), .thresholds(reg_thresholds), .align(reg_align),
     .settle(settle), .dwell(dwell), .user_word(user_word), .lane_enable(lane_enable),
     .timeouts(timeouts),
-    .busy(train_busy), .done(done), .timed_out(timed_out), .step(step),
-    .threshold_fallback(threshold_fallback), .align_fallback(align_fallback),
+    .busy(train_busy), .done(done), .timed_out(timed_out), .resume_fallback(resume_fallback),
+    .step(step), .threshold_fallback(threshold_fallback), .align_fallback(align_fallback),
     .train_clocks(train_clocks), .step_clocks(step_clocks),
     .commit_trim(commit_trim), .commit_duty(commit_duty), .commit_delay(commit_delay),
     .commit_slew(commit_slew), .commit_thresholds(commit_thresholds), .commit_align(commit_align),
@@ -96,7 +97,8 @@ module savrel_byte
   );
 
   train_seq #(.LANES(LANES)) sequencer (
-    .clk(clk), .rst_n(rst_core_n), .start(start), .zq_hi(zq_hi), .dhi(dhi), .valid(valid),
+    .clk(clk), .rst_n(rst_core_n), .start(start), .resume(resume),
+    .zq_hi(zq_hi), .dhi(dhi), .valid(valid),
     .reg_trim(reg_trim), .reg_duty(reg_duty), .reg_delay(reg_delay), .reg_slew(reg_slew), .lowest_slew(lowest_slew),
     .reg_thresholds(reg_thresholds), .reg_align(reg_align),
     .settle(settle), .dwell(dwell), .timeouts(timeouts), .lane_enable(lane_enable),
@@ -105,8 +107,8 @@ module savrel_byte
     .pattern(train_pattern), .trim(train_trim), .duty(train_duty), .delay(train_delay),
     .slew(train_slew),
     .thresholds(train_thresholds), .align(train_align),
-    .busy(train_busy), .done(done), .timed_out(timed_out), .step(step),
-    .threshold_fallback(threshold_fallback), .align_fallback(align_fallback),
+    .busy(train_busy), .done(done), .timed_out(timed_out), .resume_fallback(resume_fallback),
+    .step(step), .threshold_fallback(threshold_fallback), .align_fallback(align_fallback),
     .train_clocks(train_clocks), .step_clocks(step_clocks),
     .commit_trim(commit_trim), .commit_duty(commit_duty), .commit_delay(commit_delay),
     .commit_slew(commit_slew), .commit_thresholds(commit_thresholds), .commit_align(commit_align)

@@ -1,10 +1,11 @@
-// Training sequencer of the byte: termination, clock duty, strobe phase, thresholds, slew code and word alignment.
+// Training sequencer of the byte, full or resumed from the stored codes.
 module train_seq
   import savrel_pkg::*;
 #(parameter int LANES = 8) (
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  start,
+  input  logic                  resume,         // with start: begin from the stored codes
   input  logic                  zq_hi,
   input  logic                  dhi,
   input  logic                  valid,
@@ -42,6 +43,7 @@ module train_seq
   output logic                  busy,
   output logic                  done,
   output logic [7:0]            timed_out,
+  output logic                  resume_fallback,
   output logic [3:0]            step,
   output logic [LANES-1:0]      threshold_fallback,
   output logic [LANES-1:0]      align_fallback,
@@ -76,6 +78,13 @@ module train_seq
   localparam logic [6:0] COARSE_LAST = 7'd124;
   localparam logic [5:0] MIDDLE_SLICERS = 6'b010010;
 
+  // A resume searches only this far from the stored codes. The delay span reaches about the
+  // middle of the gap between windows at typical (44 codes a UI, windows of the middle slicers
+  // 23 to 27 codes wide), and the threshold span is twice the widest half eye seen there.
+  localparam logic [6:0] RESUME_DELAY_SPAN     = 7'd20;
+  localparam logic [5:0] RESUME_THRESHOLD_SPAN = 6'd16;
+  localparam logic [2:0] RESUME_LAST_HALVING   = 3'd3;   // four halvings cover the span
+
   typedef enum logic [4:0] {
     IDLE, STEP_BEGIN, STEP_END, FINISH, MEASURE,
     TERM_SET, TERM_EVAL,
@@ -83,7 +92,8 @@ module train_seq
     COARSE_SET, COARSE_EVAL, COARSE_END,
     THRESHOLD_PASS, THRESHOLD_SET, THRESHOLD_EVAL,
     WINDOW_SET, EDGE_CENTRE, EDGE_SET, EDGE_EVAL, EDGE_DONE, SLEW_END,
-    ALIGN_SET, ALIGN_WATCH, ALIGN_PICK
+    ALIGN_SET, ALIGN_WATCH, ALIGN_PICK,
+    CHECK_SET, CHECK_EVAL, RESTART
   } state_t;
 
   typedef enum logic [1:0] {SETTLING, COUNTING, FLUSHING} measure_t;
@@ -95,6 +105,7 @@ module train_seq
   logic [15:0] step_count;
   logic [31:0] total_count;
   logic [5:0]  scored;
+  logic        resuming;
 
   // SYNCHRONISERS
   logic zq_1, zq_sync, zq_last;
@@ -126,6 +137,26 @@ module train_seq
     for (int i = 0; i < SEARCHERS; i++)
       search_middle[6*i +: 6] = 6'((7'(search_low[6*i +: 6]) + 7'(search_high[6*i +: 6])) >> 1);
 
+  // RESUME RANGES
+  function automatic logic [5:0] span_floor(input logic [5:0] stored);
+    return stored > RESUME_THRESHOLD_SPAN ? stored - RESUME_THRESHOLD_SPAN : 6'd0;
+  endfunction
+
+  function automatic logic [5:0] span_ceiling(input logic [5:0] stored);
+    return stored < 6'd63 - RESUME_THRESHOLD_SPAN ? stored + RESUME_THRESHOLD_SPAN : 6'd63;
+  endfunction
+
+  // A narrowed search never measures its end codes, so an edge found next to one of them is not
+  // taken as closed. Codes 0 and 63 count as closed, as in the full search.
+  function automatic logic edges_inside(input logic [5:0] lower, input logic [5:0] upper,
+                                        input logic [5:0] stored);
+    logic [5:0] floor_code, ceiling_code;
+    floor_code   = span_floor(stored);
+    ceiling_code = span_ceiling(stored);
+    return (floor_code == 6'd0 || lower > floor_code + 6'd1)
+           && (ceiling_code == 6'd63 || upper < ceiling_code);
+  endfunction
+
   // PASS CHECK
   // The counters are read once, in the cycle after the dwell, when they have stopped.
   logic all_pass;
@@ -152,6 +183,11 @@ module train_seq
   logic       centre_pass;
   logic [2:0] slew_try, best_slew;
   logic [6:0] best_centre;
+  logic [1:0] check_point;
+  logic [6:0] check_low, check_high;
+
+  assign check_low  = reg_delay > RESUME_DELAY_SPAN ? reg_delay - RESUME_DELAY_SPAN : 7'd0;
+  assign check_high = reg_delay < 7'd127 - RESUME_DELAY_SPAN ? reg_delay + RESUME_DELAY_SPAN : 7'd127;
 
   // TERMINATION, DUTY AND ALIGNMENT
   logic [2:0]       term_code;
@@ -198,6 +234,9 @@ module train_seq
       busy               <= 1'b0;
       done               <= 1'b0;
       timed_out          <= '0;
+      resume_fallback    <= 1'b0;
+      resuming           <= 1'b0;
+      check_point        <= '0;
       step               <= '0;
       threshold_fallback <= '0;
       align_fallback     <= '0;
@@ -267,6 +306,8 @@ module train_seq
             busy               <= 1'b1;
             done               <= 1'b0;
             timed_out          <= '0;
+            resuming           <= resume;
+            resume_fallback    <= 1'b0;
             threshold_fallback <= '0;
             align_fallback     <= '0;
             total_count        <= '0;
@@ -297,30 +338,45 @@ module train_seq
               duty_bit   <= 4'b1000;
               state      <= DUTY_SET;
             end
-            STEP_COARSE: begin
-              pattern    <= PATTERN_OUTER;
-              scored     <= MIDDLE_SLICERS;
-              scan       <= '0;
-              seen_fail  <= 1'b0;
-              in_run     <= 1'b0;
-              found      <= 1'b0;
-              best_width <= '0;
-              state      <= COARSE_SET;
-            end
-            STEP_START, STEP_REFINE: begin
+            STEP_COARSE:
+              if (resuming && reg_slew < lowest_slew) begin
+                state <= RESTART;
+              end else if (resuming) begin
+                pattern     <= PATTERN_PRBS;
+                check_point <= '0;
+                state       <= CHECK_SET;
+              end else begin
+                pattern    <= PATTERN_OUTER;
+                scored     <= MIDDLE_SLICERS;
+                scan       <= '0;
+                seen_fail  <= 1'b0;
+                in_run     <= 1'b0;
+                found      <= 1'b0;
+                best_width <= '0;
+                state      <= COARSE_SET;
+              end
+            // A resume skips the threshold start and keeps the stored slew code, which its check
+            // has just passed.
+            STEP_START, STEP_SLEW:
+              if (resuming) begin
+                state <= STEP_END;
+              end else if (step == STEP_START) begin
+                pass_index <= '0;
+                state      <= THRESHOLD_PASS;
+              end else begin
+                // Top and bottom still carry the ISI bias of the restricted patterns here, so the
+                // window is judged on the middle slicers alone.
+                pattern    <= PATTERN_PRBS;
+                scored     <= MIDDLE_SLICERS;
+                slew_try   <= lowest_slew;
+                centre     <= reg_delay;
+                found      <= 1'b0;
+                best_width <= '0;
+                state      <= WINDOW_SET;
+              end
+            STEP_REFINE: begin
               pass_index <= '0;
               state      <= THRESHOLD_PASS;
-            end
-            STEP_SLEW: begin
-              // Top and bottom still carry the ISI bias of the restricted patterns here, so the
-              // window is judged on the middle slicers alone.
-              pattern    <= PATTERN_PRBS;
-              scored     <= MIDDLE_SLICERS;
-              slew_try   <= lowest_slew;
-              centre     <= reg_delay;
-              found      <= 1'b0;
-              best_width <= '0;
-              state      <= WINDOW_SET;
             end
             STEP_FINE: begin
               pattern  <= PATTERN_PRBS;
@@ -490,8 +546,8 @@ module train_seq
           upper_search <= 1'b0;
           iteration    <= '0;
           for (int i = 0; i < SEARCHERS; i++) begin
-            search_low[6*i +: 6]  <= 6'd0;
-            search_high[6*i +: 6] <= 6'd63;
+            search_low[6*i +: 6]  <= resuming ? span_floor(thresholds[6*(3*i + kind) +: 6]) : 6'd0;
+            search_high[6*i +: 6] <= resuming ? thresholds[6*(3*i + kind) +: 6] : 6'd63;
             original[6*i +: 6]    <= thresholds[6*(3*i + kind) +: 6];
           end
           state <= THRESHOLD_SET;
@@ -515,28 +571,34 @@ module train_seq
             else              search_low[6*i +: 6]  <= search_middle[6*i +: 6];
 
           // six halvings cover the 64 codes
-          if (iteration == 3'd5) begin
+          if (iteration == (resuming ? RESUME_LAST_HALVING : 3'd5)) begin
             iteration <= '0;
             if (!upper_search) begin
               upper_search <= 1'b1;
               for (int i = 0; i < SEARCHERS; i++) begin
                 lower_edge[6*i +: 6]  <= predicate[i] ? search_middle[6*i +: 6] : search_high[6*i +: 6];
-                search_low[6*i +: 6]  <= 6'd0;
-                search_high[6*i +: 6] <= 6'd63;
+                search_low[6*i +: 6]  <= resuming ? original[6*i +: 6] : 6'd0;
+                search_high[6*i +: 6] <= resuming ? span_ceiling(original[6*i +: 6]) : 6'd63;
               end
             end else begin
+              logic open_window;
+              open_window = 1'b0;
               for (int i = 0; i < SEARCHERS; i++) begin
                 logic [5:0] upper_edge;
                 upper_edge = predicate[i] ? search_middle[6*i +: 6] : search_high[6*i +: 6];
-                if (lane_enable[i/2] && upper_edge > lower_edge[6*i +: 6]) begin
+                if (lane_enable[i/2] && upper_edge > lower_edge[6*i +: 6]
+                    && (!resuming || edges_inside(lower_edge[6*i +: 6], upper_edge, original[6*i +: 6]))) begin
                   thresholds[6*(3*i + kind) +: 6] <=
                     6'((7'(lower_edge[6*i +: 6]) + 7'(upper_edge) - 7'd1) >> 1);
                 end else begin
                   thresholds[6*(3*i + kind) +: 6] <= original[6*i +: 6];
-                  if (lane_enable[i/2]) threshold_fallback[i/2] <= 1'b1;
+                  if (lane_enable[i/2] && resuming)  open_window = 1'b1;
+                  else if (lane_enable[i/2])         threshold_fallback[i/2] <= 1'b1;
                 end
               end
-              if (pass_index == 2'd2) begin
+              if (open_window) begin
+                state <= RESTART;
+              end else if (pass_index == 2'd2) begin
                 commit_thresholds <= lane_enable;
                 state             <= STEP_END;
               end else begin
@@ -611,6 +673,8 @@ module train_seq
             delay        <= 7'((8'(edge_lower) + 8'(edge_upper) - 8'd1) >> 1);
             commit_delay <= 1'b1;
             state        <= STEP_END;
+          end else if (resuming) begin
+            state <= RESTART;
           end else begin
             state <= STEP_BEGIN;
           end
@@ -625,6 +689,44 @@ module train_seq
           end else begin
             state <= STEP_BEGIN;
           end
+
+        // 3. RESUME CHECK
+        // The stored codes must pass on full PRBS with every slicer, and the middle slicers
+        // must fail a span either side of the stored delay, which then bounds the strobe search.
+        CHECK_SET: begin
+          delay          <= check_point == 2'd0 ? reg_delay : check_point == 2'd1 ? check_low : check_high;
+          scored         <= check_point == 2'd0 ? 6'b111111 : MIDDLE_SLICERS;
+          state          <= MEASURE;
+          measure_phase  <= SETTLING;
+          wait_count     <= '0;
+          measure_errors <= 1'b1;
+          after_measure  <= CHECK_EVAL;
+        end
+
+        CHECK_EVAL:
+          if (all_pass != (check_point == 2'd0)) begin
+            state <= RESTART;
+          end else if (check_point == 2'd2) begin
+            window_low_fail  <= check_low;
+            window_high_fail <= check_high;
+            state            <= STEP_END;
+          end else begin
+            check_point <= check_point + 2'd1;
+            state       <= CHECK_SET;
+          end
+
+        // FALL BACK TO THE FULL TRAINING
+        // Step 3 starts again with its whole time-out. Codes that the resume has committed only
+        // give the full steps their start, because those search their whole ranges.
+        RESTART: begin
+          resuming         <= 1'b0;
+          resume_fallback  <= 1'b1;
+          step             <= STEP_COARSE;
+          step_count       <= '0;
+          window_low_fail  <= '0;
+          window_high_fail <= 7'd127;
+          state            <= STEP_BEGIN;
+        end
 
         // 8. WORD ALIGNMENT ON THE MARKER
         ALIGN_SET: begin
@@ -681,7 +783,7 @@ module train_seq
       endcase
 
       // TIME-OUT
-      if (busy && state != STEP_END && state != FINISH) begin
+      if (busy && state != STEP_END && state != FINISH && state != RESTART) begin
         step_count <= step_count + 16'd1;
         if (step_count >= timeouts[16*(step-4'd1) +: 16]) begin
           timed_out[step-4'd1] <= 1'b1;

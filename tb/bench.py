@@ -112,10 +112,12 @@ WORD_ERRORS = 0x46          # + 8 lane
 
 START = 1 << 0
 SHORT = 1 << 1
+RESUME = 1 << 2
 CLEAR = 1 << 8
 CAPTURE = 1 << 9
 BUSY = 1 << 0
 DONE = 1 << 1
+FELL_BACK = 1 << 10
 STEPS = 8
 
 PATTERN = {"prbs": 0, "outer": 1, "inner": 2, "upper": 3, "lower": 4, "user": 5, "marker": 6}
@@ -162,12 +164,13 @@ class Harness:
         self.case = case
         channels = {name: dict(lane, trims={key: dict(entry) for key, entry in lane["trims"].items()})
                     for name, lane in char["channels"].items()}
-        for entry in channels[case.channel]["trims"].values():
-            entry["strobe_flight_s"] += case.strobe_offset_s
-        char = dict(char, channels=channels)
-        self.model = link.LinkModel(char, case.channel)
-        self.stream = link.ByteStream(self.model, lanes=LANES, seed=case.seed,
-                                      idle_unmodelled=idle_unmodelled)
+        for lane in channels.values():
+            for entry in lane["trims"].values():
+                entry["strobe_flight_s"] += case.strobe_offset_s
+        self.char = dict(char, channels=channels)
+        self.idle_unmodelled = idle_unmodelled
+        self.models = {}
+        self.use_channel(case.channel)
         self.term_ohm = np.asarray(char["term"]["ohm"], dtype=float)
         self.demux = Demux(LANES, case.first_even, case.odd_lag)
         self.words = deque()
@@ -217,6 +220,18 @@ class Harness:
             task.cancel()
         for clock in self.clocks:
             clock.stop()
+
+    def use_channel(self, channel, strobe_drift_s=0.0):
+        """Put the channel's link model between the pins, with the strobe strobe_drift_s late.
+
+        The byte stream starts again from an idle line, as after a switch of the route.
+        """
+        if channel not in self.models:
+            self.models[channel] = link.LinkModel(self.char, channel)
+        self.case.channel = channel
+        self.model = self.models[channel]
+        self.stream = link.ByteStream(self.model, lanes=LANES, seed=self.case.seed,
+                                      strobe_offset_s=strobe_drift_s, idle_unmodelled=self.idle_unmodelled)
 
     def latency_words(self):
         """Words from a launch to its demux word: flight, strobe path and the last sample, then the demux."""
@@ -348,8 +363,14 @@ def control(harness, pattern="prbs"):
     return (SHORT if harness.case.channel == "short" else 0) | (PATTERN[pattern] << 4)
 
 
-async def train(harness, bound_clocks, poll=64, margin=128):
-    """Start a training and wait for done.
+async def select_channel(harness, channel):
+    """Switch the link model and the logic's channel set together."""
+    harness.use_channel(channel)
+    await harness.write(CONTROL, control(harness))
+
+
+async def train(harness, bound_clocks, poll=64, margin=128, resume=False):
+    """Start a training, or a resume from the stored codes, and wait for done.
 
     The wait ends early when a step runs past its own time-out by more than margin clocks, and
     in any case after bound_clocks.
@@ -357,7 +378,7 @@ async def train(harness, bound_clocks, poll=64, margin=128):
     limits = [await harness.read(TIMEOUT + step) for step in range(STEPS)]
     harness.trace = Trace()
     harness.recording = harness.clock
-    await harness.write(CONTROL, control(harness) | START)
+    await harness.write(CONTROL, control(harness) | START | (RESUME if resume else 0))
     status, waited, step, step_start, overran = 0, 0, 0, 0, None
     while waited < bound_clocks:
         await harness.wait_clocks(poll)
@@ -379,6 +400,7 @@ async def train(harness, bound_clocks, poll=64, margin=128):
         "waited_clocks": waited,
         "status": status,
         "timeouts": timeouts(status),
+        "fell_back": bool(status & FELL_BACK),
         "fallback": await harness.read(FALLBACK),
         "word_clocks": await harness.read(TRAIN_CLOCKS),
         "step_clocks": [await harness.read(STEP_CLOCKS + step) for step in range(STEPS)],

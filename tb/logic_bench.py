@@ -15,7 +15,8 @@ import sim  # noqa: E402
 from model import link  # noqa: E402
 
 CASES = ("long_channel", "short_channel", "zq_stuck", "duty_stuck", "strobe_phase", "stuck_lane",
-         "word_alignment")
+         "word_alignment", "channel_switch", "resume", "resume_stale")
+FIGURES = ("full_word_clocks", "resume_word_clocks")
 RESET_CASE = "reset"
 RESET_LINE = re.compile(r"^\s*(\d+) passed, (\d+) failed\s*$")
 
@@ -27,21 +28,25 @@ def cpu_seconds():
 
 
 def read_checks(path):
-    """Failed checks of the cocotb cases, as (case, check, detail), and the cases that recorded any."""
+    """Failed checks of the cocotb cases, as (case, check, detail), the cases that recorded any
+    and the figures that the cases recorded."""
     path = Path(path)
     if not path.is_file():
-        return [], set()
-    failed, seen = [], set()
+        return [], set(), {}
+    failed, seen, figures = [], set(), {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         try:
             record = json.loads(line)
+            if "figure" in record:
+                figures[str(record["figure"])] = float(record["value"])
+                continue
             case, check, ok = record["case"], record["check"], record["ok"]
-        except (json.JSONDecodeError, KeyError, TypeError):
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError):
             raise sim.SimulationError(f"{path}:{number}: unreadable check record {line!r}") from None
         seen.add(case)
         if ok is not True:
             failed.append((case, check, record.get("detail", "")))
-    return failed, seen
+    return failed, seen, figures
 
 
 def score(outcome, failed, seen, cases=CASES):
@@ -128,16 +133,21 @@ def main(argv=None):
                               SAVREL_LONG_LOWEST_SLEW=args.long_lowest_slew,
                               SAVREL_SHORT_LOWEST_SLEW=args.short_lowest_slew)
         outcome = sim.run(runner, build_dir, "test_logic", env, testcase=list(cases))
-        failed, seen = read_checks(checks)
+        failed, seen, figures = read_checks(checks)
     except sim.SimulationError as error:
         print(error, file=sys.stderr)
         return 2
 
     misses = score(outcome, failed, seen, cases)
+    if "resume" in cases:
+        misses += [("resume", f"{name} recorded", "no figure") for name in FIGURES if name not in figures]
     misses += reset_test(build_dir)
 
     print(f"failures = {len(misses)}")
     print(f"cases = {len(cases) + 1}")
+    for name in FIGURES:
+        if name in figures:
+            print(f"{name} = {figures[name]:g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     for case, check, detail in misses:
         print(f"miss: {case}: {check}: {detail}", file=sys.stderr)

@@ -78,6 +78,10 @@ module reset_tb;
     write_register(8'h00, 32'h1);
     repeat (600) @(posedge clk);
 
+    // a resume from the codes just stored
+    write_register(8'h00, 32'h5);
+    repeat (600) @(posedge clk);
+
     // random register traffic, starts included
     repeat (1500) begin
       @(negedge clk);

@@ -12,6 +12,8 @@ PRBS_WORDS = 400
 USER_WORDS = (0x8E3B_52C6, 0x17A4_E90D)
 LOWEST_SLEW = {"long": 0, "short": 1}
 SKIPPED = 1                 # a time-out of one clock ends a step at once and keeps its registers
+RESUME_DRIFT_S = 45e-12     # strobe drift before a resume, about four delay codes at typical
+STALE_THRESHOLD_CODES = 12  # middle thresholds moved this far make the stored codes fail
 
 trained = {}                # codes of the last long-channel training whose searches all ended
 settings = {}
@@ -53,6 +55,13 @@ class Checks:
             self.failed.append(name)
         return bool(ok)
 
+    def figure(self, name, value):
+        """A figure that the bench prints, such as the word clocks of a training."""
+        if self.path:
+            with open(self.path, "a") as stream:
+                stream.write(json.dumps({"case": self.case, "figure": name, "value": value}) + "\n")
+        self.dut._log.info(f"{self.case}: {name} = {value}")
+
     def finish(self):
         assert not self.failed, f"{self.case} failed {self.failed}"
 
@@ -65,8 +74,8 @@ async def session(dut, case):
     return harness
 
 
-async def run_training(harness, check, label=""):
-    result = await bench.train(harness, TRAIN_BOUND)
+async def run_training(harness, check, label="", resume=False):
+    result = await bench.train(harness, TRAIN_BOUND, resume=resume)
     check(f"{label}training ends", result["ended"],
           f"status {result['status']:#x} after {result['waited_clocks']} clocks, "
           f"{result['word_clocks']} word clocks"
@@ -321,4 +330,106 @@ async def word_alignment(dut):
         check(f"{label}: the other lanes commit their slip", not moved and any(aligned[0, True]),
               f"lanes {moved} differ from the run with every lane, "
               f"{[hex(value) for value in registers]} against {[hex(value) for value in aligned[0, True]]}")
+    check.finish()
+
+
+# CHANNEL SETS AND RESUME
+
+STORED = ("slew", "boost", "delay", "thresholds")
+
+
+@cocotb.test()
+async def channel_switch(dut):
+    """Both channels trained in turn, then long and short selected again: each must bring back
+    the codes that its own training committed and run PRBS on its own model without errors."""
+    check = Checks(dut, "channel_switch")
+    harness = await session(dut, long_case())
+    committed = {}
+    for channel in ("long", "short"):
+        if channel != harness.case.channel:
+            await bench.select_channel(harness, channel)
+        boost, lowest = setting(channel)
+        await bench.configure(harness, boost, lowest)
+        result = await run_training(harness, check, f"{channel} training: ")
+        expect_timeouts(check, f"{channel} training: ", result)
+        committed[channel] = {name: result["codes"][name] for name in STORED}
+    check("the channels store different codes", committed["long"] != committed["short"],
+          f"long {committed['long']}, short {committed['short']}")
+
+    for channel in ("long", "short"):
+        label = f"{channel} selected again: "
+        await bench.select_channel(harness, channel)
+        await harness.wait_clocks(4)
+        codes = {name: harness.codes()[name] for name in STORED}
+        differ = [name for name in STORED if codes[name] != committed[channel][name]]
+        check(f"{label}outputs carry its stored codes", not differ,
+              f"{differ} differ, outputs {codes}, committed {committed[channel]}")
+        delay = await harness.read(bench.DELAY)
+        slew = await harness.read(bench.CHANNEL_REG[channel]) & 7
+        check(f"{label}registers read its set", (delay, slew) == (committed[channel]["delay"],
+                                                                     committed[channel]["slew"]),
+              f"DELAY {delay}, slew {slew}")
+        errors, words = await bench.count_prbs(harness, PRBS_WORDS)
+        prbs_clean(check, label, errors, words)
+    harness.stop()
+    check.finish()
+
+
+@cocotb.test()
+async def resume(dut):
+    """A full training, then a resume after the strobe has drifted by a few delay codes."""
+    check = Checks(dut, "resume")
+    harness = await session(dut, long_case())
+    await bench.configure(harness, harness.case.boost, harness.case.lowest_slew)
+    full = await run_training(harness, check, "full: ")
+    expect_timeouts(check, "full: ", full)
+
+    harness.use_channel("long", strobe_drift_s=RESUME_DRIFT_S)
+    resumed = await run_training(harness, check, "resume: ", resume=True)
+    expect_timeouts(check, "resume: ", resumed)
+    check("resume keeps to the stored codes", not resumed["fell_back"] and resumed["fallback"] == 0,
+          f"status {resumed['status']:#x}, FALLBACK {resumed['fallback']:#x}")
+    check("resume is shorter than the full training", resumed["word_clocks"] < full["word_clocks"],
+          f"{resumed['word_clocks']} against {full['word_clocks']} word clocks, steps "
+          f"{resumed['step_clocks']} against {full['step_clocks']}")
+    check("delay moves against the drift", resumed["codes"]["delay"] < full["codes"]["delay"],
+          f"delay {resumed['codes']['delay']}, was {full['codes']['delay']}")
+    check.figure("full_word_clocks", full["word_clocks"])
+    check.figure("resume_word_clocks", resumed["word_clocks"])
+    errors, words = await bench.count_prbs(harness, PRBS_WORDS)
+    prbs_clean(check, "after the resume: ", errors, words)
+    harness.stop()
+    check.finish()
+
+
+@cocotb.test()
+async def resume_stale(dut):
+    """Stored codes that no longer work: middle thresholds written far off, then the strobe
+    moved by half a UI. Each resume must fall back to the full training and say so."""
+    check = Checks(dut, "resume_stale")
+    harness = await session(dut, long_case())
+    await bench.configure(harness, harness.case.boost, harness.case.lowest_slew)
+    full = await run_training(harness, check, "full: ")
+    expect_timeouts(check, "full: ", full)
+
+    async def thresholds_off():
+        for lane, codes in enumerate(full["codes"]["thresholds"]):
+            for phase in range(2):
+                bottom, middle, top = codes[3 * phase:3 * phase + 3]
+                middle = min(middle + STALE_THRESHOLD_CODES, 63)
+                await harness.write(bench.THRESHOLD + 2 * lane + phase, bottom | middle << 8 | top << 16)
+
+    async def strobe_moved():
+        harness.use_channel("long", strobe_drift_s=UI / 2)
+
+    for label, spoil in (("thresholds off", thresholds_off), ("strobe moved", strobe_moved)):
+        await spoil()
+        result = await run_training(harness, check, f"{label}: ", resume=True)
+        check(f"{label}: resume falls back to the full training", result["fell_back"],
+              f"status {result['status']:#x} after {result['word_clocks']} word clocks")
+        expect_timeouts(check, f"{label}: ", result)
+        check(f"{label}: no fallback lanes", result["fallback"] == 0, f"FALLBACK {result['fallback']:#x}")
+        errors, words = await bench.count_prbs(harness, PRBS_WORDS)
+        prbs_clean(check, f"{label}: ", errors, words)
+    harness.stop()
     check.finish()

@@ -19,6 +19,10 @@ async def training(dut):
     await harness.start()
     await bench.configure(harness, case.boost, case.lowest_slew)
     result = await bench.train(harness, TRAIN_BOUND)
+    if os.environ.get("SAVREL_RESUME") == "1" and result["ended"]:
+        resumed = await bench.train(harness, TRAIN_BOUND, resume=True)
+        result["resume"] = {name: resumed[name] for name in
+                            ("ended", "status", "fell_back", "timeouts", "word_clocks", "step_clocks")}
     harness.stop()
 
     codes = result["codes"]

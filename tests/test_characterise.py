@@ -797,14 +797,17 @@ def stubbed_prepare(monkeypatch, tmp_path):
         entry = link.synthetic_characterisation(tau_s=80e-12)["channels"]["long"]["trims"]["4"]
         return {(channel, trim): (entry, 0.9, 0.0) for channel in channels for trim in trims}
 
-    def training(char_path, channel, workdir, boost, lowest, seed=1):
+    def training(char_path, channel, workdir, boost, lowest, seed=1, resume=False):
         written = link.load_characterisation(char_path)["channels"][channel]
         trim = state["trained"][state["trainings"]]
         state["trainings"] += 1
         state.setdefault("written", []).append((written["trim"], sorted(int(key) for key in written["trims"])))
-        return {"lane0": {"slew": 0, "boost": boost, "trim": trim, "duty": 6, "delay": 10,
-                          "thresholds": [8, 32, 56, 8, 32, 56]},
-                "word_clocks": 9000, "status": 2}
+        result = {"lane0": {"slew": 0, "boost": boost, "trim": trim, "duty": 6, "delay": 10,
+                            "thresholds": [8, 32, 56, 8, 32, 56]},
+                  "word_clocks": 9000, "status": 2}
+        if resume:
+            result["resume"] = {"ended": True, "status": 0x402, "fell_back": True, "word_clocks": 2100}
+        return result
 
     monkeypatch.setattr(bench.characterise, "characterise", characterise)
     monkeypatch.setattr(bench.characterise, "channel_entries", entries)
@@ -822,6 +825,7 @@ def test_prepare_trains_once_when_the_trims_agree(stubbed_prepare):
     assert figures["characterised_trim"] == 4 and figures["recharacterised"] == 0
     assert figures["code_trim"] == 4
     assert figures["duty_code"] == codes.duty == 6
+    assert figures["resume_word_clocks"] == 2100 and figures["resume_fallback"] == 1
 
 
 def test_prepare_characterises_again_at_the_trained_trim(stubbed_prepare, tmp_path):

@@ -106,7 +106,7 @@ def test_score_counts_failed_checks_and_missing_cases(tmp_path):
     write_checks(checks, [{"case": "a", "check": "x", "ok": True},
                           {"case": "a", "check": "y", "ok": False},
                           {"case": "b", "check": "x", "ok": True}])
-    failed, seen = logic_bench.read_checks(checks)
+    failed, seen, _ = logic_bench.read_checks(checks)
     misses = logic_bench.score({"a": False, "b": True}, failed, seen, cases=("a", "b", "c"))
     assert [(case, check) for case, check, _ in misses] == [("a", "y"), ("c", "case ran")]
 
@@ -114,7 +114,7 @@ def test_score_counts_failed_checks_and_missing_cases(tmp_path):
 def test_score_counts_a_case_that_crashed_without_a_failed_check(tmp_path):
     checks = tmp_path / "checks.jsonl"
     write_checks(checks, [{"case": "a", "check": "x", "ok": True}])
-    failed, seen = logic_bench.read_checks(checks)
+    failed, seen, _ = logic_bench.read_checks(checks)
     misses = logic_bench.score({"a": False}, failed, seen, cases=("a",))
     assert len(misses) == 1 and misses[0][1] == "case ran to its end"
     misses = logic_bench.score({"a": True}, [], set(), cases=("a",))
@@ -126,6 +126,31 @@ def test_garbled_check_record_fails(tmp_path):
     checks.write_text('{"case": "a", "check": "x", "ok": true}\n{"case": "a", "ok": tru\n')
     with pytest.raises(sim.SimulationError):
         logic_bench.read_checks(checks)
+
+
+def test_figures_are_read_beside_the_checks(tmp_path):
+    checks = tmp_path / "checks.jsonl"
+    write_checks(checks, [{"case": "resume", "check": "x", "ok": True},
+                          {"case": "resume", "figure": "full_word_clocks", "value": 9410},
+                          {"case": "resume", "figure": "resume_word_clocks", "value": 1975}])
+    failed, seen, figures = logic_bench.read_checks(checks)
+    assert failed == [] and seen == {"resume"}
+    assert figures == {"full_word_clocks": 9410, "resume_word_clocks": 1975}
+
+
+def test_garbled_figure_record_fails(tmp_path):
+    checks = tmp_path / "checks.jsonl"
+    for record in ({"case": "resume", "figure": "resume_word_clocks"},
+                   {"case": "resume", "figure": "resume_word_clocks", "value": "many"}):
+        write_checks(checks, [record])
+        with pytest.raises(sim.SimulationError):
+            logic_bench.read_checks(checks)
+
+
+def test_fallback_bit_is_apart_from_the_time_outs():
+    status = bench.DONE | bench.FELL_BACK | 1 << 4
+    assert bench.timeouts(status) == [3]
+    assert status & bench.FELL_BACK and not (bench.DONE | 1 << 9) & bench.FELL_BACK
 
 
 def test_reset_line_needs_both_counts():
@@ -167,6 +192,21 @@ def test_trace_plot_is_a_small_png(tmp_path):
     train.plot_trace(path, training_result(codes), "trace")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert path.stat().st_size < 60_000
+
+
+def test_resume_figures_of_a_training():
+    from model import bench as model_bench
+    figures = model_bench.resume_figures({"word_clocks": 9300, "resume": {"word_clocks": 1975, "fell_back": False}})
+    assert figures == {"resume_word_clocks": 1975, "resume_fallback": 0}
+    figures = model_bench.resume_figures({"resume": {"word_clocks": 11200, "fell_back": True}})
+    assert figures["resume_fallback"] == 1
+
+
+def test_resume_figures_need_the_resume():
+    from model import bench as model_bench
+    for training in ({"word_clocks": 9300}, {"resume": {"word_clocks": 1975}}, {"resume": None}):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.resume_figures(training)
 
 
 def test_trace_plot_fails_on_an_empty_or_garbled_trace(tmp_path):
