@@ -175,7 +175,35 @@ ENERGY
 Drawn driver
 ------------
 
-DRIVER
+tx_driver is drawn in Magic from the PDK's device generators by a Tcl script, checked with Magic's
+full DRC rules and the PDK's KLayout deck, matched with netgen, and extracted (capacitance only).
+Every bench that holds the driver simulates that extraction, with each transistor's fingers merged
+into one instance. The other blocks are simulated as schematics with junction areas and estimated
+wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Size
+     - 798 x 142 µm (0.113 mm²)
+   * - Wiring capacitance on padp and padn (the pads add 200 fF each)
+     - 306 and 292 fF
+   * - Wiring capacitance on the Gm2 gates
+     - 277 and 275 fF
+   * - DRC, LVS
+     - clean, 193 devices and 15 ports matched
+   * - Level mismatch ratio on its own bench (tx_driver alone, 100 Ω and 200 fF a pad)
+     - BRIDGE_RLM
+
+The two MSB units sit either side of the LSB unit, with each unit's tail and Gm1 pair drawn as
+like finger arrays in like columns. No dummy fingers are drawn, and the units are not
+interdigitated with each other. The pad wiring of about 300 fF a pad, beside the 200 fF of the pads
+themselves, slows the driver's edges. The long channel's eyes are 1 to 22% narrower than on the
+schematic driver, and the short channel's 9 to 15% (clean-clone CI at ``3e62080`` against
+``69b3623``).
 
 Logic
 -----

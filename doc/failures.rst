@@ -451,6 +451,18 @@ Duty read before the trim settled
    four-period averages of clk's duty 1.2 ps apart. The wait is 7 ns, and the run fails when the
    two averages differ by more than 1 ps.
 
+Enum state from a conditional
+   Icarus 13 refused a state assignment in ``train_seq`` written as a conditional between two enum
+   values ("This assignment requires an explicit cast"), which read_slang accepts. The two
+   assignments are written as an if and an else.
+
+Resume budget over the training limit
+   Found in the budget before any run. A resume whose check, slew step, threshold refine and strobe
+   fine search each kept the full step's time-out could spend 10,240 word clocks before falling
+   back, and 23,680 with the full training after it, over the 20,000 allowed. The resume keeps the
+   stored slew code, which its check has passed, instead of searching the window again, so its own
+   steps are 3, 6 and 7 and its worst case is 18,560.
+
 Lane
 ----
 
