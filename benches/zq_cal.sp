@@ -57,6 +57,7 @@ let decided = vector(8)
 let flip = vector(2)
 let found = vector(2)
 let unsettled = 0
+let flip_unsettled = 0
 let code = 0
 let level = 0
 let votes = 0
@@ -112,6 +113,8 @@ end
 * The fixture is halved eight times over 3% either side of the replica's balance at the two codes
 * on either side of the change of hi. The replica is measured again at the flip point, because its
 * bias moves with the fixture. A span end that was never tried keeps its mark of 0.
+* Every trial checks again that hi holds while the clock is low, because a latch resolves most
+* slowly near its balance, where the last trials sit.
 if settled ge 0
   let const.side = 0
   while side lt 2
@@ -133,8 +136,10 @@ if settled ge 0
       let const.votes = 0
       foreach start 182n 190n 198n
         let window = (time ge $start) & (time le $start + 2.9n)
+        let highest = vecmax(v(hi)*window)
         let lowest = vecmin(v(hi)*window + 2*rail*(1 - window))
         let const.votes = votes + (lowest gt rail/2)
+        let const.flip_unsettled = flip_unsettled + ((lowest lt rail/2) & (highest gt rail/2))
       end
       destroy all
       if votes ge 2
@@ -167,11 +172,15 @@ while code lt 8
   let code = code + 1
 end
 if unsettled gt 0
-  echo "hi moved after the clock fell in $&unsettled decisions"
+  echo "hi moved after the clock fell in $&unsettled decisions over the codes"
+end
+if flip_unsettled gt 0
+  echo "hi moved after the clock fell in $&flip_unsettled decisions of the flip search"
 end
 
 * FIGURES
-if (settled ge 0) & (unsettled eq 0)
+let moved = unsettled + flip_unsettled
+if (settled ge 0) & (moved eq 0)
   let termination = ohm[$&settled]
   echo "cal_code = $&settled"
   echo "term_ohm_cal = $&termination"
@@ -185,7 +194,7 @@ if (settled ge 0) & (unsettled eq 0)
     echo "a flip point lies beyond 3% of the balance, so decide_error_pct is not given"
   end
 else
-  if unsettled eq 0
+  if moved eq 0
     echo "hi never changes over the codes, so training times out and cal_code is not given"
   else
     echo "hi is not held by the latch, so no figure is given"

@@ -23,7 +23,8 @@ FALLING = {
 # DECK
 
 def stand_in_parameters(changes):
-    values = {"vdd": 1.8, "bias": BIAS, "toggle": 0, "toggle_delay": 0, "toggle_width": 1e-9}
+    values = {"vdd": 1.8, "bias": BIAS, "toggle": 0, "toggle_delay": 0, "toggle_width": 1e-9,
+              "toggle_near": 1}
     for name, value in {**FALLING, **changes}.items():
         if isinstance(value, tuple):
             values.update({f"{name}{code}": entry for code, entry in enumerate(value)})
@@ -131,7 +132,28 @@ def test_flip_beyond_the_span_gives_no_error(run_deck):
 def test_hi_moving_after_the_clock_fell_gives_no_figure(run_deck):
     # hi is inverted from 183 to 183.5 ns, inside the first decision at every code
     figures, log = run_deck(toggle=1, toggle_delay=15e-9, toggle_width=0.5e-9)
-    assert "hi moved after the clock fell in 8 decisions" in log
+    assert "hi moved after the clock fell in 8 decisions over the codes" in log
+    assert "hi is not held by the latch, so no figure is given" in log
+    assert figures == {}
+
+
+def test_latch_that_holds_near_the_balance_gives_the_error(run_deck):
+    # hi is inverted from 180 to 180.5 ns near the balance, while the clock is still high
+    figures, log = run_deck(toggle=1, toggle_delay=12e-9, toggle_width=0.5e-9, toggle_near=0.5e-3)
+    assert "Error" not in log
+    assert "hi moved" not in log
+    assert figures["cal_code"] == 5
+    assert figures["decide_error_pct"] == pytest.approx(0, abs=0.02)
+
+
+def test_latch_that_lets_hi_move_near_the_balance_gives_no_figure(run_deck):
+    # hi is inverted from 183 to 183.5 ns within 0.5 mV of the balance, which the code sweep's 1.3 mV
+    # never reaches and six of the eight trials on either side do: the first and the last five
+    figures, log = run_deck(toggle=1, toggle_delay=15e-9, toggle_width=0.5e-9, toggle_near=0.5e-3)
+    assert "code 4 rx_term 103 ohm, replica 103.75 ohm, hi 1" in log
+    assert "code 5 rx_term 99.5 ohm, replica 101.25 ohm, hi 0" in log
+    assert "decisions over the codes" not in log
+    assert "hi moved after the clock fell in 12 decisions of the flip search" in log
     assert "hi is not held by the latch, so no figure is given" in log
     assert figures == {}
 

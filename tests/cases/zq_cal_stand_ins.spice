@@ -24,11 +24,15 @@ boffset offset vss v = v(code,vss) < 0.5 ? {offset0} : v(code,vss) < 1.5 ? {offs
 * DECISION
 * hi is high when the tap at 7/8 of top is above zq by more than the offset. A toggle pulse every
 * third clock period inverts it, either for a whole period as a noisy decision or briefly while the
-* clock is low as a latch that lets hi move.
+* clock is low as a latch that lets hi move. The toggle acts only while the overdrive is within
+* {toggle_near}, so a small one gives a latch that loses its decision near the balance alone.
 * Keep the gain at 1e4 per volt, because with 1e6 the transient stalls when the fixture sits exactly
-* at the balance, where the deck's first halving puts it.
-bdecide decide vss v = 0.5*(1 + tanh(1e4*(7/8*v(top,vss) - v(zq,vss) - v(offset,vss))))
-vtoggle toggle vss pulse(0 {toggle} {toggle_delay} 50p 50p {toggle_width} 24n)
+* at the balance, where the deck's first halving puts it. The trip is also 1 uV off the balance, because
+* there hi would sit at half the rail and the deck's hold check would count its rounding noise.
+boverdrive overdrive vss v = 7/8*v(top,vss) - v(zq,vss) - v(offset,vss) - 1u
+bdecide decide vss v = 0.5*(1 + tanh(1e4*v(overdrive,vss)))
+vpulse pulse vss pulse(0 {toggle} {toggle_delay} 50p 50p {toggle_width} 24n)
+btoggle toggle vss v = abs(v(overdrive,vss)) < {toggle_near} ? v(pulse,vss) : 0
 bhi hi vss v = 1.8*(v(decide,vss) + v(toggle,vss) - 2*v(decide,vss)*v(toggle,vss))
 .ends
 
