@@ -270,11 +270,15 @@ while i lt ndecoded
   end
   let i = i + 1
 end
-echo "symbol_shift = $&best_shift"
-echo "symbols = $&best_compared"
-echo "errors = $&best"
-echo "even_errors = $&even_errors"
-echo "odd_errors = $&odd_errors"
+if best_compared gt 0
+  echo "symbol_shift = $&best_shift"
+  echo "symbols = $&best_compared"
+  echo "errors = $&best"
+  echo "even_errors = $&even_errors"
+  echo "odd_errors = $&odd_errors"
+else
+  echo "no shift compares 48 decoded symbols, so the error counts are not given"
+end
 
 * SMALL OVERDRIVE WORDS
 meas tran small_first_edge WHEN v(ck4_small)=$&half RISE=1 TD=5n
@@ -354,31 +358,56 @@ end
 * ODD LSB LEAD OVER ITS CAPTURE EDGE
 * The lead of every odd lsb change is taken from the demux latch output to its ck2 edge inside
 * the demux, the first edge 300 ps or more after the clkb edge that decided it, so a late lsb
-* gives a negative lead.
+* gives a negative lead. A failed measure keeps the value set before it, so each time starts at 0
+* and an edge that is not found reads as 0.
 let lead_least = 1
 let leads = 0
+let missed = 0
 let edge = 9
 while edge le 36
+  let decide_time = 0
+  let lsb_change = 0
+  let capture_time = 0
   meas tran decide_time WHEN v(clkb_small)=$&half RISE=$&edge
   let capture_from = decide_time + 300p
   meas tran lsb_change WHEN v(xsmall.xdemux_odd_lsb.dd)=$&half CROSS=1 TD=$&decide_time
   meas tran capture_time WHEN v(xsmall.xdemux_odd_lsb.ck2_l)=$&half CROSS=1 TD=$&capture_from
-  if (lsb_change gt decide_time) & (lsb_change lt (decide_time + 1n))
-    let lead = capture_time - lsb_change
-    if lead lt lead_least
-      let lead_least = lead
+  if decide_time eq 0
+    let missed = missed + 1
+  else
+    if (lsb_change gt decide_time) & (lsb_change lt (decide_time + 1n))
+      if capture_time gt 0
+        let lead = capture_time - lsb_change
+        if lead lt lead_least
+          let lead_least = lead
+        end
+        let leads = leads + 1
+      else
+        let missed = missed + 1
+      end
     end
-    let leads = leads + 1
   end
   let edge = edge + 1
 end
-let lead_ps = 1e12*lead_least
-echo "small_symbols = $&best_compared"
-echo "small_errors = $&best"
-echo "odd_rise_symbols = $&rise_symbols"
-echo "odd_rise_passed = $&rise_passed"
+if best_compared gt 0
+  echo "small_symbols = $&best_compared"
+  echo "small_errors = $&best"
+  echo "odd_rise_symbols = $&rise_symbols"
+  echo "odd_rise_passed = $&rise_passed"
+else
+  echo "no shift compares 48 small-overdrive symbols, so their error counts are not given"
+end
 echo "odd_lsb_leads = $&leads"
-echo "odd_lsb_lead_ps = $&lead_ps"
+if missed gt 0
+  echo "$&missed odd lsb decisions have no clkb_small or ck2_l edge, so odd_lsb_lead_ps is not given"
+else
+  if leads gt 0
+    let lead_ps = 1e12*lead_least
+    echo "odd_lsb_lead_ps = $&lead_ps"
+  else
+    echo "the odd lsb never changes within 1 ns of a clkb_small edge, so odd_lsb_lead_ps is not given"
+  end
+end
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end
