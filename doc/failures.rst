@@ -281,6 +281,22 @@ Demux hold at fast_hot
    The fastest decision reached the demux within a few picoseconds of the end of the ck2 hold window.
    Two inverters now delay msb in the thermometer decoder.
 
+Flip search that did not check the latch's hold
+   The zq_cal bench checked that ``hi`` holds while the clock is low over its code sweep, but not
+   during the flip search near the balance, so a latch that lost its decision there would still
+   give a decision error. Every trial of the flip search now makes the same check. With it, the
+   stand-in comparator of the bench's tests failed at the first trial, where the fixture sits
+   exactly at the balance and its linear output crossed half the rail on rounding noise. The
+   stand-in's trip sits 1 µV off the balance, which moves the flip by under 0.001%.
+
+Figures printed for missing inputs in the decision bench
+   Without a ck4 edge the rx_decision bench printed placeholder error counts (-100, 0 and 1000) and
+   zero phase counts, and without an LSB change, a clkb_small edge or a ck2_l edge it printed an odd
+   LSB lead of 1e12 ps, because a failed ngspice measure keeps its old value or leaves the vector
+   undefined. The stand-in tests found both. Each time is set to 0 before its measure and missed
+   edges are counted. No error count is printed when no shift compares 48 symbols, and no lead when
+   an edge is missing or no lead was found.
+
 Strobe path
 -----------
 
