@@ -307,10 +307,10 @@ serializer, the decision path (no error at any crossing) and rx_term with zq_cal
 
 | figure | value | run |
 |---|---|---|
-| logic bench | 0 failures in 8 cases, 73 CPU s (clean-clone CI at `3e62080`) | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`) |
-| reset test | 14,592 checks passed, 0 failed | `make reset-test` |
-| synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
-| training budget | 8,850 to 10,550 word clocks by design, time-outs 13,440 in all | `doc/logic.rst` |
+| logic bench | 0 failures in 11 cases, 178 CPU s; a full training 9,226 word clocks and a resume 2,021 | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`), `make logic` on `3723edd` |
+| reset test | 18,210 checks passed, 0 failed | `make reset-test` on `3723edd` |
+| synthesis, eight lanes | 56,850 generic cells and 9,343 flops, no latch, about 91 s and 2.6 GB | `make synth` (Yosys with read_slang) on `3723edd` |
+| training budget | 8,850 to 10,550 word clocks by design, time-outs 13,440 in all; a resume at most 18,560 with its fallback | `doc/logic.rst` |
 
 Three planted faults run in the sign-off, each a patch applied to a copy, and the clean-clone CI run
 at `9962a5e` caught all three. The time-out counter that never expires
