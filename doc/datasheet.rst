@@ -160,7 +160,98 @@ demultiplexer at any phase.
 Registers
 ---------
 
-REGISTERS_TABLE
+The byte logic is written through a 32-bit register port on the core clock. Each channel has its
+own set of codes: the slew code, the lowest allowed slew code, the CTLE boost, the strobe delay and
+every lane's six thresholds. CONTROL bit 1 selects the set that drives the codes, and DELAY and
+THRESHOLD read and write the selected set. The termination trim and the duty code are shared,
+because they are calibrated against the precision resistor and the strobe's own duty. The fields
+and reset values are given in the logic notes (*Logic*, section Register map).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 54
+
+   * - Address
+     - Register
+     - Access
+     - Function
+   * - 0x00
+     - CONTROL
+     - rw
+     - start a training or a resume, channel select, idle TX pattern, counter clear, word capture
+   * - 0x01
+     - STATUS
+     - ro
+     - busy, done, a time-out bit for each step, resume fell back to full training, step running
+   * - 0x02
+     - FALLBACK
+     - ro
+     - lanes with a slicer left at its previous threshold, lanes without a marker
+   * - 0x03
+     - TRAIN_CLOCKS
+     - ro
+     - word clocks of the last training or resume
+   * - 0x04, 0x05
+     - CHANNEL_LONG, CHANNEL_SHORT
+     - rw
+     - slew code, lowest allowed slew code and CTLE boost of each channel
+   * - 0x06
+     - TRIM
+     - rw
+     - termination trim, shared by both channels
+   * - 0x07
+     - DELAY
+     - rw
+     - strobe delay code of the selected channel
+   * - 0x08, 0x09
+     - SETTLE, DWELL
+     - rw
+     - wait after a code change and words counted at each search point
+   * - 0x0A
+     - USER_WORD
+     - rw
+     - word of the user pattern
+   * - 0x0B
+     - WORDS
+     - ro
+     - words checked since the counters were cleared
+   * - 0x0C
+     - LANE_ENABLE
+     - rw
+     - lanes that take part in training
+   * - 0x0D
+     - DUTY
+     - rw
+     - strobe duty code, shared by both channels
+   * - 0x10 to 0x17
+     - TIMEOUT1 to 8
+     - rw
+     - time-out of each training step
+   * - 0x18 to 0x1F
+     - STEP_CLOCKS1 to 8
+     - ro
+     - word clocks of each step in the last training
+   * - 0x20 to 0x2F
+     - THRESHOLD
+     - rw
+     - the six threshold codes of each lane in the selected channel's set
+   * - 0x30 to 0x37
+     - ALIGN
+     - rw
+     - symbol slip, pairing and word delay of each lane
+   * - 0x38 to 0x3F
+     - RX_WORD
+     - ro
+     - each lane's aligned word at the last capture
+   * - 0x40 to 0x7F
+     - ERRORS, WORD_ERRORS
+     - ro
+     - checker errors of each slicer and word errors of each lane
+
+A training is started by writing CONTROL bit 0. Writing bits 0 and 2 together starts a resume,
+which calibrates the termination and the duty again, checks the stored codes on full PRBS and
+searches only around them. Where the stored codes are no longer good, the resume falls back to the
+full training and sets STATUS bit 10.
 
 Results
 -------
