@@ -479,6 +479,16 @@ Resume budget over the training limit
    stored slew code, which its check has passed, instead of searching the window again, so its own
    steps are 3, 6 and 7 and its worst case is 18,560.
 
+Slew pick moved by the aggressor's level (open)
+   With the neighbour's crosstalk scaled by the aggressor's TX-pad level (72.25 mV a symbol unit)
+   instead of the victim's RX-pad levels (65.3 mV at slow), training at slow committed slew code 4
+   instead of 1, and the model's margin fell from 0.165 to 0.123 UI. At fast_hot it committed code 6
+   instead of 0 (0.270 to 0.266 UI). At the old codes the new scaling costs at most 0.004 UI. The
+   cause is the slew pick, which keeps the code whose strobe window is widest with no errors over a
+   finite count, not the code with the best margin at 1e-12. The scaling was not kept, and the slew
+   pick's score is the next step. The strobe's crosstalk has the same kind of scaling, found by
+   reading the model and not yet run.
+
 Lane
 ----
 
