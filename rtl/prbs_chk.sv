@@ -26,6 +26,7 @@ module prbs_chk
   logic [4:0]  total_1 [6];                    // errors of the previous word, by slicer
   logic [4:0]  up_1 [6];                       // false ones among them
   logic        pending;                        // previous word is to be counted
+  logic        msb_checked, lsb_checked;       // check_msb and check_lsb, one clock late
 
   assign marker_seen = word == MARKER;
 
@@ -39,6 +40,8 @@ module prbs_chk
       zero_run_1  <= '0;
       primed      <= '0;
       pending     <= 1'b0;
+      msb_checked <= 1'b0;
+      lsb_checked <= 1'b0;
       for (int slicer = 0; slicer < 6; slicer++) begin
         total_1[slicer] <= '0;
         up_1[slicer]    <= '0;
@@ -83,9 +86,9 @@ module prbs_chk
 
       // charge to slicers
       for (int phase = 0; phase < 2; phase++) begin
-        charged[3*phase+1] = located[2*phase] & {8{check_msb}};
-        charged[3*phase+2] = located[2*phase+1] & previous[2*phase] & {8{check_lsb}};
-        charged[3*phase]   = located[2*phase+1] & ~previous[2*phase] & {8{check_lsb}};
+        charged[3*phase+1] = located[2*phase] & {8{msb_checked}};
+        charged[3*phase+2] = located[2*phase+1] & previous[2*phase] & {8{lsb_checked}};
+        charged[3*phase]   = located[2*phase+1] & ~previous[2*phase] & {8{lsb_checked}};
         charged_ones[3*phase+1] = charged[3*phase+1] & previous[2*phase];
         charged_ones[3*phase+2] = charged[3*phase+2] & previous[2*phase+1];
         charged_ones[3*phase]   = charged[3*phase] & previous[2*phase+1];
@@ -102,6 +105,11 @@ module prbs_chk
         history    <= {bits[3][7:1], bits[2][7:1], bits[1][7:1], bits[0][7:1]};
         if (primed != 2'd3) primed <= primed + 2'd1;
       end
+
+      // The planes under test follow the pattern, which settles long before the counters clear, so
+      // a local copy of the flags takes the decode and its fanout off the counting path.
+      msb_checked <= check_msb;
+      lsb_checked <= check_lsb;
 
       // COUNTERS
       // The counts of a word are added one clock later, because the popcount and the saturating
