@@ -75,6 +75,10 @@ logic:
 RTL := rtl/savrel_pkg.sv rtl/reset_sync.sv rtl/prbs_gen.sv rtl/prbs_chk.sv rtl/tx_gear.sv \
        rtl/rx_gear.sv rtl/regs.sv rtl/train_seq.sv rtl/savrel_byte.sv
 
+.PHONY: rtl-list
+rtl-list:
+	@echo $(RTL)
+
 # Any latch left after synthesis fails the target.
 .PHONY: synth reset-test
 synth:
@@ -89,6 +93,11 @@ reset-test:
 
 signoff:
 	signoff run $(CONFIG) -j 8
+
+# OpenROAD flow of the byte logic, timed at the slow and fast corners after routing
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow --corner typical
 
 clean:
 	rm -rf build
