@@ -312,6 +312,40 @@ serializer, the decision path (no error at any crossing) and rx_term with zq_cal
 | synthesis, eight lanes | about 51,000 generic cells and 9,000 flops, no latch, about 160 s and 2.6 GB | `make synth` (Yosys with read_slang) |
 | training budget | 8,850 to 10,550 word clocks by design, time-outs 13,440 in all | `doc/logic.rst` |
 
+### Logic flow
+
+`flow/run.sh` takes the RTL list of the Makefile through the kit's stock OpenROAD flow (ORFS in
+`$FLOW_HOME`, sky130hd) into `build/flow`, or into the bench's own folder, and stops after the final
+report. Yosys reads the SystemVerilog with read_slang and maps the adders through ABC's speed script.
+The flow repairs timing at two corners, slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V), and
+the SDC (`flow/constraint.sdc`) applies a 5% derate, early and late. The tree is built first, and
+setup and hold are repaired after the SDC is read again, so that the port budgets count from the
+registers' mean clock arrival. The `flow` bench (`make flow`) runs the flow with four threads
+(`SAVREL_FLOW_THREADS`) and then times the routed layout in OpenROAD with the extracted SPEF and one
+corner's Liberty at a time.
+
+The clocks are clk at 8 ns and clk_tx and clk_rx at 4 ns. clk and clk_tx are timed as synchronous.
+The crossings from and to clk_rx (the FIFO's Gray pointers and the read of its storage) are bounded
+to 4 ns without clock latency, and the codes to the analog blocks to 8 ns. zq_hi, dhi and rst_n have
+no timing to their first flop.
+
+The first run of the bench (`make flow` on the work tree of commit `5f08e8e`, four threads) did
+not finish. It was stopped after 80 minutes in the detailed routing that follows antenna repair, and the logic misses 125 MHz at the slow corner by
+about 4 ns in paths of the RTL (prbs_chk's counters, train_seq's state logic, the register read and
+write decode, the align mux into rx_gear). The figures below are the flow's own, up to that point.
+
+| figure | value |
+|---|---|
+| cells after synthesis | 51,594 (0.524 mm² at tt) |
+| die and core utilisation at the floorplan | 1,153 µm square, 40% |
+| instances after global routing, tap cells included | 81,660 (0.666 mm², 51% of the core) |
+| worst setup slack after global routing, both corners | -4.21 ns over 6,175 endpoints |
+| worst hold slack after global routing, both corners | +0.11 ns |
+| detailed routing | 0 violations after 14 iterations (38,781 after the first), then 111 antenna violations, and 5,389 at the start of the route after diode insertion |
+| wall time to the end of global routing | 38 minutes (synthesis 4.7, floorplan 1.4, placement 10.3, tree and repair 6.2, global routing 15.9) |
+| CPU time to the end of global routing | 4,960 s |
+| peak memory | 3.0 GB (Yosys) |
+
 Three planted faults run in the sign-off, each a patch applied to a copy, and the clean-clone CI run
 at `9962a5e` caught all three. The time-out counter that never expires
 (`tests/faults/logic_timeout.patch`) fails logic_failures (6 checks). The CTLE's n-side boost
