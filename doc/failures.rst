@@ -489,6 +489,32 @@ Slew pick moved by the aggressor's level (open)
    pick's score is the next step. The strobe's crosstalk has the same kind of scaling, found by
    reading the model and not yet run.
 
+Logic flow
+----------
+
+Ripple adders from the kit's adder cells
+   ABC's area script with the kit's full-adder cells gave -10.2 ns of setup slack at the slow corner
+   before the clock tree, because the error counters became ripple chains of about 1 ns a bit. ABC's
+   speed script with no adder map file reached -5.4 ns. Synthesis against the slow Liberty moved the
+   slack by under 0.5 ns and was not kept.
+
+Setup at 125 MHz missed at the slow corner (open)
+   The flow's repair after the clock tree took the worst setup slack at ss, 100 °C and 1.60 V with a
+   5% derate only from -5.68 to -3.90 ns, and the repair after global routing ended at -4.21 ns over
+   6,175 endpoints. The paths are deep in the RTL: the checker's charge, count of ones and saturating
+   add in one clock (from the pattern register through the plane-flag decode), the sequencer's state
+   and commit logic behind chains of 16-bit comparisons, the register read mux and write decode
+   behind the address input, the align mux into rx_gear behind the busy select (about 400 loads),
+   the code outputs behind the same select, tx_gear's half-cycle load with 256 loads, and the FIFO's
+   write enables within one clk_rx period. The checker now counts in one clock and adds in the next,
+   from local copies of the plane flags, and the measurement waits one clock more before it reads
+   the counters (47 word clocks a search point in place of 46). The others are still to pipeline.
+
+Antenna repair reopened the route
+   After a clean detailed route (0 violations after 14 iterations) the antenna check found 111
+   violations, and the route after diode insertion began at 5,389 violations, which about doubles
+   the routing time. Not resolved.
+
 Lane
 ----
 

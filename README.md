@@ -322,9 +322,11 @@ report. Yosys reads the SystemVerilog with read_slang and maps the adders throug
 The flow repairs timing at two corners, slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V), and
 the SDC (`flow/constraint.sdc`) applies a 5% derate, early and late. The tree is built first, and
 setup and hold are repaired after the SDC is read again, so that the port budgets count from the
-registers' mean clock arrival. The `flow` bench (`make flow`) runs the flow with four threads
+registers' mean clock arrival. `flow/bench.py` (`make flow`) runs the flow with four threads
 (`SAVREL_FLOW_THREADS`) and then times the routed layout in OpenROAD with the extracted SPEF and one
-corner's Liberty at a time.
+corner's Liberty at a time. It is written as a command bench of the sign-off, but it is left out of
+`signoff/savrel.toml` while the logic misses the slow corner, because its run takes over 80 minutes
+and CI must end within 90. The seven flow rows stand in `signoff/pending`.
 
 The clocks are clk at 8 ns and clk_tx and clk_rx at 4 ns. clk and clk_tx are timed as synchronous.
 The crossings from and to clk_rx (the FIFO's Gray pointers and the read of its storage) are bounded
@@ -335,6 +337,9 @@ The first run of the bench (`make flow` on the work tree of commit `5f08e8e`, fo
 not finish. It was stopped after 80 minutes in the detailed routing that follows antenna repair, and the logic misses 125 MHz at the slow corner by
 about 4 ns in paths of the RTL (prbs_chk's counters, train_seq's state logic, the register read and
 write decode, the align mux into rx_gear). The figures below are the flow's own, up to that point.
+Since then the checker adds each word's errors one clock after it counts them, from local copies of
+the plane flags (`make logic` and `make reset-test` pass on it). The other paths are not pipelined
+yet.
 
 | figure | value |
 |---|---|
