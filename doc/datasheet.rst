@@ -299,7 +299,42 @@ schematic driver, and the short channel's 9 to 15% (clean-clone CI at ``3e62080`
 Logic
 -----
 
-LOGIC
+The byte logic trains every lane on the link model. A full training runs eight steps, each with a
+time-out: termination calibration, duty search, coarse strobe search, threshold start, slew pick,
+threshold refine, fine strobe search and word alignment. A resume runs the termination and duty
+steps again, checks the stored codes and searches only around them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Source
+   * - Logic bench (RTL on the model of the typical characterisation)
+     - 0 failures in 11 cases
+     - ``make logic`` on ``5ec8302``
+   * - Full training, typical model, long channel
+     - 9,466 word clocks
+     - ``make logic`` on ``5ec8302``
+   * - Resume after a 45 ps strobe drift
+     - 2,058 word clocks
+     - ``make logic`` on ``5ec8302``
+   * - Training budget, full and resume
+     - 9,060 to 10,760, and 2,060 to 2,160 word clocks by design (20,000 allowed)
+     - *Logic*, section Training
+   * - Reset test in Icarus
+     - 18,210 checks passed, 0 failed
+     - ``make reset-test``
+   * - Synthesis, eight lanes (Yosys)
+     - 57,295 generic cells, no latch
+     - ``make synth`` on ``175f16f``
+
+The logic does not yet meet 125 MHz at the flow's slow corner (ss, 100 °C, 1.60 V, 5% derate). The
+first flow run missed it by 4.21 ns after global routing and did not reach its final report, and
+the flow rows stand unmet (see Not met).
+
+FLOW_RESULT
 
 Not met
 -------
