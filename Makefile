@@ -97,7 +97,7 @@ signoff:
 # OpenROAD flow of the byte logic, timed at the slow and fast corners after routing
 .PHONY: flow
 flow:
-	$(PYTHON) flow/bench.py --work build/flow
+	$(PYTHON) flow/run_flow.py --work build/flow
 
 clean:
 	rm -rf build

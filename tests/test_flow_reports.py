@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 
-import bench  # noqa: E402
+import run_flow  # noqa: E402
 import reports  # noqa: E402
 
 CASES = ROOT / "tests/cases/flow"
@@ -80,7 +80,7 @@ def test_garbled_timing_report_fails():
 
 def test_missing_report_fails(tmp_path):
     with pytest.raises(reports.ReportError):
-        bench.read(tmp_path / "6_final.sta.log")
+        run_flow.read(tmp_path / "6_final.sta.log")
 
 
 # DERATE

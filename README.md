@@ -322,7 +322,7 @@ report. Yosys reads the SystemVerilog with read_slang and maps the adders throug
 The flow repairs timing at two corners, slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V), and
 the SDC (`flow/constraint.sdc`) applies a 5% derate, early and late. The tree is built first, and
 setup and hold are repaired after the SDC is read again, so that the port budgets count from the
-registers' mean clock arrival. `flow/bench.py` (`make flow`) runs the flow with four threads
+registers' mean clock arrival. `flow/run_flow.py` (`make flow`) runs the flow with four threads
 (`SAVREL_FLOW_THREADS`) and then times the routed layout in OpenROAD with the extracted SPEF and one
 corner's Liberty at a time. It is written as a command bench of the sign-off, but it is left out of
 `signoff/savrel.toml` while the logic misses the slow corner, because its run takes over 80 minutes
