@@ -515,6 +515,12 @@ Antenna repair reopened the route
    violations, and the route after diode insertion began at 5,389 violations, which about doubles
    the routing time. Not resolved.
 
+Flow stopped for want of memory beside the lanes
+   A flow run beside the clean-clone CI run at ``aa3fa4c`` was killed by the kernel in detailed
+   routing, which held 4.2 GB while eight lane jobs held about 2.3 GB each in 24 GB. The lane jobs
+   were not touched. When the flow bench comes back into the sign-off, the CI's job count must leave
+   its memory free.
+
 Lane
 ----
 

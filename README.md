@@ -341,6 +341,13 @@ Since then the checker adds each word's errors one clock after it counts them, f
 the plane flags (`make logic` and `make reset-test` pass on it). The other paths are not pipelined
 yet.
 
+A second run, on the RTL with the channel sets and before the checker was pipelined (`flow/run.sh`
+with two threads, the settings of `5f08e8e`), ran beside the clean-clone CI run at `aa3fa4c`. Its
+detailed routing held 4.2 GB and was at 7,830 violations in its third iteration after 70 minutes
+when the kernel stopped it for want of memory, with eight lane jobs of about 2.3 GB each beside it.
+The flow therefore cannot run beside a full round of lane jobs in 24 GB, and CI must give it a slot
+of its own memory when it comes back into the sign-off.
+
 | figure | value |
 |---|---|
 | cells after synthesis | 51,594 (0.524 mm² at tt) |
