@@ -182,10 +182,6 @@ Besides the error count, each slicer has a signed balance of false ones minus fa
 slicer whose errors are mostly false ones sits too low, and one with mostly false zeros too high.
 The threshold searches use this sign.
 
-The errors of each slicer in a word are counted in one clock and added to its counters in the next,
-because the count and the saturating add together did not fit one core clock at the slow corner.
-The measurement therefore waits one clock after the dwell before it reads the counters.
-
 Channel sets
 ------------
 
@@ -251,7 +247,7 @@ on with the next step and always ends. A slicer whose window is empty keeps the 
 the pass, and its lane is flagged in FALLBACK. Lanes left out of LANE_ENABLE are neither scored nor
 written.
 
-The budget below is for the default SETTLE and DWELL, where one search point costs 47 word clocks,
+The budget below is for the default SETTLE and DWELL, where one search point costs 46 word clocks,
 and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took in the last training.
 
 .. list-table::
@@ -272,23 +268,23 @@ and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took 
      - 128
    * - 3 strobe coarse
      - 32
-     - 1,504
+     - 1,472
      - 2,048
    * - 4 threshold start
      - 3 passes of 12
-     - 1,692
+     - 1,656
      - 2,048
    * - 5 slew pick
      - 8 codes of 9 to 13
-     - 3,380 to 4,890
+     - 3,300 to 4,800
      - 5,120
    * - 6 threshold refine
      - 3 passes of 12
-     - 1,692
+     - 1,656
      - 2,048
    * - 7 strobe fine
      - 9 to 13
-     - 423 to 611
+     - 414 to 598
      - 1,024
    * - 8 word alignment
      - 3 pairings of 9 words
@@ -296,7 +292,7 @@ and for eight slew codes. STEP_CLOCKS holds the word clocks that each step took 
      - 512
    * - total
      -
-     - 9,060 to 10,760
+     - 8,850 to 10,550
      - 13,440
 
 The time-outs add up to 13,440 word clocks, so even a training in which every step times out ends
@@ -352,7 +348,7 @@ because those search their whole ranges.
      - 128
    * - 3 check
      - 3
-     - 141
+     - 138
      - 2,048
    * - 4 threshold start
      - skipped
@@ -364,11 +360,11 @@ because those search their whole ranges.
      - 5,120
    * - 6 threshold refine
      - 3 passes of 8
-     - 1,128
+     - 1,104
      - 2,048
    * - 7 strobe fine
      - 9 to 11
-     - 423 to 517
+     - 414 to 506
      - 1,024
    * - 8 word alignment
      - 3 pairings of 9 words
@@ -376,11 +372,11 @@ because those search their whole ranges.
      - 512
    * - total
      -
-     - 2,060 to 2,160
+     - 2,030 to 2,120
      -
 
 A resume thus takes about a fifth of the word clocks of a full training. In the logic bench on the
-typical model it took 2,058 word clocks, against 9,466 for the full training before it. A step that
+typical model it took 2,021 word clocks, against 9,226 for the full training before it. A step that
 times out during a resume ends as in the full training, without a fallback. In the worst case,
 steps 3 and 6 of the resume run to their time-outs and step 7 falls back just before its own. That
 costs 640 word clocks for steps 1 and 2, 5,120 for the resume's own steps and 12,800 for steps 3 to

@@ -23,10 +23,6 @@ module prbs_chk
   logic [31:0] bits_1, mismatch_1, zero_run_1;  // previous word, stream n in [8n +: 8]
   logic [27:0] history;
   logic [1:0]  primed;
-  logic [4:0]  total_1 [6];                    // errors of the previous word, by slicer
-  logic [4:0]  up_1 [6];                       // false ones among them
-  logic        pending;                        // previous word is to be counted
-  logic        msb_checked, lsb_checked;       // check_msb and check_lsb, one clock late
 
   assign marker_seen = word == MARKER;
 
@@ -39,13 +35,6 @@ module prbs_chk
       mismatch_1  <= '0;
       zero_run_1  <= '0;
       primed      <= '0;
-      pending     <= 1'b0;
-      msb_checked <= 1'b0;
-      lsb_checked <= 1'b0;
-      for (int slicer = 0; slicer < 6; slicer++) begin
-        total_1[slicer] <= '0;
-        up_1[slicer]    <= '0;
-      end
       errors      <= '0;
       balance     <= '0;
       word_errors <= '0;
@@ -60,6 +49,7 @@ module prbs_chk
       logic [14:0] window;
       logic [15:0] flags;
       logic [7:0]  group;
+      logic [4:0]  up, total;
       logic [16:0] sum;
       logic [12:0] step;
       logic        word_wrong;
@@ -86,9 +76,9 @@ module prbs_chk
 
       // charge to slicers
       for (int phase = 0; phase < 2; phase++) begin
-        charged[3*phase+1] = located[2*phase] & {8{msb_checked}};
-        charged[3*phase+2] = located[2*phase+1] & previous[2*phase] & {8{lsb_checked}};
-        charged[3*phase]   = located[2*phase+1] & ~previous[2*phase] & {8{lsb_checked}};
+        charged[3*phase+1] = located[2*phase] & {8{check_msb}};
+        charged[3*phase+2] = located[2*phase+1] & previous[2*phase] & {8{check_lsb}};
+        charged[3*phase]   = located[2*phase+1] & ~previous[2*phase] & {8{check_lsb}};
         charged_ones[3*phase+1] = charged[3*phase+1] & previous[2*phase];
         charged_ones[3*phase+2] = charged[3*phase+2] & previous[2*phase+1];
         charged_ones[3*phase]   = charged[3*phase] & previous[2*phase+1];
@@ -106,40 +96,25 @@ module prbs_chk
         if (primed != 2'd3) primed <= primed + 2'd1;
       end
 
-      // The planes under test follow the pattern, which settles long before the counters clear, so
-      // a local copy of the flags takes the decode and its fanout off the counting path.
-      msb_checked <= check_msb;
-      lsb_checked <= check_lsb;
-
       // COUNTERS
-      // The counts of a word are added one clock later, because the popcount and the saturating
-      // add together are too long for one core clock at the slow corner. A clear drops the word in
-      // between as well.
-      for (int slicer = 0; slicer < 6; slicer++) begin
-        group = charged_ones[slicer];
-        up_1[slicer] <= 5'(group[0]) + 5'(group[1]) + 5'(group[2]) + 5'(group[3])
-                      + 5'(group[4]) + 5'(group[5]) + 5'(group[6]) + 5'(group[7]);
-        group = charged[slicer];
-        total_1[slicer] <= 5'(group[0]) + 5'(group[1]) + 5'(group[2]) + 5'(group[3])
-                         + 5'(group[4]) + 5'(group[5]) + 5'(group[6]) + 5'(group[7]);
-      end
-      pending <= !clear && valid && count_enable && primed == 2'd3;
-
       if (clear) begin
         errors      <= '0;
         balance     <= '0;
         word_errors <= '0;
-      end else begin
-        if (pending)
-          for (int slicer = 0; slicer < 6; slicer++) if (total_1[slicer] != 5'd0) begin
-            sum  = {1'b0, errors[16*slicer +: 16]} + 17'(total_1[slicer]);
-            errors[16*slicer +: 16] <= sum[16] ? 16'hFFFF : sum[15:0];
-            step = {balance[12*slicer+11], balance[12*slicer +: 12]} + 13'(up_1[slicer])
-                 + 13'(up_1[slicer]) - 13'(total_1[slicer]);
-            balance[12*slicer +: 12] <= step[12] != step[11] ? {step[12], {11{~step[12]}}} : step[11:0];
-          end
-        if (valid && count_enable && primed == 2'd3 && word_wrong && word_errors != 16'hFFFF)
-          word_errors <= word_errors + 16'd1;
+      end else if (valid && count_enable && primed == 2'd3) begin
+        for (int slicer = 0; slicer < 6; slicer++) if (charged[slicer] != 8'd0) begin
+          group = charged_ones[slicer];
+          up    = 5'(group[0]) + 5'(group[1]) + 5'(group[2]) + 5'(group[3])
+                + 5'(group[4]) + 5'(group[5]) + 5'(group[6]) + 5'(group[7]);
+          group = charged[slicer];
+          total = 5'(group[0]) + 5'(group[1]) + 5'(group[2]) + 5'(group[3])
+                + 5'(group[4]) + 5'(group[5]) + 5'(group[6]) + 5'(group[7]);
+          sum   = {1'b0, errors[16*slicer +: 16]} + 17'(total);
+          errors[16*slicer +: 16] <= sum[16] ? 16'hFFFF : sum[15:0];
+          step  = {balance[12*slicer+11], balance[12*slicer +: 12]} + 13'(up) + 13'(up) - 13'(total);
+          balance[12*slicer +: 12] <= step[12] != step[11] ? {step[12], {11{~step[12]}}} : step[11:0];
+        end
+        if (word_wrong && word_errors != 16'hFFFF) word_errors <= word_errors + 16'd1;
       end
     end
 endmodule

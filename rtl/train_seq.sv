@@ -96,7 +96,7 @@ module train_seq
     CHECK_SET, CHECK_EVAL, RESTART
   } state_t;
 
-  typedef enum logic [1:0] {SETTLING, COUNTING, DRAINING, FLUSHING} measure_t;
+  typedef enum logic [1:0] {SETTLING, COUNTING, FLUSHING} measure_t;
 
   state_t    state, after_measure;
   measure_t  measure_phase;
@@ -428,11 +428,8 @@ module train_seq
             COUNTING:
               if (valid) begin
                 counted <= counted + 16'd1;
-                if (counted + 16'd1 >= dwell) measure_phase <= DRAINING;
+                if (counted + 16'd1 >= dwell) measure_phase <= FLUSHING;
               end
-            // the checker adds the last word's errors one clock late
-            DRAINING:
-              measure_phase <= FLUSHING;
             default:
               state <= after_measure;
           endcase
