@@ -506,9 +506,12 @@ Setup at 125 MHz missed at the slow corner (open)
    and commit logic behind chains of 16-bit comparisons, the register read mux and write decode
    behind the address input, the align mux into rx_gear behind the busy select (about 400 loads),
    the code outputs behind the same select, tx_gear's half-cycle load with 256 loads, and the FIFO's
-   write enables within one clk_rx period. The checker now counts in one clock and adds in the next,
-   from local copies of the plane flags, and the measurement waits one clock more before it reads
-   the counters (47 word clocks a search point in place of 46). The others are still to pipeline.
+   write enables within one clk_rx period. A checker that counted in one clock and added in the
+   next, from local copies of the plane flags, with the measurement waiting one clock more before it
+   read the counters, passed the logic bench and the reset test. In the clean-clone CI run at
+   ``aa3fa4c`` the changed timing of the search points moved the training at slow_cold to delay 87,
+   where the model's margin is 0.126 UI against the 0.15 of timing_margin, so it was taken out. The
+   pipeline must come with a training that does not hang on one delay code at slow_cold.
 
 Antenna repair reopened the route
    After a clean detailed route (0 violations after 14 iterations) the antenna check found 111

@@ -337,11 +337,13 @@ The first run of the bench (`make flow` on the work tree of commit `5f08e8e`, fo
 not finish. It was stopped after 80 minutes in the detailed routing that follows antenna repair, and the logic misses 125 MHz at the slow corner by
 about 4 ns in paths of the RTL (prbs_chk's counters, train_seq's state logic, the register read and
 write decode, the align mux into rx_gear). The figures below are the flow's own, up to that point.
-Since then the checker adds each word's errors one clock after it counts them, from local copies of
-the plane flags (`make logic` and `make reset-test` pass on it). The other paths are not pipelined
-yet.
+A checker that added each word's errors one clock after it counted them, from local copies of the
+plane flags, passed `make logic` and `make reset-test`, but in the clean-clone CI run at `aa3fa4c`
+the extra clock of each search point moved the training at slow_cold to delay 87, where the model's
+margin is 0.126 UI against 0.15 (0.175 UI at delay 88 before), and at fast to slew code 1 (0.172
+UI). It was taken out again, and no path is pipelined yet.
 
-A second run, on the RTL with the channel sets and before the checker was pipelined (`flow/run.sh`
+A second run, on the RTL with the channel sets (`flow/run.sh`
 with two threads, the settings of `5f08e8e`), ran beside the clean-clone CI run at `aa3fa4c`. Its
 detailed routing held 4.2 GB and was at 7,830 violations in its third iteration after 70 minutes
 when the kernel stopped it for want of memory, with eight lane jobs of about 2.3 GB each beside it.
