@@ -313,22 +313,22 @@ steps again, checks the stored codes and searches only around them.
      - Source
    * - Logic bench (RTL on the model of the typical characterisation)
      - 0 failures in 11 cases
-     - ``make logic`` on ``5ec8302``
+     - ``make logic`` on ``3723edd``
    * - Full training, typical model, long channel
-     - 9,466 word clocks
-     - ``make logic`` on ``5ec8302``
+     - 9,226 word clocks
+     - ``make logic`` on ``3723edd``
    * - Resume after a 45 ps strobe drift
-     - 2,058 word clocks
-     - ``make logic`` on ``5ec8302``
+     - 2,021 word clocks
+     - ``make logic`` on ``3723edd``
    * - Training budget, full and resume
-     - 9,060 to 10,760, and 2,060 to 2,160 word clocks by design (20,000 allowed)
+     - 8,850 to 10,550, and 2,030 to 2,120 word clocks by design (20,000 allowed)
      - *Logic*, section Training
    * - Reset test in Icarus
      - 18,210 checks passed, 0 failed
      - ``make reset-test``
    * - Synthesis, eight lanes (Yosys)
-     - 57,295 generic cells, no latch
-     - ``make synth`` on ``175f16f``
+     - 56,850 generic cells, no latch
+     - ``make synth`` on ``3723edd``
 
 The logic does not yet meet 125 MHz at the flow's slow corner (ss, 100 °C, 1.60 V, 5% derate). The
 first flow run missed it by 4.21 ns after global routing and did not reach its final report, and
