@@ -256,12 +256,234 @@ full training and sets STATUS bit 10.
 Results
 -------
 
-RESULTS
+Every figure is marked by its source: (M) the link model at 3 ps rms random and 20 ps peak-to-peak
+deterministic strobe jitter, with the characterised noise of the CTLE and the slicers, (S) the
+schematic and (E) the transistor lane or bench with the extracted driver and the other blocks as
+schematics. The lane sends 160 PAM4 PRBS symbols and compares 136 (272 bits), so its error count
+proves no low error rate, and the margin at 1e-12 is the model's estimate. Eye heights are read at
+the lane's clk and clkb edges and widths at the slicers' trained thresholds. The model error
+compares the model's eye heights with the lane's at the same instants. The tables are from the
+clean-clone CI run at ``3e62080``. The logic of this release trains to the same long-channel codes
+on the same characterisations at all five corners (model bench by ``signoff sim``).
+
+.. list-table:: Long channel
+   :header-rows: 1
+   :widths: 11 15 10 10 8 9 9 9 9
+
+   * - Corner
+     - Codes: slew, boost, trim, duty, delay
+     - Training (word clocks)
+     - Margin at 1e-12 (UI)
+     - Errors of 136
+     - Eye height (mV)
+     - Eye width (UI)
+     - Model error (%)
+     - Energy (pJ/bit)
+   * - typical
+     - 0, 3, 4, 6, 46
+     - 9,364
+     - 0.190 (M)
+     - 0 (E)
+     - 75.8 (E)
+     - 0.451 (E)
+     - 6.7
+     - 10.65 (E)
+   * - slow
+     - 1, 2, 7, 2, 22
+     - 8,991
+     - 0.164 (M)
+     - 0 (E)
+     - 74.9 (E)
+     - 0.410 (E)
+     - 29.6
+     - 9.76 (E)
+   * - fast
+     - 0, 3, 1, 9, 64
+     - 9,461
+     - 0.222 (M)
+     - 0 (E)
+     - 75.8 (E)
+     - 0.485 (E)
+     - 15.2
+     - 11.60 (E)
+   * - slow_cold
+     - 7, 2, 6, 5, 88
+     - 9,238
+     - 0.175 (M)
+     - 0 (E)
+     - 69.4 (E)
+     - 0.375 (E)
+     - 21.4
+     - 9.88 (E)
+   * - fast_hot
+     - 0, 4, 2, 4, 35
+     - 9,306
+     - 0.270 (M)
+     - 0 (E)
+     - 58.4 (E)
+     - 0.484 (E)
+     - 3.1
+     - 11.85 (E)
+
+.. list-table:: Short channel
+   :header-rows: 1
+   :widths: 11 15 10 8 9 9 10 9 9
+
+   * - Corner
+     - Codes: slew, boost, trim, duty, delay
+     - Training (word clocks)
+     - Errors of 136
+     - Eye height (mV)
+     - Eye width (UI)
+     - RX-pad overshoot (%)
+     - Model error (%)
+     - Energy (pJ/bit)
+   * - typical
+     - 3, 1, 4, 7, 50
+     - 9,272
+     - 0 (E)
+     - 112.5 (E)
+     - 0.547 (E)
+     - 1.87 (E)
+     - 9.2
+     - 10.71 (E)
+   * - slow
+     - 6, 1, 7, 3, 89
+     - 9,589
+     - 0 (E)
+     - 104.1 (E)
+     - 0.543 (E)
+     - 0.68 (E)
+     - 10.8
+     - 10.19 (E)
+   * - fast
+     - 1, 2, 1, 10, 65
+     - 9,599
+     - 0 (E)
+     - 92.7 (E)
+     - 0.659 (E)
+     - 3.19 (E)
+     - 2.2
+     - 11.62 (E)
+   * - slow_cold
+     - 6, 1, 6, 5, 57
+     - 9,284
+     - 0 (E)
+     - 106.8 (E)
+     - 0.525 (E)
+     - 0.64 (E)
+     - 18.4
+     - 9.73 (E)
+   * - fast_hot
+     - 4, 2, 2, 3, 38
+     - 9,628
+     - 0 (E)
+     - 92.1 (E)
+     - 0.647 (E)
+     - 1.04 (E)
+     - 3.3
+     - 11.93 (E)
+
+Training is the RTL on the model (M) and ends at every corner on both channels with no time-out.
+The driver bench gives an outer swing of 387.7 to 414.3 mVppd into 100 Ω, a common mode of 0.835
+to 0.968 V, a level mismatch ratio of 0.9766 or more and a CMFB phase margin of 46.6 degrees or
+more (E, same run). The strobe delay line steps by 17.1 ps at most at slow and covers 1,038 ps at
+fast, and a slicer's residual threshold error after trim is 7.7 mV at most over 20 mismatch samples
+a corner (S, clean-clone CI runs at ``b2b4350`` and ``69b3623``). The CI run at ``aa3fa4c`` repeated
+every bench on the same circuits with a training whose search points took one clock more, and gave
+eyes of 57.7 to 77.8 mV and 0.382 to 0.510 UI on the long channel and 91.8 to 111.3 mV and 0.507 to
+0.658 UI on the short one, all without error (E).
 
 Energy
 ------
 
-ENERGY
+The lane's supply energy is counted over the data bits that it carries, with the strobe path
+included. It is about 10 pJ/bit against the 20 pJ/bit stretch row. The split below is from the
+transistor lanes of the clean-clone CI run at ``aa3fa4c`` (E), each at the codes that its training
+chose in that run. The strobe transmitter and receiver serve the whole byte, so a byte of eight
+lanes shares their 4.9 to 5.9 pJ/bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 15 15 15 15 12
+
+   * - Channel
+     - Corner
+     - Data TX (vdd_tx)
+     - Strobe TX (vdd_txs)
+     - Data RX (vdd_rx)
+     - Strobe RX (vdd_rxs)
+     - Total (pJ/bit)
+   * - long
+     - typical
+     - 4.09
+     - 3.07
+     - 1.24
+     - 2.27
+     - 10.66
+   * - long
+     - slow
+     - 3.80
+     - 2.89
+     - 1.11
+     - 1.98
+     - 9.78
+   * - long
+     - fast
+     - 4.40
+     - 3.27
+     - 1.39
+     - 2.56
+     - 11.61
+   * - long
+     - slow_cold
+     - 3.75
+     - 2.87
+     - 1.09
+     - 2.17
+     - 9.88
+   * - long
+     - fast_hot
+     - 4.55
+     - 3.27
+     - 1.42
+     - 2.64
+     - 11.87
+   * - short
+     - typical
+     - 4.13
+     - 3.11
+     - 1.24
+     - 2.28
+     - 10.76
+   * - short
+     - slow
+     - 3.84
+     - 2.94
+     - 1.11
+     - 1.99
+     - 9.88
+   * - short
+     - fast
+     - 4.43
+     - 3.30
+     - 1.39
+     - 2.56
+     - 11.68
+   * - short
+     - slow_cold
+     - 3.73
+     - 2.85
+     - 1.09
+     - 2.03
+     - 9.70
+   * - short
+     - fast_hot
+     - 4.57
+     - 3.29
+     - 1.42
+     - 2.64
+     - 11.91
 
 Drawn driver
 ------------
@@ -287,7 +509,7 @@ wire loads.
    * - DRC, LVS
      - clean, 193 devices and 15 ports matched
    * - Level mismatch ratio on its own bench (tx_driver alone, 100 Ω and 200 fF a pad)
-     - BRIDGE_RLM
+     - 0.9765 (fast) to 0.9956 (typical), every slew code (E, clean-clone CI at ``3e62080``)
 
 The two MSB units sit either side of the LSB unit, with each unit's tail and Gm1 pair drawn as
 like finger arrays in like columns. No dummy fingers are drawn, and the units are not
@@ -334,12 +556,47 @@ The logic does not yet meet 125 MHz at the flow's slow corner (ss, 100 °C, 1.60
 first flow run missed it by 4.21 ns after global routing and did not reach its final report, and
 the flow rows stand unmet (see Not met).
 
-FLOW_RESULT
+The flow script takes the RTL through the kit's stock OpenROAD flow on sky130hd, repairing at the
+slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries with a 5% derate early and late.
+Its first run gave 51,594 cells (0.524 mm² at tt) after synthesis and 81,660 instances on a die of
+1,153 µm square after global routing, where the worst setup slack was -4.21 ns over 6,175 endpoints
+and the worst hold slack +0.11 ns. Its first detailed route was clean after 14 iterations, but
+antenna repair reopened it, and the run was stopped after 80 minutes.
 
 Not met
 -------
 
-NOT_MET
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Row
+     - Best figure
+     - Reason
+   * - Model agreement with the transistors, eye height, at most 20%
+     - 29.6% at slow and 21.4% at slow_cold, 3.1 to 15.2% elsewhere (M against E)
+     - MSB-only and LSB-only transitions are not scaled full steps near the top of the TX edge.
+       A study with plane steps gave 6.5% at slow_cold, but costs characterisation time.
+   * - Strobe duty error with mismatch, at most 10 ps
+     - 0.64 to 29.2 ps over 10 samples a corner, 7 of 50 searches ending at code 0 (E)
+     - The duty comparator's own trip moves by -17 to +29 ps over the corners and mismatch, and the
+       trim does not cover the spread at slow and slow_cold.
+   * - Flow: route violations, setup and hold slack at slow and fast with 5% derate, derate and
+       period
+     - setup -4.21 ns at slow after global routing, hold +0.11 ns
+     - The logic's counters, sequencer, register decode and align muxes are too deep for 125 MHz
+       at the slow library. The flow's run of over 80 minutes keeps it out of CI until they are
+       pipelined.
+   * - Long-channel transmit-pad eye at every slew code, at least 0.8 of code 0's (goal)
+     - 0.768 at code 7 at fast (E)
+     - Gm2's late current is lost from the early-sampled main cursor of the long channel, which
+       trains at slew code 0 at most corners.
+
+These rows stand in the pending list that CI prints, with their attempts. No release is cut while a
+binding row stands there unless analysis and three recorded attempts show it out of reach, which is
+not yet recorded for any of them. The blocks also miss some of their own budgets: three slicers kick
+the CTLE by 6.0 mV at slow against 5 mV, the slicer resolves 2 mV in 482.6 ps at slow_cold against
+400 ps, and one channel's characterisation takes up to 382 CPU s against 300.
 
 Plots
 -----
@@ -350,19 +607,19 @@ Plots
 
 .. figure:: plots/eye_long_typical.png
 
-   Slicer-input eye, long channel, typical corner (transistor lane, PLOT_RUN).
+   Slicer-input eye, long channel, typical corner (transistor lane, clean-clone CI at ``9962a5e``).
 
 .. figure:: plots/eye_short_typical.png
 
-   Slicer-input eye, short channel, typical corner (transistor lane, PLOT_RUN).
+   Slicer-input eye, short channel, typical corner (transistor lane, clean-clone CI at ``9962a5e``).
 
 .. figure:: plots/bathtub_long_typical.png
 
-   Bathtub of the trained codes, long channel, typical corner (model, PLOT_RUN).
+   Bathtub of the trained codes, long channel, typical corner (model, clean-clone CI at ``9962a5e``).
 
 .. figure:: plots/training_long_typical.png
 
-   Codes of lane 0 during training, long channel, typical corner (RTL on the model, PLOT_RUN).
+   Codes of lane 0 during training, long channel, typical corner (RTL on the model, clean-clone CI at ``9962a5e``).
 
 .. figure:: plots/layout_tx_driver.png
 
