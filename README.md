@@ -498,6 +498,28 @@ which counts every ngspice process they start; the mismatch decks print their ng
 | doc/ | logic, design review, failure notes, plots |
 | tests/ | pytest tests, and faults/ with the planted faults |
 
+## Datasheet and release
+
+`doc/datasheet.rst` describes the slice for a user of the IP: ports, registers, operating
+conditions, the results at every corner and channel with each figure's source and run, the energy
+by supply, and what is not met.
+
+No release is cut. Sign-off of the two configurations, as last run:
+
+| configuration | command and commit | verdict |
+|---|---|---|
+| `signoff/tx_driver.toml` | `signoff run --release` on the driver of `ce9ec95` (unchanged since), 104 s | SIGNOFF PASS: lock, drc, lvs, pex, the bridge row at five corners and the fault |
+| `signoff/tx_driver.toml` | `signoff run` in the clean-clone CI at `aa3fa4c` | SIGNOFF PASS |
+| `signoff/savrel.toml` | `signoff run` in the clean-clone CI at `aa3fa4c`, 68 minutes for the whole of `.ci/run` on 8 cores, with a flow run beside it for most of that time | SIGNOFF FAIL: spec 19 of 29 items, failed on timing_margin (0.126 UI at slow_cold) beside the pending rows; goals 20 of 21 (pending); faults 3 of 3 caught |
+
+The timing_margin miss at `aa3fa4c` came from a checker pipeline that changed the timing of the
+search points (see Logic flow), which was taken out after that run. With it taken out, the model
+bench at slow_cold trains to delay 88 again and gives 0.175 UI (`signoff sim` on the landed logic).
+The whole of `.ci/run` was not run again on the last commit. `signoff run --release` was not run on
+`signoff/savrel.toml`, because a release runs every check (about an hour here) and binding rows
+stand in `signoff/pending` without three recorded attempts that show them out of reach, so it
+cannot pass.
+
 ## Open items
 
 Every row of the specification that is not met yet, and every part not built yet, stands in
