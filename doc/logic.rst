@@ -403,9 +403,10 @@ full UI and puts the window near each end of the delay range.
 Register map
 ------------
 
-Registers are 32 bits wide at word addresses on ``reg_addr``. A write takes effect on the rising edge
-of ``clk`` with ``reg_write`` asserted, and ``reg_rdata`` shows the addressed register one cycle after
-the address is applied. Unlisted addresses and unlisted bits read 0. The counters count while
+Registers are 32 bits wide at word addresses on ``reg_addr``. A write to CONTROL takes effect on the
+rising edge of ``clk`` with ``reg_write`` asserted, and a write to any other register one clock later,
+because the bus is registered before its decode. ``reg_rdata`` shows the addressed register two
+cycles after the address is applied. Unlisted addresses and unlisted bits read 0. The counters count while
 training is idle and are cleared by CONTROL bit 8 and at each search point of the training.
 
 .. list-table::
@@ -528,6 +529,32 @@ training is idle and are cleared by CONTROL bit 8 and at each search point of th
      - 0
      - lane l: words unlike USER_WORD (user pattern) or marker flags unlike lane 0 (marker
        pattern), 16 bits, saturating
+
+Timing structure
+----------------
+
+The logic must close 125 MHz at the slow corner of the kit's cells (ss, 100 °C, 1.60 V) with a 5%
+derate, and about 40 gate delays fit in a core clock there. Five choices keep the deep logic off
+single-cycle paths without moving any step of the training by a clock:
+
+* ``prbs_chk`` works on the FIFO's output word, a clock before ``valid``, and registers each
+  slicer's count of located errors and its signed step of the balance. The counters add these in
+  the next clock, which is the clock in which a checker on rx_gear's registered copy would add
+  them, so the sequencer reads the same counts at the same clock.
+* The register bus is registered before its decode. A write to CONTROL still acts in the clock of
+  the write.
+* The sequencer compares its wait and dwell counters on their next values and registers the result,
+  and counts the time-out down from the step's register. The threshold window at either end of the
+  last halving is judged while the errors of that halving are counted.
+* The sequencer's working codes follow the registers while it is idle and drive ``slew_code``,
+  ``trim_code``, ``duty_code``, ``delay_code``, ``thr_code`` and rx_gear's alignment directly, so no
+  select behind ``train_busy`` sits in front of them. A register write reaches these outputs a clock
+  later than it would through a select.
+* tx_gear's wide load enable is a rising-edge flop, set from the falling-edge phase detector half a
+  clk_tx period earlier.
+
+The logic bench gives the same result, word for word, for every check of every case with this
+structure as without it, and the model bench at slow_cold trains to the same codes.
 
 Checks
 ------

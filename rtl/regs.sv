@@ -71,8 +71,26 @@ module regs #(parameter int LANES = 8) (
   logic                 write_control;
   logic [17:0]          threshold_write;
 
+  // BUS REGISTER
+  // Writes other than CONTROL land one clock later and reads return one clock later, so that the
+  // decode starts from a register and not from the bus's input budget.
+  logic                 bus_write;
+  logic [7:0]           bus_addr;
+  logic [31:0]          bus_wdata;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      bus_write <= 1'b0;
+      bus_addr  <= '0;
+      bus_wdata <= '0;
+    end else begin
+      bus_write <= reg_write && reg_addr != 8'h00;
+      bus_addr  <= reg_addr;
+      bus_wdata <= reg_wdata;
+    end
+
   assign write_control   = reg_write && reg_addr == 8'h00;
-  assign threshold_write = {reg_wdata[21:16], reg_wdata[13:8], reg_wdata[5:0]};
+  assign threshold_write = {bus_wdata[21:16], bus_wdata[13:8], bus_wdata[5:0]};
   assign slew_code       = channel ? channel_short[2:0] : channel_long[2:0];
   assign lowest_slew     = channel ? channel_short[6:4] : channel_long[6:4];
   assign boost_code      = channel ? channel_short[10:8] : channel_long[10:8];
@@ -110,31 +128,31 @@ module regs #(parameter int LANES = 8) (
 
       // The channel is held while training runs, so that its commits land in one set.
       if (write_control && !busy) channel <= reg_wdata[1];
+      if (write_control)          pattern <= reg_wdata[6:4];
 
-      if (reg_write)
-        case (reg_addr)
-          8'h00: pattern            <= reg_wdata[6:4];
-          8'h04: channel_long       <= {reg_wdata[10:8], 1'b0, reg_wdata[6:4], 1'b0, reg_wdata[2:0]};
-          8'h05: channel_short      <= {reg_wdata[10:8], 1'b0, reg_wdata[6:4], 1'b0, reg_wdata[2:0]};
-          8'h06: trim_code          <= reg_wdata[2:0];
-          8'h07: if (channel) delay_short <= reg_wdata[6:0];
-                 else         delay_long  <= reg_wdata[6:0];
-          8'h08: settle             <= reg_wdata[15:0];
-          8'h09: dwell              <= reg_wdata[15:0];
-          8'h0A: user_word          <= reg_wdata;
-          8'h0C: lane_enable        <= reg_wdata[LANES-1:0];
-          8'h0D: duty_code          <= reg_wdata[3:0];
+      if (bus_write)
+        case (bus_addr)
+          8'h04: channel_long       <= {bus_wdata[10:8], 1'b0, bus_wdata[6:4], 1'b0, bus_wdata[2:0]};
+          8'h05: channel_short      <= {bus_wdata[10:8], 1'b0, bus_wdata[6:4], 1'b0, bus_wdata[2:0]};
+          8'h06: trim_code          <= bus_wdata[2:0];
+          8'h07: if (channel) delay_short <= bus_wdata[6:0];
+                 else         delay_long  <= bus_wdata[6:0];
+          8'h08: settle             <= bus_wdata[15:0];
+          8'h09: dwell              <= bus_wdata[15:0];
+          8'h0A: user_word          <= bus_wdata;
+          8'h0C: lane_enable        <= bus_wdata[LANES-1:0];
+          8'h0D: duty_code          <= bus_wdata[3:0];
           default: ;
         endcase
 
-      if (reg_write && reg_addr[7:3] == 5'b0001_0)
-        timeouts[16*reg_addr[2:0] +: 16] <= reg_wdata[15:0];
-      if (reg_write && reg_addr[7:4] == 4'h2 && reg_addr[3:1] < LANES) begin
-        if (channel) thresholds_short[18*reg_addr[3:0] +: 18] <= threshold_write;
-        else         thresholds_long[18*reg_addr[3:0] +: 18]  <= threshold_write;
+      if (bus_write && bus_addr[7:3] == 5'b0001_0)
+        timeouts[16*bus_addr[2:0] +: 16] <= bus_wdata[15:0];
+      if (bus_write && bus_addr[7:4] == 4'h2 && bus_addr[3:1] < LANES) begin
+        if (channel) thresholds_short[18*bus_addr[3:0] +: 18] <= threshold_write;
+        else         thresholds_long[18*bus_addr[3:0] +: 18]  <= threshold_write;
       end
-      if (reg_write && reg_addr[7:3] == 5'b0011_0 && reg_addr[2:0] < LANES)
-        align[8*reg_addr[2:0] +: 8] <= {reg_wdata[9:8], reg_wdata[5:0]};
+      if (bus_write && bus_addr[7:3] == 5'b0011_0 && bus_addr[2:0] < LANES)
+        align[8*bus_addr[2:0] +: 8] <= {bus_wdata[9:8], bus_wdata[5:0]};
 
       // trained codes
       if (commit_trim)  trim_code  <= train_trim;
@@ -168,7 +186,7 @@ module regs #(parameter int LANES = 8) (
       reg_rdata <= '0;
     end else begin
       reg_rdata <= '0;
-      casez (reg_addr)
+      casez (bus_addr)
         8'h00: reg_rdata <= {25'd0, pattern, 2'd0, channel, 1'b0};
         8'h01: reg_rdata <= {16'd0, step, 1'b0, resume_fallback, timed_out, done, busy};
         8'h02: reg_rdata <= {16'd0, 8'(align_fallback), 8'(threshold_fallback)};
@@ -183,22 +201,22 @@ module regs #(parameter int LANES = 8) (
         8'h0B: reg_rdata <= words;
         8'h0C: reg_rdata <= {24'd0, 8'(lane_enable)};
         8'h0D: reg_rdata <= {28'd0, duty_code};
-        8'b0001_0???: reg_rdata <= {16'd0, timeouts[16*reg_addr[2:0] +: 16]};
-        8'b0001_1???: reg_rdata <= {16'd0, step_clocks[16*reg_addr[2:0] +: 16]};
+        8'b0001_0???: reg_rdata <= {16'd0, timeouts[16*bus_addr[2:0] +: 16]};
+        8'b0001_1???: reg_rdata <= {16'd0, step_clocks[16*bus_addr[2:0] +: 16]};
         8'b0010_????:
-          if (reg_addr[3:1] < LANES)
-            reg_rdata <= {10'd0, thresholds[18*reg_addr[3:0]+12 +: 6], 2'd0,
-                          thresholds[18*reg_addr[3:0]+6 +: 6], 2'd0, thresholds[18*reg_addr[3:0] +: 6]};
+          if (bus_addr[3:1] < LANES)
+            reg_rdata <= {10'd0, thresholds[18*bus_addr[3:0]+12 +: 6], 2'd0,
+                          thresholds[18*bus_addr[3:0]+6 +: 6], 2'd0, thresholds[18*bus_addr[3:0] +: 6]};
         8'b0011_0???:
-          if (reg_addr[2:0] < LANES)
-            reg_rdata <= {22'd0, align[8*reg_addr[2:0]+6 +: 2], 2'd0, align[8*reg_addr[2:0] +: 6]};
+          if (bus_addr[2:0] < LANES)
+            reg_rdata <= {22'd0, align[8*bus_addr[2:0]+6 +: 2], 2'd0, align[8*bus_addr[2:0] +: 6]};
         8'b0011_1???:
-          if (reg_addr[2:0] < LANES) reg_rdata <= captured[32*reg_addr[2:0] +: 32];
+          if (bus_addr[2:0] < LANES) reg_rdata <= captured[32*bus_addr[2:0] +: 32];
         8'b01??_????:
-          if (reg_addr[5:3] < LANES && reg_addr[2:0] < 3'd6)
-            reg_rdata <= {16'd0, errors[16*(6*reg_addr[5:3] + reg_addr[2:0]) +: 16]};
-          else if (reg_addr[5:3] < LANES && reg_addr[2:0] == 3'd6)
-            reg_rdata <= {16'd0, word_errors[16*reg_addr[5:3] +: 16]};
+          if (bus_addr[5:3] < LANES && bus_addr[2:0] < 3'd6)
+            reg_rdata <= {16'd0, errors[16*(6*bus_addr[5:3] + bus_addr[2:0]) +: 16]};
+          else if (bus_addr[5:3] < LANES && bus_addr[2:0] == 3'd6)
+            reg_rdata <= {16'd0, word_errors[16*bus_addr[5:3] +: 16]};
         default: ;
       endcase
     end

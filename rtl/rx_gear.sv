@@ -11,8 +11,9 @@ module rx_gear
   input  logic [LANES*2-1:0]    pairing,      // 0 same word, 1 odd lags, 2 odd leads
   input  logic [LANES*2-1:0]    word_delay,
   input  logic                  search,       // look for the marker at every slip
+  output logic                  fifo_valid,   // fifo_word is read this cycle, valid follows it
+  output logic [LANES*32-1:0]   fifo_word,    // lane l: {later clk_rx word, earlier clk_rx word}
   output logic                  valid,
-  output logic [LANES*32-1:0]   raw,          // lane l: {later clk_rx word, earlier clk_rx word}
   output logic [LANES*32-1:0]   word,         // aligned word, symbol k: MSB in bit k, LSB in bit 16+k
   output logic [LANES*16-1:0]   marker_hits   // lane l, slip s: the marker is in the window at slip s
 );
@@ -28,13 +29,17 @@ module rx_gear
   logic                second;
   logic [3:0]          write_bin, write_gray;
   logic [3:0]          read_gray_rx1, read_gray_rx2;
+  logic [3:0]          write_next;
   logic                full;
 
   always_comb
     for (int l = 0; l < LANES; l++)
       pair_word[32*l +: 32] = {rx_data[16*l +: 16], first_word[16*l +: 16]};
 
-  assign full = write_gray == {~read_gray_rx2[3:2], read_gray_rx2[1:0]};
+  // full is registered from the write pointer's next value and the synchronised read pointer, so
+  // the storage's write enables start at a flop. The read pointer is then a clock older, which can
+  // only make the FIFO look fuller.
+  assign write_next = second && !full ? (write_bin + 4'd1) ^ ((write_bin + 4'd1) >> 1) : write_gray;
 
   always_ff @(posedge clk_rx or negedge rst_rx_n)
     if (!rst_rx_n) begin
@@ -44,10 +49,12 @@ module rx_gear
       write_gray    <= '0;
       read_gray_rx1 <= '0;
       read_gray_rx2 <= '0;
+      full          <= 1'b0;
     end else begin
       second        <= ~second;
       read_gray_rx1 <= read_gray;
       read_gray_rx2 <= read_gray_rx1;
+      full          <= write_next == {~read_gray_rx2[3:2], read_gray_rx2[1:0]};
       if (!second) begin
         first_word <= rx_data;
       end else if (!full) begin
@@ -63,8 +70,6 @@ module rx_gear
   logic [3:0]          write_gray_1, write_gray_2, write_level_bin;
   logic [3:0]          level;
   logic                started, empty, read;
-  logic                fifo_valid;
-  logic [LANES*32-1:0] fifo_word;
 
   assign write_level_bin = write_gray_2 ^ (write_gray_2 >> 1) ^ (write_gray_2 >> 2) ^ (write_gray_2 >> 3);
   assign level = write_level_bin - read_bin;
@@ -124,7 +129,6 @@ module rx_gear
         past_1                 <= '0;
         past_2                 <= '0;
         delayed                <= '0;
-        raw[32*l +: 32]        <= '0;
         word[32*l +: 32]       <= '0;
         marker_hits[16*l +: 16] <= '0;
       end else if (fifo_valid) begin : align_word
@@ -160,10 +164,9 @@ module rx_gear
           2'd2:    word[32*l +: 32] <= delayed[63:32];
           default: word[32*l +: 32] <= delayed[95:64];
         endcase
-        delayed         <= {delayed[63:0], aligned};
-        raw[32*l +: 32] <= fifo_word[32*l +: 32];
-        past_1          <= fifo_word[32*l +: 32];
-        past_2          <= past_1;
+        delayed <= {delayed[63:0], aligned};
+        past_1  <= fifo_word[32*l +: 32];
+        past_2  <= past_1;
       end
   end
 

@@ -63,8 +63,8 @@ module savrel_byte
   // DATA PATH
   logic [2:0]            pattern;
   logic [LANES*8-1:0]    align;
-  logic [LANES*32-1:0]   tx_words, raw, rx_words;
-  logic                  valid;
+  logic [LANES*32-1:0]   tx_words, fifo_word, rx_words;
+  logic                  fifo_valid, valid;
   logic [LANES*16-1:0]   marker_hits;
   logic [LANES*96-1:0]   errors;
   logic [LANES*72-1:0]   balance;
@@ -117,14 +117,15 @@ module savrel_byte
   assign train_done = done;
 
   // CODES
-  // The sequencer drives the codes while it runs and the registers hold them otherwise.
+  // The sequencer's working codes drive the outputs, and follow the registers while it is idle.
+  // The pattern switches at once, because the checkers score by it.
   assign pattern    = train_busy ? train_pattern : reg_pattern;
-  assign slew_code  = train_busy ? train_slew : reg_slew;
-  assign trim_code  = train_busy ? train_trim : reg_trim;
-  assign duty_code  = train_busy ? train_duty : reg_duty;
-  assign delay_code = train_busy ? train_delay : reg_delay;
-  assign thr_code   = train_busy ? train_thresholds : reg_thresholds;
-  assign align      = train_busy ? train_align : reg_align;
+  assign slew_code  = train_slew;
+  assign trim_code  = train_trim;
+  assign duty_code  = train_duty;
+  assign delay_code = train_delay;
+  assign thr_code   = train_thresholds;
+  assign align      = train_align;
 
   always_comb
     for (int l = 0; l < LANES; l++) begin
@@ -157,7 +158,7 @@ module savrel_byte
     .clk_rx(clk_rx), .rst_rx_n(rst_rx_n), .rx_data(rx_data),
     .clk(clk), .rst_n(rst_core_n),
     .slip(slip), .pairing(pairing), .word_delay(word_delay), .search(marker_search),
-    .valid(valid), .raw(raw), .word(rx_words), .marker_hits(marker_hits)
+    .fifo_valid(fifo_valid), .fifo_word(fifo_word), .valid(valid), .word(rx_words), .marker_hits(marker_hits)
   );
 
   assign check_msb     = pattern == PATTERN_PRBS || pattern == PATTERN_OUTER || pattern == PATTERN_INNER
@@ -170,7 +171,7 @@ module savrel_byte
 
   for (genvar l = 0; l < LANES; l++) begin : check
     prbs_chk lane_checker (
-      .clk(clk), .rst_n(rst_core_n), .valid(valid), .raw(raw[32*l +: 32]),
+      .clk(clk), .rst_n(rst_core_n), .fifo_valid(fifo_valid), .fifo_word(fifo_word[32*l +: 32]), .valid(valid),
       .check_msb(check_msb), .check_lsb(check_lsb),
       .count_enable(count_enable), .clear(counter_clear),
       .word(rx_words[32*l +: 32]), .word_check(word_check), .user_word(user_word),

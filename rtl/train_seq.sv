@@ -101,8 +101,10 @@ module train_seq
   state_t    state, after_measure;
   measure_t  measure_phase;
   logic      measure_errors;     // count errors after the settle wait
-  logic [15:0] wait_count, counted;
+  logic [15:0] wait_count, settle_left, words_left;
   logic [15:0] step_count;
+  logic        settled, last_word;
+  logic [15:0] steps_left;         // clocks of the step before its time-out
   logic [31:0] total_count;
   logic [5:0]  scored;
   logic        resuming;
@@ -122,6 +124,8 @@ module train_seq
   logic                      upper_search;
   logic [2:0]                iteration;
   logic [SEARCHERS*6-1:0]    search_low, search_high, search_middle, lower_edge, original;
+  logic [SEARCHERS*6-1:0]    middle, original_floor, original_ceiling;
+  logic [SEARCHERS-1:0]      window_at_middle, window_at_high;
   logic [SEARCHERS-1:0]      predicate;
 
   assign kind = pass_index == 2'd0 ? 2'd1 : pass_index == 2'd1 ? 2'd2 : 2'd0;
@@ -149,12 +153,15 @@ module train_seq
   // A narrowed search never measures its end codes, so an edge found next to one of them is not
   // taken as closed. Codes 0 and 63 count as closed, as in the full search.
   function automatic logic edges_inside(input logic [5:0] lower, input logic [5:0] upper,
-                                        input logic [5:0] stored);
-    logic [5:0] floor_code, ceiling_code;
-    floor_code   = span_floor(stored);
-    ceiling_code = span_ceiling(stored);
+                                        input logic [5:0] floor_code, input logic [5:0] ceiling_code);
     return (floor_code == 6'd0 || lower > floor_code + 6'd1)
            && (ceiling_code == 6'd63 || upper < ceiling_code);
+  endfunction
+
+  function automatic logic closed_window(input logic [5:0] lower, input logic [5:0] upper,
+                                         input logic [5:0] floor_code, input logic [5:0] ceiling_code,
+                                         input logic narrowed);
+    return upper > lower && (!narrowed || edges_inside(lower, upper, floor_code, ceiling_code));
   endfunction
 
   // PASS CHECK
@@ -181,6 +188,8 @@ module train_seq
   logic [6:0] window_low_fail, window_high_fail, centre;
   logic [6:0] delay_low, delay_high, edge_lower, edge_upper;
   logic       centre_pass;
+  logic       window_open, wider;   // judged in EDGE_SET for EDGE_DONE
+  logic [6:0] window_width;
   logic [2:0] slew_try, best_slew;
   logic [6:0] best_centre;
   logic [1:0] check_point;
@@ -215,9 +224,65 @@ module train_seq
     else if (valid) word_index <= word_index + 3'd1;
 
   // MEASUREMENT STROBES
-  assign counter_clear = state == MEASURE && measure_phase == SETTLING && wait_count >= settle
-                         && measure_errors;
+  assign counter_clear = state == MEASURE && measure_phase == SETTLING && settled && measure_errors;
   assign count_enable  = state == MEASURE && measure_phase == COUNTING;
+
+  // SETTLE, DWELL AND TIME-OUT COUNTERS
+  // Each counts down from its register, which is read when the wait, the dwell or the step starts,
+  // so that the sequence and the checkers' clear act on a zero test and not on a comparison. The
+  // threshold window at either end of the last halving is judged while the errors are counted,
+  // because its bounds stay still from THRESHOLD_SET to THRESHOLD_EVAL.
+  logic [2:0]  limit_index;
+  logic        setting, step_starts;
+
+  assign setting = state == TERM_SET || state == DUTY_SET || state == COARSE_SET || state == THRESHOLD_SET
+                   || state == WINDOW_SET || state == EDGE_SET || state == CHECK_SET || state == ALIGN_SET;
+
+  assign settled   = settle_left == '0;
+  assign last_word = words_left[15:1] == '0;
+
+  always_comb begin
+    step_starts = state == STEP_END || state == RESTART || (state == IDLE && start);
+    limit_index = state == STEP_END ? 3'(step)
+                : state == RESTART  ? 3'(STEP_COARSE - 4'd1)
+                :                     3'(STEP_TERM - 4'd1);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      wait_count  <= '0;
+      settle_left <= '0;
+      words_left  <= '0;
+      steps_left  <= '0;
+      middle      <= '0;
+      window_at_middle <= '0;
+      window_at_high   <= '0;
+    end else begin
+      if (state == DUTY_HOLD)    wait_count <= wait_count + 16'd1;
+      else if (state == DUTY_SET) wait_count <= '0;
+
+      if (setting)
+        settle_left <= settle;
+      else if (state == MEASURE && measure_phase == SETTLING && !settled)
+        settle_left <= settle_left - 16'd1;
+
+      if (state == MEASURE && measure_phase == SETTLING && settled)
+        words_left <= dwell;
+      else if (state == MEASURE && measure_phase == COUNTING && valid && words_left != '0)
+        words_left <= words_left - 16'd1;
+
+      middle      <= search_middle;
+      if (step_starts)
+        steps_left <= timeouts[16*limit_index +: 16];
+      else if (busy && state != FINISH && steps_left != '0)
+        steps_left <= steps_left - 16'd1;
+      for (int i = 0; i < SEARCHERS; i++) begin
+        window_at_middle[i] <= closed_window(lower_edge[6*i +: 6], middle[6*i +: 6], original_floor[6*i +: 6],
+                                             original_ceiling[6*i +: 6], resuming);
+        window_at_high[i]   <= closed_window(lower_edge[6*i +: 6], search_high[6*i +: 6],
+                                             original_floor[6*i +: 6], original_ceiling[6*i +: 6], resuming);
+      end
+    end
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n)
@@ -226,8 +291,6 @@ module train_seq
       after_measure      <= IDLE;
       measure_phase      <= SETTLING;
       measure_errors     <= 1'b0;
-      wait_count         <= '0;
-      counted            <= '0;
       step_count         <= '0;
       total_count        <= '0;
       scored             <= '0;
@@ -266,6 +329,8 @@ module train_seq
       search_high        <= '0;
       lower_edge         <= '0;
       original           <= '0;
+      original_floor     <= '0;
+      original_ceiling   <= '0;
       scan               <= '0;
       run_start          <= '0;
       best_low           <= '0;
@@ -283,6 +348,9 @@ module train_seq
       edge_lower         <= '0;
       edge_upper         <= '0;
       centre_pass        <= 1'b0;
+      window_open        <= 1'b0;
+      wider              <= 1'b0;
+      window_width       <= '0;
       slew_try           <= '0;
       best_slew          <= '0;
       best_centre        <= '0;
@@ -301,7 +369,15 @@ module train_seq
       if (busy) total_count <= total_count + 32'd1;
 
       case (state)
-        IDLE:
+        // The working codes follow the registers while idle, so that they drive the outputs at
+        // all times.
+        IDLE: begin
+          trim       <= reg_trim;
+          duty       <= reg_duty;
+          delay      <= reg_delay;
+          slew       <= reg_slew;
+          thresholds <= reg_thresholds;
+          align      <= reg_align;
           if (start) begin
             busy               <= 1'b1;
             done               <= 1'b0;
@@ -318,6 +394,7 @@ module train_seq
             locked             <= '0;
             state              <= STEP_BEGIN;
           end
+        end
 
         // STEP CONTROL
         STEP_BEGIN: begin
@@ -417,19 +494,13 @@ module train_seq
         // SETTLE, THEN COUNT ERRORS OVER THE DWELL
         MEASURE:
           case (measure_phase)
-            SETTLING: begin
-              wait_count <= wait_count + 16'd1;
-              if (wait_count >= settle) begin
-                counted       <= '0;
+            SETTLING:
+              if (settled) begin
                 measure_phase <= COUNTING;
                 if (!measure_errors) state <= after_measure;
               end
-            end
             COUNTING:
-              if (valid) begin
-                counted <= counted + 16'd1;
-                if (counted + 16'd1 >= dwell) measure_phase <= FLUSHING;
-              end
+              if (valid && last_word) measure_phase <= FLUSHING;
             default:
               state <= after_measure;
           endcase
@@ -439,7 +510,6 @@ module train_seq
           trim           <= term_code;
           state          <= MEASURE;
           measure_phase  <= SETTLING;
-          wait_count     <= '0;
           measure_errors <= 1'b0;
           after_measure  <= TERM_EVAL;
         end
@@ -469,14 +539,11 @@ module train_seq
         // high, or at code 15 with dhi low, sets the step's status bit.
         DUTY_SET: begin
           duty       <= duty_found | duty_bit;
-          wait_count <= '0;
           state      <= DUTY_HOLD;
         end
 
-        DUTY_HOLD: begin
-          wait_count <= wait_count + 16'd1;
+        DUTY_HOLD:
           if (wait_count + 16'd1 >= DUTY_WAIT) state <= DUTY_EVAL;
-        end
 
         DUTY_EVAL:
           if (duty_bit != '0) begin
@@ -495,7 +562,6 @@ module train_seq
           delay          <= scan;
           state          <= MEASURE;
           measure_phase  <= SETTLING;
-          wait_count     <= '0;
           measure_errors <= 1'b1;
           after_measure  <= COARSE_EVAL;
         end
@@ -549,6 +615,8 @@ module train_seq
             search_low[6*i +: 6]  <= resuming ? span_floor(thresholds[6*(3*i + kind) +: 6]) : 6'd0;
             search_high[6*i +: 6] <= resuming ? thresholds[6*(3*i + kind) +: 6] : 6'd63;
             original[6*i +: 6]    <= thresholds[6*(3*i + kind) +: 6];
+            original_floor[6*i +: 6]   <= span_floor(thresholds[6*(3*i + kind) +: 6]);
+            original_ceiling[6*i +: 6] <= span_ceiling(thresholds[6*(3*i + kind) +: 6]);
           end
           state <= THRESHOLD_SET;
         end
@@ -558,17 +626,18 @@ module train_seq
             thresholds[6*(3*i + kind) +: 6] <= search_middle[6*i +: 6];
           state          <= MEASURE;
           measure_phase  <= SETTLING;
-          wait_count     <= '0;
           measure_errors <= 1'b1;
           after_measure  <= THRESHOLD_EVAL;
         end
 
+        // The search bounds have not moved since THRESHOLD_SET, so the registered middle is the one
+        // that was measured.
         THRESHOLD_EVAL: begin
           iteration <= iteration + 3'd1;
           state     <= THRESHOLD_SET;
           for (int i = 0; i < SEARCHERS; i++)
-            if (predicate[i]) search_high[6*i +: 6] <= search_middle[6*i +: 6];
-            else              search_low[6*i +: 6]  <= search_middle[6*i +: 6];
+            if (predicate[i]) search_high[6*i +: 6] <= middle[6*i +: 6];
+            else              search_low[6*i +: 6]  <= middle[6*i +: 6];
 
           // six halvings cover the 64 codes
           if (iteration == (resuming ? RESUME_LAST_HALVING : 3'd5)) begin
@@ -576,18 +645,17 @@ module train_seq
             if (!upper_search) begin
               upper_search <= 1'b1;
               for (int i = 0; i < SEARCHERS; i++) begin
-                lower_edge[6*i +: 6]  <= predicate[i] ? search_middle[6*i +: 6] : search_high[6*i +: 6];
+                lower_edge[6*i +: 6]  <= predicate[i] ? middle[6*i +: 6] : search_high[6*i +: 6];
                 search_low[6*i +: 6]  <= resuming ? original[6*i +: 6] : 6'd0;
-                search_high[6*i +: 6] <= resuming ? span_ceiling(original[6*i +: 6]) : 6'd63;
+                search_high[6*i +: 6] <= resuming ? original_ceiling[6*i +: 6] : 6'd63;
               end
             end else begin
               logic open_window;
               open_window = 1'b0;
               for (int i = 0; i < SEARCHERS; i++) begin
                 logic [5:0] upper_edge;
-                upper_edge = predicate[i] ? search_middle[6*i +: 6] : search_high[6*i +: 6];
-                if (lane_enable[i/2] && upper_edge > lower_edge[6*i +: 6]
-                    && (!resuming || edges_inside(lower_edge[6*i +: 6], upper_edge, original[6*i +: 6]))) begin
+                upper_edge = predicate[i] ? middle[6*i +: 6] : search_high[6*i +: 6];
+                if (lane_enable[i/2] && (predicate[i] ? window_at_middle[i] : window_at_high[i])) begin
                   thresholds[6*(3*i + kind) +: 6] <=
                     6'((7'(lower_edge[6*i +: 6]) + 7'(upper_edge) - 7'd1) >> 1);
                 end else begin
@@ -615,7 +683,6 @@ module train_seq
           delay          <= centre;
           state          <= MEASURE;
           measure_phase  <= SETTLING;
-          wait_count     <= '0;
           measure_errors <= 1'b1;
           after_measure  <= EDGE_CENTRE;
         end
@@ -637,14 +704,16 @@ module train_seq
               delay_low    <= centre;
               delay_high   <= window_high_fail;
             end else begin
-              edge_upper <= delay_high;
-              state      <= EDGE_DONE;
+              edge_upper   <= delay_high;
+              window_width <= delay_high - edge_lower;
+              window_open  <= delay_high > edge_lower;
+              wider        <= 7'(delay_high - edge_lower) > best_width;
+              state        <= EDGE_DONE;
             end
           end else begin
             delay          <= 7'((8'(delay_low) + 8'(delay_high)) >> 1);
             state          <= MEASURE;
             measure_phase  <= SETTLING;
-            wait_count     <= '0;
             measure_errors <= 1'b1;
             after_measure  <= EDGE_EVAL;
           end
@@ -657,9 +726,9 @@ module train_seq
 
         EDGE_DONE:
           if (step == STEP_SLEW) begin
-            if (centre_pass && edge_upper - edge_lower > best_width) begin
+            if (centre_pass && wider) begin
               found       <= 1'b1;
-              best_width  <= edge_upper - edge_lower;
+              best_width  <= window_width;
               best_slew   <= slew_try;
               best_centre <= 7'((8'(edge_lower) + 8'(edge_upper) - 8'd1) >> 1);
             end
@@ -669,7 +738,7 @@ module train_seq
               slew_try <= slew_try + 3'd1;
               state    <= WINDOW_SET;
             end
-          end else if (centre_pass && edge_upper > edge_lower) begin
+          end else if (centre_pass && window_open) begin
             delay        <= 7'((8'(edge_lower) + 8'(edge_upper) - 8'd1) >> 1);
             commit_delay <= 1'b1;
             state        <= STEP_END;
@@ -698,7 +767,6 @@ module train_seq
           scored         <= check_point == 2'd0 ? 6'b111111 : MIDDLE_SLICERS;
           state          <= MEASURE;
           measure_phase  <= SETTLING;
-          wait_count     <= '0;
           measure_errors <= 1'b1;
           after_measure  <= CHECK_EVAL;
         end
@@ -735,7 +803,6 @@ module train_seq
           watched        <= '0;
           state          <= MEASURE;
           measure_phase  <= SETTLING;
-          wait_count     <= '0;
           measure_errors <= 1'b0;
           after_measure  <= ALIGN_WATCH;
         end
@@ -785,7 +852,7 @@ module train_seq
       // TIME-OUT
       if (busy && state != STEP_END && state != FINISH && state != RESTART) begin
         step_count <= step_count + 16'd1;
-        if (step_count >= timeouts[16*(step-4'd1) +: 16]) begin
+        if (steps_left == '0) begin
           timed_out[step-4'd1] <= 1'b1;
           commit_trim          <= 1'b0;
           commit_duty          <= 1'b0;
