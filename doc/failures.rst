@@ -498,20 +498,25 @@ Ripple adders from the kit's adder cells
    speed script with no adder map file reached -5.4 ns. Synthesis against the slow Liberty moved the
    slack by under 0.5 ns and was not kept.
 
-Setup at 125 MHz missed at the slow corner (open)
+Setup at 125 MHz missed at the slow corner
    The flow's repair after the clock tree took the worst setup slack at ss, 100 °C and 1.60 V with a
    5% derate only from -5.68 to -3.90 ns, and the repair after global routing ended at -4.21 ns over
-   6,175 endpoints. The paths are deep in the RTL: the checker's charge, count of ones and saturating
-   add in one clock (from the pattern register through the plane-flag decode), the sequencer's state
-   and commit logic behind chains of 16-bit comparisons, the register read mux and write decode
-   behind the address input, the align mux into rx_gear behind the busy select (about 400 loads),
-   the code outputs behind the same select, tx_gear's half-cycle load with 256 loads, and the FIFO's
-   write enables within one clk_rx period. A checker that counted in one clock and added in the
-   next, from local copies of the plane flags, with the measurement waiting one clock more before it
-   read the counters, passed the logic bench and the reset test. In the clean-clone CI run at
-   ``aa3fa4c`` the changed timing of the search points moved the training at slow_cold to delay 87,
-   where the model's margin is 0.126 UI against the 0.15 of timing_margin, so it was taken out. The
-   pipeline must come with a training that does not hang on one delay code at slow_cold.
+   6,175 endpoints. The paths were deep in the RTL: the checker's charge, count of ones and
+   saturating add in one clock (from the pattern register through the plane-flag decode), the
+   sequencer's state and commit logic behind chains of 16-bit comparisons, the register read mux and
+   write decode behind the address input, the align mux into rx_gear behind the busy select (about
+   400 loads), the code outputs behind the same select, tx_gear's half-cycle load with 256 loads,
+   and the FIFO's write enables within one clk_rx period. A first checker that counted in one clock
+   and added in the next, with the measurement waiting one clock more before it read the counters,
+   moved the training at slow_cold to delay 87 (0.126 UI against the 0.15 of timing_margin) in the
+   clean-clone CI run at ``aa3fa4c``, because every search point took a clock more, and it was taken
+   out. The logic was then restructured so that no step of the training moves by a clock (see the
+   timing structure in the logic notes): the checker runs a clock ahead on the FIFO's word, the bus
+   is registered, the waits and time-outs count down, the window comparisons are made while the
+   errors are counted, and the working codes drive the outputs. The logic bench's check records are
+   the same line for line, and the model bench at slow_cold trains to the same codes. With placement
+   parasitics and before any timing repair, the worst setup slack at the slow corner went from
+   -5.12 ns (TNS -8,198 ns) to -0.83 ns (TNS -5.0 ns), on the register read mux.
 
 Antenna repair reopened the route
    After a clean detailed route (0 violations after 14 iterations) the antenna check found 111

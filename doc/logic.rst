@@ -534,8 +534,8 @@ Timing structure
 ----------------
 
 The logic must close 125 MHz at the slow corner of the kit's cells (ss, 100 °C, 1.60 V) with a 5%
-derate, and about 40 gate delays fit in a core clock there. Five choices keep the deep logic off
-single-cycle paths without moving any step of the training by a clock:
+derate, and about 40 gate delays fit in a core clock there. The following choices keep the deep
+logic off single-cycle paths without moving any step of the training by a clock:
 
 * ``prbs_chk`` works on the FIFO's output word, a clock before ``valid``, and registers each
   slicer's count of located errors and its signed step of the balance. The counters add these in
@@ -543,18 +543,25 @@ single-cycle paths without moving any step of the training by a clock:
   them, so the sequencer reads the same counts at the same clock.
 * The register bus is registered before its decode. A write to CONTROL still acts in the clock of
   the write.
-* The sequencer compares its wait and dwell counters on their next values and registers the result,
-  and counts the time-out down from the step's register. The threshold window at either end of the
-  last halving is judged while the errors of that halving are counted.
+* The settle wait, the dwell and the step's time-out count down from their registers, which are
+  read as each starts, so the sequence acts on zero tests. The threshold window at either end of
+  the last halving is judged while the errors of that halving are counted, and the strobe window's
+  width is compared with the best one as its upper edge is found.
+* The FIFO's full flag and its row enables are registered from the write pointer's next value, so
+  the storage's write enables start at a flop.
 * The sequencer's working codes follow the registers while it is idle and drive ``slew_code``,
   ``trim_code``, ``duty_code``, ``delay_code``, ``thr_code`` and rx_gear's alignment directly, so no
   select behind ``train_busy`` sits in front of them. A register write reaches these outputs a clock
   later than it would through a select.
-* tx_gear's wide load enable is a rising-edge flop, set from the falling-edge phase detector half a
-  clk_tx period earlier.
+* tx_gear samples clk's toggle at every rising edge of clk_tx, with a whole clk_tx period from clk,
+  and its wide load enable is a flop of the same edge. At the edge shared with clk the toggle keeps
+  its old value, as the hold check at that edge requires, so the first half of each word still
+  leaves a clk_tx period after clk launches it.
 
-The logic bench gives the same result, word for word, for every check of every case with this
-structure as without it, and the model bench at slow_cold trains to the same codes.
+Every check of every case of the logic bench reports the same figures as on the RTL before this
+structure (the bench's check records compared line by line), and the model bench at slow_cold
+trains to the same codes (slew 7, delay 88, a margin of 0.175 UI). A write to settle, dwell or a
+time-out while a training runs takes effect at the next wait, dwell or step.
 
 Checks
 ------

@@ -29,17 +29,20 @@ module rx_gear
   logic                second;
   logic [3:0]          write_bin, write_gray;
   logic [3:0]          read_gray_rx1, read_gray_rx2;
-  logic [3:0]          write_next;
-  logic                full;
+  logic [3:0]          write_next, write_bin_next;
+  logic                full, full_next;
+  logic [DEPTH-1:0]    write_row;         // storage row written in this clk_rx cycle
 
   always_comb
     for (int l = 0; l < LANES; l++)
       pair_word[32*l +: 32] = {rx_data[16*l +: 16], first_word[16*l +: 16]};
 
-  // full is registered from the write pointer's next value and the synchronised read pointer, so
-  // the storage's write enables start at a flop. The read pointer is then a clock older, which can
-  // only make the FIFO look fuller.
-  assign write_next = second && !full ? (write_bin + 4'd1) ^ ((write_bin + 4'd1) >> 1) : write_gray;
+  // full and the row enables are registered from the pointers' next values, so the storage's write
+  // enables start at a flop. The synchronised read pointer is then a clock older, which can only
+  // make the FIFO look fuller.
+  assign write_bin_next = second && !full ? write_bin + 4'd1 : write_bin;
+  assign write_next     = write_bin_next ^ (write_bin_next >> 1);
+  assign full_next      = write_next == {~read_gray_rx2[3:2], read_gray_rx2[1:0]};
 
   always_ff @(posedge clk_rx or negedge rst_rx_n)
     if (!rst_rx_n) begin
@@ -50,11 +53,14 @@ module rx_gear
       read_gray_rx1 <= '0;
       read_gray_rx2 <= '0;
       full          <= 1'b0;
+      write_row     <= '0;
     end else begin
       second        <= ~second;
       read_gray_rx1 <= read_gray;
       read_gray_rx2 <= read_gray_rx1;
-      full          <= write_next == {~read_gray_rx2[3:2], read_gray_rx2[1:0]};
+      full          <= full_next;
+      for (int row = 0; row < DEPTH; row++)
+        write_row[row] <= !second && !full_next && write_bin_next[2:0] == row;
       if (!second) begin
         first_word <= rx_data;
       end else if (!full) begin
@@ -64,7 +70,8 @@ module rx_gear
     end
 
   always_ff @(posedge clk_rx)
-    if (second && !full) memory[write_bin[2:0]] <= pair_word;
+    for (int row = 0; row < DEPTH; row++)
+      if (write_row[row]) memory[row] <= pair_word;
 
   // READ SIDE, clk
   logic [3:0]          write_gray_1, write_gray_2, write_level_bin;

@@ -9,8 +9,7 @@ module tx_gear #(parameter int LANES = 8) (
 );
 
   logic                core_toggle;
-  logic                toggle_seen;
-  logic                word_seen;
+  logic                toggle_seen, toggle_last;
   logic                load;
   logic [LANES*16-1:0] second_half;
 
@@ -18,23 +17,21 @@ module tx_gear #(parameter int LANES = 8) (
     if (!rst_n) core_toggle <= 1'b0;
     else        core_toggle <= ~core_toggle;
 
-  // The phase is taken on the falling edge of clk_tx, away from the clk edge, so that no flop
-  // samples a clk-domain signal on an edge that it shares with clk. word_seen is high from the
-  // falling edge after a new word for one clk_tx period. load takes its complement at every rising
-  // edge, which makes it high in the period that ends with the first half of the word, so the wide
-  // load enable starts from a rising-edge flop and has a whole clk_tx period.
-  always_ff @(negedge clk_tx or negedge rst_tx_n)
+  // toggle_seen takes core_toggle at every rising edge of clk_tx. At the edge that it shares with
+  // clk it keeps the old value, which the hold check at that edge covers, so a new word is seen
+  // one clk_tx period after clk launches it. load is set in the period after that and takes the
+  // first half of the next word at the end of it, a whole clk_tx period after clk launches that
+  // word, and every flop of this crossing has a whole period.
+  always_ff @(posedge clk_tx or negedge rst_tx_n)
     if (!rst_tx_n) begin
       toggle_seen <= 1'b0;
-      word_seen   <= 1'b0;
+      toggle_last <= 1'b0;
+      load        <= 1'b0;
     end else begin
       toggle_seen <= core_toggle;
-      word_seen   <= core_toggle ^ toggle_seen;
+      toggle_last <= toggle_seen;
+      load        <= toggle_seen ^ toggle_last;
     end
-
-  always_ff @(posedge clk_tx or negedge rst_tx_n)
-    if (!rst_tx_n) load <= 1'b0;
-    else           load <= ~word_seen;
 
   always_ff @(posedge clk_tx or negedge rst_tx_n)
     if (!rst_tx_n) begin
