@@ -138,9 +138,10 @@ and 0x0E (LSB), the same on every lane, so the LSB plane is the MSB plane 64 bit
      - the marker word 0x5A33F0CA on every eighth word, full PRBS between
 
 ``tx_gear`` sends bits 0 to 7 of each plane in the first 250 MHz word and bits 8 to 15 in the
-second. It takes the phase of ``clk`` on the falling edge of ``clk_tx`` and loads the core word on
-the ``clk_tx`` rising edge halfway through the ``clk`` cycle, so no flop samples a signal of the
-other domain on an edge that both clocks share.
+second. It samples a toggle of ``clk`` on every rising edge of ``clk_tx`` and loads the core word on
+the ``clk_tx`` rising edge halfway through the ``clk`` cycle, a whole ``clk_tx`` period after the
+word is launched. The toggle keeps its old value at the edge that both clocks share, which the hold
+check of that edge covers.
 
 Receive path
 ------------
