@@ -32,9 +32,9 @@ export PLACE_DENSITY    = 0.55
 # again with the tree in place (post_cts.tcl).
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
-export SETUP_SLACK_MARGIN     = 0.1
+export SETUP_SLACK_MARGIN     = 0.2
 export HOLD_SLACK_MARGIN      = 0.1
-export TNS_END_PERCENT        = 20
+export TNS_END_PERCENT        = 100
 
 # FINAL REPORT
 # The bench times the routed layout itself, so the flow's IR drop analysis is left out.

@@ -56,7 +56,8 @@ module prbs_chk
       logic [7:0]  charged_ones [6];
       logic [14:0] window;
       logic [15:0] flags;
-      logic [4:0]  up, total;
+      logic [4:0]  total, biased;
+      logic        not_zero;
 
       bits[0] = {fifo_word[19:16], fifo_word[3:0]};
       bits[1] = {fifo_word[23:20], fifo_word[7:4]};
@@ -88,15 +89,18 @@ module prbs_chk
         charged_ones[3*phase]   = charged[3*phase] & previous[2*phase+1];
       end
 
+      // The balance step (false ones minus false zeros) is taken as one count of 16 bits, the false
+      // ones and the bits that are not false zeros, less 8, which saves a subtraction in this clock.
       for (int slicer = 0; slicer < 6; slicer++) begin
-        up    = '0;
-        total = '0;
+        total  = '0;
+        biased = '0;
         for (int b = 0; b < 8; b++) begin
-          up    = up + 5'(charged_ones[slicer][b]);
-          total = total + 5'(charged[slicer][b]);
+          not_zero = !charged[slicer][b] || charged_ones[slicer][b];
+          total    = total + 5'(charged[slicer][b]);
+          biased   = biased + 5'(charged_ones[slicer][b]) + 5'(not_zero);
         end
         charged_count[4*slicer +: 4] <= 4'(total);
-        charged_sign[5*slicer +: 5]  <= up + up - total;
+        charged_sign[5*slicer +: 5]  <= biased - 5'd8;
       end
       primed_word <= primed == 2'd3;
 
