@@ -438,8 +438,9 @@ Coarse strobe search hopped the gap between windows
 A one-bit inversion widened by a size cast
    The checker's balance step was first written as a count of ``5'(~charged[b] | ones[b])``. The
    cast sizes the expression to five bits before the inversion, so each term added 30 or 31 in
-   place of 0 or 1, and the logic bench failed 10 checks (thresholds trained off their eyes, time-outs
-   and PRBS errors after training). The term is now a one-bit variable set with a logical not.
+   place of 0 or 1. The logic bench failed, with time-outs, fallback lanes and PRBS errors after
+   training in the resume cases, and the run was stopped. The term is now a one-bit variable set
+   with a logical not.
 
 Byte stream read symbols it had not been given
    ByteStream returned the decisions of the clock edges in the same 4 ns window as the word it was
