@@ -535,13 +535,13 @@ steps again, checks the stored codes and searches only around them.
      - Source
    * - Logic bench (RTL on the model of the typical characterisation)
      - 0 failures in 11 cases
-     - ``make logic`` on ``3723edd``
+     - ``tb/logic_bench.py`` on ``d9f7764``
    * - Full training, typical model, long channel
      - 9,226 word clocks
-     - ``make logic`` on ``3723edd``
+     - ``tb/logic_bench.py`` on ``d9f7764``
    * - Resume after a 45 ps strobe drift
      - 2,021 word clocks
-     - ``make logic`` on ``3723edd``
+     - ``tb/logic_bench.py`` on ``d9f7764``
    * - Training budget, full and resume
      - 8,850 to 10,550, and 2,030 to 2,120 word clocks by design (20,000 allowed)
      - *Logic*, section Training
@@ -549,19 +549,41 @@ steps again, checks the stored codes and searches only around them.
      - 18,210 checks passed, 0 failed
      - ``make reset-test``
    * - Synthesis, eight lanes (Yosys)
-     - 56,850 generic cells, no latch
-     - ``make synth`` on ``3723edd``
+     - 59,687 generic cells and 9,891 flops, no latch
+     - ``make synth`` on ``d9f7764``
 
-The logic does not yet meet 125 MHz at the flow's slow corner (ss, 100 °C, 1.60 V, 5% derate). The
-first flow run missed it by 4.21 ns after global routing and did not reach its final report, and
-the flow rows stand unmet (see Not met).
+The logic is built so that the deep logic of the checkers, the sequencer and the register block
+is off single-cycle paths without moving any step of the training by a clock (*Logic*, section
+Timing structure). The flow script takes the RTL through the kit's stock OpenROAD flow on sky130hd,
+repairing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries with a 5% derate
+early and late. Its routed run on ``c91db1d``, outside CI, gave these figures.
 
-The flow script takes the RTL through the kit's stock OpenROAD flow on sky130hd, repairing at the
-slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries with a 5% derate early and late.
-Its first run gave 51,594 cells (0.524 mm² at tt) after synthesis and 81,660 instances on a die of
-1,153 µm square after global routing, where the worst setup slack was -4.21 ns over 6,175 endpoints
-and the worst hold slack +0.11 ns. Its first detailed route was clean after 14 iterations, but
-antenna repair reopened it, and the run was stopped after 80 minutes.
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Route violations, antenna violations
+     - 0, 0
+     - 0
+   * - Setup slack, slow and fast
+     - -0.012 and +1.530 ns
+     - 0 or more
+   * - Hold slack, slow and fast
+     - +0.300 and +0.105 ns
+     - 0 or more
+   * - Cells, their area, and the die
+     - 58,177 cells, 0.623 mm², 1,176 µm square
+     -
+   * - Run time
+     - 92 minutes, 17,680 CPU s, 4.6 GB
+     -
+
+Setup at the slow corner misses by 12 ps on the checker's balance step. The step is now taken as one
+biased count (``d9f7764``), which has not yet been through the flow. The flow stays out of CI while
+its run takes longer than CI allows.
 
 Not met
 -------
@@ -583,10 +605,9 @@ Not met
        trim does not cover the spread at slow and slow_cold.
    * - Flow: route violations, setup and hold slack at slow and fast with 5% derate, derate and
        period
-     - setup -4.21 ns at slow after global routing, hold +0.11 ns
-     - The logic's counters, sequencer, register decode and align muxes are too deep for 125 MHz
-       at the slow library. The flow's run of over 80 minutes keeps it out of CI until they are
-       pipelined.
+     - setup -0.012 ns at slow, every other flow row met (routed run on ``c91db1d``, outside CI)
+     - The checker's balance step misses by 12 ps. The flow's run of 92 minutes keeps it out of
+       CI, which must end within 90.
    * - Long-channel transmit-pad eye at every slew code, at least 0.8 of code 0's (goal)
      - 0.768 at code 7 at fast (E)
      - Gm2's late current is lost from the early-sampled main cursor of the long channel, which

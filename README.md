@@ -309,9 +309,9 @@ serializer, the decision path (no error at any crossing) and rx_term with zq_cal
 
 | figure | value | run |
 |---|---|---|
-| logic bench | 0 failures in 11 cases, 178 CPU s; a full training 9,226 word clocks and a resume 2,021 | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`), `make logic` on `3723edd` |
-| reset test | 18,210 checks passed, 0 failed | `make reset-test` on `3723edd` |
-| synthesis, eight lanes | 56,850 generic cells and 9,343 flops, no latch, about 91 s and 2.6 GB | `make synth` (Yosys with read_slang) on `3723edd` |
+| logic bench | 0 failures in 11 cases, 310 CPU s beside other runs; a full training 9,226 word clocks and a resume 2,021; every check record the same as on `3723edd` | `logic` (RTL in Icarus 13 on the link model of `model/data/char_typical.json`), `tb/logic_bench.py` on `d9f7764` |
+| reset test | 18,210 checks passed, 0 failed | `make reset-test` on `d9f7764` |
+| synthesis, eight lanes | 59,687 generic cells and 9,891 flops, no latch, about 70 s and 2.6 GB | `make synth` (Yosys with read_slang) on `d9f7764` |
 | training budget | 8,850 to 10,550 word clocks by design, time-outs 13,440 in all; a resume at most 18,560 with its fallback | `doc/logic.rst` |
 
 ### Logic flow
@@ -325,46 +325,45 @@ setup and hold are repaired after the SDC is read again, so that the port budget
 registers' mean clock arrival. `flow/run_flow.py` (`make flow`) runs the flow with four threads
 (`SAVREL_FLOW_THREADS`) and then times the routed layout in OpenROAD with the extracted SPEF and one
 corner's Liberty at a time. It is written as a command bench of the sign-off, but it is left out of
-`signoff/savrel.toml` while the logic misses the slow corner, because its run takes over 80 minutes
-and CI must end within 90. The seven flow rows stand in `signoff/pending`.
+`signoff/savrel.toml`, because its last run took 92 minutes and CI must end within 90. The seven
+flow rows stand in `signoff/pending`.
 
 The clocks are clk at 8 ns and clk_tx and clk_rx at 4 ns. clk and clk_tx are timed as synchronous.
 The crossings from and to clk_rx (the FIFO's Gray pointers and the read of its storage) are bounded
 to 4 ns without clock latency, and the codes to the analog blocks to 8 ns. zq_hi, dhi and rst_n have
 no timing to their first flop.
 
-The first run of the bench (`make flow` on the work tree of commit `5f08e8e`, four threads) did
-not finish. It was stopped after 80 minutes in the detailed routing that follows antenna repair, and the logic misses 125 MHz at the slow corner by
-about 4 ns in paths of the RTL (prbs_chk's counters, train_seq's state logic, the register read and
-write decode, the align mux into rx_gear). The figures below are the flow's own, up to that point.
-A checker that added each word's errors one clock after it counted them, from local copies of the
-plane flags, passed `make logic` and `make reset-test`, but in the clean-clone CI run at `aa3fa4c`
-the extra clock of each search point moved the training at slow_cold to delay 87, where the model's
-margin is 0.126 UI against 0.15 (0.175 UI at delay 88 before), and at fast to slew code 1 (0.172
-UI). It was taken out again, and no path is pipelined yet.
-
-A second run, on the RTL with the channel sets (`flow/run.sh`
-with two threads, the settings of `5f08e8e`), ran beside the clean-clone CI run at `aa3fa4c`. Its
-detailed routing held 4.2 GB and was at 7,830 violations in its third iteration after 70 minutes
-when the kernel stopped it for want of memory, with eight lane jobs of about 2.3 GB each beside it.
-The flow therefore cannot run beside a full round of lane jobs in 24 GB, and CI must give it a slot
-of its own memory when it comes back into the sign-off.
+The first runs missed 125 MHz at the slow corner by about 4 ns in the RTL's own paths. The logic was
+restructured so that no step of the training moves by a clock (`doc/logic.rst`, Timing structure):
+every check record of the logic bench stayed the same, and the model bench at slow_cold trained to
+the same codes (slew 7, delay 88, 0.175 UI, `signoff sim` on `c91db1d`). Before any timing repair,
+the worst setup slack at the slow corner with placement parasitics went from -5.12 ns (TNS -8,198
+ns) to -0.83 ns (TNS -5.0 ns). The routed run on `c91db1d` (`flow/run.sh` with four threads beside
+other runs, then `flow/run_flow.py --timing-only` on its layout) gave the figures below. It misses
+setup at the slow corner by 12 ps, on the checker's balance step. Commit `d9f7764` takes that step
+as one biased count of 16 bits and lets the flow repair every violating endpoint against a 0.2 ns
+margin; the logic bench is unchanged by it, and it has not been through the flow yet.
 
 | figure | value |
 |---|---|
-| cells after synthesis | 51,594 (0.524 mm² at tt) |
-| die and core utilisation at the floorplan | 1,153 µm square, 40% |
-| instances after global routing, tap cells included | 81,660 (0.666 mm², 51% of the core) |
-| worst setup slack after global routing, both corners | -4.21 ns over 6,175 endpoints |
-| worst hold slack after global routing, both corners | +0.11 ns |
-| detailed routing | 0 violations after 14 iterations (38,781 after the first), then 111 antenna violations, and 5,389 at the start of the route after diode insertion |
-| wall time to the end of global routing | 38 minutes (synthesis 4.7, floorplan 1.4, placement 10.3, tree and repair 6.2, global routing 15.9) |
-| CPU time to the end of global routing | 4,960 s |
-| peak memory | 3.0 GB (Yosys) |
+| route violations, antenna violations | 0, 0 (met) |
+| setup slack, slow and fast | -0.012 ns (unmet) and +1.530 ns |
+| hold slack, slow and fast | +0.300 and +0.105 ns |
+| derate read back from the SDC, fastest clock | 5.00%, 4.000 ns |
+| cells and their area, fill, decap and taps left out | 58,177 cells, 0.623 mm² |
+| die | 1,176 µm square, 1.38 mm² |
+| wall time | 92 minutes beside other runs: synthesis 3.0, floorplan 0.9, placement 9.2, tree 2.0, global routing 10.7, detailed routing 62.5, report 1.9 |
+| detailed routing | 0 violations after 14 iterations (41,956 after the first), then 106 and 10 antenna violations, each repaired with a new route, and 0 |
+| CPU time and peak memory | 17,680 s, 4.6 GB (detailed routing) |
+
+A run of the flow beside the clean-clone CI run at `aa3fa4c` was killed by the kernel for want of
+memory in detailed routing (4.2 GB beside eight lane jobs of about 2.3 GB each in 24 GB), so CI must
+give the flow a job slot of its own memory when it comes back into the sign-off.
 
 Three planted faults run in the sign-off, each a patch applied to a copy, and the clean-clone CI run
-at `9962a5e` caught all three. The time-out counter that never expires
-(`tests/faults/logic_timeout.patch`) fails logic_failures (6 checks). The CTLE's n-side boost
+at `9962a5e` caught all three. The time-out reloaded at every try of a step
+(`tests/faults/logic_timeout.patch`) fails logic_failures (3 checks in `tb/logic_bench.py` on a copy
+of `ca1633d`, where the stuck lane's strobe search never ends). The CTLE's n-side boost
 capacitors wired to the p source (`tests/faults/ctle_boost_one_source.patch`) take the top code's
 peaking down to 0.2 to 0.8 dB and fail ctle_boost_range. Gm2's level-shift resistors taken from the
 wrong pads (`tests/faults/gm2_straight.patch`) make each Gm2 pair load the bridge, and the swing
