@@ -363,7 +363,7 @@ give the flow a job slot of its own memory when it comes back into the sign-off.
 Three planted faults run in the sign-off, each a patch applied to a copy, and the clean-clone CI run
 at `9962a5e` caught all three. The time-out reloaded at every try of a step
 (`tests/faults/logic_timeout.patch`) fails logic_failures (3 checks in `tb/logic_bench.py` on a copy
-of `ca1633d`, where the stuck lane's strobe search never ends). The CTLE's n-side boost
+of `d9f7764`, where the stuck lane's strobe search never ends). The CTLE's n-side boost
 capacitors wired to the p source (`tests/faults/ctle_boost_one_source.patch`) take the top code's
 peaking down to 0.2 to 0.8 dB and fail ctle_boost_range. Gm2's level-shift resistors taken from the
 wrong pads (`tests/faults/gm2_straight.patch`) make each Gm2 pair load the bridge, and the swing
