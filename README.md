@@ -509,7 +509,7 @@ No release is cut. Sign-off of the two configurations, as last run:
 |---|---|---|
 | `signoff/tx_driver.toml` | `signoff run --release` on the driver of `ce9ec95` (unchanged since), 104 s | SIGNOFF PASS: lock, drc, lvs, pex, the bridge row at five corners and the fault |
 | `signoff/tx_driver.toml` | `signoff run` in the clean-clone CI at `aa3fa4c` | SIGNOFF PASS |
-| `signoff/savrel.toml` | `signoff run` in the clean-clone CI at `f37b55b`, 64 minutes for the whole of `.ci/run` on 8 cores with an empty HOME, exit 0 | SIGNOFF OPEN: every failed item on `signoff/pending`; faults 3 of 3 caught; the model bench trained to the same codes as before at all five corners (margins 0.164 to 0.270 UI) |
+| `signoff/savrel.toml` | `signoff run` in the clean-clone CI at `f37b55b`, 64 minutes for the whole of `.ci/run` on 8 cores with an empty HOME, exit 0 | SIGNOFF OPEN: every failed item on `signoff/pending`; faults 3 of 3 caught; model margins 0.164 to 0.270 UI, and slow_cold (slew 7, delay 88) and fast (slew 0, delay 64) trained to the same codes as before |
 | `signoff/savrel.toml` | `signoff run` in the clean-clone CI at `aa3fa4c`, 68 minutes for the whole of `.ci/run` on 8 cores, with a flow run beside it for most of that time | SIGNOFF FAIL: spec 19 of 29 items, failed on timing_margin (0.126 UI at slow_cold) beside the pending rows; goals 20 of 21 (pending); faults 3 of 3 caught |
 
 The timing_margin miss at `aa3fa4c` came from a checker pipeline that changed the timing of the
