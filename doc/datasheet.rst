@@ -44,7 +44,7 @@ Operating conditions
      - one supply for the data transmitter, strobe transmitter, data receiver and strobe receiver
    * - Junction temperature
      - -40 to 125 °C
-     -
+     - with codes trained at the operating temperature
    * - Symbol rate
      - 2 GBd PAM4
      - 4 Gb/s a pin, eight data pins and one strobe a byte
@@ -53,7 +53,8 @@ Operating conditions
      - through 50 Ω with real edges, divided to 500, 250 and 125 MHz in the slice
    * - Reference current
      - 100 µA
-     - into each of iref and irefs, from a source of 200 kΩ
+     - into each of iref and irefs, from a source of 200 kΩ to vss. The outer swing scales with the
+       current that reaches iref.
    * - Precision resistor
      - 2.87 kΩ on zq
      - zq_cal balances a replica leg at a seventh of it, the replica of a 102.5 Ω termination
@@ -251,7 +252,9 @@ and reset values are given in the logic notes (*Logic*, section Register map).
 A training is started by writing CONTROL bit 0. Writing bits 0 and 2 together starts a resume,
 which calibrates the termination and the duty again, checks the stored codes on full PRBS and
 searches only around them. Where the stored codes are no longer good, the resume falls back to the
-full training and sets STATUS bit 10.
+full training and sets STATUS bit 10. The trained codes hold only near the temperature at which
+they were found. On the long channel, codes trained at 27 °C fail at 125 °C, so a resume must
+follow a change of junction temperature.
 
 Results
 -------

@@ -302,9 +302,11 @@ well within the 20,000 allowed.
 Resume
 ------
 
-A resume starts when CONTROL bits 0 and 2 are written together. It is meant for a retraining
-after a change of channel, rank or temperature. It takes the codes of the selected set as its
-start and searches only near them, with the same time-outs as the full training.
+A resume starts when CONTROL bits 0 and 2 are written together. The trained codes hold only near
+the junction temperature at which they were found, so a retraining must follow a change of
+temperature. A retraining also serves after a change of channel or rank. A resume takes the codes
+of the selected set as its start and searches only near them, with the same time-outs as the full
+training.
 
 1. Termination runs as in the full training. It is short and follows temperature.
 2. The duty search runs as in the full training, for the same reasons.
