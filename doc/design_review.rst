@@ -377,11 +377,11 @@ Findings while closing the corners
      - The matched Gm2 lift sources and CMFB mirror (see the failure notes).
      - ``make crossed``, ``driver`` at fast_rc_high_hot on the new driver: 0.958 to 0.962 V.
    * - X6
-     - Unstated: a 200 kΩ reference shunt returned to vdd lifts the outer swing over its limit, and
-       long-channel codes trained at 27 °C fail at 125 °C.
+     - Unstated: a 200 kΩ reference shunt to vdd lifts the outer swing over its limit; long-channel
+       codes trained at 27 °C fail at 125 °C.
      - medium
-     - The datasheet, README and logic notes state both.
-     - Runs outside CI.
+     - Datasheet, README and logic notes state both.
+     - Extracted-driver and lane runs outside CI.
 
 Review of the trained slice
 ---------------------------

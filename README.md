@@ -16,10 +16,10 @@ The slice trains itself. The byte logic (SystemVerilog, 125 MHz on 32-bit words)
 termination, trims the strobe's duty cycle, finds the strobe delay, starts and refines the six thresholds of each lane and picks the
 slew code, each step with a time-out. Its codes are found on a bit-by-bit link model whose parameters
 come from block simulations at the corner, and the transistor lane then runs on them. Each channel
-keeps its own set of codes, and the slice switches channels by selecting a set. A retraining resumes
-from the stored set and searches only around it. The trained codes hold only near the junction
-temperature at which they were found, so a retraining must follow a change of temperature. A
-retraining also serves after a change of channel or rank.
+keeps its own set of codes, and the slice switches channels by selecting a set. The trained codes
+hold only near the junction temperature at which they were found, so a retraining must follow a
+change of temperature; like one after a change of channel or rank, it resumes from the stored set
+and searches only around it.
 
 ## Block diagram
 
